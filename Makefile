@@ -1,0 +1,66 @@
+# ============================================================================
+# Makefile  Layouts, tests and sign-off of the capless LDO
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PARAMS     ?= layout/params.tcl
+VENV       := .venv
+PYTHON     := $(VENV)/bin/python
+CELLS      := pass_array cc1 scdm cout
+GDS        := $(CELLS:%=build/gds/%.gds)
+
+export PDK_ROOT PDK PYTHON_EXE
+
+.PHONY: all setup layout signoff test pytest check-guard-ring clean
+
+all: setup layout signoff
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+layout: $(GDS)
+
+# The GDS is removed first, so a generator that stops on an error leaves no
+# stale layout behind for sign-off to judge.
+build/gds/%.gds: layout/%.tcl layout/lib.tcl $(PARAMS)
+	@mkdir -p build/gds build/layout/$*
+	@rm -f $@
+	cd build/layout/$* && \
+	  KENSIZE_PARAMS=$(abspath $(PARAMS)) KENSIZE_GDS=$(abspath $@) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) \
+	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no GDS"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Checks and sign-off
+# ----------------------------------------------------------------------------
+
+check-guard-ring: build/gds/pass_array.gds
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/pass_array.gds --cell pass_array --net VSS
+
+signoff: layout
+	signoff run signoff/ldo.toml
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+test: pytest layout
+	signoff run signoff/ldo.toml
+
+clean:
+	rm -rf build
