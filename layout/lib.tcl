@@ -64,14 +64,36 @@ proc kensize::rect {type x1 y1 x2 y2} {
 proc kensize::port {name type index x1 y1 x2 y2} {
     kensize::box_um $x1 $y1 $x2 $y2
     label $name c $type
-    port make $index
+    # Magic looks its commands up by the name called: call "port" from the
+    # global namespace, where it is not this procedure.
+    uplevel #0 [list port make $index]
 }
 
 # Draw a kit device centred at (x, y) and return its bounding box in um.
+# The kit's generators draw at the origin of the edit cell whatever the box
+# says, so the device is drawn in a cell of its own, placed and flattened.
 proc kensize::device {kind x y parameters} {
+    variable devices
+    if {![info exists devices]} {set devices 0}
     set defaults [sky130::${kind}_defaults]
     set merged [dict merge $defaults $parameters]
-    kensize::box_um $x $y $x $y
+    set top [cellname list self]
+    set scratch "kensize_device_[incr devices]"
+    load $scratch
+    tech unlock *
+    box values 0 0 0 0
     sky130::${kind}_draw $merged
+    load $top
+    set x [kensize::grid $x]
+    set y [kensize::grid $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $scratch child 0 0 parent ${x}um ${y}um
+    set placed [box values]
+    flatten -doinplace
+    select clear
     kensize::box_um $x $y $x $y
+    set scale [expr {[cif scale out] * 1.0}]
+    set bbox {}
+    foreach value $placed {lappend bbox [expr {$value * $scale}]}
+    return $bbox
 }
