@@ -64,7 +64,7 @@ proc kensize::rect {type x1 y1 x2 y2} {
 proc kensize::port {name type index x1 y1 x2 y2} {
     kensize::box_um $x1 $y1 $x2 $y2
     label $name c $type
-    port make $index
+    ::magic::port make $index
 }
 
 # Draw a kit device centred at (x, y) and return its bounding box in um.
