@@ -46,6 +46,8 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl $(PARAMS)
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no GDS"; exit 1; }
 
+build/gds/cc1.gds build/gds/scdm.gds: layout/devices.tcl
+
 # ----------------------------------------------------------------------------
 # Checks and sign-off
 # ----------------------------------------------------------------------------

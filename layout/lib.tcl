@@ -61,10 +61,12 @@ proc kensize::rect {type x1 y1 x2 y2} {
 }
 
 # A port label covers the given rectangle of metal in the top cell.
+# Inside this namespace a bare 'port' would call this procedure, and Magic
+# refuses the name '::port', so its command is named in full.
 proc kensize::port {name type index x1 y1 x2 y2} {
     kensize::box_um $x1 $y1 $x2 $y2
     label $name c $type
-    port make $index
+    ::magic::port make $index
 }
 
 # Draw a kit device centred at (x, y) and return its bounding box in um.
