@@ -1,25 +1,6 @@
 # ============================================================================
 # pass_array.tcl  PMOS pass device of the capless LDO
 # ============================================================================
-#
-# One sky130_fd_pr__pfet_01v8 finger array in one n-well: pass_array(rows)
-# rows of pass_array(fingers) fingers, each finger_w by finger_l.  The kit
-# generator draws the fingers, the gate contacts (rows share them) and the
-# n-tap rings that tie the well; a row's fingers are split into a west and an
-# east block whose rings share the middle side, which keeps every p-diffusion
-# within 15 um of an n-tap (LU.3).  This file adds the wiring:
-#
-#   gate    a met1 bar along each row of gate contacts, running east over
-#           the rings' local interconnect and under the D bus to a met1 G bus
-#   S, D    per row a met2 S strap over the upper half and a met2 D strap
-#           over the lower half of the diffusion, with via1 down to the met1
-#           columns of their own net; S straps run west to the met2 S bus,
-#           D straps east to the met2 D bus
-#   well    the n-tap ring's west side carries met1 and via1 up to the S bus
-#   VSS     a closed p+ substrate guard ring around everything (own block)
-#
-# In each block the contact columns run S D S ... D from west to east.
-# Everything is drawn in the top cell; the ports sit inside the guard ring.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -173,9 +154,8 @@ kensize::port S metal2 3 $sbus_x1 $bus_y1 $sbus_x2 [expr {$bus_y1 + $bus_w}]
 # ----------------------------------------------------------------------------
 # Substrate guard ring
 # ----------------------------------------------------------------------------
-# A closed p+ tap ring tied to VSS, continuous on tap, licon, li, mcon and
-# met1, ring_gap clear of the n-well and the buses.  Nothing outside this
-# block uses it: deleting the block leaves a layout that still builds.
+# A closed p+ tap ring on VSS, continuous on tap, licon, li, mcon and met1,
+# ring_gap clear of the n-well and the buses. Nothing else refers to it.
 
 set in_x1  [expr {min($sbus_x1, -$well_x) - $ring_gap}]
 set in_x2  [expr {max($gbus_x2, $well_x) + $ring_gap}]

@@ -1,0 +1,97 @@
+# kensize
+
+## 1. Design
+
+kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds the first of them, a 1.2 V regulator for fast digital loads. It regulates from a 0.9 V reference, runs from a 1.6 to 1.95 V supply and delivers 0 to 10 mA. Its compensation and its output capacitor are MOS capacitors only, so no MiM layer is needed. The circuit is the one of *Area-Efficient Low-Cost Low-Dropout Regulators Using MOS Capacitors* (Aminzadeh, Lotfi, Mafinezhad), section II, moved from a 0.18 um digital process to SKY130. The specification is `signoff/ldo.limits.toml`, a locked copy that is never edited.
+
+The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
+
+The four central cells are drawn and clean in DRC, LVS and extraction. The error amplifier, the resistors, the top cell, the benches and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+
+## 2. Cells
+
+Every cell is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators. Every size is read from `layout/params.tcl`, which the sizer will write later. Each cell has a SPICE schematic in `netlist/`, written apart from the layout, with the same ports labelled on metal in the top cell. The cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run signoff/ldo.toml` made by `.ci/run` on a clean clone of commit a4ecd97 on 2026-12-24.
+
+| Cell | Ports | Devices | Area (um2) |
+|---|---|---|---|
+| `pass_array` | D, G, S, VSS | pfet_01v8, 464 fingers of 5 by 0.35 um (W = 2320 um) in 8 rows in one n-well tied to S, met2 S and D buses 10 um wide, closed p+ guard ring on VSS | 3025.3 |
+| `cc1` | G, B | pfet_01v8 MOSCAP, 8 fingers of 10 by 5.5 um (440 um2), gate on G, n-well with source and drain on B | 568.2 |
+| `scdm` | P, N, VSS | two pfet_01v8 MOSCAPs of 8 fingers of 10 by 8 um (640 um2 each), wells on P and N, gates joined and tied to VSS through 13 segments of res_xhigh_po_0p35, 20.9 um each (2.0 Mohm) | 2197.3 |
+| `cout` | TOP, VSS | nfet_01v8 MOSCAP unit, 9 fingers of 24 by 6 um (1296 um2), gate on TOP, source, drain and body on VSS, tile 58.5 by 26.4 um that abuts into an array | 1565.7 |
+
+The pass array splits each row into two blocks of 29 fingers with a shared n-tap between them, so no p-diffusion lies more than 15 um from a well tap. Each row carries its own met2 S and D straps (2.68 um, at most 1.25 mA), and the buses that carry all 10 mA are 10 um wide. Ten `cout` units make the 100 pF of C_L in about 15,400 um2.
+
+The SCDM stack holds two MOSCAPs in anti-series and the resistor that biases their joined gates, so the paper's third transistor, the large resistance, is the res_xhigh_po here. With the gates at 0 V and the wells near the 1.2 V output, both devices sit in inversion. Below the corner frequency f_c = 1/(2 pi R C_x), with C_x the capacitance at the joined gates, the resistor shunts the inner node and the stack stops coupling P to N. By hand, 2.0 Mohm and C_x = 8.2 pF (two devices of 640 um2 at 6.4 fF/um2) give 9.7 kHz, more than two decades below the 2 MHz loop unity-gain frequency.
+
+The capacitances below were measured on the extracted netlists at 1 MHz by the benches `benches/cc1_ac.spice`, `benches/cout_ac.spice` and `benches/scdm_ac.spice`, each run as `signoff sim signoff/ldo.toml BENCH --corner CORNER` at commit a4ecd97 on 2026-12-24. These benches carry no row of the specification, so `signoff run` lists them without running them.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| cc1 at Vgb = -0.8 V (pF) | 1.16 | 0.82 | 1.74 | 0.85 | 1.81 |
+| cc1 at Vgb = -0.5 V (pF) | 0.84 | 0.85 | 1.00 | 0.85 | 1.02 |
+| cc1 at Vgb = 0 V (pF) | 1.49 | 2.10 | 1.18 | 1.93 | 1.15 |
+| scdm, both wells at 1.2 V (pF) | 2.06 | 1.91 | 2.13 | 1.98 | 2.15 |
+| scdm, well of P at 0.6 V (pF) | 0.94 | 0.89 | 1.19 | 0.89 | 1.22 |
+| scdm corner frequency f_c (kHz) | 9.6 | 9.0 | 8.1 | 11.8 | 10.8 |
+| cout at 1.2 V (pF) | 10.13 | 10.19 | 10.02 | 10.21 | 10.05 |
+| cout at 0 V (pF) | 3.02 | 3.00 | 3.41 | 2.97 | 3.53 |
+
+Note that the SCDM stack falls to about 0.9 pF when the well on the node S side drops to 0.6 V, as it will near full load, because that device then sits near its depletion minimum. The C-V study of the next step measures this over the whole range.
+
+## 3. Getting started
+
+The project needs the tools below, all of which are installed on the project's machines.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command of the project: DRC, LVS, extraction, the specification, the lock and the planted faults |
+| Magic 8.3, Netgen | layout generators, extraction and LVS (through `signoff`) |
+| KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck (through `signoff`) and the guard ring check |
+| ngspice 45 | benches |
+| SKY130A in `$PDK_ROOT` | device generators, models and rule decks |
+| Python 3.11 | the project's environment (`make setup`, pinned in `requirements.txt`) |
+
+Two commands after a clone do all the work. `make` builds the Python environment and every layout, then runs `signoff run signoff/ldo.toml`. `make test` runs the pytest suite, then `signoff run`.
+
+```
+make
+make test
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+## 4. Verification
+
+`signoff run signoff/ldo.toml` judges the design. It runs DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, extraction, the specification on the extracted netlists at every corner, the lock of the specification, and the planted faults. The project writes no check of its own for what signoff judges.
+
+The guard ring of the pass array is checked by `checks/guard_ring.py`, run by `$PYTHON_EXE` (`make check-guard-ring`). It passes only where a closed ring of p+ tap, licon and li1 encloses every pfet gate in the n-well, with no stretch of ring longer than 1.0 um between contacts, on one net labelled VSS. Its tests in `tests/test_guard_ring.py` build small layouts in Python. The planted fault `no_guard_ring` applies `tests/faults/no_guard_ring.patch`, which deletes the ring from `layout/pass_array.tcl`, rebuilds the layouts in a copy of the project, and must be caught by that check.
+
+The status of each check in the CI run named in section 2 is given in the table below.
+
+| Check | Status |
+|---|---|
+| lock | passed |
+| drc | passed, four cells |
+| lvs | passed, four cells with their port order |
+| pex | passed, four cells |
+| faults | passed, `no_guard_ring` caught by the guard ring check |
+| spec | open, every binding row, because the regulator and its benches are not written yet |
+
+`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `docs/design-review.md` lists the findings of the plan reviews with the test or run that covers each.
+
+`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) a clean-clone run took WALLTIME.
+
+## 5. Repository
+
+The folders are listed in the table below. GDS, waveforms and extraction output are never committed, and `build/` holds all of them.
+
+| Path | Contents |
+|---|---|
+| `layout/` | Magic generators of the cells, `lib.tcl` and `devices.tcl` with shared procedures, `params.tcl` with every size |
+| `netlist/` | SPICE schematics of the cells, written by hand |
+| `benches/` | ngspice decks for `signoff sim` and `signoff run` |
+| `checks/` | the guard ring check |
+| `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
+| `tests/` | pytest tests and the planted faults in `tests/faults/` |
+| `docs/` | the design review table |
+| `.ci/run` | the CI job |
