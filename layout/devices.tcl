@@ -6,16 +6,6 @@
 # Device cells
 # ----------------------------------------------------------------------------
 
-# Magic reports boxes in internal units.
-proc kensize::to_um {values} {
-    set scale [cif scale out]
-    set result {}
-    foreach value $values {
-        lappend result [kensize::grid [expr {$value * $scale}]]
-    }
-    return $result
-}
-
 # Extent in um of one layer inside a search rectangle, clipped to it.
 proc kensize::extent {type x1 y1 x2 y2} {
     kensize::box_um $x1 $y1 $x2 $y2
@@ -29,23 +19,6 @@ proc kensize::extent {type x1 y1 x2 y2} {
         error "kensize: no $type inside $x1 $y1 $x2 $y2"
     }
     return [kensize::to_um [list $left $bottom $right $top]]
-}
-
-# The kit generators draw at the origin of the edit cell, so each device
-# gets its own cell. The first call draws it and later calls reuse it. The
-# device cell is left open for measuring, and the cell to go back to is
-# returned.
-proc kensize::device_cell {name kind parameters} {
-    set home [cellname list self]
-    set drawn [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
-    load $name
-    if {!$drawn} {
-        tech unlock *
-        box values 0 0 0 0
-        sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
-    }
-    select top cell
-    return $home
 }
 
 # An instance of the open device cell with its lower left corner at (x, y),

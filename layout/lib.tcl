@@ -69,31 +69,52 @@ proc kensize::port {name type index x1 y1 x2 y2} {
     uplevel #0 [list port make $index]
 }
 
-# Draw a kit device centred at (x, y) and return its bounding box in um.
-# The kit's generators draw at the origin of the edit cell whatever the box
-# says, so the device is drawn in a cell of its own, placed and flattened.
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+
+# Magic reports boxes in internal units.
+proc kensize::to_um {values} {
+    set scale [cif scale out]
+    set result {}
+    foreach value $values {
+        lappend result [kensize::grid [expr {$value * $scale}]]
+    }
+    return $result
+}
+
+# The kit generators draw at the origin of the edit cell, so each device
+# gets its own cell. The first call draws it and later calls reuse it. The
+# device cell is left open for measuring, and the cell to go back to is
+# returned.
+proc kensize::device_cell {name kind parameters} {
+    set home [cellname list self]
+    set drawn [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
+    load $name
+    if {!$drawn} {
+        tech unlock *
+        box values 0 0 0 0
+        sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
+    }
+    select top cell
+    return $home
+}
+
+# Draw a kit device centred at (x, y), flat in the edit cell, and return its
+# bounding box in um.
 proc kensize::device {kind x y parameters} {
     variable devices
     if {![info exists devices]} {set devices 0}
-    set defaults [sky130::${kind}_defaults]
-    set merged [dict merge $defaults $parameters]
-    set top [cellname list self]
-    set scratch "kensize_device_[incr devices]"
-    load $scratch
-    tech unlock *
-    box values 0 0 0 0
-    sky130::${kind}_draw $merged
-    load $top
+    set home [kensize::device_cell "kensize_device_[incr devices]" $kind $parameters]
+    set scratch [cellname list self]
+    load $home
     set x [kensize::grid $x]
     set y [kensize::grid $y]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $scratch child 0 0 parent ${x}um ${y}um
-    set placed [box values]
+    set placed [kensize::to_um [box values]]
     flatten -doinplace
     select clear
     kensize::box_um $x $y $x $y
-    set scale [expr {[cif scale out] * 1.0}]
-    set bbox {}
-    foreach value $placed {lappend bbox [expr {$value * $scale}]}
-    return $bbox
+    return $placed
 }
