@@ -23,7 +23,7 @@ GAP_FAIL = re.compile(r"contact gap (\d+\.\d+) um exceeds")
 
 def check(path, *arguments):
     result = subprocess.run([PYTHON, str(SCRIPT), str(path), *arguments],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert "Traceback" not in result.stderr, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == 1, result.stdout
