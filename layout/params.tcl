@@ -33,6 +33,12 @@ set scdm(res_l)            20.9
 set scdm(res_segments)     13
 set scdm(res_ohms)         2.0e6
 
+# SCDM wiring (um)
+set scdm(well_gap)         1.5   ;# between the two MOSCAP wells
+set scdm(spine_gap)        0.6   ;# well edge to the met1 spine of the inner node
+set scdm(spine_w)          0.4
+set scdm(res_gap)          1.5   ;# spine to the resistor's p-tap ring
+
 # output capacitor unit
 set cout(finger_w)         24.0
 set cout(finger_l)         6.0

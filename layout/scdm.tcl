@@ -8,10 +8,10 @@ source [file join $layout_dir devices.tcl]
 
 kensize::begin scdm
 
-set well_gap  1.5
-set spine_gap 0.6
-set spine_w   0.4
-set res_gap   1.5
+set well_gap  $scdm(well_gap)
+set spine_gap $scdm(spine_gap)
+set spine_w   $scdm(spine_w)
+set res_gap   $scdm(res_gap)
 
 # capacitors
 set lower [kensize::pmoscap scdm_pfet 0 0 \
