@@ -31,7 +31,6 @@ set scdm(fingers)          8
 # SCDM gate resistor, res_xhigh_po_0p35 segments in series
 set scdm(res_l)            20.9
 set scdm(res_segments)     13
-set scdm(res_ohms)         2.0e6
 
 # SCDM wiring (um)
 set scdm(well_gap)         1.5   ;# between the two MOSCAP wells
