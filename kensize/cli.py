@@ -6,10 +6,11 @@ import argparse
 import sys
 
 from kensize import KensizeError, __version__
+from kensize import loop
 
 # Each command module gives add_command(commands), which adds its subparser
 # with a handler(arguments) default.
-COMMANDS = ()
+COMMANDS = (loop,)
 
 
 def build_parser():
