@@ -14,7 +14,7 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup layout signoff test pytest check-guard-ring clean
+.PHONY: all setup layout signoff test pytest check-guard-ring cv clean
 
 all: setup layout signoff
 
@@ -48,6 +48,14 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl $(PARAMS)
 	@test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no GDS"; exit 1; }
 
 build/gds/cc1.gds build/gds/scdm.gds: layout/devices.tcl
+
+# ----------------------------------------------------------------------------
+# C-V study
+# ----------------------------------------------------------------------------
+
+cv: setup layout
+	signoff extract signoff/ldo.toml cc1 scdm cout
+	$(VENV)/bin/kensize cv
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off

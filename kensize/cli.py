@@ -5,11 +5,11 @@
 import argparse
 import sys
 
-from kensize import KensizeError, __version__
+from kensize import KensizeError, __version__, cv
 
 # Each command module gives add_command(commands), which adds its subparser
 # with a handler(arguments) default.
-COMMANDS = ()
+COMMANDS = (cv,)
 
 
 def build_parser():

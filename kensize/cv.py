@@ -1,0 +1,659 @@
+# ============================================================================
+# cv.py  C-V sweeps of the MOS capacitors in ngspice
+# ============================================================================
+
+import dataclasses
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kensize import KensizeError, spice
+
+CORNERS   = ("tt", "ss_cold", "ff_hot")
+FREQUENCY = 1e6
+STEP      = 0.025
+MAX_STEP  = 0.05
+SWEEP     = (-1.8, 1.8)
+TOLERANCE = 1e-6
+
+# Each end of a full sweep must reach this share of the largest capacitance,
+# so the curve runs from accumulation into inversion.
+PLATEAU = 0.8
+
+# The pfet wells sit at WELL while the gate moves from WELL - 1.8 V to
+# WELL + 1.8 V, so the n-well to substrate junction stays reverse biased.
+WELL = 0.9
+VOUT = 1.2
+
+# Node S range of the SCDM stack and of CC1 (V at the moving plate)
+NODE_S = (0.3, 1.5)
+
+DEVICE_W = 10.0
+DEVICE_L = 4.0
+
+EPSILON_0     = 8.854e-12
+EPSILON_OXIDE = 3.9
+
+ROOT      = spice.ROOT
+NETLISTS  = ROOT / "netlist"
+EXTRACTED = ROOT / "build" / "extracted"
+RUNS      = ROOT / "build" / "cv"
+REPORTS   = ROOT / "reports"
+RAW       = "cv.raw"
+
+# ----------------------------------------------------------------------------
+# Subjects
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Subject:
+    """A capacitor between a moving plate (AC drive) and a held plate."""
+
+    name:   str
+    view:   str      # device, schematic or extracted
+    copy:   str      # element lines of one bias point, nodes move{k} and hold{k}
+    hold:   float    # DC level of the held plate (V)
+    start:  float    # moving plate less held plate (V)
+    stop:   float
+    moving: str      # port names, for the report
+    held:   str
+
+    @property
+    def key(self):
+        return self.name if self.view == "device" else f"{self.name}_{self.view}"
+
+    @property
+    def cell(self):
+        return None if self.view == "device" else self.name
+
+
+def subjects():
+    """Every C-V subject, keyed by name and view."""
+    nfet = f"XM{{k}} hold{{k}} move{{k}} hold{{k}} hold{{k}} sky130_fd_pr__nfet_01v8 w={DEVICE_W:g} l={DEVICE_L:g}"
+    pfet = f"XM{{k}} hold{{k}} move{{k}} hold{{k}} hold{{k}} sky130_fd_pr__pfet_01v8 w={DEVICE_W:g} l={DEVICE_L:g}"
+    found = [
+        Subject("nfet", "device", nfet, 0.0, *SWEEP, "gate", "source, drain, body"),
+        Subject("pfet", "device", pfet, WELL, *SWEEP, "gate", "source, drain, n-well"),
+    ]
+    for view in ("schematic", "extracted"):
+        found += [
+            Subject("cc1", view, "X{k} move{k} hold{k} cc1", WELL, *SWEEP, "G", "B"),
+            Subject("scdm", view, "X{k} move{k} hold{k} 0 scdm", VOUT, -VOUT, 1.8 - VOUT, "P", "N"),
+            Subject("cout", view, "X{k} move{k} hold{k} cout", 0.0, *SWEEP, "TOP", "VSS"),
+        ]
+    return {subject.key: subject for subject in found}
+
+
+def netlist(subject, extracted=EXTRACTED):
+    if subject.view == "device":
+        return None
+    folder = NETLISTS if subject.view == "schematic" else Path(extracted)
+    path = Path(folder) / f"{subject.cell}.spice"
+    if not path.is_file():
+        hint = " (make layout, then signoff extract signoff/ldo.toml cc1 scdm cout)" if subject.view == "extracted" else ""
+        raise KensizeError(f"{subject.view} netlist {path} is missing{hint}")
+    return path.resolve()
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def bias_points(start, stop, step=STEP):
+    count = int(round((stop - start) / step))
+    return np.round(start + step * np.arange(count + 1), 9)
+
+
+def deck(subject, corner, include=None, points=None):
+    """One deck that sweeps a subject over its whole range at one corner."""
+    points = bias_points(subject.start, subject.stop) if points is None else np.asarray(points, dtype=float)
+    lines = [f"C-V of {subject.key} at {corner.name}", spice.model_header(corner).rstrip()]
+    if include is not None:
+        lines.append(f".include {include}")
+
+    # Every bias point is its own copy of the subject, so one operating point
+    # and one AC point cover the whole sweep.
+    for index, voltage in enumerate(points):
+        lines += [
+            subject.copy.format(k=index),
+            f"Vmove{index} move{index} 0 dc {subject.hold + voltage:.6g} ac 1",
+            f"Vhold{index} hold{index} 0 dc {subject.hold:.6g}",
+        ]
+
+    currents = " ".join(f"i(vhold{index})" for index in range(len(points)))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"write {RAW} {currents}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Sweep:
+    subject:     Subject
+    corner:      str
+    vgb:         np.ndarray    # moving plate less held plate (V)
+    capacitance: np.ndarray    # F
+    folder:      Path
+
+    @property
+    def moving(self):
+        """Voltage of the moving plate (V)."""
+        return self.subject.hold + self.vgb
+
+    def at(self, vgb):
+        if not self.vgb[0] - TOLERANCE <= vgb <= self.vgb[-1] + TOLERANCE:
+            raise KensizeError(f"{self.subject.key} at {self.corner} was swept over {self.vgb[0]:g} to {self.vgb[-1]:g} V, "
+                               f"not to {vgb:g} V")
+        return float(np.interp(vgb, self.vgb, self.capacitance))
+
+
+def capacitances(result, count):
+    """C of each bias point from the AC current into its held plate."""
+    vectors = result.vectors(RAW)
+    values = []
+    for index in range(count):
+        name = f"i(vhold{index})"
+        if name not in vectors:
+            raise spice.SimulationError(f"{result.folder}/{RAW} has no vector {name}")
+        current = complex(vectors[name][0])
+        if current.imag <= 0:
+            raise spice.SimulationError(f"{result.folder}: current {name} = {current:.4g} is not capacitive")
+        values.append(abs(current.imag) / (2 * math.pi * FREQUENCY))
+    return np.array(values)
+
+
+def check_sweep(vgb, start, stop, label):
+    """A sweep must be rising, no coarser than MAX_STEP, and span start to stop."""
+    vgb = np.asarray(vgb, dtype=float)
+    if vgb.size < 2 or np.any(np.diff(vgb) <= 0):
+        raise KensizeError(f"{label}: the sweep must rise through at least two points")
+    step = float(np.max(np.diff(vgb)))
+    if step > MAX_STEP + TOLERANCE:
+        raise KensizeError(f"{label}: sweep step {step * 1e3:.1f} mV is coarser than {MAX_STEP * 1e3:.0f} mV")
+    if vgb[0] > start + TOLERANCE or vgb[-1] < stop - TOLERANCE:
+        raise KensizeError(f"{label}: sweep covers {vgb[0]:g} to {vgb[-1]:g} V, short of {start:g} to {stop:g} V")
+
+
+def check_regions(vgb, capacitance, label):
+    """A full sweep must pass through its minimum and end on both plateaus."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    largest = float(np.max(capacitance))
+    lowest = int(np.argmin(capacitance))
+    if lowest in (0, len(capacitance) - 1):
+        raise KensizeError(f"{label}: the least capacitance lies at the sweep end (Vgb = {vgb[lowest]:g} V), "
+                           "so the sweep misses depletion")
+    for end, name in ((0, "first"), (-1, "last")):
+        share = capacitance[end] / largest
+        if share < PLATEAU:
+            raise KensizeError(f"{label}: capacitance at the {name} point (Vgb = {vgb[end]:g} V) is {share:.0%} of "
+                               f"the largest, below {PLATEAU:.0%}, so the sweep stops short of accumulation or inversion")
+
+
+def collect(result, subject, corner, points):
+    label = f"{subject.key} at {corner}"
+    vgb = np.asarray(points, dtype=float)
+    capacitance = capacitances(result, len(vgb))
+    check_sweep(vgb, subject.start, subject.stop, label)
+    if subject.name != "scdm":
+        check_regions(vgb, capacitance, label)
+    return Sweep(subject, corner, vgb, capacitance, result.folder)
+
+
+def sweep_all(keys, corners, runs=RUNS, extracted=EXTRACTED, workers=None):
+    """Runs every subject at every corner and returns {(key, corner): Sweep}."""
+    table = subjects()
+    unknown = [key for key in keys if key not in table]
+    if unknown:
+        raise KensizeError(f"unknown C-V subject {', '.join(unknown)}, known: {', '.join(table)}")
+    known = {name: spice.corner(name) for name in corners}
+
+    jobs, order = [], []
+    for corner in known.values():
+        for key in keys:
+            subject = table[key]
+            points = bias_points(subject.start, subject.stop)
+            jobs.append((deck(subject, corner, netlist(subject, extracted), points), Path(runs) / corner.name / key))
+            order.append((subject, corner.name, points))
+
+    results = spice.run_many(jobs, workers)
+    return {(subject.key, corner): collect(result, subject, corner, points)
+            for result, (subject, corner, points) in zip(results, order)}
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def flatness(voltage, capacitance, span, label):
+    """(max - min) / mean of C over a span of the moving plate voltage."""
+    voltage = np.asarray(voltage, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    low, high = span
+    if voltage.min() > low + TOLERANCE or voltage.max() < high - TOLERANCE:
+        raise KensizeError(f"{label}: sweep covers {voltage.min():g} to {voltage.max():g} V, "
+                           f"short of the span {low:g} to {high:g} V")
+    inside = capacitance[(voltage >= low - TOLERANCE) & (voltage <= high + TOLERANCE)]
+    if inside.size < 3:
+        raise KensizeError(f"{label}: only {inside.size} points lie in the span {low:g} to {high:g} V")
+    return float((inside.max() - inside.min()) / inside.mean())
+
+
+def scdm_flatness(sweep):
+    """SCDM between P and N, N at VOUT, P over the node S range."""
+    return flatness(sweep.moving, sweep.capacitance, NODE_S, f"{sweep.subject.key} at {sweep.corner}")
+
+
+def single_flatness(sweep):
+    """A single MOSCAP with its gate on node S and its well at VOUT."""
+    return flatness(VOUT + sweep.vgb, sweep.capacitance, NODE_S, f"{sweep.subject.key} at {sweep.corner}")
+
+
+def largest(values):
+    """The key of the greatest value, the first one on a tie."""
+    if not values:
+        raise KensizeError("no values to compare")
+    best = None
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise KensizeError(f"{key} is {value}, not a number")
+        if best is None or value > values[best]:
+            best = key
+    return best
+
+
+def oxide_thickness(device, root=None):
+    """toxe of a kit device in m, the same in every bin of its model."""
+    path = Path(root or spice.pdk_root()) / "sky130A/libs.tech/combined/continuous/models_fet.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KensizeError(f"cannot read {path}: {error.strerror}") from None
+    block = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not block:
+        raise KensizeError(f"{path} has no subcircuit sky130_fd_pr__{device}")
+    values = {float(value) for value in re.findall(rf"\btoxe\s*=\s*({spice.NUMBER})", block[0], re.IGNORECASE)}
+    if len(values) != 1:
+        raise KensizeError(f"sky130_fd_pr__{device} in {path} gives {len(values)} values of toxe")
+    return values.pop()
+
+
+def oxide_capacitance(device, root=None):
+    """Cox in F/m2."""
+    return EPSILON_OXIDE * EPSILON_0 / oxide_thickness(device, root)
+
+
+def fits(sweeps, keys=("pfet", "cc1_schematic", "cc1_extracted")):
+    """Depletion fits, {(key, corner): DepletionFit}, or the reason where the fit refused."""
+    try:
+        from kensize.moscap import fit_depletion
+    except ImportError as error:
+        raise KensizeError(f"the depletion fit needs kensize.moscap ({error})") from None
+
+    found = {}
+    for (key, corner), sweep in sweeps.items():
+        if key in keys:
+            try:
+                found[key, corner] = fit_depletion(sweep.vgb, sweep.capacitance)
+            except KensizeError as error:
+                found[key, corner] = str(error)
+    return found
+
+
+def refusals(fitted):
+    return [f"depletion fit of {key} at {corner} refused: {fit}"
+            for (key, corner), fit in fitted.items() if isinstance(fit, str)]
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def run_name(corners):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+        commit += " with local changes" if changed else ""
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    return date, commit, ", ".join(corners)
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def signed(value, digits):
+    """A signed figure that never reads -0."""
+    value = round(value, digits) + 0.0
+    return f"{value:+.{digits}f}"
+
+
+def fit_rows(fitted, corners):
+    rows = []
+    for key in ("pfet", "cc1_schematic", "cc1_extracted"):
+        for corner in corners:
+            fit = fitted[key, corner]
+            if isinstance(fit, str):
+                rows.append([f"`{key}`", corner, *["refused"] * 7])
+                continue
+            rows.append([f"`{key}`", corner, f"{fit.a * 1e12:.4f}", f"{fit.b:.4f}", f"{fit.c * 1e12:.4f}",
+                         f"{fit.v_low:.3f}", f"{fit.v_high:.3f}", f"{fit.residual * 100:.2f}", f"{fit.points}"])
+    return rows
+
+
+def report(sweeps, fitted, corners, name):
+    date, commit, listing = name
+    area = DEVICE_W * DEVICE_L
+    cox = {device: oxide_capacitance(device) for device in ("nfet_01v8", "pfet_01v8")}
+    views = ("schematic", "extracted")
+
+    # sweeps and subjects
+    lines = [
+        "Generated by `kensize cv` (`make cv`). Do not edit, run the command again.",
+        "",
+        "# C-V of the MOS capacitors",
+        "",
+        f"Run of {date} at commit {commit}, corners {listing}.",
+        "",
+        "## 1. Sweeps",
+        "",
+        f"Each capacitance is taken from the AC current into the held plate at {FREQUENCY / 1e6:g} MHz, "
+        f"C = Im(I) / (2 pi f V_ac), with the moving plate swept in steps of {STEP * 1e3:g} mV. "
+        "Every bias point of a sweep is its own copy of the subject, and each subject takes one ngspice run a corner. "
+        f"The single devices are {DEVICE_W:g} um wide and {DEVICE_L:g} um long. "
+        f"Every pfet well is held at {WELL:g} V or more while the gate moves, and the SCDM wells stay at 0 V or above, "
+        "so no n-well to substrate junction is forward biased. "
+        "Cells are simulated from their schematics in `netlist/` and from the netlists of `signoff extract`. "
+        "The subjects are listed in the table below.",
+        "",
+        table(["Subject", "Moving plate", "Held plate", "Held at (V)", "Moving less held (V)"], [
+            [f"`{subject.name}`", subject.moving, subject.held, f"{subject.hold:g}", f"{subject.start:g} to {subject.stop:g}"]
+            for subject in subjects().values() if subject.view != "extracted"
+        ]),
+        "",
+        "Vgb is the gate less the body. Positive Vgb accumulates the pfet and inverts the nfet.",
+        "",
+        "## 2. Gate capacitance per area",
+        "",
+        f"Cox is 3.9 eps0 / toxe, with toxe of the kit models ({oxide_thickness('nfet_01v8') * 1e9:.3f} nm for nfet_01v8, "
+        f"{oxide_thickness('pfet_01v8') * 1e9:.3f} nm for pfet_01v8). "
+        f"The single devices are compared with Cox times the drawn area of {area:g} um2 in the table below.",
+        "",
+    ]
+
+    rows = []
+    for corner in corners:
+        nfet = sweeps["nfet", corner]
+        pfet = sweeps["pfet", corner]
+        rows.append([
+            corner,
+            f"{nfet.at(1.2) / area * 1e15:.2f}",
+            f"{nfet.at(1.8) / (cox['nfet_01v8'] * area * 1e-12):.3f}",
+            f"{pfet.at(1.8) / area * 1e15:.2f}",
+            f"{pfet.at(1.8) / (cox['pfet_01v8'] * area * 1e-12):.3f}",
+            f"{pfet.capacitance.min() / area * 1e15:.2f}",
+        ])
+    lines += [
+        table(["Corner", "nfet at 1.2 V (fF/um2)", "nfet at 1.8 V / Cox WL", "pfet at 1.8 V (fF/um2)",
+               "pfet at 1.8 V / Cox WL", "pfet least (fF/um2)"], rows),
+        "",
+    ]
+
+    # depletion fits
+    lines += [
+        "## 3. Depletion fits",
+        "",
+        "C = a (Vgb + b)^2 + c is fitted over the depletion region of the pfet and of CC1 by "
+        "`kensize.moscap.fit_depletion`, which also finds the region edges. The residual is the RMS of the "
+        "relative error over the points of the region. The fits are given in the table below.",
+        "",
+        table(["Subject", "Corner", "a (pF/V2)", "b (V)", "c (pF)", "Low edge (V)", "High edge (V)",
+               "Residual (%)", "Points"], fit_rows(fitted, corners)),
+        "",
+    ]
+    refused = refusals(fitted)
+    if refused:
+        lines += ["The fit refused the sweeps listed below, so they have no parabola.", ""]
+        lines += [f"- {reason}" for reason in refused] + [""]
+
+    rows = []
+    for corner in corners:
+        schematic = sweeps["cc1_schematic", corner]
+        extracted = sweeps["cc1_extracted", corner]
+        rows.append([corner, f"{schematic.capacitance.min() * 1e12:.4f}", f"{extracted.capacitance.min() * 1e12:.4f}",
+                     signed((extracted.capacitance.min() / schematic.capacitance.min() - 1) * 100, 2),
+                     signed((extracted.vgb[np.argmin(extracted.capacitance)]
+                             - schematic.vgb[np.argmin(schematic.capacitance)]) * 1e3, 0)])
+    lines += [
+        "The extracted CC1 is compared with its schematic at the depletion minimum in the table below.",
+        "",
+        table(["Corner", "Schematic least C (pF)", "Extracted least C (pF)", "Change (%)", "Shift of the minimum (mV)"],
+              rows),
+        "",
+    ]
+
+    # SCDM flatness
+    lines += [
+        "## 4. SCDM flatness",
+        "",
+        f"The SCDM stack is measured between P and N with N at {VOUT:g} V and P over the node S range of "
+        f"{NODE_S[0]:g} to {NODE_S[1]:g} V. The single MOSCAP is CC1 with its gate on node S and its well at "
+        f"{VOUT:g} V, so it spans Vgb of {NODE_S[0] - VOUT:g} to {NODE_S[1] - VOUT:g} V. "
+        "Flatness is (C max - C min) / C mean over that span, so a smaller figure is flatter. "
+        "The figures are given in the table below.",
+        "",
+    ]
+
+    rows, stack, single = [], {}, {}
+    for corner in corners:
+        for view in views:
+            scdm = sweeps[f"scdm_{view}", corner]
+            inside = (scdm.moving >= NODE_S[0] - TOLERANCE) & (scdm.moving <= NODE_S[1] + TOLERANCE)
+            label = f"{view} at {corner}"
+            stack[label] = scdm_flatness(scdm)
+            single[label] = single_flatness(sweeps[f"cc1_{view}", corner])
+            rows.append([corner, view, f"{np.mean(scdm.capacitance[inside]) * 1e12:.3f}",
+                         f"{stack[label] * 100:.1f}", f"{single[label] * 100:.1f}",
+                         f"{stack[label] / single[label]:.2f}"])
+    worst_stack, worst_single = largest(stack), largest(single)
+    lines += [
+        table(["Corner", "View", "SCDM mean (pF)", "SCDM flatness (%)", "CC1 flatness (%)", "Ratio"], rows),
+        "",
+        f"The SCDM stack is least flat in the {worst_stack} ({stack[worst_stack] * 100:.1f}%), "
+        f"and the single MOSCAP in the {worst_single} ({single[worst_single] * 100:.1f}%).",
+        "",
+    ]
+
+    # output capacitor
+    lines += [
+        "## 5. Output capacitor",
+        "",
+        "The cout unit is measured from TOP to VSS, with VSS at 0 V. Its capacitance at an output of 0 V "
+        f"and at the regulated {VOUT:g} V is given in the table below.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        for view in views:
+            cout = sweeps[f"cout_{view}", corner]
+            rows.append([corner, view, f"{cout.at(0.0) * 1e12:.3f}", f"{cout.at(VOUT) * 1e12:.3f}",
+                         f"{cout.at(0.0) / cout.at(VOUT):.3f}"])
+    lines += [
+        table(["Corner", "View", "At 0 V (pF)", f"At {VOUT:g} V (pF)", "Ratio"], rows),
+        "",
+        "## 6. Plots",
+        "",
+        "The pfet C-V with its fitted parabola is `cv_pfet.png`, CC1 schematic against extracted is `cv_cc1.png`, "
+        "the SCDM stack against a single MOSCAP is `cv_scdm.png`, and the output capacitor is `cv_cout.png`.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+STYLES = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+def colour(corner, index):
+    return STYLES.get(corner, f"C{index}")
+
+
+def plot_fits(axes, sweeps, fitted, key, corners, scale, label):
+    for index, corner in enumerate(corners):
+        sweep = sweeps[key, corner]
+        axes.plot(sweep.vgb, sweep.capacitance * scale, color=colour(corner, index), label=f"{label} {corner}")
+        fit = fitted.get((key, corner))
+        if fit is not None and not isinstance(fit, str):
+            span = np.linspace(fit.v_low, fit.v_high, 50)
+            axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * scale, "k--", linewidth=1)
+
+
+def plots(sweeps, fitted, corners, folder, written):
+    """Writes the PNG plots under temporary names, noted in written as {temporary: final}."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    def save(figure, name):
+        temporary = Path(folder) / f".{name}.tmp.png"
+        written[temporary] = Path(folder) / name
+        figure.tight_layout()
+        figure.savefig(temporary, dpi=110)
+        pyplot.close(figure)
+
+    # pfet, figure 1 of the paper
+    figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
+    area = DEVICE_W * DEVICE_L
+    plot_fits(axes, sweeps, fitted, "pfet", corners, 1e15 / area, "pfet")
+    axes.axhline(oxide_capacitance("pfet_01v8") * 1e3, color="grey", linestyle=":", label="Cox")
+    axes.set_xlabel("Vgb (V)")
+    axes.set_ylabel("C per area (fF/um2)")
+    axes.set_title(f"pfet_01v8 W = {DEVICE_W:g} um, L = {DEVICE_L:g} um, fits dashed")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
+    save(figure, "cv_pfet.png")
+
+    # CC1, schematic against extracted
+    figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
+    for index, corner in enumerate(corners):
+        for key, style in (("cc1_schematic", "-"), ("cc1_extracted", ":")):
+            sweep = sweeps[key, corner]
+            axes.plot(sweep.vgb, sweep.capacitance * 1e12, style, color=colour(corner, index),
+                      label=f"{key.split('_')[1]} {corner}")
+            fit = fitted.get((key, corner))
+            if fit is not None and not isinstance(fit, str) and style == "-":
+                span = np.linspace(fit.v_low, fit.v_high, 50)
+                axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * 1e12, "k--", linewidth=1)
+    axes.set_xlabel("Vgb (V)")
+    axes.set_ylabel("C (pF)")
+    axes.set_title("CC1, schematic solid, extracted dotted, fit dashed")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
+    save(figure, "cv_cc1.png")
+
+    # SCDM against a single MOSCAP, figure 3 of the paper
+    figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
+    for index, corner in enumerate(corners):
+        scdm = sweeps["scdm_extracted", corner]
+        single = sweeps["cc1_extracted", corner]
+        axes.plot(scdm.moving, scdm.capacitance * 1e12, color=colour(corner, index), label=f"SCDM {corner}")
+        node_s = VOUT + single.vgb
+        inside = (node_s >= scdm.moving[0] - TOLERANCE) & (node_s <= scdm.moving[-1] + TOLERANCE)
+        axes.plot(node_s[inside], single.capacitance[inside] * 1e12, "--", color=colour(corner, index),
+                  label=f"CC1 {corner}")
+    axes.axvspan(*NODE_S, color="grey", alpha=0.12, label="node S range")
+    axes.set_xlabel(f"V(P), node S, with N at {VOUT:g} V (V)")
+    axes.set_ylabel("C (pF)")
+    axes.set_title("SCDM stack against a single MOSCAP, extracted")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
+    save(figure, "cv_scdm.png")
+
+    # output capacitor, figure 6 of the paper
+    figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
+    for index, corner in enumerate(corners):
+        for key, style in (("cout_schematic", "-"), ("cout_extracted", ":")):
+            sweep = sweeps[key, corner]
+            axes.plot(sweep.moving, sweep.capacitance * 1e12, style, color=colour(corner, index),
+                      label=f"{key.split('_')[1]} {corner}")
+    axes.axvline(VOUT, color="grey", linestyle=":")
+    axes.set_xlabel("V(TOP) with VSS at 0 V (V)")
+    axes.set_ylabel("C (pF)")
+    axes.set_title("Output capacitor unit, schematic solid, extracted dotted")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
+    save(figure, "cv_cout.png")
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def characterise(corners=CORNERS, reports=REPORTS, runs=RUNS, extracted=EXTRACTED, workers=None):
+    """Runs every sweep, then writes cv.md and the plots, all renamed at the end.
+
+    Returns the report path and the fits that were refused.
+    """
+    corners = list(dict.fromkeys(corners))
+    sweeps = sweep_all(list(subjects()), corners, runs, extracted, workers)
+    fitted = fits(sweeps)
+    text = report(sweeps, fitted, corners, run_name(corners))
+
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    written = {}
+    try:
+        plots(sweeps, fitted, corners, reports, written)
+        temporary = reports / ".cv.md.tmp"
+        temporary.write_text(text)
+        written[temporary] = reports / "cv.md"
+    except BaseException:
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise
+    for temporary, final in written.items():
+        os.replace(temporary, final)
+    return reports / "cv.md", refusals(fitted)
+
+
+def command(arguments):
+    path, refused = characterise(arguments.corners, arguments.reports, arguments.runs, arguments.extracted,
+                                 arguments.workers)
+    for reason in refused:
+        print(f"kensize cv: {reason}", file=sys.stderr)
+    print(f"kensize cv: wrote {path}")
+
+
+def add_command(commands):
+    parser = commands.add_parser("cv", help="C-V sweeps of the MOS capacitors in ngspice",
+                                 description="C-V sweeps of the MOS capacitors in ngspice, with reports/cv.md.")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), metavar="CORNER")
+    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    parser.add_argument("--reports", type=Path, default=REPORTS, help="folder of cv.md and the plots")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="folder of the extracted netlists")
+    parser.set_defaults(handler=command)
