@@ -5,12 +5,11 @@
 import argparse
 import sys
 
-from kensize import KensizeError, __version__
-from kensize import loop
+from kensize import KensizeError, __version__, cv, loop
 
 # Each command module gives add_command(commands), which adds its subparser
 # with a handler(arguments) default.
-COMMANDS = (loop,)
+COMMANDS = (loop, cv)
 
 
 def build_parser():
