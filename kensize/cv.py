@@ -300,7 +300,7 @@ def oxide_capacitance(device, root=None):
 def fits(sweeps, keys=("pfet", "cc1_schematic", "cc1_extracted")):
     """Depletion fits, {(key, corner): DepletionFit}, or the reason where the fit refused."""
     try:
-        from kensize.moscap import fit_depletion
+        from kensize.moscap import ResidualTooLarge, fit_depletion
     except ImportError as error:
         raise KensizeError(f"the depletion fit needs kensize.moscap ({error})") from None
 
@@ -309,14 +309,23 @@ def fits(sweeps, keys=("pfet", "cc1_schematic", "cc1_extracted")):
         if key in keys:
             try:
                 found[key, corner] = fit_depletion(sweep.vgb, sweep.capacitance)
+            except ResidualTooLarge as error:
+                found[key, corner] = Refused(str(error), error.fit)
             except KensizeError as error:
-                found[key, corner] = str(error)
+                found[key, corner] = Refused(str(error), None)
     return found
 
 
+@dataclasses.dataclass(frozen=True)
+class Refused:
+    """A fit that missed a limit, with its best figures where there are any."""
+    reason: str
+    best:   object
+
+
 def refusals(fitted):
-    return [f"depletion fit of {key} at {corner} refused: {fit}"
-            for (key, corner), fit in fitted.items() if isinstance(fit, str)]
+    return [f"depletion fit of {key} at {corner} refused: {fit.reason}"
+            for (key, corner), fit in fitted.items() if isinstance(fit, Refused)]
 
 
 # ----------------------------------------------------------------------------
@@ -353,11 +362,15 @@ def fit_rows(fitted, corners):
     for key in ("pfet", "cc1_schematic", "cc1_extracted"):
         for corner in corners:
             fit = fitted[key, corner]
-            if isinstance(fit, str):
-                rows.append([f"`{key}`", corner, *["refused"] * 7])
-                continue
+            residual_note = ""
+            if isinstance(fit, Refused):
+                if fit.best is None:
+                    rows.append([f"`{key}`", corner, *["refused"] * 7])
+                    continue
+                fit, residual_note = fit.best, " (over limit)"
             rows.append([f"`{key}`", corner, f"{fit.a * 1e12:.4f}", f"{fit.b:.4f}", f"{fit.c * 1e12:.4f}",
-                         f"{fit.v_low:.3f}", f"{fit.v_high:.3f}", f"{fit.residual * 100:.2f}", f"{fit.points}"])
+                         f"{fit.v_low:.3f}", f"{fit.v_high:.3f}", f"{fit.residual * 100:.2f}{residual_note}",
+                         f"{fit.points}"])
     return rows
 
 
@@ -433,7 +446,8 @@ def report(sweeps, fitted, corners, name):
     ]
     refused = refusals(fitted)
     if refused:
-        lines += ["The fit refused the sweeps listed below, so they have no parabola.", ""]
+        lines += ["The fits listed below missed a limit of the fit. Where the residual alone is over its limit, "
+                  "the table above gives the parabola as the best figure, marked over limit.", ""]
         lines += [f"- {reason}" for reason in refused] + [""]
 
     rows = []
@@ -526,7 +540,7 @@ def plot_fits(axes, sweeps, fitted, key, corners, scale, label):
         sweep = sweeps[key, corner]
         axes.plot(sweep.vgb, sweep.capacitance * scale, color=colour(corner, index), label=f"{label} {corner}")
         fit = fitted.get((key, corner))
-        if fit is not None and not isinstance(fit, str):
+        if fit is not None and not isinstance(fit, Refused):
             span = np.linspace(fit.v_low, fit.v_high, 50)
             axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * scale, "k--", linewidth=1)
 
@@ -565,7 +579,7 @@ def plots(sweeps, fitted, corners, folder, written):
             axes.plot(sweep.vgb, sweep.capacitance * 1e12, style, color=colour(corner, index),
                       label=f"{key.split('_')[1]} {corner}")
             fit = fitted.get((key, corner))
-            if fit is not None and not isinstance(fit, str) and style == "-":
+            if fit is not None and not isinstance(fit, Refused) and style == "-":
                 span = np.linspace(fit.v_low, fit.v_high, 50)
                 axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * 1e12, "k--", linewidth=1)
     axes.set_xlabel("Vgb (V)")

@@ -42,6 +42,14 @@ class DepletionFit:
     points:   int
 
 
+class ResidualTooLarge(KensizeError):
+    """A depletion fit whose residual is over the limit, kept as the best figure."""
+
+    def __init__(self, message, fit):
+        super().__init__(message)
+        self.fit = fit
+
+
 @dataclass(frozen=True)
 class DepletionCheck:
     """CC1 bias against the depletion region of a fit, one entry per load.
@@ -269,12 +277,12 @@ def fit_depletion(vgb, capacitance, *, max_residual=MAX_RESIDUAL, min_points=MIN
 
     fitted = a * (voltages + b) ** 2 + c
     residual = float(np.sqrt(np.mean(((fitted - values) / values) ** 2)))
+    fit = DepletionFit(a=a, b=b, c=c, v_low=v_low, v_high=v_high, residual=residual,
+                       points=int(voltages.size))
     if residual > limit:
-        raise KensizeError(f"depletion fit residual {residual:.6g} exceeds max_residual {float(limit):.6g} "
-                           f"over {v_low:.4g} V to {v_high:.4g} V")
-
-    return DepletionFit(a=a, b=b, c=c, v_low=v_low, v_high=v_high, residual=residual,
-                        points=int(voltages.size))
+        raise ResidualTooLarge(f"depletion fit residual {residual:.6g} exceeds max_residual {float(limit):.6g} "
+                               f"over {v_low:.4g} V to {v_high:.4g} V", fit)
+    return fit
 
 
 def cc1_capacitance(fit, vgb):

@@ -277,4 +277,26 @@ def test_failed_sweep_leaves_the_report_untouched(tmp_path):
                                        "about 7% RMS, above the 5% that fit_depletion accepts")
 def test_depletion_parabola_holds_at_ss_cold(tmp_path):
     sweeps = cv.sweep_all(["pfet"], ["ss_cold"], tmp_path, workers=1)
-    assert not isinstance(cv.fits(sweeps)["pfet", "ss_cold"], str)
+    assert not isinstance(cv.fits(sweeps)["pfet", "ss_cold"], cv.Refused)
+
+
+def test_fit_over_its_residual_limit_is_reported_with_its_figures():
+    from kensize.moscap import DepletionFit
+
+    good = DepletionFit(a=3.0e-12, b=0.45, c=0.8e-12, v_low=-0.95, v_high=0.1, residual=0.02, points=42)
+    over = DepletionFit(a=3.1e-12, b=0.40, c=0.7e-12, v_low=-1.0, v_high=0.0, residual=0.069, points=42)
+    fitted = {
+        ("pfet", "tt"): good,
+        ("pfet", "ss_cold"): cv.Refused("depletion fit residual 0.069 exceeds max_residual 0.05", over),
+        ("pfet", "ff_hot"): cv.Refused("no depletion region", None),
+    }
+    for key in ("cc1_schematic", "cc1_extracted"):
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            fitted[key, corner] = good
+    rows = {(row[0], row[1]): row for row in cv.fit_rows(fitted, ["tt", "ss_cold", "ff_hot"])}
+    assert rows["`pfet`", "tt"][7] == "2.00"
+    assert rows["`pfet`", "ss_cold"][2:5] == ["3.1000", "0.4000", "0.7000"]
+    assert rows["`pfet`", "ss_cold"][7] == "6.90 (over limit)"
+    assert rows["`pfet`", "ff_hot"][2:] == ["refused"] * 7
+    assert [line.split(" refused: ")[0] for line in cv.refusals(fitted)] == [
+        "depletion fit of pfet at ss_cold", "depletion fit of pfet at ff_hot"]

@@ -228,6 +228,15 @@ def test_residual_limit():
     assert f"{residual:.6g}" in message and f"{residual * 0.999:.6g}" in message
 
 
+def test_residual_over_limit_keeps_the_best_fit():
+    vgb, capacitance = pfet_table()
+    best = fit_depletion(vgb, capacitance, max_residual=1.0)
+    with pytest.raises(moscap.ResidualTooLarge) as raised:
+        fit_depletion(vgb, capacitance, max_residual=best.residual * 0.999)
+    assert raised.value.fit == best
+    assert isinstance(raised.value, KensizeError)
+
+
 @pytest.mark.parametrize("limit", [0.0, -0.05, float("nan"), "5%", [0.05]])
 def test_max_residual_argument(limit):
     vgb, capacitance = pfet_table()
