@@ -10,7 +10,7 @@ The four central cells are drawn and clean in DRC, LVS and extraction. The loop 
 
 ## 2. Cells
 
-Every cell is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators. Every size is read from `layout/params.tcl`, which the sizer will write later. Each cell has a SPICE schematic in `netlist/`, written apart from the layout, with the same ports labelled on metal in the top cell. The cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run signoff/ldo.toml` made by `.ci/run` on a clean clone of commit ac56776 on 2026-12-24.
+Every cell is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators. Every size is read from `layout/params.tcl`, which the sizer will write later. Each cell has a SPICE schematic in `netlist/`, written apart from the layout, with the same ports labelled on metal in the top cell. The cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run signoff/ldo.toml` made by `.ci/run` on a clean clone of commit cf74fe2 on 2026-12-24.
 
 | Cell | Ports | Devices | Area (um2) |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The status of each check in the CI run named in section 2 is given in the table 
 
 `signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `docs/design-review.md` lists the findings of the plan reviews with the test or run that covers each.
 
-`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit ac56776 took 35 s of wall time, with an empty HOME.
+`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit cf74fe2 took 73 s of wall time with an empty HOME, of which about 40 s went to installing the pinned Python packages.
 
 ## 5. Sizing tool
 
