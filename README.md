@@ -79,7 +79,7 @@ The status of each check in the CI run named in section 2 is given in the table 
 
 `signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `docs/design-review.md` lists the findings of the plan reviews with the test or run that covers each.
 
-`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit cf74fe2 took 73 s of wall time with an empty HOME, of which about 40 s went to installing the pinned Python packages.
+`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit cf74fe2 took 73 s of wall time with an empty HOME.
 
 ## 5. Sizing tool
 
