@@ -535,14 +535,17 @@ def colour(corner, index):
     return STYLES.get(corner, f"C{index}")
 
 
+def parabola(axes, fit, scale):
+    if fit is not None and not isinstance(fit, Refused):
+        span = np.linspace(fit.v_low, fit.v_high, 50)
+        axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * scale, "k--", linewidth=1)
+
+
 def plot_fits(axes, sweeps, fitted, key, corners, scale, label):
     for index, corner in enumerate(corners):
         sweep = sweeps[key, corner]
         axes.plot(sweep.vgb, sweep.capacitance * scale, color=colour(corner, index), label=f"{label} {corner}")
-        fit = fitted.get((key, corner))
-        if fit is not None and not isinstance(fit, Refused):
-            span = np.linspace(fit.v_low, fit.v_high, 50)
-            axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * scale, "k--", linewidth=1)
+        parabola(axes, fitted.get((key, corner)), scale)
 
 
 def plots(sweeps, fitted, corners, folder, written):
@@ -552,7 +555,12 @@ def plots(sweeps, fitted, corners, folder, written):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    def save(figure, name):
+    def save(figure, axes, xlabel, ylabel, title, name):
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        axes.set_title(title)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
         temporary = Path(folder) / f".{name}.tmp.png"
         written[temporary] = Path(folder) / name
         figure.tight_layout()
@@ -564,12 +572,8 @@ def plots(sweeps, fitted, corners, folder, written):
     area = DEVICE_W * DEVICE_L
     plot_fits(axes, sweeps, fitted, "pfet", corners, 1e15 / area, "pfet")
     axes.axhline(oxide_capacitance("pfet_01v8") * 1e3, color="grey", linestyle=":", label="Cox")
-    axes.set_xlabel("Vgb (V)")
-    axes.set_ylabel("C per area (fF/um2)")
-    axes.set_title(f"pfet_01v8 W = {DEVICE_W:g} um, L = {DEVICE_L:g} um, fits dashed")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
-    save(figure, "cv_pfet.png")
+    save(figure, axes, "Vgb (V)", "C per area (fF/um2)",
+         f"pfet_01v8 W = {DEVICE_W:g} um, L = {DEVICE_L:g} um, fits dashed", "cv_pfet.png")
 
     # CC1, schematic against extracted
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
@@ -578,16 +582,10 @@ def plots(sweeps, fitted, corners, folder, written):
             sweep = sweeps[key, corner]
             axes.plot(sweep.vgb, sweep.capacitance * 1e12, style, color=colour(corner, index),
                       label=f"{key.split('_')[1]} {corner}")
-            fit = fitted.get((key, corner))
-            if fit is not None and not isinstance(fit, Refused) and style == "-":
-                span = np.linspace(fit.v_low, fit.v_high, 50)
-                axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * 1e12, "k--", linewidth=1)
-    axes.set_xlabel("Vgb (V)")
-    axes.set_ylabel("C (pF)")
-    axes.set_title("CC1, schematic solid, extracted dotted, fit dashed")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
-    save(figure, "cv_cc1.png")
+            if style == "-":
+                parabola(axes, fitted.get((key, corner)), 1e12)
+    save(figure, axes, "Vgb (V)", "C (pF)",
+         "CC1, schematic solid, extracted dotted, fit dashed", "cv_cc1.png")
 
     # SCDM against a single MOSCAP, figure 3 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
@@ -600,12 +598,8 @@ def plots(sweeps, fitted, corners, folder, written):
         axes.plot(node_s[inside], single.capacitance[inside] * 1e12, "--", color=colour(corner, index),
                   label=f"CC1 {corner}")
     axes.axvspan(*NODE_S, color="grey", alpha=0.12, label="node S range")
-    axes.set_xlabel(f"V(P), node S, with N at {VOUT:g} V (V)")
-    axes.set_ylabel("C (pF)")
-    axes.set_title("SCDM stack against a single MOSCAP, extracted")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
-    save(figure, "cv_scdm.png")
+    save(figure, axes, f"V(P), node S, with N at {VOUT:g} V (V)", "C (pF)",
+         "SCDM stack against a single MOSCAP, extracted", "cv_scdm.png")
 
     # output capacitor, figure 6 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
@@ -615,12 +609,8 @@ def plots(sweeps, fitted, corners, folder, written):
             axes.plot(sweep.moving, sweep.capacitance * 1e12, style, color=colour(corner, index),
                       label=f"{key.split('_')[1]} {corner}")
     axes.axvline(VOUT, color="grey", linestyle=":")
-    axes.set_xlabel("V(TOP) with VSS at 0 V (V)")
-    axes.set_ylabel("C (pF)")
-    axes.set_title("Output capacitor unit, schematic solid, extracted dotted")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
-    save(figure, "cv_cout.png")
+    save(figure, axes, "V(TOP) with VSS at 0 V (V)", "C (pF)",
+         "Output capacitor unit, schematic solid, extracted dotted", "cv_cout.png")
 
 
 # ----------------------------------------------------------------------------
