@@ -548,6 +548,17 @@ def plot_fits(axes, sweeps, fitted, key, corners, scale, label):
         parabola(axes, fitted.get((key, corner)), scale)
 
 
+def plot_views(axes, sweeps, fitted, cell, corners, along):
+    """Schematic solid with its fit dashed, extracted dotted, against vgb or moving."""
+    for index, corner in enumerate(corners):
+        for view, style in (("schematic", "-"), ("extracted", ":")):
+            sweep = sweeps[f"{cell}_{view}", corner]
+            axes.plot(getattr(sweep, along), sweep.capacitance * 1e12, style, color=colour(corner, index),
+                      label=f"{view} {corner}")
+            if view == "schematic":
+                parabola(axes, fitted.get((f"{cell}_{view}", corner)), 1e12)
+
+
 def plots(sweeps, fitted, corners, folder, written):
     """Writes the PNG plots under temporary names, noted in written as {temporary: final}."""
     import matplotlib
@@ -577,13 +588,7 @@ def plots(sweeps, fitted, corners, folder, written):
 
     # CC1, schematic against extracted
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
-    for index, corner in enumerate(corners):
-        for key, style in (("cc1_schematic", "-"), ("cc1_extracted", ":")):
-            sweep = sweeps[key, corner]
-            axes.plot(sweep.vgb, sweep.capacitance * 1e12, style, color=colour(corner, index),
-                      label=f"{key.split('_')[1]} {corner}")
-            if style == "-":
-                parabola(axes, fitted.get((key, corner)), 1e12)
+    plot_views(axes, sweeps, fitted, "cc1", corners, "vgb")
     save(figure, axes, "Vgb (V)", "C (pF)",
          "CC1, schematic solid, extracted dotted, fit dashed", "cv_cc1.png")
 
@@ -603,11 +608,7 @@ def plots(sweeps, fitted, corners, folder, written):
 
     # output capacitor, figure 6 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
-    for index, corner in enumerate(corners):
-        for key, style in (("cout_schematic", "-"), ("cout_extracted", ":")):
-            sweep = sweeps[key, corner]
-            axes.plot(sweep.moving, sweep.capacitance * 1e12, style, color=colour(corner, index),
-                      label=f"{key.split('_')[1]} {corner}")
+    plot_views(axes, sweeps, fitted, "cout", corners, "moving")
     axes.axvline(VOUT, color="grey", linestyle=":")
     save(figure, axes, "V(TOP) with VSS at 0 V (V)", "C (pF)",
          "Output capacitor unit, schematic solid, extracted dotted", "cv_cout.png")
