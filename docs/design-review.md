@@ -32,5 +32,5 @@ A second reading of the plan and the specification found the three cases below. 
 The hand checks behind each case are summarised below.
 
 - C1. With the pass device off and only the divider (5 uA) on 100 pF, an output 100 mV high takes 2 us to fall. Node S, driven to VDD, must fall about 0.5 V on 15 pF at 35 uA before the pass device conducts, which takes 214 ns. A 100 ns edge to 10 mA draws the 130 pC held on C_L (1.3 V on 100 pF) within 51 ns, so the output can collapse before the loop acts.
-- C2. In a two-pole loop that has exactly 45 degrees with its output pole at the unity-gain frequency, a load of 100 pF more leaves 33.0 degrees and 400 pF more leaves 21.3 degrees, with the crossover allowed to move.
+- C2. In a two-pole loop that has exactly 45 degrees with its output pole at the unity-gain frequency, the DC gain times the dominant pole is the square root of 2 times that output pole. Dividing the output pole by 2 (100 pF more) or by 5 (400 pF more) and solving |T| = 1 again leaves 33.0 and 21.3 degrees, with the crossover allowed to move.
 - C3. A no-load cycle between 1.175 and 1.225 V lies inside the 1.164 to 1.236 V band of the start-up rows, so both rows pass while the loop oscillates.
