@@ -4,8 +4,11 @@
 
 import dataclasses
 import math
+import numbers
 import os
 import re
+import resource
+import signal
 import subprocess
 import threading
 import tomllib
@@ -21,6 +24,9 @@ LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 
 DECK = "deck.spice"
 LOG  = "ngspice.log"
+
+# CPU time of one run, far above the few CPU-seconds of the longest C-V deck.
+CPU_SECONDS = 300
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
@@ -253,9 +259,48 @@ def printed_values(log, folder):
     return values
 
 
-def run(deck, folder):
+def cpu_bound(cpu_seconds):
+    if isinstance(cpu_seconds, bool) or not isinstance(cpu_seconds, numbers.Integral) or cpu_seconds < 1:
+        raise KensizeError(f"cpu_seconds must be a whole number of at least 1, not {cpu_seconds!r}")
+    return int(cpu_seconds)
+
+
+def wait_bounded(process, folder, cpu_seconds):
+    """Caps the CPU time of a started run, waits for it and returns its exit status and CPU-seconds used."""
+    # The cap is set from the parent, because preexec_fn is unsafe while the
+    # threads of run_many are running. CPU time counts from the child's start,
+    # so the few microseconds before the cap lands are still charged.
+    try:
+        resource.prlimit(process.pid, resource.RLIMIT_CORE, (0, 0))
+        resource.prlimit(process.pid, resource.RLIMIT_CPU, (cpu_seconds, cpu_seconds + 1))
+    except ProcessLookupError:
+        pass
+    except OSError as error:
+        process.kill()
+        process.wait()
+        raise SimulationError(f"ngspice run in {folder}: cannot cap its CPU time: {error.strerror}") from None
+
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def exit_problem(status, used, cpu_seconds):
+    if status >= 0:
+        return f"ngspice exited with status {status}"
+    try:
+        name = signal.Signals(-status).name
+    except ValueError:
+        name = f"signal {-status}"
+    if status == -signal.SIGXCPU or (status == -signal.SIGKILL and used >= cpu_seconds):
+        return f"ngspice ran past its CPU-time bound of {cpu_seconds} s and was stopped by {name} after {used:.1f} s"
+    return f"ngspice was stopped by {name}"
+
+
+def run(deck, folder, cpu_seconds=CPU_SECONDS):
     """Runs a deck in its own folder and returns its raw vectors and printed values."""
     folder = Path(folder)
+    cpu_seconds = cpu_bound(cpu_seconds)
     if not THREADS.search("\n".join(CONTROL.findall(deck))):
         raise KensizeError(f"deck for {folder} must set num_threads=1 in its control block")
     names = raw_files(deck)
@@ -273,15 +318,16 @@ def run(deck, folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
         with open(folder / LOG, "w") as log:
-            status = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT, env=environment).returncode
+            process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=log, stderr=subprocess.STDOUT, env=environment)
     except FileNotFoundError:
         raise SimulationError(f"ngspice run in {folder}: ngspice is not on the PATH") from None
+    status, used = wait_bounded(process, folder, cpu_seconds)
     log = (folder / LOG).read_text(errors="replace")
 
     # failures
     if status != 0:
-        fail(folder, f"ngspice exited with status {status}", log)
+        fail(folder, exit_problem(status, used, cpu_seconds), log)
     if error_lines(log):
         fail(folder, "ngspice reported an error", log)
     values = printed_values(log, folder)
@@ -315,8 +361,9 @@ def default_workers(count):
     return max(1, min(cores, count))
 
 
-def run_many(jobs, workers=None):
+def run_many(jobs, workers=None, cpu_seconds=CPU_SECONDS):
     """Runs (deck, folder) jobs in parallel and returns their results in job order."""
+    cpu_seconds = cpu_bound(cpu_seconds)
     jobs = [(deck, Path(folder)) for deck, folder in jobs]
     folders = [folder.resolve() for _, folder in jobs]
     shared = sorted({str(folder) for folder in folders if folders.count(folder) > 1})
@@ -335,7 +382,7 @@ def run_many(jobs, workers=None):
     def one(index):
         deck, folder = jobs[index]
         try:
-            results[index] = run(deck, folder)
+            results[index] = run(deck, folder, cpu_seconds)
         except KensizeError as error:
             with lock:
                 failures.append((index, str(error)))

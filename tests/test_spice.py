@@ -2,6 +2,7 @@
 # test_spice.py  Tests of the ngspice runner and corner headers
 # ============================================================================
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -69,7 +70,7 @@ def test_specification_without_corners_fails(tmp_path):
 # Model header
 # ----------------------------------------------------------------------------
 
-def test_header_at_ff_hot_matches_signoff(monkeypatch):
+def test_ff_hot_header_includes_the_kit_files_in_order(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     lines = spice.model_header(spice.corner("ff_hot")).splitlines()
     expected = [
@@ -116,7 +117,7 @@ def test_one_missing_pdk_file_is_named(tmp_path):
         spice.model_files(spice.corner("ss_cold"), tmp_path)
 
 
-def test_unpaired_passive_corner_has_no_rescap_file():
+def test_unpaired_passive_corner_fails_naming_its_rescap_file():
     corner = spice.Corner("nokit_mix", "tt", 1.8, 27.0, "nom", "high")
     with pytest.raises(KensizeError, match="res_typical__cap_high.spice"):
         spice.model_files(corner)
@@ -206,6 +207,78 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="ngspice is not on the PATH"):
         spice.run(case("divider.spice"), tmp_path / "no_ngspice")
+
+
+def test_deck_reading_standard_input_gets_none(tmp_path):
+    reader, writer = os.pipe()
+    os.write(writer, b"R3 b 0 1k\n")
+    os.close(writer)
+    saved = os.dup(0)
+    os.dup2(reader, 0)
+    try:
+        result = spice.run(case("reads_stdin.spice"), tmp_path / "stdin")
+    finally:
+        os.dup2(saved, 0)
+        os.close(saved)
+        os.close(reader)
+    assert result.values == {"ratio": pytest.approx(0.5)}
+
+
+# ----------------------------------------------------------------------------
+# CPU-time bound
+# ----------------------------------------------------------------------------
+
+def test_endless_deck_fails_at_its_cpu_bound(tmp_path):
+    folder = tmp_path / "endless"
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.run(case("endless_loop.spice"), folder, cpu_seconds=1)
+    message = str(caught.value)
+    assert str(folder) in message
+    assert "ran past its CPU-time bound of 1 s and was stopped by SIGXCPU" in message
+    assert "exited with status" not in message
+
+
+def test_run_that_ignores_sigxcpu_is_killed_at_the_bound(tmp_path, monkeypatch):
+    stand_in = tmp_path / "bin"
+    stand_in.mkdir()
+    (stand_in / "ngspice").symlink_to(CASES / "ngspice_ignores_xcpu.sh")
+    monkeypatch.setenv("PATH", f"{stand_in}:/usr/bin:/bin")
+    with pytest.raises(spice.SimulationError, match="(?s)CPU-time bound of 1 s and was stopped by SIGKILL.*spinning"):
+        spice.run(case("divider.spice"), tmp_path / "stubborn", cpu_seconds=1)
+
+
+def test_ordinary_deck_passes_at_the_smallest_cpu_bound(tmp_path):
+    result = spice.run(case("divider.spice"), tmp_path / "divider", cpu_seconds=1)
+    assert result.values == {"ratio": pytest.approx(0.25)}
+
+
+def test_run_many_bounds_each_run(tmp_path):
+    jobs = [(case("endless_loop.spice"), tmp_path / "endless"), (case("divider.spice"), tmp_path / "divider")]
+    with pytest.raises(spice.RunsFailed) as caught:
+        spice.run_many(jobs, workers=2, cpu_seconds=1)
+    assert [index for index, _ in caught.value.failures] == [0]
+    assert "CPU-time bound of 1 s" in caught.value.failures[0][1]
+    assert caught.value.results[1].values["ratio"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("cpu_seconds", [0, -5, 2.5, float("nan"), "300", None, True])
+def test_garbled_cpu_bound_is_refused(tmp_path, cpu_seconds):
+    with pytest.raises(KensizeError, match="cpu_seconds must be a whole number of at least 1"):
+        spice.run(case("divider.spice"), tmp_path / "one", cpu_seconds=cpu_seconds)
+    with pytest.raises(KensizeError, match="cpu_seconds must be a whole number of at least 1"):
+        spice.run_many([(case("divider.spice"), tmp_path / "many")], cpu_seconds=cpu_seconds)
+    assert not (tmp_path / "one").exists() and not (tmp_path / "many").exists()
+
+
+@pytest.mark.parametrize("status, used, problem", [
+    (-9, 1.0, "ngspice ran past its CPU-time bound of 1 s and was stopped by SIGKILL after 1.0 s"),
+    (-9, 0.2, "ngspice was stopped by SIGKILL"),
+    (-11, 1.5, "ngspice was stopped by SIGSEGV"),
+    (-40, 1.5, "ngspice was stopped by signal 40"),
+    (1, 1.5, "ngspice exited with status 1"),
+])
+def test_killed_run_is_blamed_on_the_bound_only_when_it_used_the_bound(status, used, problem):
+    assert spice.exit_problem(status, used, 1) == problem
 
 
 # ----------------------------------------------------------------------------
