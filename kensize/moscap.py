@@ -23,6 +23,8 @@ MIN_POINTS             = 5
 FEWEST_POINTS          = 4       # smallest min_points accepted
 MAX_CAPACITANCE        = 1e-6    # F, catches fF or pF
 MAX_VGB                = 10.0    # V, catches mV
+SPAN_TOLERANCE         = 1e-6    # V, on the span ends
+MIN_BOW                = 1e-6    # curvature over a span, of C at its centre
 DEFAULT_LOADS          = np.linspace(0.0, 10e-3, 101)    # A
 
 
@@ -42,8 +44,32 @@ class DepletionFit:
     points:   int
 
 
+@dataclass(frozen=True)
+class SpanFit:
+    """C = a (Vgb + b)^2 + c over a given span [v_low, v_high] of Vgb.
+
+    Units as DepletionFit. The vertex -b may lie anywhere, and a may be
+    negative where the span reaches the knee of a plateau.
+    """
+    a:        float
+    b:        float
+    c:        float
+    v_low:    float
+    v_high:   float
+    residual: float
+    points:   int
+
+
+@dataclass(frozen=True)
+class SquareLaw:
+    """|V_Tp| in V and mu_p Cox in A/V^2 of one device, from its I-V."""
+    vtp:    float
+    mu_cox: float
+    vsg:    float    # where sqrt(I) rises fastest (V)
+
+
 class ResidualTooLarge(KensizeError):
-    """A depletion fit whose residual is over the limit, kept as the best figure."""
+    """A fit whose residual is over the limit, kept as the best figure."""
 
     def __init__(self, message, fit):
         super().__init__(message)
@@ -113,9 +139,10 @@ def _scalar_or_array(array):
     return float(array) if array.ndim == 0 else array
 
 
-def _fit(fit):
-    if not isinstance(fit, DepletionFit):
-        raise KensizeError(f"expected a DepletionFit, got {type(fit).__name__}")
+def _fit(fit, kinds=(DepletionFit,)):
+    if not isinstance(fit, kinds):
+        names = " or ".join(kind.__name__ for kind in kinds)
+        raise KensizeError(f"expected a {names}, got {type(fit).__name__}")
     return fit
 
 
@@ -181,6 +208,53 @@ def vgb_cc1(i_tail, i_load, mu_cox, w_over_l_i4, w_over_l_pass):
     w_over_l_pass = _quantity("w_over_l_pass", w_over_l_pass, positive=True)
     return _scalar_or_array(_overdrive(i_tail, mu_cox, w_over_l_i4)
                             - _overdrive(2.0 * i_load, mu_cox, w_over_l_pass))
+
+
+def vgb_own_thresholds(vdd, i_tail, i_load, vtp_i4, vtp_pass, mu_cox_i4, mu_cox_pass, w_over_l_i4,
+                       w_over_l_pass):
+    """V_o2 - V_A in V, with its own |V_Tp| and mu_p Cox for Mi4 and for the pass device.
+
+    Equation (12) is the case of equal thresholds and equal mu_p Cox, where
+    VDD drops out. With unequal thresholds V_gb moves by |V_Tp,i4| - |V_Tp,P|.
+    """
+    return _scalar_or_array(np.asarray(v_o2(vdd, vtp_pass, i_load, mu_cox_pass, w_over_l_pass))
+                            - np.asarray(v_a(vdd, vtp_i4, i_tail, mu_cox_i4, w_over_l_i4)))
+
+
+def square_law(vsg, current, w_over_l):
+    """|V_Tp| and mu_p Cox of a device in saturation, from I against V_SG.
+
+    The tangent to sqrt(I) where it rises fastest crosses zero at |V_Tp|,
+    and its slope s gives mu_p Cox = 2 s^2 / (W/L).
+    """
+    vsg = _numbers("vsg", vsg)
+    current = _numbers("current", current)
+    w_over_l = _quantity("w_over_l", w_over_l, positive=True)
+    if vsg.ndim != 1 or current.ndim != 1 or vsg.size != current.size:
+        raise KensizeError(f"vsg and current must be one-dimensional and of one length, "
+                           f"got {vsg.shape} and {current.shape}")
+    if vsg.size < 5:
+        raise KensizeError(f"an I-V curve needs at least 5 points, got {vsg.size}")
+    if np.any(np.diff(vsg) <= 0):
+        raise KensizeError("vsg must rise strictly")
+    if np.any(current < 0):
+        raise KensizeError(f"current must not be negative, got {current[current < 0][0]:g} A")
+    if w_over_l.ndim != 0:
+        raise KensizeError("w_over_l must be one number")
+
+    root = np.sqrt(current)
+    slope = np.gradient(root, vsg)
+    steepest = int(np.argmax(slope))
+    if not slope[steepest] > 0:
+        raise KensizeError("the current does not rise with vsg")
+
+    # A maximum on the last point means sqrt(I) was still steepening when
+    # the sweep stopped, so the tangent would be taken too early.
+    if steepest == vsg.size - 1:
+        raise KensizeError(f"sqrt(I) still steepens at the sweep end (V_SG = {vsg[-1]:g} V), sweep further")
+    vtp = float(vsg[steepest] - root[steepest] / slope[steepest])
+    mu_cox = float(2.0 * slope[steepest] ** 2 / w_over_l)
+    return SquareLaw(vtp=vtp, mu_cox=mu_cox, vsg=float(vsg[steepest]))
 
 
 # ----------------------------------------------------------------------------
@@ -285,13 +359,72 @@ def fit_depletion(vgb, capacitance, *, max_residual=MAX_RESIDUAL, min_points=MIN
     return fit
 
 
+# ----------------------------------------------------------------------------
+# Fit over a given span
+# ----------------------------------------------------------------------------
+
+def fit_span(vgb, capacitance, v_low, v_high, *, max_residual=MAX_RESIDUAL, min_points=MIN_POINTS):
+    """Fit C = a (Vgb + b)^2 + c over the sweep points from v_low to v_high.
+
+    The span is the range of Vgb that a capacitor sees in use, which may lie
+    on one wall of the valley, so the vertex is not required inside it.
+    """
+    if isinstance(min_points, bool) or not isinstance(min_points, (int, np.integer)):
+        raise KensizeError(f"min_points must be an integer, got {min_points!r}")
+    if min_points < FEWEST_POINTS:
+        raise KensizeError(f"min_points must be at least {FEWEST_POINTS}, so the residual has a degree "
+                           f"of freedom, got {min_points}")
+    limit = _numbers("max_residual", max_residual)
+    if limit.ndim != 0 or limit <= 0:
+        raise KensizeError(f"max_residual must be one positive number, got {max_residual!r}")
+    vgb, capacitance = _curve(vgb, capacitance)
+    low = _numbers("v_low", v_low)
+    high = _numbers("v_high", v_high)
+    if low.ndim != 0 or high.ndim != 0:
+        raise KensizeError("v_low and v_high must be single numbers")
+    low, high = float(low), float(high)
+    if not low < high:
+        raise KensizeError(f"the span must rise, got {low:g} V to {high:g} V")
+    if low < vgb[0] - SPAN_TOLERANCE or high > vgb[-1] + SPAN_TOLERANCE:
+        raise KensizeError(f"the span {low:.4g} V to {high:.4g} V reaches outside the sweep "
+                           f"{vgb[0]:g} V to {vgb[-1]:g} V")
+
+    inside = (vgb >= low - SPAN_TOLERANCE) & (vgb <= high + SPAN_TOLERANCE)
+    voltages = vgb[inside]
+    values = capacitance[inside]
+    if voltages.size < min_points:
+        raise KensizeError(f"only {voltages.size} points lie in the span {low:.4g} V to {high:.4g} V, "
+                           f"at least {min_points} needed")
+
+    # A straight line has no vertex, and a nearly straight one puts it so far
+    # out that c loses its digits to the cancellation.
+    centre = float(np.mean(voltages))
+    square, linear, constant = np.polyfit(voltages - centre, values, 2)
+    bow = abs(square) * (0.5 * (voltages[-1] - voltages[0])) ** 2
+    if bow < MIN_BOW * abs(constant):
+        raise KensizeError(f"C is a straight line over {low:.4g} V to {high:.4g} V (it bows {bow / abs(constant):.2g} "
+                           f"of itself, under {MIN_BOW:g}), so a (Vgb + b)^2 + c has no usable vertex")
+    a = float(square)
+    b = float(linear / (2.0 * square) - centre)
+    c = float(constant - linear ** 2 / (4.0 * square))
+
+    fitted = a * (voltages + b) ** 2 + c
+    residual = float(np.sqrt(np.mean(((fitted - values) / values) ** 2)))
+    fit = SpanFit(a=a, b=b, c=c, v_low=low, v_high=high, residual=residual, points=int(voltages.size))
+    if residual > limit:
+        raise ResidualTooLarge(f"span fit residual {residual:.6g} exceeds max_residual {float(limit):.6g} "
+                               f"over {low:.4g} V to {high:.4g} V", fit)
+    return fit
+
+
 def cc1_capacitance(fit, vgb):
-    """C_C1 in F from a depletion fit. vgb must lie inside [v_low, v_high]."""
-    fit = _fit(fit)
+    """C_C1 in F from a depletion or span fit. vgb must lie inside [v_low, v_high]."""
+    fit = _fit(fit, (DepletionFit, SpanFit))
     vgb = _numbers("vgb", vgb)
     outside = vgb[(vgb < fit.v_low) | (vgb > fit.v_high)]
     if outside.size:
-        raise KensizeError(f"Vgb = {outside.flat[0]:.4g} V lies outside the depletion region "
+        where = "depletion region" if isinstance(fit, DepletionFit) else "fitted span"
+        raise KensizeError(f"Vgb = {outside.flat[0]:.4g} V lies outside the {where} "
                            f"{fit.v_low:.4g} V to {fit.v_high:.4g} V, where the fit does not hold")
     return _scalar_or_array(fit.a * (vgb + fit.b) ** 2 + fit.c)
 

@@ -11,8 +11,8 @@ from scipy.optimize import curve_fit
 
 from kensize import KensizeError
 from kensize import moscap
-from kensize.moscap import (DepletionFit, cc1_capacitance, depletion_check, fit_depletion,
-                            v_a, v_o2, vgb_cc1)
+from kensize.moscap import (DepletionFit, SpanFit, cc1_capacitance, depletion_check, fit_depletion, fit_span,
+                            square_law, v_a, v_o2, vgb_cc1, vgb_own_thresholds)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -124,6 +124,208 @@ def bias(function, **changes):
 def test_bias_rejects_bad_input(function, field, value, phrase):
     message = rejects(phrase, bias, function, **{field: value})
     assert message.startswith(field), message
+
+
+# ----------------------------------------------------------------------------
+# Own thresholds
+# ----------------------------------------------------------------------------
+
+def own(**changes):
+    arguments = dict(vdd=1.8, i_tail=10e-6, i_load=10e-3, vtp_i4=1.05, vtp_pass=0.9, mu_cox_i4=50e-6,
+                     mu_cox_pass=MU_COX, w_over_l_i4=20, w_over_l_pass=5000)
+    arguments.update(changes)
+    return vgb_own_thresholds(**arguments)
+
+
+def test_own_thresholds_against_hand_calculation():
+    # 2 x 10 mA / (100 uA/V2 x 5000) = 0.04, overdrive 0.2 V, V_o2 = 1.8 - 0.9 - 0.2 = 0.7 V
+    # 10 uA / (50 uA/V2 x 20) = 0.01, overdrive 0.1 V, V_A = 1.8 - 1.05 - 0.1 = 0.65 V
+    assert own() == pytest.approx(0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [1.6, 1.95])
+def test_equal_thresholds_give_equation_12(vdd):
+    loads = np.array([0.0, 5e-6, 1e-3, 10e-3])
+    vgb = own(vdd=vdd, i_load=loads, vtp_i4=0.8, vtp_pass=0.8, mu_cox_i4=MU_COX)
+    assert np.allclose(vgb, vgb_cc1(10e-6, loads, MU_COX, 20, 5000), rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("vtp_i4, vtp_pass, shift", [(1.0, 0.9, 0.1), (0.9, 1.0, -0.1)])
+def test_threshold_difference_moves_vgb_in_both_orders(vtp_i4, vtp_pass, shift):
+    printed = vgb_cc1(10e-6, 10e-3, MU_COX, 20, 5000)
+    assert own(vtp_i4=vtp_i4, vtp_pass=vtp_pass, mu_cox_i4=MU_COX) - printed == pytest.approx(shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("field, value, phrase", [
+    ("vtp_i4",      -0.1,         "vtp must not be negative"),
+    ("vtp_pass",    float("nan"), "vtp must be finite"),
+    ("mu_cox_i4",   0.0,          "mu_cox must be positive"),
+    ("i_load",      "10m",        "i_load must be numeric"),
+])
+def test_own_thresholds_reject_bad_input(field, value, phrase):
+    rejects(phrase, own, **{field: value})
+
+
+# ----------------------------------------------------------------------------
+# Square law
+# ----------------------------------------------------------------------------
+
+def built_device(vsg, vtp=0.9, mu_cox=60e-6, w_over_l=20, knee=0.4):
+    """sqrt(I) straight from vtp to vtp + knee, then rising at half the slope."""
+    slope = np.sqrt(mu_cox * w_over_l / 2)
+    over = np.clip(vsg - vtp, 0.0, None)
+    root = slope * np.where(over < knee, over, knee + 0.5 * (over - knee))
+    return root ** 2
+
+
+def test_square_law_recovers_a_built_device():
+    vsg = np.linspace(0.0, 1.8, 901)
+    law = square_law(vsg, built_device(vsg), 20)
+    assert law.vtp == pytest.approx(0.9, abs=1e-9)
+    assert law.mu_cox == pytest.approx(60e-6, rel=1e-9)
+    assert 0.9 < law.vsg < 1.3
+
+
+def test_square_law_takes_the_steepest_tangent():
+    # A subthreshold tail below vtp leaves the tangent on the straight part
+    vsg = np.linspace(0.0, 1.8, 901)
+    current = built_device(vsg) + 1e-9 * np.exp((vsg - 0.9) / 0.1)
+    law = square_law(vsg, current, 20)
+    assert law.vtp == pytest.approx(0.9, abs=2e-3)
+    assert law.mu_cox == pytest.approx(60e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("last, passes", [(0.99, True), (1.01, False)])
+def test_square_law_sweep_end_limit(last, passes):
+    # sqrt(I) steepens to the end, and its last step is a little under or
+    # over the step before it
+    vsg = np.linspace(0.0, 1.8, 181)
+    root = (vsg / 1.8) ** 3 * 1e-3
+    root[-1] = root[-2] + last * (root[-2] - root[-3])
+    if passes:
+        assert square_law(vsg, root ** 2, 20).vsg == vsg[-2]
+    else:
+        rejects("still steepens at the sweep end", square_law, vsg, root ** 2, 20)
+
+
+@pytest.mark.parametrize("vsg, current, phrase", [
+    ([0.0, 0.1, 0.2, 0.3, 0.4], [0.0, 1e-9, 4e-9, -9e-9, 1.6e-8], "current must not be negative"),
+    ([0.0, 0.1, 0.2, 0.2, 0.4], [0.0, 1e-9, 4e-9, 9e-9, 1.6e-8], "vsg must rise strictly"),
+    ([0.0, 0.1, 0.2, 0.3],      [0.0, 1e-9, 4e-9, 9e-9],         "at least 5 points"),
+    ([0.0, 0.1, 0.2, 0.3, 0.4], [0.0, 1e-9, 4e-9, 9e-9],         "of one length"),
+    ([0.0, 0.1, 0.2, 0.3, 0.4], [1e-6] * 5,                      "does not rise"),
+    ([0.0, 0.1, 0.2, 0.3, 0.4], [0.0, 1e-9, float("nan"), 9e-9, 1.6e-8], "current must be finite"),
+    ([0.0, 0.1, 0.2, 0.3, 0.4], ["0", "1n", "4n", "9n", "16n"], "current must be numeric"),
+])
+def test_square_law_rejects_bad_input(vsg, current, phrase):
+    rejects(phrase, square_law, vsg, current, 20)
+
+
+def test_square_law_needs_one_aspect_ratio():
+    vsg = np.linspace(0.0, 1.8, 181)
+    rejects("w_over_l must be positive", square_law, vsg, built_device(vsg), 0)
+    rejects("w_over_l must be one number", square_law, vsg, built_device(vsg), [20, 20])
+
+
+# ----------------------------------------------------------------------------
+# Fit over a given span
+# ----------------------------------------------------------------------------
+
+def test_span_fit_on_one_wall_recovers_the_parabola():
+    # The vertex at -0.45 V lies well below the span of -0.1 to 0.4 V
+    capacitance = C_BUILT + A_BUILT * (SWEEP + B_BUILT) ** 2
+    fit = fit_span(SWEEP, capacitance, -0.1, 0.4)
+    assert isinstance(fit, SpanFit)
+    assert (fit.a, fit.b, fit.c) == pytest.approx((A_BUILT, B_BUILT, C_BUILT), rel=1e-9)
+    assert (fit.v_low, fit.v_high) == (-0.1, 0.4)
+    assert fit.points == 21
+    assert fit.residual < 1e-12
+
+
+def test_span_fit_takes_a_concave_knee():
+    capacitance = 3e-12 - 0.3e-12 * (SWEEP - 0.6) ** 2
+    fit = fit_span(SWEEP, capacitance, -0.1, 0.4)
+    assert fit.a == pytest.approx(-0.3e-12, rel=1e-9)
+    assert -fit.b == pytest.approx(0.6, abs=1e-9)
+
+
+def test_span_fit_against_a_second_route():
+    vgb, capacitance = pfet_table()
+    fit = fit_span(vgb, capacitance, -1.2, 0.2, max_residual=1.0, min_points=4)
+    inside = (vgb >= -1.2) & (vgb <= 0.2)
+    scale = 1e-12
+    (a, b, c), _ = curve_fit(lambda v, a, b, c: a * (v + b) ** 2 + c, vgb[inside], capacitance[inside] / scale,
+                             p0=(1.0, 0.5, 1.0))
+    assert (fit.a, fit.b, fit.c) == pytest.approx((a * scale, b, c * scale), rel=1e-6)
+    fitted = fit.a * (vgb[inside] + fit.b) ** 2 + fit.c
+    assert fit.residual == pytest.approx(np.sqrt(np.mean(((fitted - capacitance[inside]) / capacitance[inside]) ** 2)))
+
+
+def test_span_min_points_limit():
+    capacitance = smooth_valley(SWEEP)
+    assert fit_span(SWEEP, capacitance, 0.0, 0.1).points == 5
+    rejects("only 4 points lie in the span", fit_span, SWEEP, capacitance, 0.0, 0.075)
+
+
+def test_span_residual_limit():
+    capacitance = smooth_valley(SWEEP)
+    residual = fit_span(SWEEP, capacitance, -0.1, 0.9, max_residual=1.0).residual
+    assert residual > 1e-3
+    assert fit_span(SWEEP, capacitance, -0.1, 0.9, max_residual=residual * 1.001).residual == residual
+    with pytest.raises(moscap.ResidualTooLarge) as raised:
+        fit_span(SWEEP, capacitance, -0.1, 0.9, max_residual=residual * 0.999)
+    assert raised.value.fit.residual == residual
+    assert "span fit residual" in str(raised.value)
+
+
+@pytest.mark.parametrize("low, high, passes", [
+    (-1.8 - 0.5e-6, 0.0, True), (-1.8 - 2e-6, 0.0, False),
+    (0.0, 1.8 + 0.5e-6, True), (0.0, 1.8 + 2e-6, False),
+])
+def test_span_within_the_sweep_limit(low, high, passes):
+    capacitance = smooth_valley(SWEEP)
+    if passes:
+        fit_span(SWEEP, capacitance, low, high, max_residual=1.0)
+    else:
+        rejects("reaches outside the sweep", fit_span, SWEEP, capacitance, low, high)
+
+
+@pytest.mark.parametrize("low, high, passes", [(-0.1, 0.4, True), (0.4, -0.1, False), (0.2, 0.2, False)])
+def test_span_must_rise(low, high, passes):
+    capacitance = C_BUILT + A_BUILT * (SWEEP + B_BUILT) ** 2
+    if passes:
+        fit_span(SWEEP, capacitance, low, high)
+    else:
+        rejects("the span must rise", fit_span, SWEEP, capacitance, low, high)
+
+
+@pytest.mark.parametrize("bow, passes", [(1 + 1e-3, True), (1 - 1e-3, False)])
+def test_span_straight_line_limit(bow, passes):
+    # Over 0 to 0.4 V the half span is 0.2 V, and C is 1 pF at the centre
+    capacitance = 1e-12 + 0.2e-12 * (SWEEP - 0.2) + moscap.MIN_BOW * bow * 1e-12 / 0.04 * (SWEEP - 0.2) ** 2
+    if passes:
+        fit_span(SWEEP, capacitance, 0.0, 0.4)
+    else:
+        rejects("is a straight line", fit_span, SWEEP, capacitance, 0.0, 0.4)
+
+
+@pytest.mark.parametrize("low, high, phrase", [
+    (float("nan"), 0.4, "v_low must be finite"),
+    (-0.1, "0.4", "v_high must be numeric"),
+    ([-0.1, 0.0], 0.4, "single numbers"),
+])
+def test_span_rejects_bad_ends(low, high, phrase):
+    rejects(phrase, fit_span, SWEEP, smooth_valley(SWEEP), low, high)
+
+
+def test_span_rejects_a_garbled_curve():
+    rejects("vgb must rise strictly", fit_span, *garbled("unsorted"), -1.2, 0.2)
+
+
+def test_cc1_capacitance_inside_a_span_fit_only():
+    fit = SpanFit(a=2e-12, b=0.5, c=1e-12, v_low=-0.1, v_high=0.4, residual=0.0, points=21)
+    assert cc1_capacitance(fit, -0.1) == pytest.approx(1.32e-12, rel=1e-12)
+    rejects("outside the fitted span", cc1_capacitance, fit, 0.4 + 1e-9)
 
 
 # ----------------------------------------------------------------------------
