@@ -348,3 +348,32 @@ def run_many(jobs, workers=None):
         listing = "\n".join(f"  {message}" for _, message in failures)
         raise RunsFailed(f"{len(failures)} of {len(jobs)} ngspice runs failed:\n{listing}", results, failures)
     return results
+
+
+# ----------------------------------------------------------------------------
+# Run naming
+# ----------------------------------------------------------------------------
+
+def run_name(root=None):
+    """(date, commit) of a run, the commit marked "with local changes" where tracked files differ."""
+    import datetime
+
+    root = Path(ROOT if root is None else root)
+
+    def git(*arguments):
+        try:
+            done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                                  stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise KensizeError(f"cannot name the run: git in {root} did not start ({error.strerror})") from None
+        if done.returncode != 0:
+            message = done.stderr.strip().splitlines()
+            raise KensizeError(f"cannot name the run: git {' '.join(arguments)} in {root} exited with status "
+                               f"{done.returncode}" + (f" ({message[-1]})" if message else ""))
+        return done.stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with local changes"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    return date, commit

@@ -2,6 +2,8 @@
 # test_spice.py  Tests of the ngspice runner and corner headers
 # ============================================================================
 
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -248,3 +250,62 @@ def test_run_many_needs_a_worker(tmp_path):
 def test_default_workers_are_capped_by_the_jobs():
     assert spice.default_workers(1) == 1
     assert 1 <= spice.default_workers(1000) <= 1000
+
+
+# ----------------------------------------------------------------------------
+# Run naming
+# ----------------------------------------------------------------------------
+
+def git(folder, *arguments):
+    subprocess.run(["git", "-c", "user.name=nokit", "-c", "user.email=nokit@localhost", *arguments], cwd=folder,
+                   check=True, capture_output=True)
+
+
+@pytest.fixture
+def repository(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    folder = tmp_path / "repository"
+    folder.mkdir()
+    git(folder, "init", "-q")
+    (folder / "deck.spice").write_text("first\n")
+    git(folder, "add", "deck.spice")
+    git(folder, "commit", "-q", "-m", "first")
+    return folder
+
+
+def test_run_of_a_clean_commit_is_named_by_it(repository):
+    date, commit = spice.run_name(repository)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=repository, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert commit == head
+    assert re.fullmatch(r"\d{4}-\d{2}-\d{2}", date)
+
+
+def test_run_with_a_changed_tracked_file_says_so(repository):
+    (repository / "deck.spice").write_text("second\n")
+    assert spice.run_name(repository)[1].endswith(" with local changes")
+
+
+def test_untracked_file_is_no_local_change(repository):
+    (repository / "notes.txt").write_text("untracked\n")
+    assert "local changes" not in spice.run_name(repository)[1]
+
+
+def test_folder_that_is_not_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    with pytest.raises(KensizeError, match="cannot name the run: git rev-parse --short HEAD .* exited with status "
+                                           "128 .*not a git repository"):
+        spice.run_name(tmp_path)
+
+
+def test_repository_with_no_commit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    git(tmp_path, "init", "-q")
+    with pytest.raises(KensizeError, match="cannot name the run: git rev-parse"):
+        spice.run_name(tmp_path)
+
+
+def test_missing_git_fails(repository, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path / "nokit_bin"))
+    with pytest.raises(KensizeError, match="cannot name the run: git in .* did not start"):
+        spice.run_name(repository)
