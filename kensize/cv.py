@@ -3,19 +3,16 @@
 # ============================================================================
 
 import dataclasses
-import datetime
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kensize import KensizeError, spice
+from kensize import KensizeError, bias, moscap, spice
 
-CORNERS   = ("tt", "ss_cold", "ff_hot")
 FREQUENCY = 1e6
 STEP      = 0.025
 MAX_STEP  = 0.05
@@ -26,9 +23,11 @@ TOLERANCE = 1e-6
 # so the curve runs from accumulation into inversion.
 PLATEAU = 0.8
 
-# The pfet wells sit at WELL while the gate moves from WELL - 1.8 V to
-# WELL + 1.8 V, so the n-well to substrate junction stays reverse biased.
-WELL = 0.9
+# CC1's well sits on node A, VDD less V_SG of the mirror diode, which is
+# 0.74 V at tt, so every pfet well is held there. The C-V depends on the
+# gate less the well alone, and the level only keeps the n-well to
+# substrate junction reverse biased while the gate moves 1.8 V each way.
+WELL = 0.75
 VOUT = 1.2
 
 # Node S range of the SCDM stack and of CC1 (V at the moving plate)
@@ -45,7 +44,12 @@ NETLISTS  = ROOT / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS      = ROOT / "build" / "cv"
 REPORTS   = ROOT / "reports"
+PENDING   = ROOT / "signoff" / "pending"
 RAW       = "cv.raw"
+
+# A residual miss of the span fits stands only at a corner with this row
+PENDING_ROW = re.compile(r"^kensize:study:cv_fits_(?P<corner>\S+)$")
+FIT_KEYS    = ("pfet", "cc1_schematic", "cc1_extracted")
 
 # ----------------------------------------------------------------------------
 # Subjects
@@ -297,24 +301,9 @@ def oxide_capacitance(device, root=None):
     return EPSILON_OXIDE * EPSILON_0 / oxide_thickness(device, root)
 
 
-def fits(sweeps, keys=("pfet", "cc1_schematic", "cc1_extracted")):
-    """Depletion fits, {(key, corner): DepletionFit}, or the reason where the fit refused."""
-    try:
-        from kensize.moscap import ResidualTooLarge, fit_depletion
-    except ImportError as error:
-        raise KensizeError(f"the depletion fit needs kensize.moscap ({error})") from None
-
-    found = {}
-    for (key, corner), sweep in sweeps.items():
-        if key in keys:
-            try:
-                found[key, corner] = fit_depletion(sweep.vgb, sweep.capacitance)
-            except ResidualTooLarge as error:
-                found[key, corner] = Refused(str(error), error.fit)
-            except KensizeError as error:
-                found[key, corner] = Refused(str(error), None)
-    return found
-
+# ----------------------------------------------------------------------------
+# Fits over the span used
+# ----------------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
 class Refused:
@@ -323,27 +312,85 @@ class Refused:
     best:   object
 
 
+def fits(sweeps, points, keys=FIT_KEYS):
+    """Span fits, {(key, corner): SpanFit}, or Refused where the fit refused.
+
+    Each span runs from the Vgb of CC1 at full load to its Vgb at no load, at
+    the corner of the sweep.
+    """
+    found = {}
+    for (key, corner), sweep in sweeps.items():
+        if key not in keys:
+            continue
+        if corner not in points:
+            raise KensizeError(f"no bias point at {corner} for the span fit of {key}")
+        low, high = points[corner].span
+        try:
+            found[key, corner] = moscap.fit_span(sweep.vgb, sweep.capacitance, low, high)
+        except moscap.ResidualTooLarge as error:
+            found[key, corner] = Refused(str(error), error.fit)
+        except KensizeError as error:
+            found[key, corner] = Refused(str(error), None)
+    return found
+
+
 def refusals(fitted):
-    return [f"depletion fit of {key} at {corner} refused: {fit.reason}"
+    return [f"span fit of {key} at {corner} refused: {fit.reason}"
             for (key, corner), fit in fitted.items() if isinstance(fit, Refused)]
+
+
+def listed_corners(path=PENDING, known=None):
+    """Corners at which signoff/pending lets a span fit miss its residual limit."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KensizeError(f"cannot read the pending list {path}: {error.strerror}") from None
+    known = list(spice.corners()) if known is None else list(known)
+
+    corners = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("#"):
+            continue
+        match = PENDING_ROW.match(fields[0])
+        if not match:
+            continue
+        where = f"{path}:{number}: row {fields[0]}"
+        if len(fields) < 2:
+            raise KensizeError(f"{where} gives no reason")
+        if match["corner"] not in known:
+            raise KensizeError(f"{where} names no corner of the specification ({', '.join(known)})")
+        if match["corner"] in corners:
+            raise KensizeError(f"{where} is listed twice")
+        corners.add(match["corner"])
+    return corners
+
+
+def blocking(fitted, listed):
+    """Refusals that may not stand: all but residual misses at listed corners."""
+    found = []
+    for (key, corner), fit in fitted.items():
+        if not isinstance(fit, Refused):
+            continue
+        if fit.best is None:
+            found.append(f"span fit of {key} at {corner} refused: {fit.reason}")
+        elif corner not in listed:
+            found.append(f"span fit of {key} at {corner} refused: {fit.reason}, and the pending list "
+                         f"holds no row kensize:study:cv_fits_{corner}")
+    return found
+
+
+def stale(fitted, listed, corners):
+    """Listed corners that were run and where every fit met its limit."""
+    missed = {corner for (_, corner), fit in fitted.items() if isinstance(fit, Refused)}
+    run = {corner for _, corner in fitted}
+    return [corner for corner in corners if corner in listed and corner in run and corner not in missed]
 
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def run_name(corners):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-        commit += " with local changes" if changed else ""
-    except (OSError, subprocess.CalledProcessError):
-        commit = "unknown"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    return date, commit, ", ".join(corners)
-
 
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
@@ -357,25 +404,87 @@ def signed(value, digits):
     return f"{value:+.{digits}f}"
 
 
-def fit_rows(fitted, corners):
+def change(extracted, schematic):
+    """Extracted against schematic in %, signed."""
+    return signed((extracted / schematic - 1) * 100, 2)
+
+
+def fit_rows(fitted, corners, sweeps=None):
     rows = []
-    for key in ("pfet", "cc1_schematic", "cc1_extracted"):
+    for key in FIT_KEYS:
         for corner in corners:
             fit = fitted[key, corner]
+            least = "" if sweeps is None else f"{sweeps[key, corner].vgb[np.argmin(sweeps[key, corner].capacitance)]:+.3f}"
             residual_note = ""
             if isinstance(fit, Refused):
                 if fit.best is None:
-                    rows.append([f"`{key}`", corner, *["refused"] * 7])
+                    rows.append([f"`{key}`", corner, *["refused"] * 6, least])
                     continue
                 fit, residual_note = fit.best, " (over limit)"
-            rows.append([f"`{key}`", corner, f"{fit.a * 1e12:.4f}", f"{fit.b:.4f}", f"{fit.c * 1e12:.4f}",
-                         f"{fit.v_low:.3f}", f"{fit.v_high:.3f}", f"{fit.residual * 100:.2f}{residual_note}",
-                         f"{fit.points}"])
+            rows.append([f"`{key}`", corner, f"{fit.v_low:+.3f} to {fit.v_high:+.3f}", f"{fit.a * 1e12:.4f}",
+                         f"{fit.b:.4f}", f"{fit.c * 1e12:.4f}", f"{fit.residual * 100:.2f}{residual_note}",
+                         f"{fit.points}", least])
     return rows
 
 
-def report(sweeps, fitted, corners, name):
-    date, commit, listing = name
+def bias_section(points, corners):
+    rows, laws, compared = [], [], []
+    for corner in corners:
+        point = points[corner]
+        rows.append([corner, f"{point.vdd:g}", f"{point.vsg_mirror:.4f}", f"{point.node_a:.4f}",
+                     f"{point.vsg_no_load:.4f}", f"{point.vsg_full_load:.4f}", signed(point.vgb_no_load, 4),
+                     signed(point.vgb_full_load, 4)])
+        laws.append([corner, f"{point.mirror.vtp:.3f}", f"{point.device.vtp:.3f}",
+                     f"{point.mirror.mu_cox * 1e6:.1f}", f"{point.device.mu_cox * 1e6:.1f}"])
+        printed, own = bias.printed(point), bias.own_thresholds(point)
+        for index, load in enumerate(("no load", "10 mA")):
+            simulated = (point.vgb_no_load, point.vgb_full_load)[index]
+            compared.append([corner, load, signed(simulated, 4), signed(printed[index], 4), signed(own[index], 4)])
+
+    below = [points[corner].device.vtp - points[corner].vsg_no_load for corner in corners]
+    lines = [
+        "## 3. CC1 bias",
+        "",
+        "CC1 has its gate on node S and its well on node A, so its Vgb is V(S) - V(A), which equals "
+        "V_SG of the mirror diode Mi4 less V_SG of the pass device P. Both are ngspice operating points at each "
+        f"corner. Mi4 is a pfet_01v8 of {bias.MIRROR_W:g} by {bias.MIRROR_L:g} um as a diode carrying "
+        f"{bias.MIRROR_CURRENT * 1e6:g} uA, so I_tail is {2 * bias.MIRROR_CURRENT * 1e6:g} uA. P is the `pass_array` "
+        f"schematic ({bias.PASS_W:g} by {bias.PASS_L:g} um) with its drain held at {bias.VOUT:g} V by a loop on "
+        f"its gate. At no load P carries the divider current, taken here as {bias.NO_LOAD * 1e6:g} uA, and at "
+        f"full load {bias.FULL_LOAD * 1e3:g} mA. The points are given in the table below.",
+        "",
+        table(["Corner", "VDD (V)", "V_SG Mi4 (V)", "V(A) (V)", "V_SG P, no load (V)", "V_SG P, 10 mA (V)",
+               "Vgb, no load (V)", "Vgb, 10 mA (V)"], rows),
+        "",
+        "Equation (12) takes one |V_Tp| and one mu_p Cox for Mi4 and P, so the thresholds cancel. Each device's "
+        "own figures are taken from its I-V sweep at the same corner, where the tangent to sqrt(I) at its steepest "
+        f"point crosses zero, with Mi4 as a diode and P at V_SD = VDD - {bias.VOUT:g} V. They are given in the "
+        "table below.",
+        "",
+        table(["Corner", "abs(V_Tp) Mi4 (V)", "abs(V_Tp) P (V)", "mu_p Cox Mi4 (uA/V2)", "mu_p Cox P (uA/V2)"],
+              laws),
+        "",
+        "Vgb by equation (12) as printed, with mu_p Cox of Mi4, and by `moscap.vgb_own_thresholds`, with each "
+        "device's own |V_Tp| and mu_p Cox, is compared with the operating points in the table below.",
+        "",
+        table(["Corner", "Load", "Simulated (V)", "Equation (12) (V)", "Own thresholds (V)"], compared),
+        "",
+    ]
+    if min(below) > 0:
+        low, high = f"{min(below) * 1e3:.0f}", f"{max(below) * 1e3:.0f}"
+        lines += [
+            f"At no load P runs {low if low == high else f'{low} to {high}'} mV below its own |V_Tp|, where no "
+            "square law holds, so neither form of equation (12) places the no-load point. The span of each fit in "
+            "section 4 is therefore taken from the operating points.",
+            "",
+        ]
+    else:
+        lines += ["The span of each fit in section 4 is taken from the operating points.", ""]
+    return lines
+
+
+def report(sweeps, points, fitted, corners, name):
+    date, commit = name
     area = DEVICE_W * DEVICE_L
     cox = {device: oxide_capacitance(device) for device in ("nfet_01v8", "pfet_01v8")}
     views = ("schematic", "extracted")
@@ -386,15 +495,16 @@ def report(sweeps, fitted, corners, name):
         "",
         "# C-V of the MOS capacitors",
         "",
-        f"Run of {date} at commit {commit}, corners {listing}.",
+        f"Run of {date} at commit {commit}, corners {', '.join(corners)}.",
         "",
         "## 1. Sweeps",
         "",
-        f"Each capacitance is taken from the AC current into the held plate at {FREQUENCY / 1e6:g} MHz, "
+        f"Each capacitance is the capacitive part of the AC current into the held plate at {FREQUENCY / 1e6:g} MHz, "
         f"C = Im(I) / (2 pi f V_ac), with the moving plate swept in steps of {STEP * 1e3:g} mV. "
         "Every bias point of a sweep is its own copy of the subject, and each subject takes one ngspice run a corner. "
         f"The single devices are {DEVICE_W:g} um wide and {DEVICE_L:g} um long. "
-        f"Every pfet well is held at {WELL:g} V or more while the gate moves, and the SCDM wells stay at 0 V or above, "
+        f"Every pfet well is held at {WELL:g} V, near node A at tt, because CC1's well sits on node A. "
+        "The C-V of a device depends only on its gate less its well, and the SCDM wells stay at 0 V or above, "
         "so no n-well to substrate junction is forward biased. "
         "Cells are simulated from their schematics in `netlist/` and from the netlists of `signoff extract`. "
         "The subjects are listed in the table below.",
@@ -431,48 +541,63 @@ def report(sweeps, fitted, corners, name):
                "pfet at 1.8 V / Cox WL", "pfet least (fF/um2)"], rows),
         "",
     ]
+    lines += bias_section(points, corners)
 
-    # depletion fits
+    # span fits
     lines += [
-        "## 3. Depletion fits",
+        "## 4. Fits over the span used",
         "",
-        "C = a (Vgb + b)^2 + c is fitted over the depletion region of the pfet and of CC1 by "
-        "`kensize.moscap.fit_depletion`, which also finds the region edges. The residual is the RMS of the "
-        "relative error over the points of the region. The fits are given in the table below.",
+        "C = a (Vgb + b)^2 + c is fitted by `kensize.moscap.fit_span` to the sweep points between the Vgb of CC1 "
+        "at 10 mA and at no load of the same corner. The residual is the RMS of the relative error over those "
+        f"points, and its limit is {moscap.MAX_RESIDUAL:.0%}. The span lies on the wall above the depletion "
+        "minimum, so the vertex -b may fall outside it, and a is negative where the span reaches the knee "
+        "towards accumulation. The whole-valley fit of `kensize.moscap.fit_depletion` is not used here, because "
+        "CC1 never works on the far wall. The fits are given in the table below.",
         "",
-        table(["Subject", "Corner", "a (pF/V2)", "b (V)", "c (pF)", "Low edge (V)", "High edge (V)",
-               "Residual (%)", "Points"], fit_rows(fitted, corners)),
+        table(["Subject", "Corner", "Span (V)", "a (pF/V2)", "b (V)", "c (pF)", "Residual (%)", "Points",
+               "Least C at (V)"], fit_rows(fitted, corners, sweeps)),
         "",
     ]
     refused = refusals(fitted)
     if refused:
-        lines += ["The fits listed below missed a limit of the fit. Where the residual alone is over its limit, "
-                  "the table above gives the parabola as the best figure, marked over limit.", ""]
+        lines += ["The fits listed below missed a limit. A residual miss stands only at a corner that "
+                  "`signoff/pending` lists as `kensize:study:cv_fits_CORNER`, and its parabola is then given above "
+                  "as the best figure, marked over limit.", ""]
         lines += [f"- {reason}" for reason in refused] + [""]
 
-    rows = []
+    rows, used = [], []
     for corner in corners:
         schematic = sweeps["cc1_schematic", corner]
         extracted = sweeps["cc1_extracted", corner]
+        low, high = points[corner].span
         rows.append([corner, f"{schematic.capacitance.min() * 1e12:.4f}", f"{extracted.capacitance.min() * 1e12:.4f}",
-                     signed((extracted.capacitance.min() / schematic.capacitance.min() - 1) * 100, 2),
+                     change(extracted.capacitance.min(), schematic.capacitance.min()),
                      signed((extracted.vgb[np.argmin(extracted.capacitance)]
-                             - schematic.vgb[np.argmin(schematic.capacitance)]) * 1e3, 0)])
+                             - schematic.vgb[np.argmin(schematic.capacitance)]) * 1e3, 0),
+                     change(extracted.at(high), schematic.at(high))])
+        used.append([corner, f"{extracted.at(low) * 1e12:.4f}", f"{extracted.at(high) * 1e12:.4f}",
+                     f"{extracted.at(high) / extracted.at(low):.3f}"])
     lines += [
-        "The extracted CC1 is compared with its schematic at the depletion minimum in the table below.",
+        "The extracted CC1 is compared with its schematic in the table below, at the depletion minimum and at the "
+        "no-load point.",
         "",
-        table(["Corner", "Schematic least C (pF)", "Extracted least C (pF)", "Change (%)", "Shift of the minimum (mV)"],
-              rows),
+        table(["Corner", "Schematic least C (pF)", "Extracted least C (pF)", "Change (%)",
+               "Shift of the minimum (mV)", "Change at no load (%)"], rows),
+        "",
+        "The extracted CC1 at its two bias points is given in the table below.",
+        "",
+        table(["Corner", "At 10 mA (pF)", "At no load (pF)", "No load / 10 mA"], used),
         "",
     ]
 
     # SCDM flatness
     lines += [
-        "## 4. SCDM flatness",
+        "## 5. SCDM flatness",
         "",
         f"The SCDM stack is measured between P and N with N at {VOUT:g} V and P over the node S range of "
-        f"{NODE_S[0]:g} to {NODE_S[1]:g} V. The single MOSCAP is CC1 with its gate on node S and its well at "
-        f"{VOUT:g} V, so it spans Vgb of {NODE_S[0] - VOUT:g} to {NODE_S[1] - VOUT:g} V. "
+        f"{NODE_S[0]:g} to {NODE_S[1]:g} V. It is compared with a single MOSCAP, the `cc1` cell alone with its "
+        f"gate on node S and its well at VOUT ({VOUT:g} V), so that it spans Vgb of {NODE_S[0] - VOUT:g} to "
+        f"{NODE_S[1] - VOUT:g} V. This is not CC1 as placed in the regulator, whose well sits on node A. "
         "Flatness is (C max - C min) / C mean over that span, so a smaller figure is flatter. "
         "The figures are given in the table below.",
         "",
@@ -491,16 +616,17 @@ def report(sweeps, fitted, corners, name):
                          f"{stack[label] / single[label]:.2f}"])
     worst_stack, worst_single = largest(stack), largest(single)
     lines += [
-        table(["Corner", "View", "SCDM mean (pF)", "SCDM flatness (%)", "CC1 flatness (%)", "Ratio"], rows),
+        table(["Corner", "View", "SCDM mean (pF)", "SCDM flatness (%)",
+               "Single MOSCAP, well at VOUT, flatness (%)", "Ratio"], rows),
         "",
         f"The SCDM stack is least flat in the {worst_stack} ({stack[worst_stack] * 100:.1f}%), "
-        f"and the single MOSCAP in the {worst_single} ({single[worst_single] * 100:.1f}%).",
+        f"and the single MOSCAP with its well at VOUT in the {worst_single} ({single[worst_single] * 100:.1f}%).",
         "",
     ]
 
     # output capacitor
     lines += [
-        "## 5. Output capacitor",
+        "## 6. Output capacitor",
         "",
         "The cout unit is measured from TOP to VSS, with VSS at 0 V. Its capacitance at an output of 0 V "
         f"and at the regulated {VOUT:g} V is given in the table below.",
@@ -508,17 +634,21 @@ def report(sweeps, fitted, corners, name):
     ]
     rows = []
     for corner in corners:
-        for view in views:
-            cout = sweeps[f"cout_{view}", corner]
-            rows.append([corner, view, f"{cout.at(0.0) * 1e12:.3f}", f"{cout.at(VOUT) * 1e12:.3f}",
-                         f"{cout.at(0.0) / cout.at(VOUT):.3f}"])
+        schematic = sweeps["cout_schematic", corner]
+        extracted = sweeps["cout_extracted", corner]
+        rows.append([corner, f"{schematic.at(0.0) * 1e12:.3f}", f"{schematic.at(VOUT) * 1e12:.3f}",
+                     f"{extracted.at(0.0) * 1e12:.3f}", f"{extracted.at(VOUT) * 1e12:.3f}",
+                     change(extracted.at(VOUT), schematic.at(VOUT)),
+                     f"{extracted.at(0.0) / extracted.at(VOUT):.3f}"])
     lines += [
-        table(["Corner", "View", "At 0 V (pF)", f"At {VOUT:g} V (pF)", "Ratio"], rows),
+        table(["Corner", "Schematic at 0 V (pF)", f"Schematic at {VOUT:g} V (pF)", "Extracted at 0 V (pF)",
+               f"Extracted at {VOUT:g} V (pF)", f"Change at {VOUT:g} V (%)", "Extracted 0 V / 1.2 V"], rows),
         "",
-        "## 6. Plots",
+        "## 7. Plots",
         "",
-        "The pfet C-V with its fitted parabola is `cv_pfet.png`, CC1 schematic against extracted is `cv_cc1.png`, "
-        "the SCDM stack against a single MOSCAP is `cv_scdm.png`, and the output capacitor is `cv_cout.png`.",
+        "The pfet C-V with its span fits is `cv_pfet.png`, CC1 schematic against extracted is `cv_cc1.png`, "
+        "the SCDM stack against a single MOSCAP with its well at VOUT is `cv_scdm.png`, and the output capacitor "
+        "is `cv_cout.png`.",
         "",
     ]
     return "\n".join(lines)
@@ -528,7 +658,8 @@ def report(sweeps, fitted, corners, name):
 # Plots
 # ----------------------------------------------------------------------------
 
-STYLES = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+STYLES = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:olive", "ff_cold": "tab:purple",
+          "ff_hot": "tab:red"}
 
 
 def colour(corner, index):
@@ -536,7 +667,9 @@ def colour(corner, index):
 
 
 def parabola(axes, fit, scale):
-    if fit is not None and not isinstance(fit, Refused):
+    if isinstance(fit, Refused):
+        fit = fit.best
+    if fit is not None:
         span = np.linspace(fit.v_low, fit.v_high, 50)
         axes.plot(span, (fit.a * (span + fit.b) ** 2 + fit.c) * scale, "k--", linewidth=1)
 
@@ -584,13 +717,13 @@ def plots(sweeps, fitted, corners, folder, written):
     plot_fits(axes, sweeps, fitted, "pfet", corners, 1e15 / area, "pfet")
     axes.axhline(oxide_capacitance("pfet_01v8") * 1e3, color="grey", linestyle=":", label="Cox")
     save(figure, axes, "Vgb (V)", "C per area (fF/um2)",
-         f"pfet_01v8 W = {DEVICE_W:g} um, L = {DEVICE_L:g} um, fits dashed", "cv_pfet.png")
+         f"pfet_01v8 W = {DEVICE_W:g} um, L = {DEVICE_L:g} um, span fits dashed", "cv_pfet.png")
 
     # CC1, schematic against extracted
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
     plot_views(axes, sweeps, fitted, "cc1", corners, "vgb")
-    save(figure, axes, "Vgb (V)", "C (pF)",
-         "CC1, schematic solid, extracted dotted, fit dashed", "cv_cc1.png")
+    save(figure, axes, "Vgb = V(S) - V(A) (V)", "C (pF)",
+         "CC1, schematic solid, extracted dotted, span fit dashed", "cv_cc1.png")
 
     # SCDM against a single MOSCAP, figure 3 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
@@ -601,10 +734,10 @@ def plots(sweeps, fitted, corners, folder, written):
         node_s = VOUT + single.vgb
         inside = (node_s >= scdm.moving[0] - TOLERANCE) & (node_s <= scdm.moving[-1] + TOLERANCE)
         axes.plot(node_s[inside], single.capacitance[inside] * 1e12, "--", color=colour(corner, index),
-                  label=f"CC1 {corner}")
+                  label=f"single MOSCAP {corner}")
     axes.axvspan(*NODE_S, color="grey", alpha=0.12, label="node S range")
-    save(figure, axes, f"V(P), node S, with N at {VOUT:g} V (V)", "C (pF)",
-         "SCDM stack against a single MOSCAP, extracted", "cv_scdm.png")
+    save(figure, axes, f"V(P), node S, with N or the well at {VOUT:g} V (V)", "C (pF)",
+         "SCDM stack against a single MOSCAP with its well at VOUT, extracted", "cv_scdm.png")
 
     # output capacitor, figure 6 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
@@ -618,15 +751,25 @@ def plots(sweeps, fitted, corners, folder, written):
 # Command
 # ----------------------------------------------------------------------------
 
-def characterise(corners=CORNERS, reports=REPORTS, runs=RUNS, extracted=EXTRACTED, workers=None):
-    """Runs every sweep, then writes cv.md and the plots, all renamed at the end.
-
-    Returns the report path and the fits that were refused.
-    """
-    corners = list(dict.fromkeys(corners))
+def measure(corners, runs=RUNS, extracted=EXTRACTED, workers=None):
+    """Every C-V sweep and the CC1 bias points at the named corners."""
     sweeps = sweep_all(list(subjects()), corners, runs, extracted, workers)
-    fitted = fits(sweeps)
-    text = report(sweeps, fitted, corners, run_name(corners))
+    points = bias.operating_points(corners, Path(runs) / "bias", workers)
+    return sweeps, points
+
+
+def publish(sweeps, points, corners, name, reports=REPORTS, pending=PENDING):
+    """Fits and judges, then writes cv.md and the plots, all renamed at the end.
+
+    Returns the report path, the refusals that stood and the listed corners
+    where every fit met its limit. Any other refusal raises and writes nothing.
+    """
+    fitted = fits(sweeps, points)
+    listed = listed_corners(pending)
+    blocked = blocking(fitted, listed)
+    if blocked:
+        raise KensizeError("C-V fits refused, report not written:\n" + "\n".join(f"  {line}" for line in blocked))
+    text = report(sweeps, points, fitted, corners, name)
 
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
@@ -642,23 +785,40 @@ def characterise(corners=CORNERS, reports=REPORTS, runs=RUNS, extracted=EXTRACTE
         raise
     for temporary, final in written.items():
         os.replace(temporary, final)
-    return reports / "cv.md", refusals(fitted)
+    return reports / "cv.md", refusals(fitted), stale(fitted, listed, corners)
+
+
+def characterise(corners=None, reports=REPORTS, runs=RUNS, extracted=EXTRACTED, workers=None, pending=PENDING,
+                 root=None):
+    """Names the run, runs every sweep and bias point, then publishes."""
+    corners = list(dict.fromkeys(corners or spice.corners()))
+    name = spice.run_name(root)
+
+    # A garbled pending list fails before the runs
+    listed_corners(pending)
+    sweeps, points = measure(corners, runs, extracted, workers)
+    return publish(sweeps, points, corners, name, reports, pending)
 
 
 def command(arguments):
-    path, refused = characterise(arguments.corners, arguments.reports, arguments.runs, arguments.extracted,
-                                 arguments.workers)
-    for reason in refused:
-        print(f"kensize cv: {reason}", file=sys.stderr)
+    path, stood, met = characterise(arguments.corners, arguments.reports, arguments.runs, arguments.extracted,
+                                    arguments.workers, arguments.pending)
+    for reason in stood:
+        print(f"kensize cv: {reason} (listed in the pending list)", file=sys.stderr)
+    for corner in met:
+        print(f"kensize cv: every fit at {corner} meets its limit, so the row kensize:study:cv_fits_{corner} "
+              "can leave the pending list", file=sys.stderr)
     print(f"kensize cv: wrote {path}")
 
 
 def add_command(commands):
     parser = commands.add_parser("cv", help="C-V sweeps of the MOS capacitors in ngspice",
                                  description="C-V sweeps of the MOS capacitors in ngspice, with reports/cv.md.")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), metavar="CORNER")
+    parser.add_argument("--corners", nargs="+", default=None, metavar="CORNER",
+                        help="corners to run (default: every corner of the specification)")
     parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: cores)")
     parser.add_argument("--reports", type=Path, default=REPORTS, help="folder of cv.md and the plots")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="folder of the extracted netlists")
+    parser.add_argument("--pending", type=Path, default=PENDING, help="pending list that may hold fit misses")
     parser.set_defaults(handler=command)
