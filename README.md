@@ -23,13 +23,14 @@ The pass array splits each row into two blocks of 29 fingers with a shared n-tap
 
 The SCDM stack holds two MOSCAPs in anti-series and the resistor that biases their joined gates, so the paper's third transistor, the large resistance, is the res_xhigh_po here. With the gates at 0 V and the wells near the 1.2 V output, both devices sit in inversion. Below the corner frequency f_c = 1/(2 pi R C_x), with C_x the capacitance at the joined gates, the resistor shunts the inner node and the stack stops coupling P to N. By hand, 2.0 Mohm and C_x = 8.2 pF (two devices of 640 um2 at 6.4 fF/um2) give 9.7 kHz, more than two decades below the 2 MHz loop unity-gain frequency.
 
-The capacitances below were measured on the extracted netlists at 1 MHz by the benches `benches/cc1_ac.spice`, `benches/cout_ac.spice` and `benches/scdm_ac.spice`, each run as `signoff sim signoff/ldo.toml BENCH --corner CORNER` at commit a4ecd97 on 2026-12-24. These benches carry no row of the specification, so `signoff run` lists them without running them.
+The capacitances below were measured on the extracted netlists at 1 MHz by the benches `benches/cc1_ac.spice`, `benches/cout_ac.spice` and `benches/scdm_ac.spice`, each run as `signoff sim signoff/ldo.toml BENCH --corner CORNER` at commit 3e25fd5 on 2026-12-24. Each bench takes the capacitance as the capacitive part of the AC current into the held plate, Im(I) / (2 pi f), as `kensize cv` does. The well of `cc1` is held at 0.75 V, because in the regulator it sits on node A, which lies at 0.74 V at tt. The corner f_c is where the SCDM capacitance has fallen to half its value at 1 MHz, which for Im(I) marks 1/(2 pi R C_x). These benches carry no row of the specification, so `signoff run` lists them without running them. The figures are given in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | cc1 at Vgb = -0.8 V (pF) | 1.16 | 0.82 | 1.74 | 0.85 | 1.81 |
 | cc1 at Vgb = -0.5 V (pF) | 0.84 | 0.85 | 1.00 | 0.85 | 1.02 |
 | cc1 at Vgb = 0 V (pF) | 1.49 | 2.10 | 1.18 | 1.93 | 1.15 |
+| cc1 at Vgb = +0.4 V, near no load (pF) | 3.17 | 3.28 | 2.89 | 3.26 | 2.81 |
 | scdm, both wells at 1.2 V (pF) | 2.06 | 1.91 | 2.13 | 1.98 | 2.15 |
 | scdm, well of P at 0.6 V (pF) | 0.94 | 0.89 | 1.19 | 0.89 | 1.22 |
 | scdm corner frequency f_c (kHz) | 9.6 | 9.0 | 8.1 | 11.8 | 10.8 |
