@@ -89,23 +89,31 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 | Command | Result |
 |---|---|
 | `kensize loop FILE` | LG0, zeros, poles, unity-gain frequency and phase margin of the paper's loop model for the element values in a TOML file |
-| `kensize cv`, run by `make cv` | C-V sweeps in ngspice of nfet_01v8, pfet_01v8, `cc1`, `scdm` and `cout` at tt, ss_cold and ff_hot, from the schematics and the extracted netlists, written to `reports/cv.md` with plots |
+| `kensize cv`, run by `make cv` | C-V sweeps in ngspice of nfet_01v8, pfet_01v8, `cc1`, `scdm` and `cout` at every corner of the specification, from the schematics and the extracted netlists, with the bias points of CC1 and the fits over the span it sees, written to `reports/cv.md` with plots |
 
 The loop model (`kensize/loop.py`) holds equations (1) to (8) of the paper in sympy, with every symbol named as in the paper. The paper prints g_mL in equation (2), which is read as gm_P, the transconductance of the pass device. The unity-gain frequency and the phase margin are found numerically from the full loop gain on a logarithmic grid of 200 points a decade from 1 Hz to 10 GHz, each crossing refined by a root finder. A loop with no crossing in that range, or with more than one, is reported as such and never as a number.
 
-The C-V extraction (`kensize/cv.py`) takes the capacitance from the AC current at 1 MHz, with the gate swept from -1.8 to +1.8 V about its body in 25 mV steps. `kensize/moscap.py` holds equations (10) to (13) and fits C = a(Vgb + b)^2 + c over the depletion region, whose edges are found where the capacitance has risen 40% of the way from its minimum to its largest value on each side. A fit whose RMS residual exceeds 5% is refused, and its parabola is kept in the report as the best figure. The main results of `reports/cv.md`, from the run of commit 9aeb4a5 on 2026-12-24, are given in the table below.
+The C-V extraction (`kensize/cv.py`) takes the capacitance as the capacitive part of the AC current at 1 MHz, Im(I) / (2 pi f), with the gate swept from -1.8 to +1.8 V about its body in 25 mV steps. Every pfet well is held at 0.75 V, near node A at tt, because CC1's well sits on node A. CC1 has its gate on node S and its well on node A, so its Vgb is V_SG of the 20/1 um mirror diode (5 uA) less V_SG of the pass device, and `kensize/bias.py` takes both from ngspice operating points at each corner. The pass device carries 5 uA at no load, taken as the divider current, and 10 mA at full load, with its drain at 1.2 V. `kensize/moscap.py` holds equations (10) to (13), Vgb with a threshold of its own for each device, and the fit C = a(Vgb + b)^2 + c over the span from the full-load Vgb to the no-load Vgb of each corner. That span lies on the wall above the depletion minimum, so the vertex is not required inside it. The report uses this span fit for CC1. The earlier fit over the whole depletion valley stays in `moscap.py`, where `depletion_check` takes its region edges, and no longer enters the report, because CC1 never works on the far wall of the valley.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| nfet_01v8 at Vgb = 1.8 V, ratio to Cox W L | 0.952 | 0.956 | 0.947 |
-| pfet_01v8 at Vgb = 1.8 V, ratio to Cox W L | 1.036 | 1.037 | 1.033 |
-| cc1 schematic a (pF/V2), b (V), c (pF) | 3.457, 0.456, 0.781 | 3.349, 0.581, 0.732 (over limit) | 3.382, 0.288, 0.865 |
-| cc1 fit residual, schematic (%) | 4.71 | 7.03 | 2.33 |
-| cc1 least C, extracted against schematic (%) | +3.54 | +3.79 | +3.21 |
-| scdm flatness over node S of 0.3 to 1.5 V, extracted (%) | 83.6 | 91.3 | 72.3 |
-| cc1 flatness over the same span, extracted (%) | 160.9 | 157.5 | 100.8 |
+A fit whose RMS residual exceeds 5% is refused. Such a residual miss stands only at a corner that `signoff/pending` lists as `kensize:study:cv_fits_CORNER`, and its parabola is then kept in the report as the best figure. Every other refusal, a residual miss at a corner that is not listed, a failed simulation and a failed `git` call when the run is named make `kensize cv` exit non-zero and leave `reports/` as it was. The main results of `reports/cv.md`, from the `make cv` run of commit babffd5 on 2026-12-24, are given in the table below.
 
-At ss_cold the depletion valley is lopsided and the parabola misses it by 7% RMS, so that fit stands in `signoff/pending`. The SCDM stack is only about twice as flat as CC1 alone over the swing of node S, which is also listed there.
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| nfet_01v8 at Vgb = 1.8 V, ratio to Cox W L | 0.952 | 0.956 | 0.945 | 0.958 | 0.947 |
+| pfet_01v8 at Vgb = 1.8 V, ratio to Cox W L | 1.036 | 1.037 | 1.033 | 1.037 | 1.033 |
+| CC1 Vgb at no load, simulated (V) | +0.406 | +0.329 | +0.460 | +0.351 | +0.485 |
+| CC1 Vgb at 10 mA, simulated (V) | -0.083 | -0.091 | -0.102 | -0.065 | -0.070 |
+| CC1 Vgb at no load, equation (12) as printed (V) | +0.083 | +0.073 | +0.098 | +0.072 | +0.096 |
+| CC1 Vgb at 10 mA, equation (12) as printed (V) | -0.127 | -0.112 | -0.150 | -0.110 | -0.148 |
+| cc1 schematic span fit a (pF/V2), b (V), c (pF) | -4.782, -0.653, 3.572 (over limit) | -16.200, -0.248, 3.173 | 4.875, 0.234, 0.887 | -15.517, -0.275, 3.175 | 4.340, 0.262, 0.803 |
+| cc1 span fit residual, schematic (%) | 6.11 | 3.41 | 3.02 | 2.91 | 3.15 |
+| cc1 span fit residual, extracted (%) | 6.00 | 3.37 | 2.98 | 2.88 | 3.10 |
+| cc1 extracted, no load over 10 mA | 2.54 | 2.12 | 2.92 | 2.07 | 2.88 |
+| cc1 least C, extracted against schematic (%) | +3.54 | +3.79 | +3.22 | +3.79 | +3.21 |
+| scdm flatness over node S of 0.3 to 1.5 V, extracted (%) | 83.6 | 91.3 | 72.8 | 91.4 | 72.3 |
+| single MOSCAP with its well at VOUT, flatness over the same span, extracted (%) | 160.9 | 157.5 | 111.1 | 159.7 | 100.8 |
+
+Equation (12) as printed puts the no-load point at +0.07 to +0.10 V against a simulated +0.33 to +0.49 V, because at 5 uA the pass device runs 0.2 to 0.3 V below its threshold, where no square law holds. With a threshold of its own for each device the gap narrows by about a quarter but stays, so the span is always taken from the operating points. At tt the no-load point lies on the knee towards accumulation, and the span parabola misses by 6.1% RMS, so that fit stands in `signoff/pending`. The fit at ss_cold, which missed over the whole valley, meets the limit over its span. The SCDM stack is only 1.4 to 1.9 times as flat as a single MOSCAP with its well at VOUT over the swing of node S, which is also listed there.
 
 ## 6. Listed misses
 
@@ -114,7 +122,8 @@ The test cases below fail and stay in the suite as expected failures, so CI does
 | Test | Miss |
 |---|---|
 | `tests/test_loop.py::test_narrow_hump_on_the_default_grid` | two crossings of unity that fall inside one grid step are missed, and the loop is reported with no crossing |
-| `tests/test_cv.py::test_depletion_parabola_holds_at_ss_cold` | the depletion parabola misses the pfet C-V at ss_cold by about 7% RMS, over the 5% limit of the fit |
+| `tests/test_cv.py::test_depletion_parabola_holds_at_ss_cold` | the parabola over the whole depletion valley misses the pfet C-V at ss_cold by about 7% RMS, over the 5% limit of the fit (the report fits over the span CC1 sees instead) |
+| `tests/test_cv.py::test_span_parabola_holds_at_tt` | over the span from 10 mA to no load at tt the parabola misses the C-V by about 6% RMS, over the 5% limit, because the no-load point lies on the knee towards accumulation |
 
 ## 7. Repository
 
@@ -122,7 +131,7 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 
 | Path | Contents |
 |---|---|
-| `kensize/` | the Python package: loop model, MOS capacitor equations and fit, ngspice runner, C-V extraction |
+| `kensize/` | the Python package: loop model, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction |
 | `reports/` | reports generated by kensize (`cv.md` and its plots) |
 | `layout/` | Magic generators of the cells, `lib.tcl` and `devices.tcl` with shared procedures, `params.tcl` with every size |
 | `netlist/` | SPICE schematics of the cells, written by hand |
