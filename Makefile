@@ -14,7 +14,7 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup layout signoff test pytest check-guard-ring cv clean
+.PHONY: all setup layout signoff test pytest check-guard-ring cv loop clean
 
 all: setup layout signoff
 
@@ -56,6 +56,16 @@ build/gds/cc1.gds build/gds/scdm.gds: layout/devices.tcl
 cv: setup layout
 	signoff extract signoff/ldo.toml cc1 scdm cout
 	$(VENV)/bin/kensize cv
+
+# ----------------------------------------------------------------------------
+# Loop models against the ideal-source deck
+# ----------------------------------------------------------------------------
+
+LOOP_SETS := $(addprefix tests/cases/loop_,sky130_10ma.toml sky130_10ua.toml \
+               sky130_10ma_rc2_zero.toml ldo_10ma.toml two_pole.toml)
+
+loop: setup
+	$(VENV)/bin/kensize loop --report reports/loop.md --workers 4 $(LOOP_SETS)
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_loop.py  Tests of the loop model and the loop command
+# test_loop.py  Tests of the printed loop model and the crossing search
 # ============================================================================
 
 import math
@@ -19,10 +19,14 @@ CASES     = Path(__file__).resolve().parent / "cases"
 TWO_POLE  = CASES / "loop_two_pole.toml"
 LDO_10MA  = CASES / "loop_ldo_10ma.toml"
 GARBLED   = CASES / "loop_garbled.toml"
+SKY130_10UA = CASES / "loop_sky130_10ua.toml"
 TWO_PI    = 2 * math.pi
 
 with open(TWO_POLE, "rb") as handle:
     TWO_POLE_VALUES = tomllib.load(handle)
+
+# Node A of the mirror, which the printed model does not use
+MIRROR = {"gm_A": 7.9e-5, "C_A": 2.1e-13}
 
 # Distinct mantissas, so a swapped pair of symbols changes every formula
 DISTINCT = {
@@ -32,12 +36,17 @@ DISTINCT = {
     "C_i":  1.3e-13, "C_S": 6.1e-12, "C_L": 8.7e-11,
     "C_C1": 1.7e-12, "C_C2": 3.1e-12,
     "R_C1": 2.3e5,  "R_C2": 1.1e4,
+    **MIRROR,
 }
 
 
 # ----------------------------------------------------------------------------
 # Hand calculations
 # ----------------------------------------------------------------------------
+
+def evaluate_printed(values, **options):
+    return loop.evaluate(values, "printed", **options)
+
 
 def parallel(a, b):
     return a * b / (a + b)
@@ -125,7 +134,7 @@ def values_for(lg0, z1, z2, p1, p2, p3, p4, miller_share=0.5):
         C_C1 = tau["z1"] / R_C1
     values = dict(gm_i=gm_i, gm_S=gm_S, gm_P=gm_P, R_i=R_i, R_S=R_S, R_L=R_L,
                   R_F1=R_F1, R_F2=R_F2, C_i=C_i, C_S=C_S, C_L=C_L, C_C1=C_C1,
-                  C_C2=C_C2, R_C1=R_C1, R_C2=R_C2)
+                  C_C2=C_C2, R_C1=R_C1, R_C2=R_C2, **MIRROR)
     assert all(value >= 0 for value in values.values()), values
     return values
 
@@ -145,15 +154,15 @@ def two_pole_hand():
 
 def test_symbol_names():
     assert loop.NAMES == ("gm_i", "gm_S", "gm_P", "R_i", "R_S", "R_L", "R_F1", "R_F2",
-                          "C_i", "C_S", "C_L", "C_C1", "C_C2", "R_C1", "R_C2")
-    assert {symbol.name for symbol in loop.T.free_symbols} == {*loop.NAMES, "s"}
+                          "C_i", "C_S", "C_L", "C_C1", "C_C2", "R_C1", "R_C2", "gm_A", "C_A")
+    assert {symbol.name for symbol in loop.T_PRINTED.free_symbols} == {*loop.PRINTED_NAMES, "s"}
     assert all(symbol.is_positive for symbol in loop.SYMBOLS if symbol.name != "R_C2")
     assert loop.R_C2.is_nonnegative
 
 
 @pytest.mark.parametrize("name", ["LG0", "z1", "z2", "p1", "p2", "p3", "p4"])
 def test_equation_against_hand(name):
-    expression = getattr(loop, name)
+    expression = {"LG0": loop.LG0, **loop.PRINTED_ZEROS, **loop.PRINTED_POLES}[name]
     substituted = {symbol: DISTINCT[symbol.name] for symbol in loop.SYMBOLS}
     assert float(expression.subs(substituted)) == pytest.approx(hand_figures(DISTINCT)[name], rel=1e-12)
 
@@ -165,12 +174,12 @@ def test_loop_gain_against_hand():
                 / ((1 + s / hand["p1"]) * (1 + s / hand["p2"]) * (1 + s / hand["p3"]) * (1 + s / hand["p4"])))
     substituted = {symbol: DISTINCT[symbol.name] for symbol in loop.SYMBOLS}
     substituted[loop.s] = s
-    assert complex(loop.T.subs(substituted)) == pytest.approx(expected, rel=1e-12)
+    assert complex(loop.T_PRINTED.subs(substituted)) == pytest.approx(expected, rel=1e-12)
 
 
 def test_numeric_figures_against_hand():
     hand = hand_figures(DISTINCT)
-    result = loop.evaluate(DISTINCT)
+    result = evaluate_printed(DISTINCT)
     assert result.lg0 == pytest.approx(hand["LG0"], rel=1e-12)
     assert result.lg0_db == pytest.approx(20 * math.log10(hand["LG0"]), rel=1e-12)
     for name in ("z1", "z2"):
@@ -180,15 +189,15 @@ def test_numeric_figures_against_hand():
 
 
 def test_z2_keeps_its_sign():
-    assert not loop.T.has(sp.Abs)
+    assert not loop.T_PRINTED.has(sp.Abs)
     below = {loop.R_C2: 5.0, loop.gm_P: 0.1, loop.C_C2: 1e-12}
     above = {loop.R_C2: 15.0, loop.gm_P: 0.1, loop.C_C2: 1e-12}
-    assert float(loop.z2.subs(below)) == pytest.approx(-2e11)
-    assert float(loop.z2.subs(above)) == pytest.approx(2e11)
+    assert float(loop.PRINTED_ZEROS['z2'].subs(below)) == pytest.approx(-2e11)
+    assert float(loop.PRINTED_ZEROS['z2'].subs(above)) == pytest.approx(2e11)
 
 
 def test_two_pole_limit_is_exact():
-    limit = loop.T.subs({loop.C_i: 0, loop.R_C1: 0, loop.C_C2: 0})
+    limit = loop.T_PRINTED.subs({loop.C_i: 0, loop.R_C1: 0, loop.C_C2: 0})
     r_out = loop.parallel(loop.R_L, loop.R_F1 + loop.R_F2)
     expected = loop.LG0 / ((1 + loop.s * loop.R_S * loop.C_S)
                            * (1 + loop.s * loop.parallel(r_out, loop.R_S) * (loop.C_S + loop.C_L)))
@@ -202,7 +211,7 @@ def test_two_pole_limit_is_exact():
 def test_two_pole_ugf_and_pm():
     a0, w1, w2 = two_pole_hand()
     ugf_hz, pm_deg = two_pole_crossing(a0, w1, w2)
-    result = loop.evaluate(loop.read_values(TWO_POLE))
+    result = evaluate_printed(loop.read_values(TWO_POLE))
 
     assert result.status == "ok"
     assert result.lg0 == pytest.approx(a0, rel=1e-12)
@@ -216,14 +225,14 @@ def test_two_pole_ugf_and_pm():
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])
-@pytest.mark.parametrize("term", ["a0", "w1", "w2"])
-def test_two_pole_tolerance_catches_factor_of_two(term, factor):
-    a0, w1, w2 = two_pole_hand()
-    ugf_hz, pm_deg = two_pole_crossing(a0, w1, w2)
-    wrong = dict(a0=a0, w1=w1, w2=w2)
-    wrong[term] *= factor
-    wrong_ugf_hz, wrong_pm_deg = two_pole_crossing(**wrong)
-    assert abs(wrong_ugf_hz / ugf_hz - 1) > 1e-3 or abs(wrong_pm_deg - pm_deg) > 0.1
+@pytest.mark.parametrize("name", ["gm_i", "C_S", "C_L"])
+def test_two_pole_tolerance_catches_factor_of_two(name, factor):
+    # The tolerance of test_two_pole_ugf_and_pm must reject kensize's figures
+    # for a part that is off by a factor of 2 (gm_i scales LG0, C_S p1, C_L p2).
+    ugf_hz, pm_deg = two_pole_crossing(*two_pole_hand())
+    result = evaluate_printed(dict(TWO_POLE_VALUES, **{name: TWO_POLE_VALUES[name] * factor}))
+    assert (abs(result.require_ugf_hz() / ugf_hz - 1) > 1e-6
+            or abs(result.require_pm_deg() - pm_deg) > 1e-3)
 
 
 ZERO_CASE = dict(TWO_POLE_VALUES, gm_S=1e-4, gm_P=1e-3, C_S=1e-12, C_C2=10e-12, C_L=4e-12)
@@ -240,7 +249,7 @@ def zero_case(r_c2):
 @pytest.mark.parametrize("r_c2, side", [(0.0, "right"), (2000.0, "left"), (1000.0, "none")])
 def test_zero_sign_moves_pm(r_c2, side):
     values, (ugf_hz, pm_deg), z2 = zero_case(r_c2)
-    result = loop.evaluate(values)
+    result = evaluate_printed(values)
 
     assert result.zeros_hz["z2"] == pytest.approx(z2 / TWO_PI, rel=1e-12)
     assert (result.zeros_hz["z2"] < 0) == (side == "right")
@@ -250,7 +259,7 @@ def test_zero_sign_moves_pm(r_c2, side):
 
 def test_right_half_plane_zero_lowers_phase():
     # RC2 of 0 and 2/gm_P put z2 at the same distance on either side
-    results = {r_c2: loop.evaluate(zero_case(r_c2)[0]) for r_c2 in (0.0, 1000.0, 2000.0)}
+    results = {r_c2: evaluate_printed(zero_case(r_c2)[0]) for r_c2 in (0.0, 1000.0, 2000.0)}
     pm = {r_c2: result.require_pm_deg() for r_c2, result in results.items()}
 
     assert results[0.0].zeros_hz["z2"] == pytest.approx(-results[2000.0].zeros_hz["z2"], rel=1e-12)
@@ -264,13 +273,13 @@ def test_unwrap_starts_below_the_range():
     a0 = 1e9
     values = values_for(a0, math.inf, math.inf, 0.1, 0.1, 0.1, math.inf)
     ugf_hz = 0.1 * math.sqrt(a0 ** (2 / 3) - 1)
-    result = loop.evaluate(values)
+    result = evaluate_printed(values)
     assert result.require_ugf_hz() == pytest.approx(ugf_hz, rel=1e-6)
     assert result.require_pm_deg() == pytest.approx(180 - 3 * math.degrees(math.atan(ugf_hz / 0.1)), abs=1e-3)
 
 
 def test_ldo_example_against_polynomial():
-    result = loop.evaluate(loop.read_values(LDO_10MA))
+    result = evaluate_printed(loop.read_values(LDO_10MA))
     expected = polynomial_crossings(result.lg0, result.zeros_hz.values(), result.poles_hz.values())
     assert len(expected) == 1
     assert result.require_ugf_hz() == pytest.approx(expected[0], rel=1e-6)
@@ -292,7 +301,7 @@ def two_pole_ugf():
 ])
 def test_crossing_at_the_search_bounds(bound, ratio, status):
     # The UGF sits at ratio times the bound
-    result = loop.evaluate(TWO_POLE_VALUES, **{bound: two_pole_ugf() / ratio})
+    result = evaluate_printed(TWO_POLE_VALUES, **{bound: two_pole_ugf() / ratio})
     assert result.status == status
     if status == "ok":
         assert result.ugf_hz == pytest.approx(two_pole_ugf(), rel=1e-6)
@@ -304,7 +313,7 @@ def test_crossing_at_the_search_bounds(bound, ratio, status):
 def test_gain_near_one(scale, status):
     a0, w1, w2 = two_pole_hand()
     values = dict(TWO_POLE_VALUES, gm_i=TWO_POLE_VALUES["gm_i"] * scale / a0)
-    result = loop.evaluate(values)
+    result = evaluate_printed(values)
     assert result.lg0 == pytest.approx(scale, rel=1e-12)
     assert result.status == status
     if status == "ok":
@@ -312,7 +321,7 @@ def test_gain_near_one(scale, status):
 
 
 def test_no_crossing_refuses_a_number():
-    result = loop.evaluate(dict(TWO_POLE_VALUES, gm_i=TWO_POLE_VALUES["gm_i"] / 1000))
+    result = evaluate_printed(dict(TWO_POLE_VALUES, gm_i=TWO_POLE_VALUES["gm_i"] / 1000))
     assert result.status == "none"
     with pytest.raises(KensizeError, match=r"no phase margin: \|T\| does not cross 1 between 1 Hz and 10 GHz"):
         result.require_pm_deg()
@@ -332,7 +341,7 @@ DOWN_THEN_UP_B = dict(DOWN_THEN_UP_A, z1=2e6, z2=1e6)
     (DOWN_THEN_UP_A, 1e10, ["down", "up", "down"]),
 ])
 def test_multiple_crossings(case, f_high_hz, directions):
-    result = loop.evaluate(values_for(**case), f_high_hz=f_high_hz)
+    result = evaluate_printed(values_for(**case), f_high_hz=f_high_hz)
     zeros, poles = [case["z1"], case["z2"]], [case[name] for name in ("p1", "p2", "p3", "p4")]
     expected = [f for f in polynomial_crossings(case["lg0"], zeros, poles) if f <= f_high_hz]
 
@@ -347,7 +356,7 @@ def test_multiple_crossings(case, f_high_hz, directions):
 def test_multiple_crossing_phases():
     # Each crossing phase against the sum of arctangents
     case = UP_THEN_DOWN
-    result = loop.evaluate(values_for(**case))
+    result = evaluate_printed(values_for(**case))
     for crossing in result.crossings:
         f = crossing.frequency_hz
         phase = (2 * math.atan(f / case["z1"])
@@ -371,16 +380,19 @@ def narrow_hump():
 
 def test_narrow_hump_on_a_fine_grid():
     values, peak_hz = narrow_hump()
-    result = loop.evaluate(values, f_low_hz=peak_hz / 1.01, f_high_hz=peak_hz * 1.01, points_per_decade=10 ** 6)
+    result = evaluate_printed(values, f_low_hz=peak_hz / 1.01, f_high_hz=peak_hz * 1.01, points_per_decade=10 ** 6)
     assert result.status == "multiple"
     assert [crossing.direction for crossing in result.crossings] == ["up", "down"]
 
 
-@pytest.mark.xfail(strict=True, reason="two crossings inside one grid step are missed, so a "
-                                       "hump that barely clears |T| = 1 reads as no crossing")
 def test_narrow_hump_on_the_default_grid():
+    # The peak lies inside one grid step of 1.2% and clears 1 by 1e-9
     values, peak_hz = narrow_hump()
-    assert loop.evaluate(values).status == "multiple"
+    result = evaluate_printed(values)
+    assert result.status == "multiple"
+    assert [crossing.direction for crossing in result.crossings] == ["up", "down"]
+    low, high = (crossing.frequency_hz for crossing in result.crossings)
+    assert low < peak_hz < high and high / low < 1.001
 
 
 # ----------------------------------------------------------------------------
@@ -390,13 +402,13 @@ def test_narrow_hump_on_the_default_grid():
 def test_negative_gain_has_no_phase():
     values = dict(TWO_POLE_VALUES, gm_P=-TWO_POLE_VALUES["gm_P"])
     with pytest.raises(KensizeError, match="LG0 is negative"):
-        loop.evaluate(values)
+        evaluate_printed(values)
 
 
 def test_right_half_plane_pole_is_refused():
     values = dict(ZERO_CASE, gm_P=-ZERO_CASE["gm_P"], gm_S=-ZERO_CASE["gm_S"])
     with pytest.raises(KensizeError, match="p1 lies in the right half plane"):
-        loop.evaluate(values)
+        evaluate_printed(values)
 
 
 @pytest.mark.parametrize("name, value, accepted", [
@@ -404,6 +416,8 @@ def test_right_half_plane_pole_is_refused():
     ("R_L",  0.0,    True),
     ("C_C2", -1e-18, False),
     ("gm_S", 0.0,    False),
+    ("gm_A", 0.0,    False),
+    ("C_A",  -1e-18, False),
     ("R_S",  math.inf, False),
     ("R_S",  math.nan, False),
     ("R_S",  True,   False),
@@ -412,15 +426,18 @@ def test_right_half_plane_pole_is_refused():
 def test_value_limits(name, value, accepted):
     values = dict(TWO_POLE_VALUES, **{name: value})
     if accepted:
-        loop.evaluate(values)
+        # R_L of zero shorts the output, so LG0 and the output pole vanish
+        result = evaluate_printed(values)
+        assert result.lg0 == 0 and result.status == "none"
+        assert math.isinf(result.poles_hz["p2"])
     else:
         with pytest.raises(KensizeError, match=name):
-            loop.evaluate(values)
+            evaluate_printed(values)
 
 
 def test_undefined_divider_is_refused():
     with pytest.raises(KensizeError, match="undefined"):
-        loop.evaluate(dict(TWO_POLE_VALUES, R_L=0.0, R_F1=0.0, R_F2=0.0))
+        evaluate_printed(dict(TWO_POLE_VALUES, R_L=0.0, R_F1=0.0, R_F2=0.0))
 
 
 @pytest.mark.parametrize("options, accepted", [
@@ -429,17 +446,22 @@ def test_undefined_divider_is_refused():
     (dict(f_low_hz=1e3, f_high_hz=1e3 * (1 + 1e-9)), True),
     (dict(points_per_decade=19), False),
     (dict(points_per_decade=20), True),
+    (dict(points_per_decade=20.0), False),
 ])
 def test_search_limits(options, accepted):
     if accepted:
-        loop.evaluate(TWO_POLE_VALUES, **options)
+        result = evaluate_printed(TWO_POLE_VALUES, **options)
+        if "f_high_hz" in options:
+            assert result.status == "none" and result.f_high_hz == options["f_high_hz"]
+        else:
+            assert result.require_ugf_hz() == pytest.approx(two_pole_ugf(), rel=1e-6)
     else:
         with pytest.raises(KensizeError, match="search"):
-            loop.evaluate(TWO_POLE_VALUES, **options)
+            evaluate_printed(TWO_POLE_VALUES, **options)
 
 
 def test_coarsest_grid_agrees():
-    result = loop.evaluate(TWO_POLE_VALUES, points_per_decade=loop.MIN_POINTS_PER_DECADE)
+    result = evaluate_printed(TWO_POLE_VALUES, points_per_decade=loop.MIN_POINTS_PER_DECADE)
     assert result.require_ugf_hz() == pytest.approx(two_pole_ugf(), rel=1e-6)
 
 
@@ -453,20 +475,34 @@ def run_command(capsys, *arguments):
     return code, captured.out, captured.err
 
 
-def figure(output, label):
+def columns(output, label):
+    """The printed, circuit and gap columns of one figure line."""
     line = next(line for line in output.splitlines() if line.startswith(label + " "))
-    return line.split(None, 1)[1]
+    return line[7:37].strip(), line[37:67].strip(), line[67:].strip()
 
 
-@pytest.mark.parametrize("path", [TWO_POLE, LDO_10MA])
-def test_command_on_examples(capsys, path):
-    result = loop.evaluate(loop.read_values(path))
-    code, out, err = run_command(capsys, path)
+def test_command_prints_both_models_with_the_gap(capsys):
+    printed = loop.evaluate(loop.read_values(LDO_10MA), "printed")
+    circuit = loop.evaluate(loop.read_values(LDO_10MA), "circuit")
+    code, out, err = run_command(capsys, LDO_10MA)
     assert code == 0, err
-    assert figure(out, "UGF") == loop.engineering(result.ugf_hz, "Hz")
-    assert figure(out, "PM") == f"{result.pm_deg:.2f} deg"
-    assert figure(out, "LG0").startswith(f"{result.lg0:.6g} V/V")
-    assert figure(out, "p1") == loop.engineering(result.poles_hz["p1"], "Hz")
+    assert columns(out, "UGF") == (loop.engineering(printed.ugf_hz, "Hz"), loop.engineering(circuit.ugf_hz, "Hz"),
+                                   f"{(printed.ugf_hz / circuit.ugf_hz - 1) * 100:+.1f}%")
+    assert columns(out, "PM") == (f"{printed.pm_deg:.2f} deg", f"{circuit.pm_deg:.2f} deg",
+                                  f"{printed.pm_deg - circuit.pm_deg:+.2f} deg")
+    assert columns(out, "LG0")[2] == "+0.00%"
+    assert "printed model" in out and "circuit model" in out
+    assert f"  p1    {loop.engineering(printed.poles_hz['p1'], 'Hz')}" in out
+
+
+def test_gap_takes_printed_less_circuit():
+    # Unequal figures in both orders, so a swapped sense shows
+    slow = loop.evaluate(loop.read_values(LDO_10MA), "printed")
+    fast = loop.evaluate(loop.read_values(LDO_10MA), "circuit")
+    assert slow.ugf_hz < fast.ugf_hz and slow.pm_deg > fast.pm_deg
+    forward, backward = loop.gap_figures(slow, fast), loop.gap_figures(fast, slow)
+    assert forward["UGF"].startswith("-") and backward["UGF"].startswith("+")
+    assert forward["PM"].startswith("+") and backward["PM"].startswith("-")
 
 
 def test_command_marks_right_half_plane_zero(capsys, tmp_path):
@@ -474,24 +510,25 @@ def test_command_marks_right_half_plane_zero(capsys, tmp_path):
     path.write_text("".join(f"{name} = {value!r}\n" for name, value in zero_case(0.0)[0].items()))
     code, out, err = run_command(capsys, path)
     assert code == 0, err
-    assert figure(out, "z2").endswith("right half plane")
+    assert any(line.startswith("  z2 ") and line.endswith("right half plane") for line in out.splitlines())
 
 
 def test_command_without_crossing(capsys):
     code, out, err = run_command(capsys, TWO_POLE, "--f-high", "1e5")
     assert code == 1
-    assert figure(out, "UGF").startswith("none, |T| does not cross 1 between 1 Hz and 100 kHz")
-    assert err.startswith("kensize: error: no unity-gain frequency")
+    assert columns(out, "UGF")[:2] == ("none", "none")
+    assert "|T| does not cross 1 between 1 Hz and 100 kHz" in out
+    assert err.startswith("kensize: error: circuit model has no unity-gain frequency")
 
 
-def test_command_with_multiple_crossings(capsys, tmp_path):
-    path = tmp_path / "multiple.toml"
-    path.write_text("".join(f"{name} = {value!r}\n" for name, value in values_for(**UP_THEN_DOWN).items()))
-    code, out, err = run_command(capsys, path)
+def test_command_with_multiple_crossings(capsys):
+    circuit = loop.evaluate(loop.read_values(SKY130_10UA), "circuit")
+    code, out, err = run_command(capsys, SKY130_10UA)
     assert code == 1
-    assert figure(out, "UGF").startswith("multiple, |T| crosses 1 2 times")
-    assert out.count("crossing") == 2
-    assert "crosses 1 2 times" in err
+    assert columns(out, "UGF")[1] == "3 crossings"
+    assert columns(out, "PM")[1] == f"{circuit.least_pm_deg:.2f} deg least"
+    assert out.count("crossing ") >= 3
+    assert "crosses 1 3 times" in err
 
 
 def test_command_missing_file(capsys, tmp_path):
@@ -506,6 +543,14 @@ def test_command_garbled_file(capsys):
     assert "is not valid TOML" in err and "line 6" in err
 
 
+def test_command_binary_file(capsys, tmp_path):
+    path = tmp_path / "values.toml"
+    path.write_bytes(bytes(range(256)))
+    code, out, err = run_command(capsys, path)
+    assert code == 1
+    assert err == f"kensize: error: {path} is not a text file (it is not UTF-8)\n"
+
+
 def edited_two_pole(tmp_path, drop=None, add=""):
     lines = [line for line in TWO_POLE.read_text().splitlines(keepends=True)
              if drop is None or not line.startswith(drop + " ")]
@@ -515,9 +560,9 @@ def edited_two_pole(tmp_path, drop=None, add=""):
 
 
 def test_command_missing_symbol(capsys, tmp_path):
-    code, out, err = run_command(capsys, edited_two_pole(tmp_path, drop="C_L"))
+    code, out, err = run_command(capsys, edited_two_pole(tmp_path, drop="C_A"))
     assert code == 1
-    assert "missing symbol C_L" in err
+    assert "missing symbol C_A" in err
 
 
 def test_command_unknown_symbol(capsys, tmp_path):
@@ -533,8 +578,16 @@ def test_command_non_number(capsys, tmp_path):
     assert "R_L must be a finite number, not '1.5k'" in err
 
 
+def test_command_refused_circuit_fails(capsys, tmp_path):
+    path = edited_two_pole(tmp_path, drop="gm_P", add="gm_P = -1.0e-2\n")
+    code, out, err = run_command(capsys, path)
+    assert code == 1
+    assert "printed model refused: LG0 is negative" in out
+    assert err.startswith("kensize: error: LG0 is negative")
+
+
 def test_entry_point():
     result = subprocess.run([sys.executable, "-m", "kensize", "loop", str(TWO_POLE)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "PM " in result.stdout
+    assert result.stdout.startswith(" " * 7 + "printed, (1) to (8)")

@@ -10,6 +10,10 @@ gm_i = 100.0e-6
 R_i  = 300.0e3
 C_i  = 50.0e-15
 
+# Mirror diode, node A
+gm_A = 100.0e-6
+C_A  = 100.0e-15
+
 # Second stage, node S
 gm_S = 50.0e-6
 R_S  = 400.0e3

@@ -8,6 +8,7 @@
 gm_i = 1.0e-5
 gm_S = 1.0e-6
 gm_P = 1.0e-2
+gm_A = 1.0e-4
 
 R_i  = 1.0e6
 R_S  = 1.5e6
@@ -18,8 +19,9 @@ R_F2 = 3.0e5
 C_i  = 0.0
 C_S  = 10.0e-12
 C_L  = 100.0e-12
+C_A  = 0.0
 
-C_C1 = 1.0e-12
+C_C1 = 0.0
 C_C2 = 0.0
 R_C1 = 0.0
 R_C2 = 0.0
