@@ -1,0 +1,256 @@
+.. ==========================================================================
+.. design_review.rst  Review findings of the LDO and their coverage
+.. ==========================================================================
+
+=====================================
+kensize LDO: design review coverage
+=====================================
+
+1. Findings
+===========
+
+The plan and the built cells were read in four reviews. R1 to R12 are the
+findings of the first plan review, whose readers each stopped at five serious
+faults, so every R finding is graded serious. C1 to C3 are cases of a second
+reading of the plan. M1 to M7 are findings on the cells of step 1 and the loop
+model of step 2, and P1 to P4 are findings on the changed plan. The table below
+gives, for each, the failing case, its severity, the fix or the reason why none
+is in yet, and the test or run that covers it. A fix that waits for a part not
+built yet names its step, and its open item stands in ``signoff/pending`` under
+the name given. Test names are those of ``tests/``, and a test marked as a
+listed miss fails by design and is counted in the README's listed misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 33 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The loop cannot be broken inside a four-port cell, so no phase margin
+       can be measured
+     - serious
+     - A fifth port VSENSE for the divider top, with the Tian probe between
+       VOUT and VSENSE. Not built: the top cell is not drawn (steps 3 to 7).
+     - later: loop bench on the extracted cell at every corner, LVS with
+       separate VSENSE and VOUT (``kensize:cell:ldo``,
+       ``ldo:spec:phase_margin``)
+   * - R2
+     - The sizer stops on a limit at one corner, before extraction
+     - serious
+     - Every row scored at its worst corners, wiring capacitance of the last
+       extraction added, confirmation at every corner, non-zero exit with the
+       design file untouched. Not built: no sizer yet (step 3).
+     - later: sizer test on an infeasible specification
+       (``kensize:study:sizer``)
+   * - R3
+     - The xschem netlist holds an absolute path, so a rebuild never matches
+     - serious
+     - One netlisting script drops the path line. Not built: no xschem
+       schematic yet (step 3).
+     - later: netlisting test from two folders, ``[[rebuilt]]`` in signoff
+   * - R4
+     - An ideal 10 mA sink breaks the start-up bench
+     - serious
+     - The start-up load is a resistor. Not built: no start-up bench yet
+       (step 4).
+     - later: start-up bench at every corner (``ldo:spec:startup_low``,
+       ``ldo:spec:startup_high``)
+   * - R5
+     - The CI time budget is wrong by its own arithmetic
+     - serious
+     - Budget of 90 CPU-minutes for the parallel parts. The run pinned to two
+       cores is due before the benches land.
+     - partly: ``.ci/run`` wall time on this machine (README, section 4); the
+       two-core timing is not run yet
+   * - R6
+     - Overshoot is read against an output that has not settled
+     - serious
+     - Both deviations read against the DC output at 0.1 mA, settling in
+       ``may_fail``. Not built: no load-step bench yet (step 4).
+     - later: load-step bench test with a slow tail
+       (``ldo:spec:load_overshoot``)
+   * - R7
+     - Zero load is never checked for stability
+     - serious
+     - Start-up rows at zero load, no-load phase margin as a stretch row. Not
+       built: no regulator yet (step 4).
+     - later: start-up rows at zero load
+       (``kensize:stretch:phase_margin_no_load``)
+   * - R8
+     - Agreement misses could fall outside the locked pending list
+     - serious
+     - The locked list keeps ``kensize:*`` for the project's own rows.
+     - now: signoff's lock check in every CI run
+   * - R9
+     - Headroom is budgeted at 1.6 V, but dropout runs the block at 1.388 V
+     - serious
+     - Headroom budgeted at 1.388 V and ss_cold. The pass array is redrawn for
+       it under P2. Not built: no dropout bench yet (steps 3 and 4).
+     - later: dropout row at every corner (``ldo:spec:dropout``)
+   * - R10
+     - A class-A second stage cannot meet the load step
+     - serious
+     - Class-AB or adaptively biased second stage inside 60 uA. Not built: no
+       error amplifier yet (step 3).
+     - later: load-step rows at every corner (``kensize:cell:ea``,
+       ``ldo:spec:load_undershoot``)
+   * - R11
+     - The sizer's run count takes all of a work step
+     - serious
+     - One ngspice invocation per trial and corner. Not built: no sizer yet
+       (step 3).
+     - later: sizer report counting invocations per trial
+       (``kensize:study:sizer``)
+   * - R12
+     - Steps 4 and 5 do not fit in three hours
+     - serious
+     - Steps 4 and 5 split, one step per issue.
+     - now: issue sizes of the work plan
+   * - C1
+     - A 10 mA load that stops and restarts 1 us later collapses the output
+     - serious
+     - The load-step bench also runs 0-10-0-10 mA with gaps of 0.1, 1 and
+       10 us and 100 ns edges against the same 150 mV limits. Not built: no
+       regulator yet.
+     - later: ``kensize:case:load_restart``
+   * - C2
+     - Stability is signed off with no load capacitance
+     - serious
+     - A maximum load capacitance is stated, and the loop, load-step and
+       start-up benches run at zero and at that maximum. Not built: no
+       regulator yet.
+     - later: ``kensize:case:load_capacitance``
+   * - C3
+     - A regulator that oscillates at no load can pass the start-up rows
+     - serious
+     - No-load phase margin of 45 degrees and start-up ripple over a late
+       window of at least 20 us, both on the extracted netlist. Not built: no
+       regulator yet.
+     - later: ``kensize:case:no_load_stability``
+   * - M1
+     - The printed loop model disagrees with its own circuit (48.3 degrees at
+       9.8 MHz against -68 degrees at 40 MHz on the illustrative set)
+     - serious
+     - Fixed: the circuit model of ``kensize/loop.py`` by nodal analysis, with
+       corrected closed forms, held to the ideal-source deck
+       ``benches/loop_model.spice``. The printed model is kept and its gap
+       reported.
+     - ``test_loop_circuit.py::test_circuit_model_against_the_deck``,
+       ``test_loop_gain_against_a_numeric_solve``,
+       ``test_dc_gain_is_the_printed_lg0``,
+       ``test_printed_model_against_the_deck`` (listed miss, five sets);
+       ``make loop`` run of commit 3eaa11e (``reports/loop.md``)
+   * - M2
+     - The SCDM's node S device sits at its depletion minimum at full load
+       and the stack varies 84% at tt
+     - serious
+     - Wells joined on an inner node held at VSS, gates on node S and VOUT.
+       Not built yet (issue 8).
+     - later: own SCDM variation row after extraction
+       (``kensize:cell:scdm_flatness``)
+   * - M3
+     - The SCDM's high-pass corner lies above the dominant pole
+     - serious
+     - A MOS device in cut-off holds the inner node, corner at most 100 Hz.
+       Not built yet (issue 8).
+     - later: own SCDM corner row after extraction, swept from 1 mHz
+   * - M4
+     - The pass device has no dropout margin at ss_cold
+     - serious
+     - The pass array is widened under P2 and extracted with resistance. Not
+       built yet (issue 8).
+     - later: dropout row at every corner (``ldo:spec:dropout``)
+   * - M5
+     - The CC1 fit spans both walls, the no-load bias lies outside it, and one
+       threshold serves two device lengths
+     - minor
+     - Fixed: each device its own threshold, Vgb from ngspice operating points
+       (``kensize/bias.py``), the fit over the span from 10 mA to no load at
+       each corner. The fit still misses 5% at tt.
+     - ``test_moscap.py::test_span_fit_on_one_wall_recovers_the_parabola``,
+       ``test_moscap.py::test_own_thresholds_against_hand_calculation``,
+       ``test_bias.py``,
+       ``test_cv.py::test_report_spans_run_from_full_load_to_no_load``,
+       ``test_cv.py::test_span_parabola_holds_at_tt`` (listed miss);
+       ``make cv`` run of commit babffd5 (``reports/cv.md``),
+       ``kensize:study:cv_fits_tt``
+   * - M6
+     - Three crossings of unity inside one grid step are reported as one, and
+       a phase below -360 degrees is wrapped
+     - serious
+     - Fixed: every local peak and dip of the loop gain is refined before the
+       crossings, and the phase is unwrapped.
+     - ``test_loop_circuit.py::test_hump_that_barely_clears_unity_gives_three_crossings``,
+       ``test_loop_circuit.py::test_phase_below_minus_360_is_not_wrapped``,
+       ``test_loop_circuit.py::test_least_pm_in_every_order``,
+       ``test_loop.py::test_narrow_hump_on_the_default_grid``
+   * - M7
+     - A C-V fit that cannot run exits with status 0, a hung ngspice run never
+       ends, and a failed ``git`` call becomes a report word
+     - serious
+     - Fixed: only the listed residual miss stands, every other refusal exits
+       non-zero, ngspice runs under a CPU-time bound, and a failed ``git``
+       call is an error. A binary loop file gives a clear error.
+     - ``test_cv.py::test_cell_with_no_depletion_region_exits_non_zero``,
+       ``test_unlisted_residual_miss_fails_and_leaves_the_report``,
+       ``test_refusal_of_another_kind_fails_even_when_listed``,
+       ``test_command_exit_status_follows_the_pending_list``;
+       ``test_spice.py::test_endless_deck_fails_at_its_cpu_bound``,
+       ``test_run_that_ignores_sigxcpu_is_killed_at_the_bound``,
+       ``test_folder_that_is_not_a_repository_fails``;
+       ``test_loop.py::test_command_binary_file``
+   * - P1
+     - The SCDM's inner node keeps its power-up charge for seconds to minutes
+     - serious
+     - A reset device from the inner node to VSS, held on by the start-up
+       circuit. Not built yet (issue 8).
+     - later: reset bench at every corner, own row within 50 mV
+   * - P2
+     - 3.7 mm of pass device still fails dropout at ss_cold with the bus drop
+     - serious
+     - The node S floor is stated and the pass array sized with the kit's
+       models and the extracted bus resistance. Not built yet (issue 8).
+     - later: own pass-current row on the extracted array,
+       ``ldo:spec:dropout``, ``kensize:fault:pass_w_cut``
+   * - P3
+     - With the gates joined on the inner node, no bias meets 15% at ff_hot
+     - serious
+     - The wells-joined arrangement is drawn and the gates-joined one kept as
+       a measured alternative. Not built yet (issue 8).
+     - later: SCDM variation row at both supplies, bench from 1 mHz
+   * - P4
+     - A tolerance of 5 degrees and 20% cannot tell the printed model from
+       the exact one
+     - serious
+     - Fixed: 1% and 0.2 degrees between the circuit model and the deck, 5
+       degrees and 20% only against the transistor-level probe.
+     - ``test_loop_circuit.py::test_corrected_p1_holds_the_tolerance``,
+       ``test_tolerance_rejects_the_printed_p1``,
+       ``test_tolerance_rejects_the_first_order_p1_at_10_ua``;
+       ``reports/loop.md``, section 5
+
+2. Hand checks of the second reading
+====================================
+
+Nothing was simulated for C1 to C3, because the regulator is not designed.
+Their figures were worked from the plan's own numbers, C2 with a short two-pole
+calculation in Python that was worked again by hand for this table, and each
+case holds for the plan as written.
+
+- C1. With the pass device off and only the divider (5 uA) on 100 pF, an output
+  100 mV high takes 2 us to fall. Node S, driven to VDD, must fall about 0.5 V
+  on 15 pF at 35 uA before the pass device conducts, which takes 214 ns. A
+  100 ns edge to 10 mA draws the 130 pC held on C_L (1.3 V on 100 pF) within
+  51 ns, so the output can collapse before the loop acts.
+- C2. In a two-pole loop with exactly 45 degrees and its output pole at the
+  unity-gain frequency, the DC gain times the dominant pole is the square root
+  of 2 times that output pole. Dividing the output pole by 2 (100 pF more) or
+  by 5 (400 pF more) and solving for unity again leaves 33.0 and 21.3 degrees,
+  with the crossover free to move.
+- C3. A no-load cycle between 1.175 and 1.225 V lies inside the 1.164 to
+  1.236 V band of the start-up rows, so both rows pass while the loop
+  oscillates.

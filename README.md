@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The four central cells are drawn and clean in DRC, LVS and extraction. The loop model of the paper and the C-V extraction of the MOS capacitors are part of kensize. The error amplifier, the resistors, the top cell, the benches and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+The four central cells are drawn and clean in DRC, LVS and extraction. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, and the C-V extraction of the MOS capacitors. The error amplifier, the resistors, the top cell, the benches and the sizer are not built yet, and each stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -78,7 +78,7 @@ The status of each check in the CI run named in section 2 is given in the table 
 | faults | passed, `no_guard_ring` caught by the guard ring check |
 | spec | open, every binding row, because the regulator and its benches are not written yet |
 
-`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `docs/design-review.md` lists the findings of the plan reviews with the test or run that covers each.
+`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
 `.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit cf74fe2 took 73 s of wall time with an empty HOME.
 
@@ -88,10 +88,15 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 
 | Command | Result |
 |---|---|
-| `kensize loop FILE` | LG0, zeros, poles, unity-gain frequency and phase margin of the paper's loop model for the element values in a TOML file |
+| `kensize loop FILE` | the printed model and the circuit model side by side for the element values in a TOML file: LG0, zeros, poles, every crossing of unity, unity-gain frequency and phase margin, with the gap between them |
+| `kensize loop --report OUT FILE...`, run by `make loop` | both models against the ideal-source deck and the closed forms against the exact roots for several element sets, written to `reports/loop.md` |
 | `kensize cv`, run by `make cv` | C-V sweeps in ngspice of nfet_01v8, pfet_01v8, `cc1`, `scdm` and `cout` at every corner of the specification, from the schematics and the extracted netlists, with the bias points of CC1 and the fits over the span it sees, written to `reports/cv.md` with plots |
 
-The loop model (`kensize/loop.py`) holds equations (1) to (8) of the paper in sympy, with every symbol named as in the paper. The paper prints g_mL in equation (2), which is read as gm_P, the transconductance of the pass device. The unity-gain frequency and the phase margin are found numerically from the full loop gain on a logarithmic grid of 200 points a decade from 1 Hz to 10 GHz, each crossing refined by a root finder. A loop with no crossing in that range, or with more than one, is reported as such and never as a number.
+`kensize/loop.py` holds two models of the loop. The printed model is equations (1) to (8) of the paper in sympy, kept for reference, with g_mL of equation (2) read as gm_P. The circuit model is the paper's small-signal circuit solved by nodal analysis in sympy, with every node (the first-stage output O1, the mirror diode A, node S, VOUT and the inner nodes of both compensation branches) and the current of CC1 into the first stage, which the paper neglects. Its poles and zeros are the numeric roots of the exact expression. The mirror copies the current of its diode into O1, so a current that CC1 pushes into node A is drawn out of O1. The model takes a non-inverting second stage with the feedback device on the diode side, so that this current is negative feedback and CC1 acts as a Miller capacitor around the second stage. With an inverting second stage the same current is positive feedback, and the SKY130 set at 10 mA has open-loop poles in the right half plane. The sizer and the agreement study stand on the circuit model, and every comparison prints both.
+
+`benches/loop_model.spice` is the same circuit in ideal controlled sources, a bench of the model only. The circuit model and the deck solve one linear circuit, so the tests hold them within 1% of unity-gain frequency and 0.2 degrees of phase margin on five element sets: a SKY130 set at 10 mA (gm_P and r_ds of the 2320/0.35 um pass device and the figures of the other devices from a tt simulation of `tests/cases/loop_sky130_devices.spice`), the same at 10 uA, the 10 mA set with RC2 of zero, the illustrative `loop_ldo_10ma.toml` and the two-pole case. In the `make loop` run of commit 3eaa11e they agree within 0.002% and 0.001 degrees. The printed model misses the deck on every set, by -50% and +104 degrees at 10 mA and by -75% and +123 degrees on the illustrative set, and each miss is a listed test case. The corrected closed forms and their comparison with the exact roots are in `reports/loop.md`. The SKY130 sets, which carry the compensation of the drawn cells (CC1 about 1 pF, the SCDM about 2 pF), cross unity near 68 MHz at 10 mA with a phase margin of -102 degrees, so that compensation does not stabilise a loop with these devices. In those sets the CC1 term, not CC2, sets the dominant pole.
+
+Every crossing of |T| = 1 is found on a logarithmic grid of 200 points a decade from 1 Hz to 10 GHz. Each local peak of |T| and each dip is refined first, so a hump that clears unity inside one grid step still gives both of its crossings, and each crossing is then refined by a root finder. The phase is unwrapped from three decades below the lowest root, so a phase below -360 degrees is never wrapped. A loop with no crossing, or with more than one, gives no single unity-gain frequency, and its least phase margin over the crossings is printed. The miss listed before in `test_narrow_hump_on_the_default_grid`, a hump that clears unity by 1e-9 inside one grid step, now passes, and a loop that crosses down at 228 kHz and comes back to 1 + 1e-6 at 8.36 MHz gives all three of its crossings.
 
 The C-V extraction (`kensize/cv.py`) takes the capacitance as the capacitive part of the AC current at 1 MHz, Im(I) / (2 pi f), with the gate swept from -1.8 to +1.8 V about its body in 25 mV steps. Every pfet well is held at 0.75 V, near node A at tt, because CC1's well sits on node A. CC1 has its gate on node S and its well on node A, so its Vgb is V_SG of the 20/1 um mirror diode (5 uA) less V_SG of the pass device, and `kensize/bias.py` takes both from ngspice operating points at each corner. The pass device carries 5 uA at no load, taken as the divider current, and 10 mA at full load, with its drain at 1.2 V. `kensize/moscap.py` holds equations (10) to (13), Vgb with a threshold of its own for each device, and the fit C = a(Vgb + b)^2 + c over the span from the full-load Vgb to the no-load Vgb of each corner. That span lies on the wall above the depletion minimum, so the vertex is not required inside it. The report uses this span fit for CC1. The earlier fit over the whole depletion valley stays in `moscap.py`, where `depletion_check` takes its region edges, and no longer enters the report, because CC1 never works on the far wall of the valley.
 
@@ -121,7 +126,7 @@ The test cases below fail and stay in the suite as expected failures, so CI does
 
 | Test | Miss |
 |---|---|
-| `tests/test_loop.py::test_narrow_hump_on_the_default_grid` | two crossings of unity that fall inside one grid step are missed, and the loop is reported with no crossing |
+| `tests/test_loop_circuit.py::test_printed_model_against_the_deck`, all five sets | the printed equations (1) to (8) miss the deck's unity-gain frequency by 3 to 83% and its phase margin by 1.7 to 123 degrees (`reports/loop.md`, section 3) |
 | `tests/test_cv.py::test_depletion_parabola_holds_at_ss_cold` | the parabola over the whole depletion valley misses the pfet C-V at ss_cold by about 7% RMS, over the 5% limit of the fit (the report fits over the span CC1 sees instead) |
 | `tests/test_cv.py::test_span_parabola_holds_at_tt` | over the span from 10 mA to no load at tt the parabola misses the C-V by about 6% RMS, over the 5% limit, because the no-load point lies on the knee towards accumulation |
 
@@ -131,13 +136,13 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 
 | Path | Contents |
 |---|---|
-| `kensize/` | the Python package: loop model, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction |
-| `reports/` | reports generated by kensize (`cv.md` and its plots) |
+| `kensize/` | the Python package: loop models and their report, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction |
+| `reports/` | reports generated by kensize (`loop.md`, `cv.md` and its plots) |
 | `layout/` | Magic generators of the cells, `lib.tcl` and `devices.tcl` with shared procedures, `params.tcl` with every size |
 | `netlist/` | SPICE schematics of the cells, written by hand |
-| `benches/` | ngspice decks for `signoff sim` and `signoff run` |
+| `benches/` | ngspice decks for `signoff sim` and `signoff run`, and `loop_model.spice`, the ideal-source deck of the loop model |
 | `checks/` | the guard ring check |
 | `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `docs/` | the design review table |
+| `doc/` | the project's review table, `design_review.rst` |
 | `.ci/run` | the CI job |
