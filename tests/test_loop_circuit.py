@@ -11,6 +11,7 @@ import pytest
 import sympy as sp
 
 from kensize import KensizeError, loop, spice
+from test_loop import polynomial_crossings
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_PI = 2 * math.pi
@@ -393,28 +394,6 @@ def test_pass_gm_against_a_hand_figure(devices):
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
-
-def polynomial_crossings(lg0, zeros_hz, poles_hz):
-    """Every f where |T| = 1, from the polynomial in x = (f / 1 MHz)^2."""
-    scale = 1e6
-    left = np.polynomial.Polynomial([lg0 ** 2])
-    for zero in zeros_hz:
-        left *= np.polynomial.Polynomial([1, (scale / zero) ** 2])
-    right = np.polynomial.Polynomial([1])
-    for pole in poles_hz:
-        right *= np.polynomial.Polynomial([1, (scale / pole) ** 2])
-    difference = right - left
-    derivative = difference.deriv()
-    found = []
-    for root in difference.roots():
-        if abs(root.imag) > 1e-9 * abs(root) or root.real <= 0:
-            continue
-        x = root.real
-        for _ in range(5):
-            x -= difference(x) / derivative(x)
-        found.append(scale * math.sqrt(x))
-    return sorted(found)
-
 
 # LG0, zeros and poles (Hz) of a loop that crosses down near 228 kHz and
 # comes back up to 1 + 1e-6 at 8.36 MHz, fitted by least squares
