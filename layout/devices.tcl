@@ -1,5 +1,5 @@
 # ============================================================================
-# devices.tcl  Guarded MOS devices, resistor chains and substrate taps
+# devices.tcl  Guarded MOS capacitors, nfets and substrate taps
 # ============================================================================
 
 # ----------------------------------------------------------------------------
@@ -226,87 +226,6 @@ proc kensize::hold_reset {prefix x y hold_w hold_l reset_w reset_l gap wire_w} {
     kensize::rect m1 {*}$rst
 
     return [dict create x $riser vss $vss rst $rst]
-}
-
-# ----------------------------------------------------------------------------
-# Resistor chain
-# ----------------------------------------------------------------------------
-
-# A res_xhigh_po_0p35 row of straight segments in one p-tap ring, with its
-# lower left corner at (x, y), joined in series by metal1 straps at
-# alternate ends. The chain starts at the top of the leftmost segment and
-# its far end is strapped to the ring. Returns the head pad, the ring bar
-# and the outline as rectangles in um, and a point on the tail strap for a
-# label.
-proc kensize::res_chain {name x y length segments} {
-    set far 1000.0
-    set kind sky130_fd_pr__res_xhigh_po_0p35
-    set width [dict get [sky130::${kind}_defaults] w]
-    set tail_side [expr {$segments % 2 ? "bottom" : "top"}]
-    set parameters [dict create l $length nx $segments guard 1 snake 0]
-    if {$tail_side eq "bottom"} {
-        dict set parameters viagb 100
-    } else {
-        dict set parameters viagt 100
-    }
-
-    # measure
-    set home [kensize::device_cell $name $kind $parameters]
-    set outline [kensize::to_um [box values]]
-    lassign [kensize::extent xpres -$far -$far $far $far] bx1 by1 bx2 by2
-    lassign [kensize::extent psc -$far -$far $far $far] - ry1 - ry2
-    lassign [kensize::extent m1 -$far [expr {$ry1 + 0.2}] $far [expr {$ry2 - 0.2}]] \
-        ax1 ay1 ax2 ay2
-    if {$tail_side eq "bottom"} {
-        set ring [kensize::extent m1 -$far -$far $far [expr {$ay1 - 0.05}]]
-    } else {
-        set ring [kensize::extent m1 -$far [expr {$ay2 + 0.05}] $far $far]
-    }
-    lassign [kensize::place $home $name $x $y] cx cy
-
-    set pitch 0.0
-    if {$segments > 1} {
-        set pitch [expr {($bx2 - $bx1 - $width) / ($segments - 1)}]
-    }
-    set half [expr {($ax2 - $ax1 - ($segments - 1) * $pitch) / 2.0}]
-    set first [expr {$bx1 + $width / 2.0}]
-
-    set top    [expr {$cy + $ay2}]
-    set bottom [expr {$cy + $ay1}]
-
-    # series straps
-    for {set index 0} {$index < $segments - 1} {incr index} {
-        set left  [expr {$cx + $first + $index * $pitch - $half}]
-        set right [expr {$cx + $first + ($index + 1) * $pitch + $half}]
-        if {$index % 2} {
-            kensize::rect m1 $left [expr {$top - 0.4}] $right $top
-        } else {
-            kensize::rect m1 $left $bottom $right [expr {$bottom + 0.4}]
-        }
-    }
-
-    # tail to ring
-    set center [expr {$cx + $first + ($segments - 1) * $pitch}]
-    set ring [kensize::shift $ring $cx $cy]
-    if {$tail_side eq "bottom"} {
-        kensize::rect m1 [expr {$center - $half}] [expr {[lindex $ring 3] - 0.05}] \
-            [expr {$center + $half}] [expr {$bottom + 0.1}]
-    } else {
-        kensize::rect m1 [expr {$center - $half}] [expr {$top - 0.1}] \
-            [expr {$center + $half}] [expr {[lindex $ring 1] + 0.05}]
-    }
-
-    set head_x [expr {$cx + $first}]
-    set head [list [expr {$head_x - $half}] [expr {$top - 0.4}] \
-        [expr {$head_x + $half}] $top]
-    if {$tail_side eq "bottom"} {
-        set tail_y [expr {([lindex $ring 3] + $bottom) / 2.0}]
-    } else {
-        set tail_y [expr {([lindex $ring 1] + $top) / 2.0}]
-    }
-    return [dict create head $head ring $ring \
-        outline [kensize::shift $outline $cx $cy] \
-        tail_tab [list $center $tail_y]]
 }
 
 # ----------------------------------------------------------------------------

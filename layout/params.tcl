@@ -23,20 +23,19 @@ set cc1(finger_w)          10.0
 set cc1(finger_l)          5.5
 set cc1(fingers)           8
 
-# SCDM stack
+# SCDM, wells joined on X
 set scdm(finger_w)         10.0
 set scdm(finger_l)         8.0
 set scdm(fingers)          8
-
-# SCDM gate resistor, res_xhigh_po_0p35 segments in series
-set scdm(res_l)            20.9
-set scdm(res_segments)     13
-
+set scdm(hold_w)           0.42  ;# hold nfet in cut-off
+set scdm(hold_l)           4.0
+set scdm(reset_w)          0.42  ;# reset nfet
+set scdm(reset_l)          4.0
 # SCDM wiring (um)
-set scdm(well_gap)         1.5   ;# between the two MOSCAP wells
-set scdm(spine_gap)        0.6   ;# well edge to the met1 spine of the inner node
-set scdm(spine_w)          0.4
-set scdm(res_gap)          1.5   ;# spine to the resistor's p-tap ring
+set scdm(well_gap)         0.3   ;# n-well filled; keeps the n-tap rings' nsdm 0.38 apart
+set scdm(hold_gap)         0.3   ;# n-well edge to the nfet pair
+set scdm(pair_gap)         0.4   ;# between the nfet rings' psdm (0.38)
+set scdm(wire_w)           0.3   ;# met1 of X, VSS and RST at the nfets
 
 # output capacitor unit
 set cout(finger_w)         24.0
