@@ -9,7 +9,7 @@ MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PARAMS     ?= layout/params.tcl
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
-CELLS      := pass_array cc1 scdm cout
+CELLS      := pass_array cc1 scdm scdm_joined cout
 GDS        := $(CELLS:%=build/gds/%.gds)
 
 export PDK_ROOT PDK PYTHON_EXE
@@ -47,7 +47,7 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl $(PARAMS)
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no GDS"; exit 1; }
 
-build/gds/cc1.gds build/gds/scdm.gds: layout/devices.tcl
+build/gds/cc1.gds build/gds/scdm.gds build/gds/scdm_joined.gds: layout/devices.tcl
 
 # ----------------------------------------------------------------------------
 # C-V study

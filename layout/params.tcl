@@ -37,6 +37,22 @@ set scdm(hold_gap)         0.3   ;# n-well edge to the nfet pair
 set scdm(pair_gap)         0.4   ;# between the nfet rings' psdm (0.38)
 set scdm(wire_w)           0.3   ;# met1 of X, VSS and RST at the nfets
 
+# SCDM with its gates joined on X
+set scdm_joined(finger_w)  10.0
+set scdm_joined(finger_l)  8.0
+set scdm_joined(fingers)   8
+set scdm_joined(hold_w)    0.42  ;# hold nfet in cut-off
+set scdm_joined(hold_l)    4.0
+set scdm_joined(reset_w)   0.42  ;# reset nfet
+set scdm_joined(reset_l)   4.0
+# SCDM with gates joined, wiring (um)
+set scdm_joined(well_gap)  1.5   ;# between the P and N wells (1.27)
+set scdm_joined(spine_gap) 0.6   ;# well edge to the met1 spine of X
+set scdm_joined(spine_w)   0.4
+set scdm_joined(hold_gap)  0.3   ;# spine to the nfet pair
+set scdm_joined(pair_gap)  0.4   ;# between the nfet rings' psdm (0.38)
+set scdm_joined(wire_w)    0.3   ;# met1 of X, VSS and RST at the nfets
+
 # output capacitor unit
 set cout(finger_w)         24.0
 set cout(finger_l)         6.0
