@@ -5,7 +5,7 @@ cc1_ac: capacitance of the CC1 MOSCAP across its depletion region
 
 * The well sits on node A, 0.75 V at tt, as in kensize cv. C is the
 * capacitive part of the current into the well, Im(I) / (2 pi f).
-Xdut g b cc1
+Xdut g b 0 cc1
 Vg g 0 dc -0.05 ac 1
 Vb b 0 dc 0.75
 

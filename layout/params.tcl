@@ -22,6 +22,9 @@ set pass_array(ring_gap)   0.50  ;# n-well and buses to the p+ ring's inner edge
 set cc1(finger_w)          10.0
 set cc1(finger_l)          5.5
 set cc1(fingers)           8
+# CC1 substrate tie (um)
+set cc1(tie_w)             0.5   ;# p-tap strip: tap, li and met1 width
+set cc1(tie_gap)           0.3   ;# n-well edge to the strip (p-tap to n-well: 0.13)
 
 # SCDM, wells joined on X
 set scdm(finger_w)         10.0
