@@ -27,7 +27,8 @@ set cc1(tie_w)             0.5   ;# p-tap strip: tap, li and met1 width
 set cc1(tie_gap)           0.3   ;# n-well edge to the strip (p-tap to n-well: 0.13)
 
 # SCDM, wells joined on X
-set scdm(finger_w)         10.0
+set scdm(p_finger_w)       20.0  ;# node S side, gate on P
+set scdm(n_finger_w)       6.25  ;# VOUT side, gate on N
 set scdm(finger_l)         8.0
 set scdm(fingers)          8
 set scdm(hold_w)           0.42  ;# hold nfet in cut-off
@@ -41,7 +42,8 @@ set scdm(pair_gap)         0.4   ;# between the nfet rings' psdm (0.38)
 set scdm(wire_w)           0.3   ;# met1 of X, VSS and RST at the nfets
 
 # SCDM with its gates joined on X
-set scdm_joined(finger_w)  10.0
+set scdm_joined(p_finger_w) 20.0  ;# node S side, well on P
+set scdm_joined(n_finger_w) 6.25  ;# VOUT side, well on N
 set scdm_joined(finger_l)  8.0
 set scdm_joined(fingers)   8
 set scdm_joined(hold_w)    0.42  ;# hold nfet in cut-off

@@ -12,10 +12,10 @@ set wire_w $scdm(wire_w)
 
 # capacitors, gates outward
 set lower [kensize::pmoscap scdm_pfet_n 0 0 \
-    $scdm(finger_w) $scdm(finger_l) $scdm(fingers) bottom]
+    $scdm(n_finger_w) $scdm(finger_l) $scdm(fingers) bottom]
 lassign [dict get $lower outline] well_x1 - well_x2 lower_y2
 set upper [kensize::pmoscap scdm_pfet_p 0 [expr {$lower_y2 + $scdm(well_gap)}] \
-    $scdm(finger_w) $scdm(finger_l) $scdm(fingers) top]
+    $scdm(p_finger_w) $scdm(finger_l) $scdm(fingers) top]
 set upper_y1 [lindex [dict get $upper outline] 1]
 
 # One n-well on X: the gap is only there to keep the implants of the two

@@ -11,11 +11,11 @@ kensize::begin scdm_joined
 set wire_w $scdm_joined(wire_w)
 
 # capacitors
-set lower [kensize::pmoscap scdm_joined_pfet 0 0 \
-    $scdm_joined(finger_w) $scdm_joined(finger_l) $scdm_joined(fingers)]
+set lower [kensize::pmoscap scdm_joined_pfet_n 0 0 \
+    $scdm_joined(n_finger_w) $scdm_joined(finger_l) $scdm_joined(fingers)]
 lassign [dict get $lower outline] - - well_x2 lower_y2
-set upper [kensize::pmoscap scdm_joined_pfet 0 [expr {$lower_y2 + $scdm_joined(well_gap)}] \
-    $scdm_joined(finger_w) $scdm_joined(finger_l) $scdm_joined(fingers)]
+set upper [kensize::pmoscap scdm_joined_pfet_p 0 [expr {$lower_y2 + $scdm_joined(well_gap)}] \
+    $scdm_joined(p_finger_w) $scdm_joined(finger_l) $scdm_joined(fingers)]
 set upper_y1 [lindex [dict get $upper outline] 1]
 
 # inner node spine
