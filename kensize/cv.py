@@ -31,7 +31,10 @@ WELL = 0.75
 VOUT = 1.2
 
 # Node S range of the SCDM stack and of CC1 (V at the moving plate)
-NODE_S = (0.3, 1.5)
+NODE_S = (0.3, 1.6)
+
+# SCDM flatness over NODE_S, of its mean
+FLATNESS_LIMIT = 0.15
 
 DEVICE_W = 10.0
 DEVICE_L = 4.0
@@ -46,10 +49,20 @@ RUNS      = ROOT / "build" / "cv"
 REPORTS   = ROOT / "reports"
 PENDING   = ROOT / "signoff" / "pending"
 RAW       = "cv.raw"
+INNER     = "inner"
 
 # A residual miss of the span fits stands only at a corner with this row
 PENDING_ROW = re.compile(r"^kensize:study:cv_fits_(?P<corner>\S+)$")
 FIT_KEYS    = ("pfet", "cc1_schematic", "cc1_extracted")
+
+# The chosen SCDM over its flatness limit stands only with this row
+FLATNESS_ROW = "kensize:cell:scdm_flatness"
+
+# SCDM cells: the chosen stack, wells joined on X, and the gates-joined alternative
+STACK       = "scdm"
+ALTERNATIVE = "scdm_joined"
+STACKS      = (STACK, ALTERNATIVE)
+VIEWS       = ("schematic", "extracted")
 
 # ----------------------------------------------------------------------------
 # Subjects
@@ -59,14 +72,17 @@ FIT_KEYS    = ("pfet", "cc1_schematic", "cc1_extracted")
 class Subject:
     """A capacitor between a moving plate (AC drive) and a held plate."""
 
-    name:   str
-    view:   str      # device, schematic or extracted
-    copy:   str      # element lines of one bias point, nodes move{k} and hold{k}
-    hold:   float    # DC level of the held plate (V)
-    start:  float    # moving plate less held plate (V)
-    stop:   float
-    moving: str      # port names, for the report
-    held:   str
+    name:     str
+    view:     str             # device, schematic or extracted
+    copy:     str             # element lines of one bias point, nodes move{k} and hold{k}
+    hold:     float           # DC level of the held plate (V)
+    start:    float           # moving plate less held plate (V)
+    stop:     float
+    moving:   str             # port names, for the report
+    held:     str
+    grounded: str  = ""       # further ports tied to 0 V
+    inner:    str  = ""       # floating inner node, its operating point is read
+    plateaus: bool = True     # the sweep must reach both plateaus
 
     @property
     def key(self):
@@ -85,12 +101,12 @@ def subjects():
         Subject("nfet", "device", nfet, 0.0, *SWEEP, "gate", "source, drain, body"),
         Subject("pfet", "device", pfet, WELL, *SWEEP, "gate", "source, drain, n-well"),
     ]
-    for view in ("schematic", "extracted"):
-        found += [
-            Subject("cc1", view, "X{k} move{k} hold{k} cc1", WELL, *SWEEP, "G", "B"),
-            Subject("scdm", view, "X{k} move{k} hold{k} 0 scdm", VOUT, -VOUT, 1.8 - VOUT, "P", "N"),
-            Subject("cout", view, "X{k} move{k} hold{k} cout", 0.0, *SWEEP, "TOP", "VSS"),
-        ]
+    for view in VIEWS:
+        found.append(Subject("cc1", view, "X{k} move{k} hold{k} 0 cc1", WELL, *SWEEP, "G", "B", "VSS"))
+        found += [Subject(name, view, f"X{{k}} move{{k}} hold{{k}} 0 0 {name}", VOUT, -VOUT, 1.8 - VOUT, "P", "N",
+                          "RST, VSS", "X", False)
+                  for name in STACKS]
+        found.append(Subject("cout", view, "X{k} move{k} hold{k} cout", 0.0, *SWEEP, "TOP", "VSS"))
     return {subject.key: subject for subject in found}
 
 
@@ -100,9 +116,30 @@ def netlist(subject, extracted=EXTRACTED):
     folder = NETLISTS if subject.view == "schematic" else Path(extracted)
     path = Path(folder) / f"{subject.cell}.spice"
     if not path.is_file():
-        hint = " (make layout, then signoff extract signoff/ldo.toml cc1 scdm cout)" if subject.view == "extracted" else ""
+        hint = (f" (make layout, then signoff extract signoff/ldo.toml {subject.cell})"
+                if subject.view == "extracted" else "")
         raise KensizeError(f"{subject.view} netlist {path} is missing{hint}")
+    if subject.inner:
+        check_inner(path, subject)
     return path.resolve()
+
+
+def check_inner(path, subject):
+    """The cell must name its inner node, so that its operating point can be read."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KensizeError(f"cannot read {path}: {error.strerror}") from None
+    block = re.search(rf"^\.subckt\s+{re.escape(subject.cell)}\s.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise KensizeError(f"{path} has no subcircuit {subject.cell}")
+    for line in block[0].splitlines()[1:]:
+        fields = line.split()
+        if fields and fields[0][0] not in "*.+" and subject.inner.lower() in (field.lower() for field in fields[1:]):
+            return
+    raise KensizeError(f"{path}: subcircuit {subject.cell} has no node {subject.inner}, so the operating point of "
+                       f"its inner node cannot be read (label that net {subject.inner} in the layout)")
 
 
 # ----------------------------------------------------------------------------
@@ -131,9 +168,16 @@ def deck(subject, corner, include=None, points=None):
         ]
 
     currents = " ".join(f"i(vhold{index})" for index in range(len(points)))
+    lines += [".control", "set num_threads=1"]
+
+    # The raw file of an operating point repeats its first vector, which the
+    # reader refuses, so the inner node is printed as name = value instead.
+    if subject.inner:
+        lines.append("op")
+        for index in range(len(points)):
+            lines += [f"let {INNER}{index} = v(x{index}.{subject.inner.lower()})", f"print {INNER}{index}"]
+
     lines += [
-        ".control",
-        "set num_threads=1",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         f"write {RAW} {currents}",
         ".endc",
@@ -153,6 +197,7 @@ class Sweep:
     vgb:         np.ndarray    # moving plate less held plate (V)
     capacitance: np.ndarray    # F
     folder:      Path
+    inner:       np.ndarray = None    # operating point of the inner node (V)
 
     @property
     def moving(self):
@@ -179,6 +224,15 @@ def capacitances(result, count):
             raise spice.SimulationError(f"{result.folder}: current {name} = {current:.4g} is not capacitive")
         values.append(abs(current.imag) / (2 * math.pi * FREQUENCY))
     return np.array(values)
+
+
+def inner_levels(result, count):
+    """Operating point of the inner node at each bias point."""
+    missing = [f"{INNER}{index}" for index in range(count) if f"{INNER}{index}" not in result.values]
+    if missing:
+        raise spice.SimulationError(f"{result.folder}: the run printed no operating point {missing[0]} "
+                                    f"of the inner node")
+    return np.array([result.values[f"{INNER}{index}"] for index in range(count)])
 
 
 def check_sweep(vgb, start, stop, label):
@@ -212,10 +266,11 @@ def collect(result, subject, corner, points):
     label = f"{subject.key} at {corner}"
     vgb = np.asarray(points, dtype=float)
     capacitance = capacitances(result, len(vgb))
+    inner = inner_levels(result, len(vgb)) if subject.inner else None
     check_sweep(vgb, subject.start, subject.stop, label)
-    if subject.name != "scdm":
+    if subject.plateaus:
         check_regions(vgb, capacitance, label)
-    return Sweep(subject, corner, vgb, capacitance, result.folder)
+    return Sweep(subject, corner, vgb, capacitance, result.folder, inner)
 
 
 def sweep_all(keys, corners, runs=RUNS, extracted=EXTRACTED, workers=None):
@@ -260,6 +315,25 @@ def flatness(voltage, capacitance, span, label):
 def scdm_flatness(sweep):
     """SCDM between P and N, N at VOUT, P over the node S range."""
     return flatness(sweep.moving, sweep.capacitance, NODE_S, f"{sweep.subject.key} at {sweep.corner}")
+
+
+def flat_enough(value, label, limit=FLATNESS_LIMIT):
+    """True where a flatness is at most the limit."""
+    if not math.isfinite(value) or value < 0:
+        raise KensizeError(f"{label}: flatness {value} is not a figure")
+    return value <= limit
+
+
+def flatness_misses(sweeps, name=STACK):
+    """The sweeps of one SCDM cell over the flatness limit, one line each."""
+    found = []
+    for (key, corner), sweep in sweeps.items():
+        if sweep.subject.name != name:
+            continue
+        value = scdm_flatness(sweep)
+        if not flat_enough(value, f"{key} at {corner}"):
+            found.append(f"flatness of {key} at {corner} is {value:.1%}, over the limit of {FLATNESS_LIMIT:.0%}")
+    return found
 
 
 def single_flatness(sweep):
@@ -334,37 +408,65 @@ def fits(sweeps, points, keys=FIT_KEYS):
     return found
 
 
+def stack_fits(sweeps, names=STACKS):
+    """C against V(P) over the node S range for each SCDM sweep, {(key, corner): SpanFit} or Refused."""
+    found = {}
+    for (key, corner), sweep in sweeps.items():
+        if sweep.subject.name not in names:
+            continue
+        try:
+            found[key, corner] = moscap.fit_span(sweep.moving, sweep.capacitance, *NODE_S)
+        except moscap.ResidualTooLarge as error:
+            found[key, corner] = Refused(str(error), error.fit)
+        except KensizeError as error:
+            found[key, corner] = Refused(str(error), None)
+    return found
+
+
 def refusals(fitted):
     return [f"span fit of {key} at {corner} refused: {fit.reason}"
             for (key, corner), fit in fitted.items() if isinstance(fit, Refused)]
 
 
-def listed_corners(path=PENDING, known=None):
-    """Corners at which signoff/pending lets a span fit miss its residual limit."""
+def pending_rows(path, wanted):
+    """(where, row) of each row of the pending list that wanted accepts, each with a reason and listed once."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise KensizeError(f"cannot read the pending list {path}: {error.strerror}") from None
-    known = list(spice.corners()) if known is None else list(known)
 
-    corners = set()
+    found, seen = [], set()
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split(None, 1)
-        if not fields or fields[0].startswith("#"):
-            continue
-        match = PENDING_ROW.match(fields[0])
-        if not match:
+        if not fields or fields[0].startswith("#") or not wanted(fields[0]):
             continue
         where = f"{path}:{number}: row {fields[0]}"
         if len(fields) < 2:
             raise KensizeError(f"{where} gives no reason")
-        if match["corner"] not in known:
-            raise KensizeError(f"{where} names no corner of the specification ({', '.join(known)})")
-        if match["corner"] in corners:
+        if fields[0] in seen:
             raise KensizeError(f"{where} is listed twice")
-        corners.add(match["corner"])
+        seen.add(fields[0])
+        found.append((where, fields[0]))
+    return found
+
+
+def listed_corners(path=PENDING, known=None):
+    """Corners at which signoff/pending lets a span fit miss its residual limit."""
+    rows = pending_rows(path, PENDING_ROW.match)
+    known = list(spice.corners()) if known is None else list(known)
+    corners = set()
+    for where, row in rows:
+        corner = PENDING_ROW.match(row)["corner"]
+        if corner not in known:
+            raise KensizeError(f"{where} names no corner of the specification ({', '.join(known)})")
+        corners.add(corner)
     return corners
+
+
+def flatness_listed(path=PENDING):
+    """True where signoff/pending lets the chosen SCDM miss its flatness limit."""
+    return bool(pending_rows(path, lambda row: row == FLATNESS_ROW))
 
 
 def blocking(fitted, listed):
@@ -483,11 +585,88 @@ def bias_section(points, corners):
     return lines
 
 
-def report(sweeps, points, fitted, corners, name):
+def over(value):
+    return f"{value * 100:.1f}" + ("" if flat_enough(value, "flatness") else " (over limit)")
+
+
+def stack_section(sweeps, stacked, corners):
+    rows, levels, flatness_of, single_of = [], [], {}, {}
+    for corner in corners:
+        for view in VIEWS:
+            label = f"{view} at {corner}"
+            row, level = [corner, view], [corner, view]
+            for name in STACKS:
+                sweep = sweeps[f"{name}_{view}", corner]
+                inside = (sweep.moving >= NODE_S[0] - TOLERANCE) & (sweep.moving <= NODE_S[1] + TOLERANCE)
+                flatness_of[name, label] = scdm_flatness(sweep)
+                row += [f"{np.mean(sweep.capacitance[inside]) * 1e12:.3f}", over(flatness_of[name, label])]
+                level.append(f"{signed(sweep.inner.min() * 1e3, 2)} to {signed(sweep.inner.max() * 1e3, 2)}")
+            single_of[label] = single_flatness(sweeps[f"cc1_{view}", corner])
+            rows.append(row + [f"{single_of[label] * 100:.1f}"])
+            levels.append(level)
+
+    fit_table = []
+    for name in STACKS:
+        for view in VIEWS:
+            for corner in corners:
+                key = f"{name}_{view}"
+                fit, note = stacked[key, corner], ""
+                if isinstance(fit, Refused):
+                    if fit.best is None:
+                        fit_table.append([f"`{key}`", corner, *["refused"] * 5])
+                        continue
+                    fit, note = fit.best, " (over limit)"
+                fit_table.append([f"`{key}`", corner, f"{fit.a * 1e12:.4f}", f"{fit.b:.4f}", f"{fit.c * 1e12:.4f}",
+                                  f"{fit.residual * 100:.2f}{note}", f"{fit.points}"])
+
+    worst = {name: largest({label: value for (cell, label), value in flatness_of.items() if cell == name})
+             for name in STACKS}
+    worst_single = largest(single_of)
+    lines = [
+        "## 5. SCDM flatness",
+        "",
+        "The SCDM stack `scdm` is two pfet_01v8 MOSCAPs with their gates on P (node S) and N (VOUT), and their "
+        "wells and diffusions joined on the inner node X, which an nfet in cut-off holds at VSS. The reset nfet "
+        "of X has its gate RST at 0 V, as in operation. Its alternative `scdm_joined` joins the gates on X and puts "
+        "the wells on P and N, with the same hold and reset devices. Both are measured between P and N with N at "
+        f"{VOUT:g} V and P over the node S range of {NODE_S[0]:g} to {NODE_S[1]:g} V, and RST and VSS at 0 V. "
+        f"They are compared with a single MOSCAP, the `cc1` cell alone with its gate on node S and its well at VOUT "
+        f"({VOUT:g} V), so that it spans Vgb of {NODE_S[0] - VOUT:g} to {NODE_S[1] - VOUT:g} V. This is not CC1 as "
+        "placed in the regulator, whose well sits on node A. "
+        "Flatness is (C max - C min) / C mean over that span, so a smaller figure is flatter. "
+        f"The limit of the chosen stack is {FLATNESS_LIMIT:.0%} at every corner and in both views. A miss stands "
+        f"only while `signoff/pending` holds the row `{FLATNESS_ROW}`. The gates-joined stack is marked against "
+        "the same limit, but it is the measured alternative and nothing is judged on it. The figures are given "
+        "in the table below.",
+        "",
+        table(["Corner", "View", "SCDM mean (pF)", "SCDM flatness (%)", "Gates joined, mean (pF)",
+               "Gates joined, flatness (%)", "Single MOSCAP, well at VOUT, flatness (%)"], rows),
+        "",
+        f"The SCDM stack is least flat in the {worst[STACK]} ({flatness_of[STACK, worst[STACK]] * 100:.1f}%), "
+        f"the gates-joined stack in the {worst[ALTERNATIVE]} "
+        f"({flatness_of[ALTERNATIVE, worst[ALTERNATIVE]] * 100:.1f}%), "
+        f"and the single MOSCAP with its well at VOUT in the {worst_single} ({single_of[worst_single] * 100:.1f}%).",
+        "",
+        "The operating point of X over each sweep, from its least to its greatest value, is given in the table "
+        "below.",
+        "",
+        table(["Corner", "View", "V(X), SCDM (mV)", "V(X), gates joined (mV)"], levels),
+        "",
+        "C = a (V + b)^2 + c is fitted by `kensize.moscap.fit_span` to each stack, with V the voltage of P over "
+        f"{NODE_S[0]:g} to {NODE_S[1]:g} V and N at {VOUT:g} V. The residual limit of {moscap.MAX_RESIDUAL:.0%} "
+        "binds the chosen stack under the same pending rows as the fits of section 4. The fits are given in the "
+        "table below.",
+        "",
+        table(["Subject", "Corner", "a (pF/V2)", "b (V)", "c (pF)", "Residual (%)", "Points"], fit_table),
+        "",
+    ]
+    return lines
+
+
+def report(sweeps, points, fitted, stacked, corners, name):
     date, commit = name
     area = DEVICE_W * DEVICE_L
     cox = {device: oxide_capacitance(device) for device in ("nfet_01v8", "pfet_01v8")}
-    views = ("schematic", "extracted")
 
     # sweeps and subjects
     lines = [
@@ -504,13 +683,15 @@ def report(sweeps, points, fitted, corners, name):
         "Every bias point of a sweep is its own copy of the subject, and each subject takes one ngspice run a corner. "
         f"The single devices are {DEVICE_W:g} um wide and {DEVICE_L:g} um long. "
         f"Every pfet well is held at {WELL:g} V, near node A at tt, because CC1's well sits on node A. "
-        "The C-V of a device depends only on its gate less its well, and the SCDM wells stay at 0 V or above, "
-        "so no n-well to substrate junction is forward biased. "
+        "The C-V of a device depends only on its gate less its well. "
+        "The SCDM stacks are driven on P and read on N, with no source on their inner node X, which finds its "
+        "own operating point through the hold and reset devices (section 5). "
         "Cells are simulated from their schematics in `netlist/` and from the netlists of `signoff extract`. "
         "The subjects are listed in the table below.",
         "",
-        table(["Subject", "Moving plate", "Held plate", "Held at (V)", "Moving less held (V)"], [
-            [f"`{subject.name}`", subject.moving, subject.held, f"{subject.hold:g}", f"{subject.start:g} to {subject.stop:g}"]
+        table(["Subject", "Moving plate", "Held plate", "Held at (V)", "Moving less held (V)", "Tied to 0 V"], [
+            [f"`{subject.name}`", subject.moving, subject.held, f"{subject.hold:g}",
+             f"{subject.start:g} to {subject.stop:g}", subject.grounded or "none"]
             for subject in subjects().values() if subject.view != "extracted"
         ]),
         "",
@@ -590,39 +771,7 @@ def report(sweeps, points, fitted, corners, name):
         "",
     ]
 
-    # SCDM flatness
-    lines += [
-        "## 5. SCDM flatness",
-        "",
-        f"The SCDM stack is measured between P and N with N at {VOUT:g} V and P over the node S range of "
-        f"{NODE_S[0]:g} to {NODE_S[1]:g} V. It is compared with a single MOSCAP, the `cc1` cell alone with its "
-        f"gate on node S and its well at VOUT ({VOUT:g} V), so that it spans Vgb of {NODE_S[0] - VOUT:g} to "
-        f"{NODE_S[1] - VOUT:g} V. This is not CC1 as placed in the regulator, whose well sits on node A. "
-        "Flatness is (C max - C min) / C mean over that span, so a smaller figure is flatter. "
-        "The figures are given in the table below.",
-        "",
-    ]
-
-    rows, stack, single = [], {}, {}
-    for corner in corners:
-        for view in views:
-            scdm = sweeps[f"scdm_{view}", corner]
-            inside = (scdm.moving >= NODE_S[0] - TOLERANCE) & (scdm.moving <= NODE_S[1] + TOLERANCE)
-            label = f"{view} at {corner}"
-            stack[label] = scdm_flatness(scdm)
-            single[label] = single_flatness(sweeps[f"cc1_{view}", corner])
-            rows.append([corner, view, f"{np.mean(scdm.capacitance[inside]) * 1e12:.3f}",
-                         f"{stack[label] * 100:.1f}", f"{single[label] * 100:.1f}",
-                         f"{stack[label] / single[label]:.2f}"])
-    worst_stack, worst_single = largest(stack), largest(single)
-    lines += [
-        table(["Corner", "View", "SCDM mean (pF)", "SCDM flatness (%)",
-               "Single MOSCAP, well at VOUT, flatness (%)", "Ratio"], rows),
-        "",
-        f"The SCDM stack is least flat in the {worst_stack} ({stack[worst_stack] * 100:.1f}%), "
-        f"and the single MOSCAP with its well at VOUT in the {worst_single} ({single[worst_single] * 100:.1f}%).",
-        "",
-    ]
+    lines += stack_section(sweeps, stacked, corners)
 
     # output capacitor
     lines += [
@@ -647,8 +796,8 @@ def report(sweeps, points, fitted, corners, name):
         "## 7. Plots",
         "",
         "The pfet C-V with its span fits is `cv_pfet.png`, CC1 schematic against extracted is `cv_cc1.png`, "
-        "the SCDM stack against a single MOSCAP with its well at VOUT is `cv_scdm.png`, and the output capacitor "
-        "is `cv_cout.png`.",
+        "the two SCDM stacks against a single MOSCAP with its well at VOUT are in `cv_scdm.png`, and the output "
+        "capacitor is `cv_cout.png`.",
         "",
     ]
     return "\n".join(lines)
@@ -728,16 +877,19 @@ def plots(sweeps, fitted, corners, folder, written):
     # SCDM against a single MOSCAP, figure 3 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
     for index, corner in enumerate(corners):
-        scdm = sweeps["scdm_extracted", corner]
+        scdm = sweeps[f"{STACK}_extracted", corner]
+        joined = sweeps[f"{ALTERNATIVE}_extracted", corner]
         single = sweeps["cc1_extracted", corner]
         axes.plot(scdm.moving, scdm.capacitance * 1e12, color=colour(corner, index), label=f"SCDM {corner}")
+        axes.plot(joined.moving, joined.capacitance * 1e12, ":", color=colour(corner, index),
+                  label=f"gates joined {corner}")
         node_s = VOUT + single.vgb
         inside = (node_s >= scdm.moving[0] - TOLERANCE) & (node_s <= scdm.moving[-1] + TOLERANCE)
         axes.plot(node_s[inside], single.capacitance[inside] * 1e12, "--", color=colour(corner, index),
                   label=f"single MOSCAP {corner}")
     axes.axvspan(*NODE_S, color="grey", alpha=0.12, label="node S range")
     save(figure, axes, f"V(P), node S, with N or the well at {VOUT:g} V (V)", "C (pF)",
-         "SCDM stack against a single MOSCAP with its well at VOUT, extracted", "cv_scdm.png")
+         "SCDM stacks against a single MOSCAP with its well at VOUT, extracted", "cv_scdm.png")
 
     # output capacitor, figure 6 of the paper
     figure, axes = pyplot.subplots(figsize=(7.8, 4.4))
@@ -758,18 +910,43 @@ def measure(corners, runs=RUNS, extracted=EXTRACTED, workers=None):
     return sweeps, points
 
 
+def leaving(judged, listed, misses, allowed, corners, known=None):
+    """Rows of the pending list whose limits were all met by this run.
+
+    The flatness row leaves only after a run at every corner of the
+    specification, because it is not kept for each corner.
+    """
+    known = list(spice.corners()) if known is None else list(known)
+    rows = [f"kensize:study:cv_fits_{corner}" for corner in stale(judged, listed, corners)]
+    if allowed and not misses and set(known) <= set(corners):
+        rows.append(FLATNESS_ROW)
+    return rows
+
+
+def chosen(fitted):
+    return {(key, corner): fit for (key, corner), fit in fitted.items() if not key.startswith(ALTERNATIVE)}
+
+
 def publish(sweeps, points, corners, name, reports=REPORTS, pending=PENDING):
     """Fits and judges, then writes cv.md and the plots, all renamed at the end.
 
-    Returns the report path, the refusals that stood and the listed corners
-    where every fit met its limit. Any other refusal raises and writes nothing.
+    Returns the report path, the refusals and misses that stood, and the rows
+    of the pending list whose limits were all met. Any other refusal or miss
+    raises and writes nothing. The gates-joined SCDM is reported and never
+    judged.
     """
     fitted = fits(sweeps, points)
+    stacked = stack_fits(sweeps)
+    judged = {**fitted, **chosen(stacked)}
     listed = listed_corners(pending)
-    blocked = blocking(fitted, listed)
+    blocked = blocking(judged, listed)
+    misses = flatness_misses(sweeps)
+    allowed = flatness_listed(pending)
+    if misses and not allowed:
+        blocked += [f"{miss}, and the pending list holds no row {FLATNESS_ROW}" for miss in misses]
     if blocked:
-        raise KensizeError("C-V fits refused, report not written:\n" + "\n".join(f"  {line}" for line in blocked))
-    text = report(sweeps, points, fitted, corners, name)
+        raise KensizeError("C-V limits missed, report not written:\n" + "\n".join(f"  {line}" for line in blocked))
+    text = report(sweeps, points, fitted, stacked, corners, name)
 
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
@@ -785,7 +962,7 @@ def publish(sweeps, points, corners, name, reports=REPORTS, pending=PENDING):
         raise
     for temporary, final in written.items():
         os.replace(temporary, final)
-    return reports / "cv.md", refusals(fitted), stale(fitted, listed, corners)
+    return reports / "cv.md", refusals(judged) + misses, leaving(judged, listed, misses, allowed, corners)
 
 
 def characterise(corners=None, reports=REPORTS, runs=RUNS, extracted=EXTRACTED, workers=None, pending=PENDING,
@@ -796,18 +973,18 @@ def characterise(corners=None, reports=REPORTS, runs=RUNS, extracted=EXTRACTED, 
 
     # A garbled pending list fails before the runs
     listed_corners(pending)
+    flatness_listed(pending)
     sweeps, points = measure(corners, runs, extracted, workers)
     return publish(sweeps, points, corners, name, reports, pending)
 
 
 def command(arguments):
-    path, stood, met = characterise(arguments.corners, arguments.reports, arguments.runs, arguments.extracted,
-                                    arguments.workers, arguments.pending)
+    path, stood, leaving = characterise(arguments.corners, arguments.reports, arguments.runs, arguments.extracted,
+                                        arguments.workers, arguments.pending)
     for reason in stood:
         print(f"kensize cv: {reason} (listed in the pending list)", file=sys.stderr)
-    for corner in met:
-        print(f"kensize cv: every fit at {corner} meets its limit, so the row kensize:study:cv_fits_{corner} "
-              "can leave the pending list", file=sys.stderr)
+    for row in leaving:
+        print(f"kensize cv: every limit of the row {row} is met, so it can leave the pending list", file=sys.stderr)
     print(f"kensize cv: wrote {path}")
 
 
