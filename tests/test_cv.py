@@ -23,9 +23,10 @@ EPSILON  = 3.9 * 8.854e-12    # F/m, SiO2
 
 @pytest.fixture(scope="module")
 def devices(tmp_path_factory):
-    """nfet and pfet gate capacitors and the cout and scdm schematics, swept at tt in ngspice."""
+    """nfet and pfet gate capacitors and the cout and both SCDM schematics, swept at tt in ngspice."""
     runs = tmp_path_factory.mktemp("devices")
-    return cv.sweep_all(["nfet", "pfet", "cout_schematic", "scdm_schematic"], ["tt"], runs, workers=2)
+    return cv.sweep_all(["nfet", "pfet", "cout_schematic", "scdm_schematic", "scdm_joined_schematic"], ["tt"], runs,
+                        workers=2)
 
 
 def extracted_stand_ins(folder, cc1=CASES / "cc1_extra_100f.spice", cout=CASES / "cout_extra_1p.spice"):
@@ -33,7 +34,8 @@ def extracted_stand_ins(folder, cc1=CASES / "cc1_extra_100f.spice", cout=CASES /
     folder.mkdir()
     shutil.copy(cc1, folder / "cc1.spice")
     shutil.copy(cout, folder / "cout.spice")
-    shutil.copy(NETLISTS / "scdm.spice", folder / "scdm.spice")
+    for cell in cv.STACKS:
+        shutil.copy(NETLISTS / f"{cell}.spice", folder / f"{cell}.spice")
     return folder
 
 
@@ -68,6 +70,19 @@ def fake_result(currents):
     vectors = {"frequency": np.array([cv.FREQUENCY])}
     vectors.update({f"i(vhold{index})": np.array([current]) for index, current in enumerate(currents)})
     return spice.Result(Path("nokit_run"), {cv.RAW: [vectors]}, {})
+
+
+def stack_sweep(flatness, corner="tt", name=cv.STACK, view="schematic"):
+    """An SCDM sweep that bends up towards accumulation over node S, with the given flatness there."""
+    subject = cv.subjects()[f"{name}_{view}"]
+    vgb = cv.bias_points(subject.start, subject.stop)
+    moving = subject.hold + vgb
+    low, high = cv.NODE_S
+    shape = np.sqrt(np.clip((moving - low) / (high - low), 0, 1))
+    inside = (moving >= low - 1e-9) & (moving <= high + 1e-9)
+    rise = flatness / (1 - flatness * np.mean(shape[inside]))
+    capacitance = 2e-12 * (1 + rise * shape)
+    return cv.Sweep(subject, corner, vgb, capacitance, Path("nokit_run"), np.zeros_like(vgb))
 
 
 def valley(first, last, count=73):
@@ -117,24 +132,65 @@ def test_cout_at_the_output_voltage_against_hand_value(devices):
     assert devices["cout_schematic", "tt"].at(cv.VOUT) == pytest.approx(hand, rel=0.15)
 
 
-def test_scdm_strongly_biased_against_hand_value(devices):
-    # P and N at 1.2 V with the joined gates held at 0 V put each MOSCAP at
-    # Vgb = -1.2 V. Each has 8 fingers of 10 by 8 um in params.tcl (640 um2),
-    # and Cox = 3.9 x 8.854e-12 F/m / 4.23 nm = 8.16 fF/um2 gives 5.22 pF.
-    # Two equal capacitors in series give half, 2.61 pF. -1.2 V lies only a
-    # few hundred mV past the pfet threshold, where the pfet reads about 0.8
-    # of Cox, so the stack must lie between 0.7 and 1.0 of 2.61 pF.
+def scdm_area():
+    """Gate area of one SCDM MOSCAP in m2, from layout/params.tcl."""
     sizes = params("scdm")
-    area = sizes["fingers"] * sizes["finger_w"] * sizes["finger_l"] * 1e-12
-    single = area * EPSILON / cv.oxide_thickness("pfet_01v8")
+    return sizes["fingers"] * sizes["finger_w"] * sizes["finger_l"] * 1e-12
+
+
+def test_scdm_netlist_matches_the_drawn_sizes():
+    # W = 10, L = 8, m = 8 on both MOSCAPs of both stacks
+    for cell in cv.STACKS:
+        text = (NETLISTS / f"{cell}.spice").read_text()
+        sizes = re.findall(r"sky130_fd_pr__pfet_01v8 L=(\S+) W=(\S+) nf=1 m=(\d+)", text)
+        assert len(sizes) == 2
+        for length, width, count in sizes:
+            assert float(length) * float(width) * int(count) * 1e-12 == pytest.approx(scdm_area())
+
+
+def test_scdm_in_accumulation_against_hand_value(devices):
+    # With X at VSS and P and N at 1.2 V, both MOSCAPs sit at Vgb = +1.2 V,
+    # in accumulation. Each has 8 fingers of 10 by 8 um (640 um2), and
+    # Cox = 3.9 x 8.854e-12 F/m / 4.23 nm = 8.16 fF/um2 gives 5.22 pF, so
+    # two in series give 2.61 pF. In accumulation the pfet reads within a few
+    # percent of Cox, so 10% holds and fails at half or twice the hand value.
+    single = scdm_area() * EPSILON / cv.oxide_thickness("pfet_01v8")
     hand = single / 2
     assert hand == pytest.approx(2.61e-12, rel=2e-3)
-    stack = devices["scdm_schematic", "tt"].at(0.0)
-    assert 0.7 * hand < stack < 1.02 * hand
+    assert devices["scdm_schematic", "tt"].at(0.0) == pytest.approx(hand, rel=0.10)
 
-    # Two pfets of the same area at the same Vgb, the second route
-    pfet = devices["pfet", "tt"].at(-cv.VOUT) / AREA * area
-    assert stack == pytest.approx(pfet / 2, rel=0.05)
+
+def test_scdm_against_two_pfets_in_series(devices):
+    # At the bottom of node S, P = 0.3 V, the P device sits at Vgb = 0.3 V and
+    # the N device at 1.2 V, each less V(X). The pfet sweep of 40 um2 scaled
+    # to 640 um2 gives C1 and C2 there, and C1 C2 / (C1 + C2) must match the
+    # stack. The two lengths (4 and 8 um) carry different overlap shares,
+    # about 1%, so 3% holds and a factor of 2 or a lost device fails.
+    stack, pfet = devices["scdm_schematic", "tt"], devices["pfet", "tt"]
+    index = int(np.argmin(abs(stack.moving - cv.NODE_S[0])))
+    assert stack.moving[index] == pytest.approx(0.3)
+    inner = stack.inner[index]
+    scale = scdm_area() / AREA
+    upper, lower = pfet.at(0.3 - inner) * scale, pfet.at(cv.VOUT - inner) * scale
+    assert upper < 0.9 * lower
+    series = upper * lower / (upper + lower)
+    assert stack.capacitance[index] == pytest.approx(series, rel=0.03)
+
+
+def test_inner_node_sits_at_vss(devices):
+    # Nothing drives X but the hold and reset devices, so it settles at VSS
+    # and every well of the chosen stack sits on the substrate level.
+    for cell in cv.STACKS:
+        inner = devices[f"{cell}_schematic", "tt"].inner
+        assert inner.size == 73
+        assert np.all(abs(inner) < 1e-3)
+
+
+def test_chosen_stack_meets_the_limit_and_the_joined_one_does_not(devices):
+    chosen, joined = devices["scdm_schematic", "tt"], devices["scdm_joined_schematic", "tt"]
+    assert cv.flat_enough(cv.scdm_flatness(chosen), "chosen")
+    assert not cv.flat_enough(cv.scdm_flatness(joined), "joined")
+    assert cv.flatness_misses({("scdm_schematic", "tt"): chosen, ("scdm_joined_schematic", "tt"): joined}) == []
 
 
 def test_pfet_in_accumulation_against_cox(devices):
@@ -188,11 +244,48 @@ def test_pfet_well_stays_positive():
     assert "set num_threads=1" in deck
 
 
-def test_scdm_wells_never_go_below_substrate():
-    deck = cv.deck(cv.subjects()["scdm_schematic"], spice.corner("tt"), NETLISTS / "scdm.spice")
+@pytest.mark.parametrize("cell", cv.STACKS)
+def test_scdm_deck_leaves_x_to_its_hold_device(cell):
+    deck = cv.deck(cv.subjects()[f"{cell}_schematic"], spice.corner("tt"), NETLISTS / f"{cell}.spice")
     assert set(levels(deck, "Vhold")) == {cv.VOUT}
     moving = levels(deck, "Vmove")
+    assert min(moving) <= cv.NODE_S[0] and max(moving) >= cv.NODE_S[1]
     assert min(moving) == pytest.approx(0.0) and max(moving) == pytest.approx(1.8)
+
+    # P, N, RST and VSS in port order, and no source on the inner node
+    copies = [line.split() for line in deck.splitlines() if line.startswith("X")]
+    assert copies[0] == ["X0", "move0", "hold0", "0", "0", cell]
+    assert not [line for line in deck.splitlines() if line.startswith("V") and ".x" in line.lower()]
+    assert "let inner72 = v(x72.x)" in deck
+    assert deck.index("\nop\n") < deck.index("\nac ")
+
+
+def test_cc1_substrate_port_is_tied_to_zero():
+    deck = cv.deck(cv.subjects()["cc1_schematic"], spice.corner("tt"), NETLISTS / "cc1.spice")
+    copies = [line.split() for line in deck.splitlines() if line.startswith("X")]
+    assert copies[0] == ["X0", "move0", "hold0", "0", "cc1"]
+    assert "\nop\n" not in deck
+
+
+def test_inner_node_missing_from_the_netlist_fails(tmp_path):
+    # An extracted stack whose inner net lost its label
+    path = tmp_path / "scdm.spice"
+    path.write_text(re.sub(r"\bX\b", "n7", (NETLISTS / "scdm.spice").read_text()))
+    assert "XM3 n7 VSS" in path.read_text()
+    with pytest.raises(KensizeError, match="subcircuit scdm has no node X.*label that net X"):
+        cv.netlist(cv.subjects()["scdm_extracted"], tmp_path)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    (tmp_path / "scdm_joined.spice").write_text((NETLISTS / "scdm.spice").read_text())
+    with pytest.raises(KensizeError, match="has no subcircuit scdm_joined"):
+        cv.netlist(cv.subjects()["scdm_joined_extracted"], tmp_path)
+
+
+def test_missing_operating_point_of_x_fails():
+    result = spice.Result(Path("nokit_run"), {}, {"inner0": 0.0, "inner2": 0.0})
+    with pytest.raises(spice.SimulationError, match="no operating point inner1"):
+        cv.inner_levels(result, 3)
 
 
 def test_unknown_subject_fails(tmp_path):
@@ -200,9 +293,11 @@ def test_unknown_subject_fails(tmp_path):
         cv.sweep_all(["nokit_cap"], ["tt"], tmp_path)
 
 
-def test_missing_extracted_netlist_fails(tmp_path):
-    with pytest.raises(KensizeError, match="extracted netlist .*cc1.spice is missing.*signoff extract"):
-        cv.netlist(cv.subjects()["cc1_extracted"], tmp_path)
+@pytest.mark.parametrize("cell", ["cc1", *cv.STACKS])
+def test_missing_extracted_netlist_fails(tmp_path, cell):
+    with pytest.raises(KensizeError, match=f"extracted netlist .*/{cell}.spice is missing.*signoff extract "
+                                           f"signoff/ldo.toml {cell}\\)"):
+        cv.netlist(cv.subjects()[f"{cell}_extracted"], tmp_path)
 
 
 def test_unknown_device_has_no_oxide(tmp_path):
@@ -261,29 +356,88 @@ def test_minimum_at_the_sweep_end_fails():
 
 
 def test_flatness_against_hand_value():
-    voltage = np.array([0.2, 0.3, 0.9, 1.5, 1.6])
+    voltage = np.array([0.2, 0.3, 0.9, 1.6, 1.7])
     capacitance = np.array([9.0, 1.0, 2.0, 3.0, 9.0])
     assert cv.flatness(voltage, capacitance, cv.NODE_S, "hand") == pytest.approx(1.0)
     assert cv.flatness(voltage[::-1], capacitance[::-1], cv.NODE_S, "hand") == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("low, high", [(0.31, 1.5), (0.3, 1.49)])
+@pytest.mark.parametrize("low, high", [(0.31, 1.6), (0.3, 1.59)])
 def test_flatness_span_not_covered_fails(low, high):
     voltage = np.linspace(low, high, 25)
-    with pytest.raises(KensizeError, match="short of the span 0.3 to 1.5 V"):
+    with pytest.raises(KensizeError, match="short of the span 0.3 to 1.6 V"):
         cv.flatness(voltage, np.ones_like(voltage), cv.NODE_S, "short")
 
 
 def test_flatness_needs_three_points():
     with pytest.raises(KensizeError, match="only 2 points"):
-        cv.flatness([0.3, 1.5], [1.0, 2.0], cv.NODE_S, "sparse")
+        cv.flatness([0.3, 1.6], [1.0, 2.0], cv.NODE_S, "sparse")
 
 
 def test_single_moscap_span_is_taken_around_the_output_voltage():
     vgb = cv.bias_points(-1.8, 1.8)
-    capacitance = np.where((vgb >= -0.9 - 1e-9) & (vgb <= 0.3 + 1e-9), 1.0 + (vgb > 0), 50.0)
+    capacitance = np.where((vgb >= -0.9 - 1e-9) & (vgb <= 0.4 + 1e-9), 1.0 + (vgb > 0), 50.0)
     sweep = cv.Sweep(cv.subjects()["cc1_schematic"], "tt", vgb, capacitance, Path("nokit_run"))
-    assert cv.single_flatness(sweep) == pytest.approx((2 - 1) / np.mean(capacitance[(vgb >= -0.9) & (vgb <= 0.3)]))
+    inside = (vgb >= -0.9 - 1e-9) & (vgb <= 0.4 + 1e-9)
+    assert cv.single_flatness(sweep) == pytest.approx((2 - 1) / np.mean(capacitance[inside]))
+
+
+def test_node_s_range_of_the_stack():
+    assert cv.NODE_S == (0.3, 1.6)
+    assert cv.FLATNESS_LIMIT == 0.15
+
+
+@pytest.mark.parametrize("value, meets", [(0.1499, True), (0.15, True), (0.1501, False)])
+def test_flatness_limit_on_each_side(value, meets):
+    assert cv.flat_enough(value, "edge") is meets
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -0.01])
+def test_flatness_that_is_no_figure_fails(value):
+    with pytest.raises(KensizeError, match="is not a figure"):
+        cv.flat_enough(value, "garbled")
+
+
+@pytest.mark.parametrize("flatness, misses", [(0.1499, 0), (0.1501, 1)])
+def test_stack_just_inside_and_just_past_the_limit(flatness, misses):
+    sweep = stack_sweep(flatness)
+    assert cv.scdm_flatness(sweep) == pytest.approx(flatness, rel=1e-9)
+    found = cv.flatness_misses({("scdm_schematic", "tt"): sweep})
+    assert len(found) == misses
+    if misses:
+        assert found == ["flatness of scdm_schematic at tt is 15.0%, over the limit of 15%"]
+
+
+@pytest.mark.parametrize("order", [["tt", "ff_hot"], ["ff_hot", "tt"]])
+def test_only_the_corner_past_the_limit_is_named_in_either_order(order):
+    values = {"tt": 0.10, "ff_hot": 0.16}
+    sweeps = {("scdm_schematic", corner): stack_sweep(values[corner], corner) for corner in order}
+    assert cv.flatness_misses(sweeps) == ["flatness of scdm_schematic at ff_hot is 16.0%, over the limit of 15%"]
+
+
+def test_alternative_stack_is_never_judged():
+    sweeps = {("scdm_joined_schematic", "tt"): stack_sweep(0.5, name=cv.ALTERNATIVE),
+              ("scdm_schematic", "tt"): stack_sweep(0.1)}
+    assert cv.flatness_misses(sweeps) == []
+    fitted = {("scdm_schematic", "tt"): GOOD, ("scdm_joined_schematic", "tt"): cv.Refused("only 2 points", None)}
+    assert list(cv.chosen(fitted)) == [("scdm_schematic", "tt")]
+
+
+def test_stack_fit_runs_over_node_s_against_p():
+    sweep = stack_sweep(0.1)
+    fit = cv.stack_fits({("scdm_schematic", "tt"): sweep})["scdm_schematic", "tt"]
+    assert (fit.v_low, fit.v_high) == cv.NODE_S
+    assert fit.points == 53
+    assert fit.residual < 0.01
+    assert fit.a * (1.0 + fit.b) ** 2 + fit.c == pytest.approx(np.interp(1.0, sweep.moving, sweep.capacitance),
+                                                              rel=0.01)
+
+
+def test_straight_stack_is_refused_with_no_figures():
+    sweep = stack_sweep(0.1)
+    sweep.capacitance = 2e-12 + 0.1e-12 * sweep.moving
+    fit = cv.stack_fits({("scdm_schematic", "tt"): sweep})["scdm_schematic", "tt"]
+    assert isinstance(fit, cv.Refused) and fit.best is None and "straight line" in fit.reason
 
 
 @pytest.mark.parametrize("values", [{"tt": 0.5, "ff_hot": 0.9}, {"ff_hot": 0.9, "tt": 0.5}])
@@ -385,6 +539,59 @@ def test_single_moscap_column_says_where_its_well_sits(report):
     assert "CC1 flatness" not in text
 
 
+def test_report_gives_both_stacks_in_both_views(measured, report):
+    sweeps = measured[0]
+    text = report[0]
+    rows = table_rows(text, "| Corner | View | SCDM mean (pF)")
+    assert [(row["Corner"], row["View"]) for row in rows] == [("tt", "schematic"), ("tt", "extracted")]
+    for row in rows:
+        chosen = sweeps[f"scdm_{row['View']}", "tt"]
+        assert float(row["SCDM flatness (%)"]) == pytest.approx(cv.scdm_flatness(chosen) * 100, abs=0.05)
+        assert row["Gates joined, flatness (%)"].endswith("(over limit)")
+
+    levels = table_rows(text, "| Corner | View | V(X), SCDM (mV)")
+    assert len(levels) == 2
+    fits = table_rows(text, "| Subject | Corner | a (pF/V2)")
+    assert [row["Subject"] for row in fits] == ["`scdm_schematic`", "`scdm_extracted`", "`scdm_joined_schematic`",
+                                                "`scdm_joined_extracted`"]
+    assert not fits[0]["Residual (%)"].endswith("(over limit)")
+
+
+def test_report_names_the_ports_tied_to_zero(report):
+    rows = {row["Subject"]: row for row in table_rows(report[0], "| Subject | Moving plate")}
+    assert rows["`cc1`"]["Tied to 0 V"] == "VSS"
+    assert rows["`scdm`"]["Tied to 0 V"] == rows["`scdm_joined`"]["Tied to 0 V"] == "RST, VSS"
+    assert rows["`pfet`"]["Tied to 0 V"] == "none"
+
+
+def with_stack(measured, flatness):
+    sweeps, points = measured
+    sweeps = dict(sweeps)
+    sweeps["scdm_extracted", "tt"] = stack_sweep(flatness, view="extracted")
+    return sweeps, points
+
+
+def test_chosen_stack_past_the_limit_fails_unless_listed(measured, tmp_path):
+    reports = previous_report(tmp_path / "reports")
+    with pytest.raises(KensizeError, match="flatness of scdm_extracted at tt is 15.0%, over the limit of 15%, and "
+                                           "the pending list holds no row kensize:cell:scdm_flatness"):
+        publish(with_stack(measured, 0.1501), reports)
+    assert untouched(reports)
+
+    path, stood, leaving = publish(with_stack(measured, 0.1501), tmp_path / "listed", "pending_tt_flatness.txt")
+    assert stood[-1] == "flatness of scdm_extracted at tt is 15.0%, over the limit of 15%"
+    row = table_rows(path.read_text(), "| Corner | View | SCDM mean (pF)")[1]
+    assert row["SCDM flatness (%)"] == "15.0 (over limit)"
+    assert leaving == []
+
+
+def test_chosen_stack_just_inside_the_limit_is_written(measured, tmp_path):
+    path, stood, _ = publish(with_stack(measured, 0.1499), tmp_path / "reports")
+    assert not [reason for reason in stood if "flatness" in reason]
+    row = table_rows(path.read_text(), "| Corner | View | SCDM mean (pF)")[1]
+    assert row["SCDM flatness (%)"] == "15.0"
+
+
 def test_well_bias_of_the_sweeps_is_node_a_at_tt(measured):
     assert cv.WELL == pytest.approx(measured[1]["tt"].node_a, abs=0.025)
 
@@ -446,7 +653,7 @@ def test_cell_with_no_depletion_region_exits_non_zero(tmp_path):
 def test_failed_sweep_leaves_the_report_untouched(tmp_path):
     extracted = extracted_stand_ins(tmp_path / "extracted", CASES / "nokit_cc1.spice")
     reports = previous_report(tmp_path / "reports")
-    with pytest.raises(spice.SimulationError, match="(?s)1 of 8 ngspice runs failed.*cc1_extracted.*unknown subckt"):
+    with pytest.raises(spice.SimulationError, match="(?s)1 of 10 ngspice runs failed.*cc1_extracted.*unknown subckt"):
         cv.characterise(["tt"], reports, tmp_path / "runs", extracted, workers=2, pending=CASES / "pending_tt.txt")
     assert untouched(reports)
 
@@ -530,6 +737,39 @@ def test_pending_rows_of_the_fits_are_read():
     assert cv.listed_corners(CASES / "pending_none.txt") == set()
 
 
+def test_pending_row_of_the_flatness_is_read():
+    assert cv.flatness_listed(CASES / "pending_tt_flatness.txt")
+    assert not cv.flatness_listed(CASES / "pending_tt.txt")
+
+
+@pytest.mark.parametrize("name, phrase", [
+    ("pending_flatness_no_reason.txt", "row kensize:cell:scdm_flatness gives no reason"),
+    ("pending_flatness_twice.txt", "row kensize:cell:scdm_flatness is listed twice"),
+    ("nokit_pending.txt", "cannot read the pending list"),
+])
+def test_garbled_flatness_row_fails(name, phrase):
+    with pytest.raises(KensizeError, match=phrase):
+        cv.flatness_listed(CASES / name)
+
+
+FIVE = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+@pytest.mark.parametrize("corners", [FIVE, FIVE[::-1]])
+def test_flatness_row_leaves_after_every_corner_in_either_order(corners):
+    fitted = {("scdm_schematic", corner): GOOD for corner in corners}
+    assert cv.leaving(fitted, set(), [], True, corners, FIVE) == [cv.FLATNESS_ROW]
+    assert cv.leaving(fitted, set(), [], False, corners, FIVE) == []
+    assert cv.leaving(fitted, set(), ["flatness of scdm_schematic at ff_hot is 16.0%"], True, corners, FIVE) == []
+    assert cv.leaving(fitted, set(), [], True, corners[:4], FIVE) == []
+
+
+def test_fit_row_and_flatness_row_leave_together():
+    fitted = {("scdm_schematic", corner): GOOD for corner in FIVE}
+    assert cv.leaving(fitted, {"ss_cold"}, [], True, FIVE, FIVE) == ["kensize:study:cv_fits_ss_cold",
+                                                                      cv.FLATNESS_ROW]
+
+
 @pytest.mark.parametrize("name, phrase", [
     ("pending_no_reason.txt", "row kensize:study:cv_fits_tt gives no reason"),
     ("pending_nokit_corner.txt", "row kensize:study:cv_fits_nokit names no corner"),
@@ -543,3 +783,4 @@ def test_garbled_pending_list_fails(name, phrase):
 
 def test_the_project_pending_list_is_read():
     cv.listed_corners()
+    cv.flatness_listed()
