@@ -54,7 +54,7 @@ build/gds/cc1.gds build/gds/scdm.gds: layout/devices.tcl
 # ----------------------------------------------------------------------------
 
 cv: setup layout
-	signoff extract signoff/ldo.toml cc1 scdm cout
+	signoff extract signoff/ldo.toml cc1 scdm scdm_joined cout
 	$(VENV)/bin/kensize cv
 
 # ----------------------------------------------------------------------------
