@@ -6,7 +6,8 @@ scdm_ac: capacitance and high-pass corner of both SCDM arrangements
 * C is the capacitive part of the current into N, Im(I) / (2 pi f), as in
 * kensize cv. Below the corner the conductance on X shunts it, and
 * Im(I) / (2 pi f) falls as (f/f_c)^2 / (1 + (f/f_c)^2), so f_c is where C
-* has fallen to half its value at 1 MHz, not to 0.707 of it.
+* has fallen to half its value at 1 MHz, not to 0.707 of it. At the cold
+* corners it lies below 1 mHz, so the sweep starts at 1 uHz.
 
 * devices under test
 Xdut p n 0 0 scdm
@@ -70,7 +71,7 @@ while k < 2
   let vs = 0.3 + 1.3 * k
   alter vp  dc = $&vs
   alter vpj dc = $&vs
-  ac dec 20 1e-3 1e7
+  ac dec 20 1e-6 1e7
   let c  = imag(vn#branch) / (2 * pi * frequency)
   let cj = imag(vnj#branch) / (2 * pi * frequency)
   meas ac c_high  find c  at=1e6
