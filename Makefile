@@ -12,9 +12,12 @@ PYTHON     := $(VENV)/bin/python
 CELLS      := pass_array cc1 scdm cout
 GDS        := $(CELLS:%=build/gds/%.gds)
 
+SCHEMATICS  ?= xschem
+NETLIST_DIR ?= netlist
+
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup layout signoff test pytest check-guard-ring cv loop clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring cv loop clean
 
 all: setup layout signoff
 
@@ -29,6 +32,22 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Views from design/ldo.toml
+# ----------------------------------------------------------------------------
+
+render: setup
+	$(VENV)/bin/kensize render
+
+netlist:
+	python3 scripts/netlist.py --schematics $(SCHEMATICS) --out $(NETLIST_DIR)
+
+# Both generators again into build/, for the [[rebuilt]] comparison of sign-off
+rebuilt: setup
+	rm -rf build/render build/netlist
+	$(VENV)/bin/kensize render --out build/render
+	$(MAKE) --no-print-directory netlist SCHEMATICS=build/render/xschem NETLIST_DIR=build/netlist
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -74,13 +93,13 @@ loop: setup
 check-guard-ring: build/gds/pass_array.gds
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/pass_array.gds --cell pass_array --net VSS
 
-signoff: layout
+signoff: layout rebuilt
 	signoff run signoff/ldo.toml
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: pytest layout
+test: pytest layout rebuilt
 	signoff run signoff/ldo.toml
 
 clean:

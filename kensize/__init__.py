@@ -7,3 +7,5 @@ __version__ = "0.1.0"
 
 class KensizeError(Exception):
     """An error that kensize reports to the user in one plain line."""
+
+    status = 1

@@ -5,11 +5,11 @@
 import argparse
 import sys
 
-from kensize import KensizeError, __version__, cv, loop
+from kensize import KensizeError, __version__, cv, loop, render
 
 # Each command module gives add_command(commands), which adds its subparser
 # with a handler(arguments) default.
-COMMANDS = (loop, cv)
+COMMANDS = (loop, cv, render)
 
 
 def build_parser():
@@ -29,4 +29,4 @@ def main(argv=None):
         return arguments.handler(arguments) or 0
     except KensizeError as error:
         print(f"kensize: error: {error}", file=sys.stderr)
-        return 1
+        return error.status

@@ -1,0 +1,7 @@
+{% import "devices.j2" as devices -%}
+{{ devices.header(generated) }}
+{{ devices.ports(ports) | trim }}
+{{ devices.mos("pfet", "M1", 0, -100, scdm.finger_w, scdm.finger_l, scdm.fingers, "X", "P", "X", "X") }}
+{{ devices.mos("pfet", "M2", 0, 0, scdm.finger_w, scdm.finger_l, scdm.fingers, "X", "N", "X", "X") }}
+{{ devices.mos("nfet", "M3", 0, 100, scdm.nfet_w, scdm.nfet_l, 1, "X", "VSS", "VSS", "VSS") }}
+{{ devices.mos("nfet", "M4", 0, 200, scdm.nfet_w, scdm.nfet_l, 1, "X", "RST", "VSS", "VSS") }}
