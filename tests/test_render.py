@@ -6,6 +6,7 @@ import importlib.util
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -88,18 +89,29 @@ def test_every_generated_file_says_so_in_its_first_line():
 
 
 def test_port_order_and_devices_of_the_netlists():
+    sizes = tomllib.loads(DESIGN)
+    pass_array, cc1, cout = sizes["pass_array"], sizes["cc1"], sizes["cout"]
+    scdm, joined = sizes["scdm"], sizes["scdm_joined"]
+    pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+
+    def mos(name, nets, model, w, l, mult):
+        return f"{name} {nets} {model} L={float(l)} W={float(w)} nf=1 m={mult}"
+
+    def stack(cell, outer):
+        p_nets, n_nets = ("X P X X", "X N X X") if outer == "gate" else ("P X P P", "N X N N")
+        return [mos("XM1", p_nets, pfet, cell["p_finger_w"], cell["finger_l"], cell["fingers"]),
+                mos("XM2", n_nets, pfet, cell["n_finger_w"], cell["finger_l"], cell["fingers"]),
+                mos("XM3", "X VSS VSS VSS", nfet, cell["hold_w"], cell["hold_l"], 1),
+                mos("XM4", "X RST VSS VSS", nfet, cell["reset_w"], cell["reset_l"], 1)]
+
     expected = {
-        "pass_array":  ["XM1 D G S S sky130_fd_pr__pfet_01v8 L=0.35 W=5.0 nf=1 m=464"],
-        "cc1":         ["XM1 B G B B sky130_fd_pr__pfet_01v8 L=5.5 W=10.0 nf=1 m=8"],
-        "cout":        ["XM1 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 L=6.0 W=24.0 nf=1 m=9"],
-        "scdm":        ["XM1 X P X X sky130_fd_pr__pfet_01v8 L=8.0 W=10.0 nf=1 m=8",
-                        "XM2 X N X X sky130_fd_pr__pfet_01v8 L=8.0 W=10.0 nf=1 m=8",
-                        "XM3 X VSS VSS VSS sky130_fd_pr__nfet_01v8 L=4.0 W=0.42 nf=1 m=1",
-                        "XM4 X RST VSS VSS sky130_fd_pr__nfet_01v8 L=4.0 W=0.42 nf=1 m=1"],
-        "scdm_joined": ["XM1 P X P P sky130_fd_pr__pfet_01v8 L=8.0 W=10.0 nf=1 m=8",
-                        "XM2 N X N N sky130_fd_pr__pfet_01v8 L=8.0 W=10.0 nf=1 m=8",
-                        "XM3 X VSS VSS VSS sky130_fd_pr__nfet_01v8 L=4.0 W=0.42 nf=1 m=1",
-                        "XM4 X RST VSS VSS sky130_fd_pr__nfet_01v8 L=4.0 W=0.42 nf=1 m=1"],
+        "pass_array":  [mos("XM1", "D G S S", pfet, pass_array["finger_w"], pass_array["finger_l"],
+                            pass_array["fingers"] * pass_array["rows"])],
+        "cc1":         [mos("XM1", "B G B B", pfet, cc1["finger_w"], cc1["finger_l"], cc1["fingers"])],
+        "cout":        [mos("XM1", "VSS TOP VSS VSS", nfet, cout["finger_w"], cout["finger_l"],
+                            cout["fingers"])],
+        "scdm":        stack(scdm, "gate"),
+        "scdm_joined": stack(joined, "well"),
     }
     for cell, devices in expected.items():
         lines = (ROOT / "netlist" / f"{cell}.spice").read_text().splitlines()
@@ -142,8 +154,8 @@ BAD_DESIGNS = {
     "missing_table":    (DESIGN.split("[cout]")[0], r"has no table \[cout\]"),
     "missing_key":      (DESIGN.replace("rows       = 8\n", "", 1),
                          r"has no pass_array\.rows, which layout/params\.tcl needs"),
-    "schematic_key":    (DESIGN.replace("nfet_l   = 4.0\n", "", 1),
-                         r"has no scdm_joined\.nfet_l, which layout/params\.tcl needs"),
+    "schematic_key":    (DESIGN.replace("n_finger_w = 6.25\n", "", 2).replace("p_finger_w = 20.0\n", "", 1),
+                         r"has no scdm\.p_finger_w, which layout/params\.tcl needs"),
     "unused_key":       (DESIGN.replace("[pass_array]\n", "[pass_array]\ngate_bus_w = 1.0\n", 1),
                          r"no template reads pass_array\.gate_bus_w"),
     "unused_table":     (DESIGN + "\n[nokit]\nsize = 1.0\n", r"no template reads nokit\.size"),
