@@ -132,47 +132,49 @@ def test_cout_at_the_output_voltage_against_hand_value(devices):
     assert devices["cout_schematic", "tt"].at(cv.VOUT) == pytest.approx(hand, rel=0.15)
 
 
-def scdm_area():
-    """Gate area of one SCDM MOSCAP in m2, from layout/params.tcl."""
+def scdm_area(side):
+    """Gate area in m2 of the SCDM MOSCAP on P or on N, from layout/params.tcl."""
     sizes = params("scdm")
-    return sizes["fingers"] * sizes["finger_w"] * sizes["finger_l"] * 1e-12
+    return sizes["fingers"] * sizes[f"{side}_finger_w"] * sizes["finger_l"] * 1e-12
 
 
 def test_scdm_netlist_matches_the_drawn_sizes():
-    # W = 10, L = 8, m = 8 on both MOSCAPs of both stacks
+    # XM1 on P and XM2 on N, in both stacks
     for cell in cv.STACKS:
         text = (NETLISTS / f"{cell}.spice").read_text()
         sizes = re.findall(r"sky130_fd_pr__pfet_01v8 L=(\S+) W=(\S+) nf=1 m=(\d+)", text)
         assert len(sizes) == 2
-        for length, width, count in sizes:
-            assert float(length) * float(width) * int(count) * 1e-12 == pytest.approx(scdm_area())
+        for (length, width, count), side in zip(sizes, ["p", "n"]):
+            assert float(length) * float(width) * int(count) * 1e-12 == pytest.approx(scdm_area(side))
 
 
 def test_scdm_in_accumulation_against_hand_value(devices):
     # With X at VSS and P and N at 1.2 V, both MOSCAPs sit at Vgb = +1.2 V,
-    # in accumulation. Each has 8 fingers of 10 by 8 um (640 um2), and
-    # Cox = 3.9 x 8.854e-12 F/m / 4.23 nm = 8.16 fF/um2 gives 5.22 pF, so
-    # two in series give 2.61 pF. In accumulation the pfet reads within a few
-    # percent of Cox, so 10% holds and fails at half or twice the hand value.
-    single = scdm_area() * EPSILON / cv.oxide_thickness("pfet_01v8")
-    hand = single / 2
-    assert hand == pytest.approx(2.61e-12, rel=2e-3)
+    # in accumulation. The P device has 8 fingers of 20 by 8 um (1280 um2)
+    # and the N device 8 of 6.25 by 8 um (400 um2). Cox = 3.9 x 8.854e-12
+    # F/m / 4.23 nm = 8.16 fF/um2 gives 10.45 and 3.27 pF, 2.49 pF in series.
+    # In accumulation the pfet reads within a few percent of Cox, so 10%
+    # holds and fails at half or twice the hand value.
+    cox = EPSILON / cv.oxide_thickness("pfet_01v8")
+    upper, lower = scdm_area("p") * cox, scdm_area("n") * cox
+    hand = upper * lower / (upper + lower)
+    assert hand == pytest.approx(2.49e-12, rel=3e-3)
     assert devices["scdm_schematic", "tt"].at(0.0) == pytest.approx(hand, rel=0.10)
 
 
 def test_scdm_against_two_pfets_in_series(devices):
     # At the bottom of node S, P = 0.3 V, the P device sits at Vgb = 0.3 V and
     # the N device at 1.2 V, each less V(X). The pfet sweep of 40 um2 scaled
-    # to 640 um2 gives C1 and C2 there, and C1 C2 / (C1 + C2) must match the
-    # stack. The two lengths (4 and 8 um) carry different overlap shares,
-    # about 1%, so 3% holds and a factor of 2 or a lost device fails.
+    # to each device's area gives C1 and C2 there, and C1 C2 / (C1 + C2) must
+    # match the stack. The lengths (4 and 8 um) and widths carry different
+    # overlap shares, about 1%, so 3% holds and a factor of 2 or a lost
+    # device fails.
     stack, pfet = devices["scdm_schematic", "tt"], devices["pfet", "tt"]
     index = int(np.argmin(abs(stack.moving - cv.NODE_S[0])))
     assert stack.moving[index] == pytest.approx(0.3)
     inner = stack.inner[index]
-    scale = scdm_area() / AREA
-    upper, lower = pfet.at(0.3 - inner) * scale, pfet.at(cv.VOUT - inner) * scale
-    assert upper < 0.9 * lower
+    upper = pfet.at(0.3 - inner) * scdm_area("p") / AREA
+    lower = pfet.at(cv.VOUT - inner) * scdm_area("n") / AREA
     series = upper * lower / (upper + lower)
     assert stack.capacitance[index] == pytest.approx(series, rel=0.03)
 
