@@ -148,16 +148,30 @@ listed miss fails by design and is counted in the README's listed misses.
      - The SCDM's node S device sits at its depletion minimum at full load
        and the stack varies 84% at tt
      - serious
-     - Wells joined on an inner node held at VSS, gates on node S and VOUT.
-       Not built yet (issue 8).
-     - later: own SCDM variation row after extraction
-       (``kensize:cell:scdm_flatness``)
+     - Fixed: gates outward on node S and VOUT, wells and diffusions joined
+       on X, held at VSS by a cut-off nfet. The node S device is 3.2 times
+       the VOUT device, so its knee near Vgb = 0.3 V at 125 C moves the
+       series value less. Extracted, the stack varies 4.4 to 14.1% over node
+       S of 0.3 to 1.6 V.
+     - own row ``scdm_variation`` (``benches/scdm_ac.spice``) at every
+       corner on the extracted cell; ``test_cv.py::test_chosen_stack_meets_the_limit_and_the_joined_one_does_not``,
+       ``test_scdm_against_two_pfets_in_series``,
+       ``test_scdm_in_accumulation_against_hand_value``; ``make cv``
+       (``reports/cv.md``, section 5)
    * - M3
      - The SCDM's high-pass corner lies above the dominant pole
      - serious
-     - A MOS device in cut-off holds the inner node, corner at most 100 Hz.
-       Not built yet (issue 8).
-     - later: own SCDM corner row after extraction, swept from 1 mHz
+     - Partly fixed: two nfets of 0.42 by 4 um (hold and reset) replace the
+       2 Mohm of res_xhigh_po, and the corner falls from about 10 kHz to
+       0.03 Hz at tt. At 125 C the zero-bias conductance of the n-well
+       diode on X sets it at 292 to 308 Hz, above the 100 Hz of the row.
+       Conductance and capacitance both scale with the MOSCAP area, so no
+       size of this arrangement meets it. Magic extracts no well diode, so
+       the benches add the kit's junction with the drawn well.
+     - own row ``scdm_corner``, swept from 1 uHz, listed
+       (``ldo:spec:scdm_corner``);
+       ``test_scdm_corner.py::test_hand_corner_matches_the_bench`` (tt and
+       ff_hot), ``test_hand_corner_misses_without_the_well_diode``
    * - M4
      - The pass device has no dropout margin at ss_cold
      - serious
@@ -206,22 +220,27 @@ listed miss fails by design and is counted in the README's listed misses.
    * - P1
      - The SCDM's inner node keeps its power-up charge for seconds to minutes
      - serious
-     - A reset device from the inner node to VSS, held on by the start-up
-       circuit. Not built yet (issue 8).
-     - later: reset bench at every corner, own row within 50 mV
+     - Fixed: a reset nfet of 0.42 by 4 um from X to VSS with its own port
+       RST, held on by the start-up circuit. Without it X sits at 1.48 to
+       1.71 V after the ramp and the stack gives a quarter to a third of its
+       value.
+     - own row ``scdm_reset`` (``benches/scdm_reset.spice``) at every
+       corner on the extracted cell, with the reset driven and held off
    * - P2
      - 3.7 mm of pass device still fails dropout at ss_cold with the bus drop
      - serious
-     - The node S floor is stated and the pass array sized with the kit's
-       models and the extracted bus resistance. Not built yet (issue 8).
-     - later: own pass-current row on the extracted array,
-       ``ldo:spec:dropout``, ``kensize:fault:pass_w_cut``
+     - PASS_FIX_TEXT
+     - PASS_TEST_TEXT
    * - P3
      - With the gates joined on the inner node, no bias meets 15% at ff_hot
      - serious
-     - The wells-joined arrangement is drawn and the gates-joined one kept as
-       a measured alternative. Not built yet (issue 8).
-     - later: SCDM variation row at both supplies, bench from 1 mHz
+     - Fixed: the wells-joined arrangement is signed off and the gates-joined
+       one (``scdm_joined``) is drawn with the same devices and measured in
+       the same benches. With X at VSS it varies 43 to 51%.
+     - stretch rows ``scdm_joined_*`` at every corner on the extracted
+       cell; own rows ``scdm_well_forward``, ``scdm_depletion`` and
+       ``scdm_leak_drift`` (``benches/scdm_step.spice``); ``make cv``
+       (``reports/cv.md``, section 5)
    * - P4
      - A tolerance of 5 degrees and 20% cannot tell the printed model from
        the exact one
