@@ -5,13 +5,13 @@
 # pass device
 set pass_array(finger_w)     5.0
 set pass_array(finger_l)     0.35
-set pass_array(fingers)      58
-set pass_array(rows)         8
+set pass_array(fingers)      72
+set pass_array(rows)         12
 # pass device wiring (um)
 set pass_array(strap_gap)    0.14  ;# met2 gap between a row's S and D straps
 set pass_array(via_w)        0.26  ;# via1 columns on the met1 S, D and tie columns
 set pass_array(gate_bar_w)   0.23  ;# met1 bar over a row of gate contacts (no wider: S/D columns)
-set pass_array(bus_w)        10.0  ;# met2 S and D buses, 1 um per mA at 10 mA
+set pass_array(bus_w)        20.0  ;# met2 S and D buses, 2 um per mA at 10 mA
 set pass_array(bus_gap)      0.30  ;# bus to the other net's strap ends (wide met2: 0.28)
 set pass_array(gate_bus_w)   1.0   ;# met1 G bus
 set pass_array(gate_bus_gap) 0.30  ;# D bus edge to G bus

@@ -140,8 +140,13 @@ for {set j 0} {$j < $rows} {incr j} {
 kensize::rect metal2 $source_bus_x1 $bus_y1 $source_bus_x2 $bus_y2
 kensize::rect metal2 $drain_bus_x1  $bus_y1 $drain_bus_x2  $bus_y2
 
-# The n-tap ring's west side, under the S bus, ties the well to S.
-kensize::rect via1 [expr {-$tap_x - $half_via}] [row_y 0] [expr {-$tap_x + $half_via}] [row_y [expr {$rows - 1}]]
+# The n-tap ring's west side, under the S bus, ties the well to S. Its met1
+# is exactly as wide as the via column, so it is widened by 0.03 um on each
+# side to give the via1 ends their met1 overlap (via.5a).
+set tie_y1 [row_y 0]
+set tie_y2 [row_y [expr {$rows - 1}]]
+kensize::rect metal1 [expr {-$tap_x - $half_via - 0.03}] $tie_y1 [expr {-$tap_x + $half_via + 0.03}] $tie_y2
+kensize::rect via1   [expr {-$tap_x - $half_via}]        $tie_y1 [expr {-$tap_x + $half_via}]        $tie_y2
 
 # Ports inside the guard ring
 kensize::port D metal2 1 $drain_bus_x1  $bus_y1 $drain_bus_x2  [expr {$bus_y1 + $bus_w}]
