@@ -12,10 +12,10 @@ set pass_array(rows)       {{ pass_array.rows | count }}
 set pass_array(strap_gap)  {{ pass_array.strap_gap | column }};# met2 gap between a row's S and D straps
 set pass_array(via_w)      {{ pass_array.via_w | column }};# via1 columns on the met1 S, D and tie columns
 set pass_array(gate_bar_w) {{ pass_array.gate_bar_w | column }};# met1 bar over a row of gate contacts (no wider: S/D columns)
-set pass_array(bus_w)      {{ pass_array.bus_w | column }};# met2 S and D buses, 1 um per mA at 10 mA
+set pass_array(bus_w)      {{ pass_array.bus_w | column }};# met2 S and D buses, 2 um per mA at 10 mA
 set pass_array(bus_gap)    {{ pass_array.bus_gap | column }};# bus to the other net's strap ends (wide met2: 0.28)
-set pass_array(gbus_w)     {{ pass_array.gbus_w | column }};# met1 G bus
-set pass_array(gbus_gap)   {{ pass_array.gbus_gap | column }};# D bus edge to G bus
+set pass_array(gate_bus_w) {{ pass_array.gate_bus_w | column }};# met1 G bus
+set pass_array(gate_bus_gap) {{ pass_array.gate_bus_gap | column }};# D bus edge to G bus
 set pass_array(ring_w)     {{ pass_array.ring_w | column }};# p+ guard ring: tap, li and met1 width
 set pass_array(ring_gap)   {{ pass_array.ring_gap | column }};# n-well and buses to the p+ ring's inner edge
 
