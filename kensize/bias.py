@@ -7,14 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from kensize import KensizeError, moscap, spice
+from kensize import KensizeError, moscap, render, spice
 
-# Mirror diode Mi4 and pass device P
+# Mirror diode Mi4; the pass device P is sized in design/ldo.toml
 MIRROR_W       = 20.0
 MIRROR_L       = 1.0
 MIRROR_CURRENT = 5e-6      # A, I_tail / 2
-PASS_W         = 2320.0
-PASS_L         = 0.35
 NO_LOAD        = 5e-6      # A, the divider current
 FULL_LOAD      = 10e-3     # A
 VOUT           = 1.2
@@ -32,6 +30,17 @@ RUNS         = spice.ROOT / "build" / "cv" / "bias"
 RAW          = "bias.raw"
 
 VALUES = ("vsg_mirror", "vsg_no_load", "vsg_full_load", "vd_no_load", "vd_full_load")
+
+
+def pass_device(design=render.DESIGN):
+    """Width and length of the pass device in um."""
+    sizes = render.load(design)["pass_array"]
+    return sizes.fingers * sizes.rows * sizes.finger_w, sizes.finger_l
+
+
+def pass_ratio(design=render.DESIGN):
+    width, length = pass_device(design)
+    return width / length
 
 
 @dataclasses.dataclass(frozen=True)
@@ -153,7 +162,7 @@ def collect(result, corner):
     device = np.where(np.abs(device) < LEAKAGE, 0.0, device)
     try:
         mirror_law = moscap.square_law(vsg, mirror, MIRROR_W / MIRROR_L)
-        device_law = moscap.square_law(vsg, device, PASS_W / PASS_L)
+        device_law = moscap.square_law(vsg, device, pass_ratio())
     except KensizeError as error:
         raise spice.SimulationError(f"{result.folder}: {error}") from None
     return BiasPoint(corner.name, corner.vdd, values["vsg_mirror"], values["vsg_no_load"],
@@ -175,7 +184,7 @@ def operating_points(corners, runs=RUNS, workers=None, netlist=PASS_NETLIST):
 def printed(point):
     """Vgb at no load and full load by equation (12), with mu_p Cox of Mi4."""
     loads = np.array([NO_LOAD, FULL_LOAD])
-    vgb = moscap.vgb_cc1(2 * MIRROR_CURRENT, loads, point.mirror.mu_cox, MIRROR_W / MIRROR_L, PASS_W / PASS_L)
+    vgb = moscap.vgb_cc1(2 * MIRROR_CURRENT, loads, point.mirror.mu_cox, MIRROR_W / MIRROR_L, pass_ratio())
     return float(vgb[0]), float(vgb[1])
 
 
@@ -184,5 +193,5 @@ def own_thresholds(point):
     loads = np.array([NO_LOAD, FULL_LOAD])
     vgb = moscap.vgb_own_thresholds(point.vdd, 2 * MIRROR_CURRENT, loads, point.mirror.vtp, point.device.vtp,
                                     point.mirror.mu_cox, point.device.mu_cox, MIRROR_W / MIRROR_L,
-                                    PASS_W / PASS_L)
+                                    pass_ratio())
     return float(vgb[0]), float(vgb[1])

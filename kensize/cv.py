@@ -551,7 +551,7 @@ def bias_section(points, corners):
         "V_SG of the mirror diode Mi4 less V_SG of the pass device P. Both are ngspice operating points at each "
         f"corner. Mi4 is a pfet_01v8 of {bias.MIRROR_W:g} by {bias.MIRROR_L:g} um as a diode carrying "
         f"{bias.MIRROR_CURRENT * 1e6:g} uA, so I_tail is {2 * bias.MIRROR_CURRENT * 1e6:g} uA. P is the `pass_array` "
-        f"schematic ({bias.PASS_W:g} by {bias.PASS_L:g} um) with its drain held at {bias.VOUT:g} V by a loop on "
+        f"schematic ({bias.pass_device()[0]:g} by {bias.pass_device()[1]:g} um) with its drain held at {bias.VOUT:g} V by a loop on "
         f"its gate. At no load P carries the divider current, taken here as {bias.NO_LOAD * 1e6:g} uA, and at "
         f"full load {bias.FULL_LOAD * 1e3:g} mA. The points are given in the table below.",
         "",

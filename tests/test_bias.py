@@ -9,7 +9,7 @@ import pytest
 
 from kensize import KensizeError, bias, moscap, spice
 
-PASS_RATIO = bias.PASS_W / bias.PASS_L
+PASS_RATIO = bias.pass_ratio()
 
 
 @pytest.fixture(scope="module")
@@ -122,23 +122,25 @@ def test_unknown_corner_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_printed_against_hand_calculation():
-    # 10 uA / (64 uA/V2 x 20) = 7.8125e-3, overdrive 88.39 mV
-    # 2 x 5 uA / (64 uA/V2 x 6629) = 2.357e-5, overdrive 4.85 mV
-    # 2 x 10 mA / (64 uA/V2 x 6629) = 0.04714, overdrive 217.1 mV
+    # 10 uA / (64 uA/V2 x 20) = 7.8125e-3, overdrive 88.39 mV. The pass
+    # device is 4320 by 0.35 um, W/L = 12343:
+    # 2 x 5 uA / (64 uA/V2 x 12343) = 1.2659e-5, overdrive 3.56 mV
+    # 2 x 10 mA / (64 uA/V2 x 12343) = 0.025318, overdrive 159.12 mV
+    assert PASS_RATIO == pytest.approx(12343, abs=1)
     point = bias.collect(fake_result(values()), spice.corner("tt"))
     no_load, full_load = bias.printed(point)
-    assert no_load == pytest.approx(0.08839 - 0.00485, abs=2e-5)
-    assert full_load == pytest.approx(0.08839 - 0.21712, abs=2e-5)
+    assert no_load == pytest.approx(0.08839 - 0.00356, abs=2e-5)
+    assert full_load == pytest.approx(0.08839 - 0.15912, abs=2e-5)
 
 
 def test_own_thresholds_against_hand_calculation():
-    # Mi4: 1.0 V + 88.39 mV. P at 50 uA/V2: 2 x 5 uA / (50 uA/V2 x 6629)
-    # = 3.017e-5, overdrive 5.49 mV, and 2 x 10 mA / (50 uA/V2 x 6629) =
-    # 0.06034, overdrive 245.65 mV.
+    # Mi4: 1.0 V + 88.39 mV. P at 50 uA/V2: 2 x 5 uA / (50 uA/V2 x 12343)
+    # = 1.6204e-5, overdrive 4.03 mV, and 2 x 10 mA / (50 uA/V2 x 12343) =
+    # 0.032407, overdrive 180.02 mV.
     point = bias.collect(fake_result(values()), spice.corner("tt"))
     no_load, full_load = bias.own_thresholds(point)
-    assert no_load == pytest.approx(1.08839 - 0.9 - 0.00549, abs=2e-5)
-    assert full_load == pytest.approx(1.08839 - 0.9 - 0.24565, abs=2e-5)
+    assert no_load == pytest.approx(1.08839 - 0.9 - 0.00403, abs=2e-5)
+    assert full_load == pytest.approx(1.08839 - 0.9 - 0.18002, abs=2e-5)
 
 
 # ----------------------------------------------------------------------------
