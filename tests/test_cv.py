@@ -475,6 +475,18 @@ def test_signed_never_reads_minus_zero():
 # Report
 # ----------------------------------------------------------------------------
 
+# The span of the earlier 2320 um pass device at tt, V_SG of 0.658 V at no
+# load and 1.146 V at 10 mA, reaches the knee towards accumulation, where the
+# parabola misses by about 6% RMS. The report tests take it, so the listed
+# residual miss keeps a case now that the drawn device's span fits.
+KNEE_SPAN = {"vsg_no_load": 0.6582, "vsg_full_load": 1.1464}
+
+
+def at_knee(measured):
+    sweeps, points = measured
+    return sweeps, {corner: dataclasses.replace(point, **KNEE_SPAN) for corner, point in points.items()}
+
+
 def publish(measured, folder, pending="pending_tt.txt", **changes):
     sweeps, points = measured
     points = {corner: dataclasses.replace(point, **changes) for corner, point in points.items()}
@@ -497,7 +509,7 @@ def untouched(folder):
 @pytest.fixture(scope="module")
 def report(measured, tmp_path_factory):
     folder = tmp_path_factory.mktemp("report")
-    path, stood, met = publish(measured, folder)
+    path, stood, met = publish(at_knee(measured), folder)
     return path.read_text(), stood, met, folder
 
 
@@ -577,10 +589,11 @@ def test_chosen_stack_past_the_limit_fails_unless_listed(measured, tmp_path):
     reports = previous_report(tmp_path / "reports")
     with pytest.raises(KensizeError, match="flatness of scdm_extracted at tt is 15.0%, over the limit of 15%, and "
                                            "the pending list holds no row kensize:cell:scdm_flatness"):
-        publish(with_stack(measured, 0.1501), reports)
+        publish(with_stack(at_knee(measured), 0.1501), reports)
     assert untouched(reports)
 
-    path, stood, leaving = publish(with_stack(measured, 0.1501), tmp_path / "listed", "pending_tt_flatness.txt")
+    path, stood, leaving = publish(with_stack(at_knee(measured), 0.1501), tmp_path / "listed",
+                                   "pending_tt_flatness.txt")
     assert stood[-1] == "flatness of scdm_extracted at tt is 15.0%, over the limit of 15%"
     row = table_rows(path.read_text(), "| Corner | View | SCDM mean (pF)")[1]
     assert row["SCDM flatness (%)"] == "15.0 (over limit)"
@@ -588,7 +601,7 @@ def test_chosen_stack_past_the_limit_fails_unless_listed(measured, tmp_path):
 
 
 def test_chosen_stack_just_inside_the_limit_is_written(measured, tmp_path):
-    path, stood, _ = publish(with_stack(measured, 0.1499), tmp_path / "reports")
+    path, stood, _ = publish(with_stack(at_knee(measured), 0.1499), tmp_path / "reports")
     assert not [reason for reason in stood if "flatness" in reason]
     row = table_rows(path.read_text(), "| Corner | View | SCDM mean (pF)")[1]
     assert row["SCDM flatness (%)"] == "15.0"
@@ -599,7 +612,7 @@ def test_well_bias_of_the_sweeps_is_node_a_at_tt(measured):
 
 
 def test_report_spans_run_from_full_load_to_no_load(measured, report):
-    _, points = measured
+    _, points = at_knee(measured)
     rows = table_rows(report[0], "| Subject | Corner | Span (V)")
     point = points["tt"]
     assert [row["Span (V)"] for row in rows] == [f"{point.vgb_full_load:+.3f} to {point.vgb_no_load:+.3f}"] * 3
@@ -616,7 +629,7 @@ def test_listed_residual_miss_stands_with_its_best_figure(report):
 def test_unlisted_residual_miss_fails_and_leaves_the_report(measured, tmp_path):
     reports = previous_report(tmp_path / "reports")
     with pytest.raises(KensizeError, match="holds no row kensize:study:cv_fits_tt"):
-        publish(measured, reports, "pending_none.txt")
+        publish(at_knee(measured), reports, "pending_none.txt")
     assert untouched(reports)
 
 
@@ -630,7 +643,7 @@ def test_refusal_of_another_kind_fails_even_when_listed(measured, tmp_path):
 
 
 def test_command_exit_status_follows_the_pending_list(measured, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(cv, "measure", lambda *arguments, **options: measured)
+    monkeypatch.setattr(cv, "measure", lambda *arguments, **options: at_knee(measured))
     arguments = ["cv", "--corners", "tt", "--runs", str(tmp_path / "runs"), "--extracted", str(tmp_path)]
     reports = previous_report(tmp_path / "refused")
     assert main(arguments + ["--reports", str(reports), "--pending", str(CASES / "pending_none.txt")]) == 1
@@ -669,13 +682,17 @@ def test_run_that_cannot_be_named_fails_before_any_run(tmp_path, monkeypatch):
     assert not (tmp_path / "runs").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="at tt the span from 10 mA to no load reaches the knee towards accumulation, "
-                                       "and the parabola misses it by about 6% RMS, above the 5% that fit_span "
-                                       "accepts")
 def test_span_parabola_holds_at_tt(measured):
     sweeps, points = measured
     for key in cv.FIT_KEYS:
         assert not isinstance(cv.fits(sweeps, points)[key, "tt"], cv.Refused), key
+
+
+def test_span_parabola_misses_at_the_knee(measured):
+    sweeps, points = at_knee(measured)
+    for key in cv.FIT_KEYS:
+        fit = cv.fits(sweeps, points)[key, "tt"]
+        assert isinstance(fit, cv.Refused) and "span fit residual" in fit.reason, key
 
 
 @pytest.mark.xfail(strict=True, reason="at ss_cold the pfet valley is lopsided and the parabola misses it by "
