@@ -48,7 +48,7 @@ Note that the kit's older binned models (`libs.tech/ngspice/sky130.lib.spice`, s
 
 ## 3. Layout
 
-The chosen array has 12 rows of 72 fingers, each row drawn as two blocks of 36 fingers in kit n-tap rings that share their middle side. The geometry is given in the table below (sizes from `layout/params.tcl`, cell size and area from `signoff run signoff/ldo.toml --only drc,lvs`).
+The chosen array has 12 rows of 72 fingers, each row drawn as two blocks of 36 fingers in kit n-tap rings that share their middle side. The geometry is given in the table below (sizes from `design/ldo.toml`, cell size and area from `signoff run signoff/ldo.toml --only drc,lvs`).
 
 | Item | Value |
 |---|---|
