@@ -49,9 +49,14 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R3
      - The xschem netlist holds an absolute path, so a rebuild never matches
      - serious
-     - One netlisting script drops the path line. Not built: no xschem
-       schematic yet (step 3).
-     - later: netlisting test from two folders, ``[[rebuilt]]`` in signoff
+     - Fixed for the cells: ``scripts/netlist.py`` drops the ``sch_path`` and
+       ``sym_path`` lines and writes a generated-by line, and every size
+       comes from ``design/ldo.toml`` through ``kensize render``. The
+       regulator schematic follows in step 3.
+     - ``test_render.py::test_render_equals_committed_views`` and
+       ``test_netlist_equals_committed_netlists``, each started from two
+       folders; ``[[rebuilt]]`` in ``signoff/ldo.toml`` against
+       ``make rebuilt``
    * - R4
      - An ideal 10 mA sink breaks the start-up bench
      - serious
@@ -152,9 +157,10 @@ listed miss fails by design and is counted in the README's listed misses.
        on X, held at VSS by a cut-off nfet. The node S device is 3.2 times
        the VOUT device, so its knee near Vgb = 0.3 V at 125 C moves the
        series value less. Extracted, the stack varies 4.4 to 14.1% over node
-       S of 0.3 to 1.6 V.
+       S of 0.3 to 1.6 V (CI run of commit 5d25cbf).
      - own row ``scdm_variation`` (``benches/scdm_ac.spice``) at every
-       corner on the extracted cell; ``test_cv.py::test_chosen_stack_meets_the_limit_and_the_joined_one_does_not``,
+       corner on the extracted cell;
+       ``test_cv.py::test_chosen_stack_meets_the_limit_and_the_joined_one_does_not``,
        ``test_scdm_against_two_pfets_in_series``,
        ``test_scdm_in_accumulation_against_hand_value``; ``make cv``
        (``reports/cv.md``, section 5)
@@ -164,9 +170,9 @@ listed miss fails by design and is counted in the README's listed misses.
      - Partly fixed: two nfets of 0.42 by 4 um (hold and reset) replace the
        2 Mohm of res_xhigh_po, and the corner falls from about 10 kHz to
        0.03 Hz at tt. At 125 C the zero-bias conductance of the n-well
-       diode on X sets it at 292 to 308 Hz, above the 100 Hz of the row.
-       Conductance and capacitance both scale with the MOSCAP area, so no
-       size of this arrangement meets it. Magic extracts no well diode, so
+       diode on X sets it at 292 to 308 Hz (CI run of commit 5d25cbf),
+       above the 100 Hz of the row. Conductance and capacitance both scale
+       with the MOSCAP area, so no size of this arrangement meets it. Magic extracts no well diode, so
        the benches add the kit's junction with the drawn well.
      - own row ``scdm_corner``, swept from 1 uHz, listed
        (``ldo:spec:scdm_corner``);
@@ -175,23 +181,28 @@ listed miss fails by design and is counted in the README's listed misses.
    * - M4
      - The pass device has no dropout margin at ss_cold
      - serious
-     - The pass array is widened under P2 and extracted with resistance. Not
-       built yet (issue 8).
-     - later: dropout row at every corner (``ldo:spec:dropout``)
+     - Fixed for the cell under P2: 4320 um carries 11.1 mA at the node S
+       floor of 0.15 V at ss_cold on the rc-extracted array (CI run of
+       commit 5d25cbf). The dropout row waits for the regulator (step 3).
+     - own row ``pass_current`` (``benches/pass_dc.spice``) at every corner
+       on the rc-extracted cell; planted fault ``pass_w_cut`` caught by it;
+       later ``ldo:spec:dropout``
    * - M5
      - The CC1 fit spans both walls, the no-load bias lies outside it, and one
        threshold serves two device lengths
      - minor
      - Fixed: each device its own threshold, Vgb from ngspice operating points
        (``kensize/bias.py``), the fit over the span from 10 mA to no load at
-       each corner. The fit still misses 5% at tt.
+       each corner. With the wider pass array of P2 the span no longer
+       reaches the knee towards accumulation, and the fit meets 5% at every
+       corner.
      - ``test_moscap.py::test_span_fit_on_one_wall_recovers_the_parabola``,
        ``test_moscap.py::test_own_thresholds_against_hand_calculation``,
        ``test_bias.py``,
        ``test_cv.py::test_report_spans_run_from_full_load_to_no_load``,
-       ``test_cv.py::test_span_parabola_holds_at_tt`` (listed miss);
-       ``make cv`` run of commit babffd5 (``reports/cv.md``),
-       ``kensize:study:cv_fits_tt``
+       ``test_cv.py::test_span_parabola_holds_at_tt``,
+       ``test_span_parabola_misses_at_the_knee``; ``make cv`` run of commit
+       78f8a89 (``reports/cv.md``)
    * - M6
      - Three crossings of unity inside one grid step are reported as one, and
        a phase below -360 degrees is wrapped
@@ -221,22 +232,33 @@ listed miss fails by design and is counted in the README's listed misses.
      - The SCDM's inner node keeps its power-up charge for seconds to minutes
      - serious
      - Fixed: a reset nfet of 0.42 by 4 um from X to VSS with its own port
-       RST, held on by the start-up circuit. Without it X sits at 1.48 to
-       1.71 V after the ramp and the stack gives a quarter to a third of its
-       value.
+       RST, held on by the start-up circuit. Without it X sits at 1.41 to
+       1.79 V after the ramp and the stack gives a quarter to a third of its
+       value (CI run of commit 5d25cbf).
      - own row ``scdm_reset`` (``benches/scdm_reset.spice``) at every
        corner on the extracted cell, with the reset driven and held off
    * - P2
      - 3.7 mm of pass device still fails dropout at ss_cold with the bus drop
      - serious
-     - PASS_FIX_TEXT
-     - PASS_TEST_TEXT
+     - Fixed: node S is taken to fall to 0.15 V at ss_cold, an assumption
+       until the second stage is designed. With the kit's continuous models
+       and the buses, 3.9 mm is the least width that carries 10 mA there,
+       and 864 fingers of 5 by 0.35 um (4320 um) carry 11.1 mA, extracted
+       with resistance (0.30 ohm on S, 0.25 ohm on D,
+       ``reports/pass_array.md``). The review's figures are confirmed
+       without buses (3.7 mm, 200.5 mV) and come out lower
+       with them (202.6 mV at 3.7 mm, 190.2 mV at 4.3 mm), because only the
+       source-side drop costs its full value.
+     - own row ``pass_current`` at every corner on the rc-extracted cell;
+       ``reports/pass_array.md``; planted fault ``pass_w_cut``; later
+       ``ldo:spec:dropout`` (``kensize:fault:pass_w_cut_dropout``)
    * - P3
      - With the gates joined on the inner node, no bias meets 15% at ff_hot
      - serious
      - Fixed: the wells-joined arrangement is signed off and the gates-joined
        one (``scdm_joined``) is drawn with the same devices and measured in
-       the same benches. With X at VSS it varies 43 to 51%.
+       the same benches. With X at VSS it varies 43 to 51% (CI run of
+       commit 5d25cbf).
      - stretch rows ``scdm_joined_*`` at every corner on the extracted
        cell; own rows ``scdm_well_forward``, ``scdm_depletion`` and
        ``scdm_leak_drift`` (``benches/scdm_step.spice``); ``make cv``
