@@ -56,6 +56,17 @@ X has no DC path that sets it quickly. At power-up it follows P and N by charge 
 | C after power-up with the reset, wells on X (pF) | 2.47 | 2.48 | 2.40 | 2.49 | 2.41 |
 | C after power-up without the reset, wells on X (pF) | 0.68 | 0.83 | 0.60 | 0.65 | 0.67 |
 
+The same benches on the schematic netlists (`signoff sim signoff/ldo.toml BENCH --corner CORNER --schematic` at commit b1d35d5) give the figures in the table below. The schematic nfets carry no drain area, and the kit's model then gives their junctions a floor of conductance, so the corner at the cold corners reads higher than after extraction. The wiring capacitance on X of the extracted cell lowers the excursion of X by about 5 mV.
+
+| Figure, schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| variation over node S, wells on X (%) | 5.2 | 4.2 | 12.0 | 4.3 | 13.6 |
+| variation over node S, gates on X (%) | 48.2 | 50.9 | 42.9 | 51.6 | 43.0 |
+| high-pass corner f_c, wells on X (Hz) | 0.036 | 0.0097 | 295 | 0.010 | 312 |
+| high-pass corner f_c, gates on X (Hz) | 0.078 | 0.023 | 4.0 | 0.024 | 10.3 |
+| X after a 0.4 V fall of node S, wells on X (V) | -0.297 | -0.298 | -0.290 | -0.299 | -0.292 |
+| X after power-up without the reset, wells on X (V) | 1.67 | 1.52 | 1.47 | 1.84 | 1.76 |
+
 The variation is (C max - C min) / C mean at 1 MHz over P of 0.3 to 1.6 V in steps of 0.1 V. The corner f_c is where the capacitance has fallen to half its value at 1 MHz, which for Im(I) marks G / (2 pi C_X), taken at the higher of P = 0.3 V and 1.6 V. A hand value of G / (2 pi C_X), from the conductances and capacitances at X in an ngspice operating point, agrees with the bench within 3% at tt and ff_hot (`tests/test_scdm_corner.py`). In the power-up bench P rises to the corner supply and N to 1.2 V in 10 us, and the reset is released at 20 us. The capacitance after power-up is the charge of a 10 mV step of P. The leakage drift of X over 1 ms after the reset is released, with P at 0.3 and 1.6 V, is below 1 mV at every corner.
 
 ## 3. Getting started
