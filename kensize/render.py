@@ -3,14 +3,12 @@
 # ============================================================================
 
 import math
-import os
-import tempfile
 import tomllib
 from pathlib import Path
 
 import jinja2
 
-from kensize import KensizeError, spice
+from kensize import KensizeError, spice, write_atomic
 
 ROOT      = spice.ROOT
 DESIGN    = ROOT / "design" / "ldo.toml"
@@ -166,23 +164,10 @@ def write(files, out=ROOT):
     out = Path(out)
     written = []
     for relative, text in files.items():
-        path = out / relative
-        data = text.encode()
 
         # An unchanged file keeps its time stamp, so make does not redraw layouts
-        if path.is_file() and path.read_bytes() == data:
-            continue
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-        try:
-            with os.fdopen(handle, "wb") as stream:
-                stream.write(data)
-            os.chmod(temporary, 0o644)
-            os.replace(temporary, path)
-        except BaseException:
-            os.unlink(temporary)
-            raise
-        written.append(path)
+        if write_atomic(out / relative, text.encode()):
+            written.append(out / relative)
     return written
 
 

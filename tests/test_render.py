@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import os
 import re
 import subprocess
 import sys
@@ -257,3 +258,16 @@ def test_missing_schematic_fails(tmp_path):
 def test_empty_schematic_folder_fails(tmp_path):
     result = netlist("--schematics", tmp_path, "--out", tmp_path / "netlist")
     assert result.returncode == 1 and "no schematic" in result.stderr
+
+
+def test_xschem_that_spins_is_stopped_at_its_cpu_bound(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("netlist_script", SCRIPT)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "xschem").symlink_to(TESTS / "cases" / "xschem_that_spins.sh")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(script, "LIMIT", 1)
+    with pytest.raises(script.NetlistError, match="ran past 1 CPU seconds"):
+        script.xschem(ROOT / "xschem" / "cout.sch", tmp_path)
