@@ -117,7 +117,7 @@ The status of each check in the CI run named in section 2 is given in the table 
 | faults | passed, both caught |
 | spec | open: the own rows of the pass array and the SCDM pass except the SCDM corner at ss_hot and ff_hot, and every binding row waits for the regulator and its benches |
 
-`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
+`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, the cases of the second plan review, and two figures of the plan and the design review that the runs here contradict. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
 `.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit 5d25cbf took 142 s of wall time with an empty HOME.
 
