@@ -29,11 +29,11 @@ DEFAULT_LOADS          = np.linspace(0.0, 10e-3, 101)    # A
 
 
 @dataclass(frozen=True)
-class DepletionFit:
-    """C = a (Vgb + b)^2 + c over the depletion region [v_low, v_high].
+class Parabola:
+    """C = a (Vgb + b)^2 + c over [v_low, v_high] of Vgb.
 
     a is in F/V^2, b and the edges in V, c in F. residual is the RMS of
-    (fit - data) / data over the points of the region.
+    (fit - data) / data over the points inside.
     """
     a:        float
     b:        float
@@ -45,19 +45,14 @@ class DepletionFit:
 
 
 @dataclass(frozen=True)
-class SpanFit:
-    """C = a (Vgb + b)^2 + c over a given span [v_low, v_high] of Vgb.
+class DepletionFit(Parabola):
+    """A parabola over the depletion region."""
 
-    Units as DepletionFit. The vertex -b may lie anywhere, and a may be
-    negative where the span reaches the knee of a plateau.
-    """
-    a:        float
-    b:        float
-    c:        float
-    v_low:    float
-    v_high:   float
-    residual: float
-    points:   int
+
+@dataclass(frozen=True)
+class SpanFit(Parabola):
+    """A parabola over a given span of Vgb. The vertex -b may lie anywhere,
+    and a may be negative where the span reaches the knee of a plateau."""
 
 
 @dataclass(frozen=True)

@@ -235,14 +235,14 @@ proc kensize::hold_reset {prefix x y hold_w hold_l reset_w reset_l gap wire_w} {
 # A p-tap strip with local interconnect and metal1 over its whole area and
 # one column or row of contacts down its middle.
 proc kensize::ptap {x1 y1 x2 y2} {
-    set cont [dict get $sky130::ruleset contact_size]
+    set contact [dict get $sky130::ruleset contact_size]
     foreach type {psd locali metal1} {
         kensize::rect $type $x1 $y1 $x2 $y2
     }
     if {$x2 - $x1 < $y2 - $y1} {
-        set inset [expr {($x2 - $x1 - $cont) / 2.0}]
+        set inset [expr {($x2 - $x1 - $contact) / 2.0}]
     } else {
-        set inset [expr {($y2 - $y1 - $cont) / 2.0}]
+        set inset [expr {($y2 - $y1 - $contact) / 2.0}]
     }
     foreach type {psc mcon} {
         kensize::rect $type [expr {$x1 + $inset}] [expr {$y1 + $inset}] \

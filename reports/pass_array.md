@@ -15,7 +15,7 @@ The ports are given in the table below.
 
 ## 2. Width at the node S floor
 
-The width was found with the kit's continuous models (`libs.tech/combined/sky130.lib.spice`, section ss), which are the models that signoff loads, at -40 C. The deck is `benches/pass_width.spice`, run as `ngspice -b ../../benches/pass_width.spice` from `build/pass_width`, with the kit's `spinit` copied there as `.spiceinit`. It lumps the buses as a resistor `rbus` on each side of the device. The current is taken with S at 1.388 V, D at 1.188 V and G at 0.15 V. The dropout is taken with D held at 1.188 V and G at 0.15 V, sweeping S down to where the current falls to 10 mA.
+The width study does not depend on the drawn cell, because its deck lumps the device and the buses. The width was found with the kit's continuous models (`libs.tech/combined/sky130.lib.spice`, section ss), which are the models that signoff loads, at -40 C. The deck is `benches/pass_width.spice`, run as `ngspice -b ../../benches/pass_width.spice` from `build/pass_width`, with the kit's `spinit` copied there as `.spiceinit`. It lumps the buses as a resistor `rbus` on each side of the device. The current is taken with S at 1.388 V, D at 1.188 V and G at 0.15 V. The dropout is taken with D held at 1.188 V and G at 0.15 V, sweeping S down to where the current falls to 10 mA.
 
 The current and the dropout against width are given in the table below. A total bus resistance of 0.4 ohm (0.2 ohm on each side) is the figure of the design review, and 0.6 ohm is close to the extracted array of section 4.
 
@@ -97,4 +97,4 @@ The row `pass_current` of `signoff/ldo.toml` holds the current at S = 1.388 V, D
 | ff_cold | 16.75 | 17.83 |
 | ff_hot  | 43.16 | 49.22 |
 
-Only ss_cold is close to the limit. The row passes in `signoff run signoff/ldo.toml --only drc,lvs,pex,spec,faults` (11.0757 mA at ss_cold). The rc-extraction takes 13.3 s of wall time (`signoff extract signoff/ldo.toml pass_array`) and gives 10,839 resistors and 1806 fF of wiring. A simulation of the extracted cell at all five corners takes 35 s, extraction included.
+The signoff run of the clean-clone CI run of commit 5d25cbf gives the same extracted currents to the last digit shown. Only ss_cold is close to the limit. The row passes in `signoff run signoff/ldo.toml --only drc,lvs,pex,spec,faults` (11.0757 mA at ss_cold). The rc-extraction takes 13.3 s of wall time (`signoff extract signoff/ldo.toml pass_array`) and gives 10,839 resistors and 1806 fF of wiring. A simulation of the extracted cell at all five corners takes 35 s, extraction included.
