@@ -1,0 +1,369 @@
+# ============================================================================
+# test_oppoint.py  Tests of the regulator operating point and loop elements
+# ============================================================================
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kensize import KensizeError, cli, loop, oppoint, render, spice
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+DRAFT = CASES / "oppoint_draft"
+
+
+def draft(folder, **changes):
+    """A netlist folder of the cells and the draft regulator, ldo.spice edited by text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in [*(ROOT / "netlist").glob("*.spice"), *DRAFT.glob("*.spice")]:
+        shutil.copy(path, folder / path.name)
+    top = folder / "ldo.spice"
+    text = top.read_text()
+    for old, new in changes.items():
+        assert old in text
+        text = text.replace(old, new)
+    top.write_text(text)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory):
+    """The draft at tt and 1 mA, from ngspice."""
+    base = tmp_path_factory.mktemp("oppoint")
+    return oppoint.measure("tt", 1e-3, draft(base / "netlist"), base / "runs")
+
+
+def kensize(*arguments):
+    return cli.main(["oppoint", *arguments])
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def test_cards_join_continuations_and_drop_comments():
+    text = "* title\nXM1 a b\n+ c d sky130_fd_pr__nfet_01v8 L=1 $ note\n\nR1 a b 1k ; note\n"
+    assert oppoint.cards(text) == ["XM1 a b c d sky130_fd_pr__nfet_01v8 L=1", "R1 a b 1k"]
+
+
+def test_instance_nodes_end_where_the_parameters_begin():
+    card = "XRC1 S n1 VSS sky130_fd_pr__res_xhigh_po_0p35 L={lrc1}"
+    found = oppoint.instance(card)
+    assert found.name == "xrc1"
+    assert found.nodes == ("s", "n1", "vss")
+    assert found.cell == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert found.parameters == "L={lrc1}"
+
+
+def test_draft_topology(tmp_path):
+    layout = oppoint.topology(draft(tmp_path))
+    assert layout.devices["xm1"].path == "m.xdut.xea.xm1.msky130_fd_pr__nfet_01v8"
+    assert layout.devices["xm3"].path == "m.xdut.xea.xm3.msky130_fd_pr__pfet_01v8_lvt"
+    assert layout.devices["pass"].path == "m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8"
+    assert layout.devices["scdm_n"].path == "m.xdut.xscdm.xm2.msky130_fd_pr__pfet_01v8"
+    assert layout.devices["xm9"].nets == ("xdut.s", "xdut.a", "vdd", "vdd")
+    assert layout.model_nets == {"o1": "xdut.xea.o1", "a": "xdut.a", "s": "xdut.s", "vout": "vout"}
+    assert (layout.n1, layout.n2) == ("xdut.n1", "xdut.n2")
+    assert len(layout.couts) == 10
+
+
+def test_draft_resistors(tmp_path):
+    layout = oppoint.topology(draft(tmp_path))
+    found = {name: oppoint.resistor(layout, name, ends)[0].name
+             for name, ends in oppoint.resistor_ends(layout).items()}
+    assert found == {"R_C1": "xrc1", "R_C2": "xrc2", "R_F1": "xrf1", "R_F2": "xrf2"}
+
+
+def test_second_resistor_on_the_same_nets_fails(tmp_path):
+    folder = draft(tmp_path, **{"XRC2 S n2": "XRC3 S n1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1\nXRC2 S n2"})
+    layout = oppoint.topology(folder)
+    with pytest.raises(KensizeError, match="R_C1 must be one element between xdut.s and xdut.n1, found XRC1, XRC3"):
+        oppoint.resistor(layout, "R_C1", oppoint.resistor_ends(layout)["R_C1"])
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(KensizeError, match="netlist folder .*nokit is missing"):
+        oppoint.topology(tmp_path / "nokit")
+
+
+def test_missing_top_netlist_fails(tmp_path):
+    folder = draft(tmp_path)
+    (folder / "ldo.spice").unlink()
+    with pytest.raises(KensizeError, match="ldo.spice is missing"):
+        oppoint.topology(folder)
+
+
+def test_subcircuit_defined_twice_fails(tmp_path):
+    folder = draft(tmp_path)
+    shutil.copy(folder / "cc1.spice", folder / "cc1_copy.spice")
+    with pytest.raises(KensizeError, match="subcircuit cc1 is defined in both .*cc1.spice and .*cc1_copy.spice"):
+        oppoint.topology(folder)
+
+
+def test_ports_in_another_order_fail(tmp_path):
+    folder = draft(tmp_path, **{".subckt ldo VDD VSS VREF VOUT VSENSE": ".subckt ldo VSS VDD VREF VOUT VSENSE"})
+    with pytest.raises(KensizeError, match="subcircuit ldo has ports VSS VDD VREF VOUT VSENSE, expected VDD VSS"):
+        oppoint.topology(folder)
+
+
+def test_second_pass_device_fails(tmp_path):
+    folder = draft(tmp_path, **{"xpass VOUT S VDD VSS pass_array": "xpass VOUT S VDD VSS pass_array\n"
+                                                                   "xpass2 VOUT S VDD VSS pass_array"})
+    with pytest.raises(KensizeError, match="must hold one pass_array, it holds 2"):
+        oppoint.topology(folder)
+
+
+def test_missing_device_of_the_table_fails(tmp_path):
+    folder = draft(tmp_path)
+    ea = folder / "ea.spice"
+    ea.write_text(ea.read_text().replace("XM7 D7 D7", "XM70 D7 D7"))
+    with pytest.raises(KensizeError, match="subcircuit ea has no instance XM7"):
+        oppoint.topology(folder)
+
+
+# ----------------------------------------------------------------------------
+# Operating point deck and its guard
+# ----------------------------------------------------------------------------
+
+def test_op_deck_steers_the_feedback_node(tmp_path):
+    folder = draft(tmp_path)
+    deck = oppoint.op_deck(spice.corner("ss_cold"), 1e-5, oppoint.topology(folder), folder)
+    lines = deck.splitlines()
+    assert lines[0] == "Operating point of the regulator at ss_cold, load 1e-05 A"
+    includes = [line for line in lines if line.startswith(".include") and str(folder.resolve()) in line]
+    assert includes[0].endswith("/ldo.spice") and len(includes) == len(list(folder.glob("*.spice")))
+    assert ".nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.fb)=0.9" in lines
+    assert "Vdd    vdd    0    dc 1.6" in lines
+    assert "Iload  vout   0    dc 1e-05" in lines
+    assert "let xm8_gm = @m.xdut.xea.xm8.msky130_fd_pr__nfet_01v8[gm]" in lines
+    assert "set num_threads=1" in lines
+
+
+@pytest.mark.parametrize("vout, passes", [(1.2999, True), (1.3001, False), (1.1001, True), (1.0999, False)])
+def test_vout_window(vout, passes):
+    problem = oppoint.regulation_problem({"vout": vout, "xdut.s": 0.8}, 1.8)
+    if passes:
+        assert problem is None
+    else:
+        assert "not the regulating solution" in problem
+
+
+@pytest.mark.parametrize("level, passes", [(-0.0999, True), (-0.1001, False), (1.8999, True), (1.9001, False)])
+def test_rail_margin(level, passes):
+    problem = oppoint.regulation_problem({"vout": 1.2, "xdut.fb": level}, 1.8)
+    assert (problem is None) == passes
+
+
+def test_false_solution_is_named():
+    problem = oppoint.regulation_problem({"vout": 1.2, "xdut.fb": -245.0, "xdut.s": 0.8}, 1.8)
+    assert problem == "xdut.fb = -245 V outside the rails, so the op is a false solution"
+
+
+def test_false_solution_without_the_guess_is_caught(tmp_path):
+    # Without the nodeset the draft's op at tt and 10 uA lands where the
+    # divider resistors fold over, FB far out of the rails.
+    folder = draft(tmp_path / "netlist")
+    layout = oppoint.topology(folder)
+    corner = spice.corner("tt")
+    result = spice.run(oppoint.op_deck(corner, 1e-5, layout, folder, steer=False), tmp_path / "op")
+    with pytest.raises(spice.SimulationError, match="xdut.fb = .* outside the rails"):
+        oppoint.collect_op(result, corner, 1e-5, layout)
+
+
+@pytest.mark.parametrize("text, amps", [("1m", 1e-3), ("10u", 1e-5), ("0", 0.0), ("1e-3", 1e-3), ("10mA", 1e-2)])
+def test_load_currents(text, amps):
+    assert oppoint.current(text) == pytest.approx(amps)
+
+
+@pytest.mark.parametrize("text", ["-1m", "1x", "", "m"])
+def test_bad_load_fails(text):
+    with pytest.raises(KensizeError, match="is not a current"):
+        oppoint.current(text)
+
+
+# ----------------------------------------------------------------------------
+# Operating point of the draft
+# ----------------------------------------------------------------------------
+
+def test_draft_regulates(report):
+    point = report.point
+    assert point.v("vout") == pytest.approx(1.2, abs=0.01)
+    assert point.v("xdut.fb") == pytest.approx(0.9, abs=0.01)
+    assert abs(point.devices["pass"]["id"]) == pytest.approx(1e-3 + point.divider, rel=1e-3)
+
+
+def test_divider_by_its_current(report):
+    # The probes' small-signal values against V / I of the op
+    point = report.point
+    values = {element.name: element.value for element in report.elements}
+    assert values["R_F1"] == pytest.approx((point.v("vout") - point.v("xdut.fb")) / point.divider, rel=0.01)
+    assert values["R_F2"] == pytest.approx(point.v("xdut.fb") / point.divider, rel=0.01)
+
+
+def test_capacitors_against_their_gate_capacitances(report):
+    # The probes add overlap to the intrinsic cgg, a few percent of a long device
+    caps = report.capacitors
+    assert caps.cc1_ac == pytest.approx(caps.cc1_op, rel=0.03)
+    assert caps.scdm_ac == pytest.approx(caps.scdm_op, rel=0.03)
+    assert caps.cc1_ac > caps.cc1_op
+
+
+def test_cc1_bias_against_equation_12_by_hand(report):
+    point, caps, mirror = report.point, report.capacitors, report.probes.mirror
+    assert caps.vgb_cc1 == pytest.approx(point.v("xdut.n1") - point.v("xdut.a"), abs=1e-9)
+    m3 = point.devices["xm3"]
+    ratio_m3 = m3["w"] * m3["m"] / m3["l"]
+    assert ratio_m3 == pytest.approx(40, rel=1e-6)
+    tail = 2 * abs(m3["id"])
+    device = abs(point.devices["pass"]["id"])
+    hand = math.sqrt(tail / (mirror.mu_cox * ratio_m3)) - math.sqrt(2 * device / (mirror.mu_cox * 4320 / 0.35))
+    assert caps.vgb_printed == pytest.approx(hand, abs=1e-6)
+
+
+def test_elements_by_hand(report):
+    d = report.point.devices
+    values = {element.name: element.value for element in report.elements}
+    assert values["R_i"] == pytest.approx(1 / (d["xm2"]["gds"] + d["xm4"]["gds"]), rel=1e-9)
+    assert values["R_S"] == pytest.approx(1 / (d["xm8"]["gds"] + d["xm9"]["gds"]), rel=1e-9)
+    assert values["gm_P"] == d["pass"]["gm"]
+    assert values["R_L"] == pytest.approx(1 / d["pass"]["gds"], rel=1e-9)
+    caps = report.capacitors
+    assert values["C_C1"] == caps.cc1_ac
+    assert values["C_C2"] == pytest.approx(caps.scdm_ac + caps.pass_cgd, rel=1e-12)
+    assert 0 < caps.pass_cgd < 0.2 * caps.scdm_ac
+
+
+def test_pass_device_by_gm_over_id(report):
+    # Near weak inversion at 1 mA, gm / Id of the 4320 um device lies between
+    # 1 / (2 n Ut) and the 1 / Ut of ideal subthreshold
+    pass_device = report.point.devices["pass"]
+    ratio = pass_device["gm"] / abs(pass_device["id"])
+    assert 1 / (2 * 1.5 * 0.0259) < ratio < 1 / 0.0259
+
+
+# ----------------------------------------------------------------------------
+# gm against a finite difference of drain current
+# ----------------------------------------------------------------------------
+
+def hand_gm(tmp_path, card, drain, gate, source, bulk):
+    """gm from two DC points with the gate 2 mV below and above its op."""
+    lines = [
+        "gm by finite difference",
+        spice.model_header(spice.corner("tt")).rstrip(),
+        f"XD d g s b {card}",
+        f"Vd d 0 dc {drain!r}",
+        f"Vg g 0 dc {gate!r}",
+        f"Vs s 0 dc {source!r}",
+        f"Vb b 0 dc {bulk!r}",
+        ".control",
+        "set num_threads=1",
+        f"dc Vg {gate - 2e-3!r} {gate + 2e-3!r} 4e-3",
+        "write gm.raw i(vd)",
+        ".endc",
+        ".end",
+    ]
+    current = spice.run("\n".join(lines) + "\n", tmp_path).vectors("gm.raw")["i(vd)"].real
+    assert len(current) == 2
+    return abs(current[1] - current[0]) / 4e-3
+
+
+def pass_card():
+    sizes = render.load()["pass_array"]
+    return (f"sky130_fd_pr__pfet_01v8 L={sizes.finger_l} W={sizes.finger_w} nf=1 "
+            f"m={int(sizes.fingers * sizes.rows)}")
+
+
+@pytest.mark.parametrize("key, card, nodes", [
+    ("pass", None, ("vout", "xdut.s", "vdd", "vdd")),
+    ("xm1", "sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 m=1", ("xdut.a", "xdut.fb", "xdut.xea.t", "0")),
+    ("xm8", "sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m=4", ("xdut.s", "xdut.xea.d7", "0", "0")),
+])
+def test_gm_against_a_finite_difference(report, tmp_path, key, card, nodes):
+    point = report.point
+    voltages = [point.v(net) for net in nodes]
+    hand = hand_gm(tmp_path, card or pass_card(), *voltages)
+    assert point.devices[key]["gm"] == pytest.approx(hand, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_command_writes_the_element_set(report, tmp_path, capsys):
+    folder = draft(tmp_path / "netlist")
+    out = tmp_path / "tt_1m.toml"
+    assert kensize("--corner", "tt", "--load", "1m", "--netlist", str(folder), "--runs", str(tmp_path / "runs"),
+                   "--out", str(out)) == 0
+    printed = capsys.readouterr().out
+    assert "Operating point at tt, load 1 mA" in printed
+    assert f"wrote {out}" in printed
+    values = loop.read_values(out)
+    reference = loop.read_values(CASES / "loop_sky130_10ma.toml")
+    assert set(values) == set(reference)
+    assert values == {element.name: pytest.approx(element.value, rel=1e-5) for element in report.elements}
+    assert out.read_text().splitlines()[1] == "# tt_1m.toml  Loop elements of the tt operating point at 1 mA"
+
+
+def failing(tmp_path, capsys, *arguments):
+    out = tmp_path / "out.toml"
+    out.write_text("kept\n")
+    status = kensize("--corner", "tt", "--load", "1m", "--runs", str(tmp_path / "runs"), "--out", str(out),
+                     *arguments)
+    assert out.read_text() == "kept\n"
+    return status, capsys.readouterr()
+
+
+def test_command_on_a_missing_netlist_fails(tmp_path, capsys):
+    status, printed = failing(tmp_path, capsys, "--netlist", str(tmp_path / "nokit"))
+    assert status == 1
+    assert "nokit is missing" in printed.err
+    assert printed.out == ""
+
+
+def test_command_on_a_garbled_design_fails(tmp_path, capsys):
+    design = tmp_path / "ldo.toml"
+    design.write_text("[pass_array\nfinger_w = 5.0\n")
+    status, printed = failing(tmp_path, capsys, "--netlist", str(draft(tmp_path / "netlist")), "--design",
+                              str(design))
+    assert status == 2
+    assert "is not valid TOML" in printed.err
+
+
+def test_command_on_a_netlist_that_does_not_converge_fails(tmp_path, capsys):
+    folder = draft(tmp_path / "netlist")
+    shutil.copy(CASES / "oppoint_no_dc.spice", folder)
+    status, printed = failing(tmp_path, capsys, "--netlist", str(folder))
+    assert status == 1
+    assert 'the operating point of the regulator did not converge (doAnalyses: OP:  Timestep too small; ' \
+           'trouble with node "nodc")' in printed.err
+    assert printed.out == ""
+
+
+def test_command_off_regulation_fails(tmp_path, capsys):
+    # RF1 twice as long sets VOUT near 1.5 V
+    folder = draft(tmp_path / "netlist", **{"lrf1=10.5": "lrf1=21"})
+    status, printed = failing(tmp_path, capsys, "--netlist", str(folder))
+    assert status == 1
+    assert "VOUT = 1.5" in printed.err and "so the op is not the regulating solution" in printed.err
+
+
+def test_command_with_an_unknown_corner_fails(tmp_path, capsys):
+    status = kensize("--corner", "nokit_corner", "--load", "1m", "--netlist", str(draft(tmp_path)))
+    assert status == 1
+    assert "unknown corner 'nokit_corner'" in capsys.readouterr().err
+
+
+def test_command_with_a_negative_load_fails(tmp_path, capsys):
+    assert kensize("--corner", "tt", "--load=-1m", "--netlist", str(draft(tmp_path))) == 1
+    assert "is not a current" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.000999, True), (1.001001, False), (0.999001, True), (0.998999, False)])
+def test_pass_device_of_the_design_against_the_netlist(ratio, passes):
+    problem = oppoint.stale_pass(12343.0 * ratio, 12343.0)
+    assert (problem is None) == passes
+    if not passes:
+        assert "so the netlist is stale" in problem

@@ -130,6 +130,7 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 | `kensize loop FILE` | the printed model and the circuit model side by side for the element values in a TOML file: LG0, zeros, poles, every crossing of unity, unity-gain frequency and phase margin, with the gap between them |
 | `kensize loop --report OUT FILE...`, run by `make loop` | both models against the ideal-source deck and the closed forms against the exact roots for several element sets, written to `reports/loop.md` |
 | `kensize cv`, run by `make cv` | C-V sweeps in ngspice of nfet_01v8, pfet_01v8, `cc1`, both SCDM stacks and `cout` at every corner of the specification, from the schematics and the extracted netlists, with the bias points of CC1 and the fits over the span it sees, written to `reports/cv.md` with plots |
+| `kensize oppoint --corner CORNER --load I [--netlist DIR] [--out FILE]` | the operating point of the regulator in ngspice at one corner and load: gm, gds and BSIM4 capacitances of the amplifier and pass devices, CC1 and the SCDM at their bias, CC1's Vgb beside equation (12), and the loop elements of the circuit model, written with `--out` as a TOML file for `kensize loop` |
 | `kensize render [--design FILE] [--out DIR]`, run by `make render` | `layout/params.tcl` and the xschem schematics and symbols of the cells from `design/ldo.toml`, through the jinja2 templates in `kensize/templates/` |
 
 `kensize/loop.py` holds two models of the loop. The printed model is equations (1) to (8) of the paper in sympy, kept for reference, with g_mL of equation (2) read as gm_P. The circuit model is the paper's small-signal circuit solved by nodal analysis in sympy, with every node (the first-stage output O1, the mirror diode A, node S, VOUT and the inner nodes of both compensation branches) and the current of CC1 into the first stage, which the paper neglects. Its poles and zeros are the numeric roots of the exact expression. The mirror copies the current of its diode into O1, so a current that CC1 pushes into node A is drawn out of O1. The model takes a non-inverting second stage with the feedback device on the diode side, so that this current is negative feedback and CC1 acts as a Miller capacitor around the second stage. With an inverting second stage the same current is positive feedback, and the SKY130 set at 10 mA has open-loop poles in the right half plane. The sizer and the agreement study stand on the circuit model, and every comparison prints both.
@@ -160,6 +161,10 @@ A fit whose RMS residual exceeds 5% is refused. Such a residual miss stands only
 
 Equation (12) as printed puts the no-load point at +0.07 to +0.10 V against a simulated +0.36 to +0.52 V, because at 5 uA the pass device runs well below its threshold, where no square law holds. With a threshold of its own for each device the gap narrows by about a quarter but stays, so the span is always taken from the operating points. With the wider pass device of this step the full-load point moves up by about 0.06 V, the span no longer reaches the knee towards accumulation, and the span parabola meets the 5% limit at every corner. The C-V sweep of the SCDM stacks has no well diode and steps P by 25 mV, so its variation differs from that of `benches/scdm_ac.spice` by up to 0.6 points.
 
+`kensize oppoint` reads `ldo.spice` and every other netlist of its folder (`netlist/` by default), and finds the error amplifier, the pass array, CC1, the SCDM and the output capacitor units by their cells. A missing file, a subcircuit defined twice, a cell or device that is not found and a garbled design file stop it before ngspice runs. The op deck places nodesets of 1.2 V on VOUT and VSENSE and 0.9 V on FB, because the kit's res_xhigh_po model folds over near 250 V and the op otherwise lands on a false solution with FB far outside the rails, as the test copy of the draft in `tests/cases/oppoint_draft/` does at tt and 10 uA. An op that does not converge, or has VOUT more than 100 mV from 1.2 V or any node more than 100 mV outside the rails, makes the command exit non-zero, and no file is written.
+
+The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1 and the SCDM are the couplings between their own two nets in the same run. The gate-drain capacitance of the pass device also bridges S and VOUT, and the model has no branch for it, so it is added to C_C2 and taken out of C_S and C_L. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%.
+
 ## 6. Listed misses
 
 The test cases below fail and stay in the suite as expected failures, so CI does not fail on them.
@@ -175,7 +180,7 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 
 | Path | Contents |
 |---|---|
-| `kensize/` | the Python package: loop models and their report, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction, rendering of the cell views with its templates |
+| `kensize/` | the Python package: loop models and their report, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction, the regulator's operating point and loop elements, rendering of the cell views with its templates |
 | `reports/` | reports generated by kensize (`loop.md`, `cv.md` and its plots) and the pass array study (`pass_array.md`) |
 | `design/` | `ldo.toml`, every size of the cells |
 | `layout/` | Magic generators of the cells, `lib.tcl` and `devices.tcl` with shared procedures, and `params.tcl`, rendered from `design/ldo.toml` |
