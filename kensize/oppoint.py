@@ -19,7 +19,7 @@ RUNS    = ROOT / "build" / "oppoint"
 SWEEP   = "sweep.raw"
 
 LDO_PORTS = ("vdd", "vss", "vref", "vout", "vsense")
-EA_PORTS  = ("vdd", "vss", "vref", "fb", "a", "s", "rst")
+EA_PORTS  = ("vref", "fb", "a", "s")
 
 # Deck nets of the regulator's ports. VSENSE is tied to VOUT by a 0 V
 # source, so the two are one node in every small-signal sense.
@@ -61,6 +61,20 @@ SIZES  = ("w", "l", "m")
 
 # Nodes of the circuit model, by their name inside the error amplifier
 EA_NODES = {"o1": "o1", "d7": "d7"}
+
+# Drain and gate of each device as the circuit model takes them. A netlist
+# wired otherwise would be mapped onto elements that do not describe it.
+WIRING = {
+    "xm1": ("a", "fb"),
+    "xm2": ("o1", "vref"),
+    "xm3": ("a", "a"),
+    "xm4": ("o1", "a"),
+    "xm6": ("d7", "o1"),
+    "xm7": ("d7", "d7"),
+    "xm8": ("s", "d7"),
+    "xm9": ("s", None),
+    PASS:  ("vout", "s"),
+}
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
@@ -202,12 +216,13 @@ def read_netlist(folder=NETLIST):
 @dataclasses.dataclass(frozen=True)
 class Device:
     """A kit MOSFET of the regulator and its deck nets, drain, gate, source, bulk."""
-    key:   str
-    label: str
-    role:  str
-    path:  str      # ngspice instance path, for @path[quantity]
-    card:  Instance
-    nets:  tuple
+    key:     str
+    label:   str
+    role:    str
+    path:    str        # ngspice instance path, for @path[quantity]
+    card:    Instance
+    nets:    tuple
+    netlist: Path       # file that holds the card
 
 
 @dataclasses.dataclass(frozen=True)
@@ -215,7 +230,7 @@ class Topology:
     subcircuits: dict
     ldo:         Subcircuit
     ea:          Instance
-    cells:       dict       # pass_array, cc1, scdm: their one instance in ldo
+    cells:       dict       # pass_array, cc1, scdm: their instances in ldo, one pass array
     couts:       tuple
     devices:     dict       # key to Device: the table's devices, the pass device, CC1's and the SCDM's
     ea_devices:  tuple      # every kit MOSFET of the error amplifier
@@ -251,11 +266,17 @@ class Topology:
 
     @property
     def n1(self):
-        return self.port(self.cells["cc1"], "g")
+        return self.port(self.cells["cc1"][0], "g")
 
     @property
     def n2(self):
-        return self.port(self.cells["scdm"], "p")
+        return self.port(self.cells["scdm"][0], "p")
+
+    @property
+    def named_nets(self):
+        """Deck nets by the names of the model and of the error amplifier's ports."""
+        return {**self.model_nets, "fb": self.port(self.ea, "fb"), "vref": self.port(self.ea, "vref"),
+                "d7": self.net(EA_NODES["d7"], self.ea)}
 
 
 def one(ldo, cell):
@@ -273,13 +294,39 @@ def device_path(prefix, instance):
     return f"m.{prefix}.{instance.name}.m{instance.cell}"
 
 
-def expect_ports(subcircuits, name, ports):
+def parallel(layout, cell, ports):
+    """Every instance of a cell in ldo, all with the same nets on the given ports."""
+    found = tuple(instance for instance in layout.ldo.instances if instance.cell == cell)
+    if not found:
+        raise NetlistError(f"{shown(layout.ldo.path)}: subcircuit ldo holds no {cell}")
+    for instance in found[1:]:
+        for port in ports:
+            if layout.port(instance, port) != layout.port(found[0], port):
+                raise NetlistError(f"{shown(layout.ldo.path)}: {instance.name.upper()} has {port.upper()} on "
+                                   f"{layout.port(instance, port)} and {found[0].name.upper()} on "
+                                   f"{layout.port(found[0], port)}, so they are not one {cell} in parallel")
+    return found
+
+
+def expect_ports(subcircuits, name, ports, exactly=True):
     if name not in subcircuits:
         raise NetlistError(f"the netlist folder defines no subcircuit {name}")
     found = subcircuits[name].ports
-    if found != tuple(ports):
+    if (found != tuple(ports)) if exactly else not set(ports) <= set(found):
         raise NetlistError(f"{shown(subcircuits[name].path)}: subcircuit {name} has ports "
-                           f"{' '.join(found).upper()}, expected {' '.join(ports).upper()}")
+                           f"{' '.join(found).upper()}, expected {' '.join(ports).upper()}"
+                           + ("" if exactly else " among them"))
+
+
+def check_wiring(layout, devices):
+    nets = layout.named_nets
+    for key, (drain, gate) in WIRING.items():
+        device = devices[key]
+        for terminal, name, index in (("drain", drain, 0), ("gate", gate, 1)):
+            if name is not None and device.nets[index] != nets[name]:
+                raise NetlistError(f"{shown(device.netlist)}: the circuit model takes the {terminal} of "
+                                   f"{device.label} on {name.upper()} ({nets[name]}), the netlist puts it on "
+                                   f"{device.nets[index]}")
 
 
 def topology(folder=NETLIST):
@@ -288,48 +335,54 @@ def topology(folder=NETLIST):
         raise NetlistError(f"{shown(Path(folder) / TOP)} defines no subcircuit ldo")
     expect_ports(subcircuits, "ldo", LDO_PORTS)
     ldo = subcircuits["ldo"]
-    expect_ports(subcircuits, "ea", EA_PORTS)
+    expect_ports(subcircuits, "ea", EA_PORTS, exactly=False)
     for cell, ports in render.PORTS.items():
         if cell != "scdm_joined":
             expect_ports(subcircuits, cell, [port.lower() for port in ports])
 
-    ea = one(ldo, "ea")
-    cells = {cell: one(ldo, cell) for cell in ("pass_array", "cc1", "scdm")}
-    couts = tuple(instance for instance in ldo.instances if instance.cell == "cout")
-    if not couts:
-        raise NetlistError(f"{shown(ldo.path)}: subcircuit ldo holds no cout unit")
-
-    layout = Topology(subcircuits, ldo, ea, cells, couts, {}, ())
+    layout = Topology(subcircuits, ldo, one(ldo, "ea"), {}, (), {}, ())
+    cells = {"pass_array": (one(ldo, "pass_array"),), "cc1": parallel(layout, "cc1", ("g", "b")),
+             "scdm": parallel(layout, "scdm", ("p", "n", "rst"))}
+    couts = parallel(layout, "cout", ("top",))
+    layout = dataclasses.replace(layout, cells=cells, couts=couts)
 
     def device(key, label, role, parent, card):
         nets = tuple(layout.net(node, parent) for node in card.nodes)
-        return Device(key, label, role, device_path(f"xdut.{parent.name}", card), card, nets)
+        return Device(key, label, role, device_path(f"xdut.{parent.name}", card), card, nets,
+                      subcircuits[parent.cell].path)
 
     ea_cell = subcircuits["ea"]
-    ea_devices = tuple(device(card.name, card.name.upper(), "", ea, card) for card in kit_devices(ea_cell))
+    ea_devices = tuple(device(card.name, card.name.upper(), "", layout.ea, card) for card in kit_devices(ea_cell))
     devices = {}
     for name, role in DEVICES:
         card = ea_cell.instance(name)
         if not KIT_MOS.match(card.cell):
             raise NetlistError(f"{shown(ea_cell.path)}: {name.upper()} of ea is a {card.cell}, not a kit MOSFET")
-        devices[name] = device(name, name[1:].upper(), role, ea, card)
+        devices[name] = device(name, name[1:].upper(), role, layout.ea, card)
 
-    # One kit device in each of pass_array and cc1, two gates in the SCDM
-    for cell, key, role in (("pass_array", PASS, "pass device"), ("cc1", "cc1", "CC1 MOSCAP")):
+    # One kit device in the pass array and in each CC1, two gates in each SCDM
+    for cell, role in (("pass_array", "pass device"), ("cc1", "CC1 MOSCAP")):
         found = kit_devices(subcircuits[cell])
         if len(found) != 1:
             raise NetlistError(f"{shown(subcircuits[cell].path)}: subcircuit {cell} must hold one kit "
                                f"MOSFET, it holds {len(found)}")
-        label = "P" if key == PASS else "CC1"
-        devices[key] = device(key, label, role, cells[cell], found[0])
+        for instance in cells[cell]:
+            key = PASS if cell == "pass_array" else instance.name
+            label = "P" if cell == "pass_array" else instance.name.upper()
+            devices[key] = device(key, label, role, instance, found[0])
     scdm = subcircuits["scdm"]
     for side in ("p", "n"):
         found = [card for card in kit_devices(scdm) if card.nodes[1] == side]
         if len(found) != 1:
             raise NetlistError(f"{shown(scdm.path)}: subcircuit scdm must hold one MOSCAP with its gate on "
                                f"{side.upper()}, it holds {len(found)}")
-        devices[f"scdm_{side}"] = device(f"scdm_{side}", f"SCDM {side.upper()}", "SCDM MOSCAP",
-                                         cells["scdm"], found[0])
+        for instance in cells["scdm"]:
+            key = f"{instance.name}_{side}"
+            devices[key] = device(key, f"{instance.name.upper()} {side.upper()}", "SCDM MOSCAP", instance, found[0])
+    if layout.port(cells["scdm"][0], "n") not in ("vout", "vsense"):
+        raise NetlistError(f"{shown(ldo.path)}: the SCDM has its N side on {layout.port(cells['scdm'][0], 'n')}, "
+                           f"not on VOUT")
+    check_wiring(layout, devices)
     return dataclasses.replace(layout, devices=devices, ea_devices=ea_devices)
 
 
@@ -588,7 +641,7 @@ def probe_deck(corner, point, layout, folder=NETLIST):
     held = {}
     nodes = ["sweep" if index in (0, 1) else hold("g_sweep", net, held) for index, net in enumerate(mirror.nets)]
     source = point.v(mirror.nets[2])
-    cell = layout.cells["pass_array"]
+    cell = layout.cells["pass_array"][0]
     ports = layout.subcircuits[cell.cell].ports
     nodes_pass = []
     for port, node in zip(ports, cell.nodes):
@@ -678,9 +731,9 @@ class Capacitors:
     vgb_cc1:      float    # V(n1) - V(A) at the op
     vgb_printed:  float    # equation (12)
     vgb_own:      float    # equation (12) with each device's own |V_Tp| and mu_p Cox
-    cc1_op:       float    # cgg of CC1's device
+    cc1_op:       float    # cgg of CC1's devices
     cc1_ac:       float
-    scdm_op:      float    # cgg of the two SCDM devices in series
+    scdm_op:      float    # cgg of each SCDM's two devices in series, summed
     scdm_ac:      float
     pass_cgd:     float    # the pass device's gate-drain coupling, folded into C_C2
 
@@ -792,7 +845,7 @@ def stale_pass(netlist_ratio, design_ratio, design=render.DESIGN):
 
 
 def capacitors(point, probes, layout, design=render.DESIGN):
-    cc1 = layout.cells["cc1"]
+    cc1 = layout.cells["cc1"][0]
     n1, a = layout.port(cc1, "g"), layout.port(cc1, "b")
     mirror = point.devices["xm3"]
     pass_device = point.devices[PASS]
@@ -808,15 +861,18 @@ def capacitors(point, probes, layout, design=render.DESIGN):
     own = moscap.vgb_own_thresholds(point.vdd, 2 * abs(mirror["id"]), abs(pass_device["id"]), probes.mirror.vtp,
                                     probes.device.vtp, probes.mirror.mu_cox, probes.device.mu_cox,
                                     width_ratio(point, "xm3"), w_over_l_pass)
-    p, n = point.devices["scdm_p"]["cgg"], point.devices["scdm_n"]["cgg"]
+    scdm_op = 0.0
+    for instance in layout.cells["scdm"]:
+        p, n = point.devices[f"{instance.name}_p"]["cgg"], point.devices[f"{instance.name}_n"]["cgg"]
+        scdm_op += p * n / (p + n)
     cc1_ac, scdm_ac, bridge = bridges(probes, layout)
     return Capacitors(
         vgb_cc1=point.v(n1) - point.v(a),
         vgb_printed=float(printed),
         vgb_own=float(own),
-        cc1_op=point.devices["cc1"]["cgg"],
+        cc1_op=sum(point.devices[instance.name]["cgg"] for instance in layout.cells["cc1"]),
         cc1_ac=cc1_ac,
-        scdm_op=p * n / (p + n),
+        scdm_op=scdm_op,
         scdm_ac=scdm_ac,
         pass_cgd=bridge,
     )
@@ -897,7 +953,8 @@ def table(report):
     lines = [f"Operating point at {point.corner}, load {engineering(point.load, 'A')}, "
              f"netlist {shown(report.netlist)}", "", "Node      V (V)"]
     for name, net in (("VDD", "vdd"), ("VOUT", "vout"), ("FB", layout.port(layout.ea, "fb")), ("S", nets["s"]),
-                      ("A", nets["a"]), ("O1", nets["o1"]), ("D7", layout.net(EA_NODES["d7"], layout.ea))):
+                      ("A", nets["a"]), ("O1", nets["o1"]), ("D7", layout.net(EA_NODES["d7"], layout.ea)),
+                      ("RST", layout.port(layout.cells["scdm"][0], "rst"))):
         lines.append(f"{name:<9} {point.v(net):.5f}")
     lines.append(f"Divider current {engineering(point.divider, 'A')}.")
 

@@ -63,7 +63,7 @@ def test_draft_topology(tmp_path):
     assert layout.devices["xm1"].path == "m.xdut.xea.xm1.msky130_fd_pr__nfet_01v8"
     assert layout.devices["xm3"].path == "m.xdut.xea.xm3.msky130_fd_pr__pfet_01v8_lvt"
     assert layout.devices["pass"].path == "m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8"
-    assert layout.devices["scdm_n"].path == "m.xdut.xscdm.xm2.msky130_fd_pr__pfet_01v8"
+    assert layout.devices["xscdm_n"].path == "m.xdut.xscdm.xm2.msky130_fd_pr__pfet_01v8"
     assert layout.devices["xm9"].nets == ("xdut.s", "xdut.a", "vdd", "vdd")
     assert layout.model_nets == {"o1": "xdut.xea.o1", "a": "xdut.a", "s": "xdut.s", "vout": "vout"}
     assert (layout.n1, layout.n2) == ("xdut.n1", "xdut.n2")
@@ -113,6 +113,39 @@ def test_second_pass_device_fails(tmp_path):
     folder = draft(tmp_path, **{"xpass VOUT S VDD VSS pass_array": "xpass VOUT S VDD VSS pass_array\n"
                                                                    "xpass2 VOUT S VDD VSS pass_array"})
     with pytest.raises(KensizeError, match="must hold one pass_array, it holds 2"):
+        oppoint.topology(folder)
+
+
+def test_scdm_stacks_in_parallel(tmp_path):
+    folder = draft(tmp_path, **{"xscdm n2 VOUT RST VSS scdm": "xscdm n2 VOUT RST VSS scdm\n"
+                                                             "xscdm1 n2 VOUT RST VSS scdm"})
+    layout = oppoint.topology(folder)
+    assert [instance.name for instance in layout.cells["scdm"]] == ["xscdm", "xscdm1"]
+    assert layout.devices["xscdm1_p"].path == "m.xdut.xscdm1.xm1.msky130_fd_pr__pfet_01v8"
+
+
+def test_scdm_stacks_on_other_nets_fail(tmp_path):
+    folder = draft(tmp_path, **{"xscdm n2 VOUT RST VSS scdm": "xscdm n2 VOUT RST VSS scdm\n"
+                                                             "xscdm1 S VOUT RST VSS scdm"})
+    with pytest.raises(KensizeError, match="XSCDM1 has P on xdut.s and XSCDM on xdut.n2, so they are not one scdm"):
+        oppoint.topology(folder)
+
+
+def test_error_amplifier_with_a_further_port(tmp_path):
+    folder = draft(tmp_path, **{"xea VDD VSS VREF FB A S RST ea": "xea VDD VSS VREF FB A S RST VOUT ea"})
+    ea = folder / "ea.spice"
+    text = ea.read_text().replace(".subckt ea VDD VSS VREF FB A S RST", ".subckt ea VDD VSS VREF FB A S RST OUT")
+    ea.write_text(text)
+    layout = oppoint.topology(folder)
+    assert layout.port(layout.ea, "fb") == "xdut.fb"
+
+
+def test_mirror_wired_as_a_second_diode_fails(tmp_path):
+    # Both loads as diodes is another amplifier than the model's
+    folder = draft(tmp_path)
+    ea = folder / "ea.spice"
+    ea.write_text(ea.read_text().replace("XM4 O1 A VDD", "XM4 O1 O1 VDD"))
+    with pytest.raises(KensizeError, match=r"takes the gate of M4 on A \(xdut.a\), the netlist puts it on xdut.xea.o1"):
         oppoint.topology(folder)
 
 

@@ -161,7 +161,7 @@ A fit whose RMS residual exceeds 5% is refused. Such a residual miss stands only
 
 Equation (12) as printed puts the no-load point at +0.07 to +0.10 V against a simulated +0.36 to +0.52 V, because at 5 uA the pass device runs well below its threshold, where no square law holds. With a threshold of its own for each device the gap narrows by about a quarter but stays, so the span is always taken from the operating points. With the wider pass device of this step the full-load point moves up by about 0.06 V, the span no longer reaches the knee towards accumulation, and the span parabola meets the 5% limit at every corner. The C-V sweep of the SCDM stacks has no well diode and steps P by 25 mV, so its variation differs from that of `benches/scdm_ac.spice` by up to 0.6 points.
 
-`kensize oppoint` reads `ldo.spice` and every other netlist of its folder (`netlist/` by default), and finds the error amplifier, the pass array, CC1, the SCDM and the output capacitor units by their cells. A missing file, a subcircuit defined twice, a cell or device that is not found and a garbled design file stop it before ngspice runs. The op deck places nodesets of 1.2 V on VOUT and VSENSE and 0.9 V on FB, because the kit's res_xhigh_po model folds over near 250 V and the op otherwise lands on a false solution with FB far outside the rails, as the test copy of the draft in `tests/cases/oppoint_draft/` does at tt and 10 uA. An op that does not converge, or has VOUT more than 100 mV from 1.2 V or any node more than 100 mV outside the rails, makes the command exit non-zero, and no file is written.
+`kensize oppoint` reads `ldo.spice` and every other netlist of its folder (`netlist/` by default), and finds the error amplifier, the pass array, CC1, the SCDM and the output capacitor units by their cells, several CC1 or SCDM cells counting as one in parallel. A missing file, a subcircuit defined twice, a cell or device that is not found, an amplifier wired otherwise than the circuit model takes it (M4 as a second diode, for example) and a garbled design file stop it before ngspice runs. The op deck places nodesets of 1.2 V on VOUT and VSENSE and 0.9 V on FB, because the kit's res_xhigh_po model folds over near 250 V and the op otherwise lands on a false solution with FB far outside the rails, as the test copy of the draft in `tests/cases/oppoint_draft/` does at tt and 10 uA. An op that does not converge, or has VOUT more than 100 mV from 1.2 V or any node more than 100 mV outside the rails, makes the command exit non-zero, and no file is written.
 
 The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1 and the SCDM are the couplings between their own two nets in the same run. The gate-drain capacitance of the pass device also bridges S and VOUT, and the model has no branch for it, so it is added to C_C2 and taken out of C_S and C_L. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%.
 
