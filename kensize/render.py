@@ -21,6 +21,11 @@ PORTS = {
     "scdm":        ("P", "N", "RST", "VSS"),
     "scdm_joined": ("P", "N", "RST", "VSS"),
     "cout":        ("TOP", "VSS"),
+    "ea":          ("VDD", "VSS", "VREF", "FB", "A", "S", "RST", "VOUT"),
+    "rc1":         ("P", "N", "VSS"),
+    "rc2":         ("P", "N", "VSS"),
+    "rfb":         ("TOP", "FB", "VSS"),
+    "ldo":         ("VDD", "VSS", "VREF", "VOUT", "VSENSE"),
 }
 
 
@@ -106,12 +111,30 @@ def column(value):
     return f"{value!s:<6}"
 
 
+def symbol_pins(cell):
+    """The pins of a cell symbol as (port, x, y), the first half of the ports on the left."""
+    ports = PORTS[cell]
+    half = (len(ports) + 1) // 2
+    return [(port, -80, -10 + 20 * index) if index < half else (port, 80, -10 + 20 * (index - half))
+            for index, port in enumerate(ports)]
+
+
+def wired(cell, nets):
+    """The pins of a cell symbol as (port, x, y, net), for an instance that names a net for every port."""
+    if set(nets) != set(PORTS[cell]):
+        raise jinja2.TemplateRuntimeError(f"an instance of {cell} wires {', '.join(nets)}, "
+                                          f"not its ports {', '.join(PORTS[cell])}")
+    return [(port, x, y, nets[port]) for port, x, y in symbol_pins(cell)]
+
+
 def environment():
     loader = jinja2.FileSystemLoader(TEMPLATES)
     env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              trim_blocks=True, lstrip_blocks=True, autoescape=False)
-    env.filters["count"]  = count
-    env.filters["column"] = column
+    env.filters["count"]       = count
+    env.filters["column"]      = column
+    env.globals["symbol_pins"] = symbol_pins
+    env.globals["wired"]       = wired
     return env
 
 

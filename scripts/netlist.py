@@ -39,8 +39,11 @@ def xschem(schematic, folder):
     (folder / "home").mkdir()
 
     # Started from the folder of the committed xschemrc, which xschem reads from
-    # the working directory, whichever folder holds the schematic.
-    command = ["xschem", "-n", "-s", "-q", "-x", "-o", str(folder), str(schematic.resolve())]
+    # the working directory, whichever folder holds the schematic. The cell
+    # symbols of the schematic's own folder are searched first, so a rebuild
+    # netlists the ldo against the symbols rendered beside it.
+    symbols = f"set XSCHEM_LIBRARY_PATH [string cat {{{schematic.parent.resolve()}}} : $XSCHEM_LIBRARY_PATH]"
+    command = ["xschem", "-n", "-s", "-q", "-x", "--tcl", symbols, "-o", str(folder), str(schematic.resolve())]
     try:
         result = subprocess.run(command, cwd=XSCHEM, env=environment, stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True, preexec_fn=cpu_bound)

@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import jinja2
 import pytest
 
 from kensize import render
@@ -116,6 +117,15 @@ def test_port_order_and_devices_of_the_netlists():
                 mos("XM3", "X VSS VSS VSS", nfet, cell["hold_w"], cell["hold_l"], 1),
                 mos("XM4", "X RST VSS VSS", nfet, cell["reset_w"], cell["reset_l"], 1)]
 
+    def resistor(name, nets, length):
+        return f"{name} {nets} sky130_fd_pr__res_xhigh_po_0p35 L={float(length)} mult=1 m=1"
+
+    ea, rc1, rc2, rfb = sizes["ea"], sizes["rc1"], sizes["rc2"], sizes["rfb"]
+    lvt = "sky130_fd_pr__pfet_01v8_lvt"
+
+    def amplifier(name, nets, model, group, mult=None):
+        return mos(name, nets, model, ea[f"{group}_w"], ea[f"{group}_l"], ea[mult or f"{group}_mult"])
+
     expected = {
         "pass_array":  [mos("XM1", "D G S S", pfet, pass_array["finger_w"], pass_array["finger_l"],
                             pass_array["fingers"] * pass_array["rows"])],
@@ -124,11 +134,61 @@ def test_port_order_and_devices_of_the_netlists():
                             cout["fingers"])],
         "scdm":        stack(scdm, "gate"),
         "scdm_joined": stack(joined, "well"),
+        "rc1":         [resistor("XR1", "P N VSS", rc1["length"])],
+        "rc2":         [resistor("XR1", "P N VSS", rc2["length"])],
+        "rfb":         [resistor("XRF1", "TOP FB VSS", rfb["top_length"]),
+                        resistor("XRF2", "FB VSS VSS", rfb["bottom_length"])],
+        "ea": [
+            amplifier("XMB1", "bn bn VSS VSS", nfet, "bias_n", "bias_diode_mult"),
+            amplifier("XMB2", "bp bn nr VSS", nfet, "bias_n", "bias_mirror_mult"),
+            resistor("XRB", "nr VSS VSS", ea["bias_length"]),
+            amplifier("XMB3", "bp bp VDD VDD", lvt, "bias_p"),
+            amplifier("XMB4", "bn bp VDD VDD", lvt, "bias_p"),
+            amplifier("XMS1", "z VSS s1 VDD", pfet, "startup_p"),
+            amplifier("XMS4", "s1 VSS s2 VDD", pfet, "startup_p"),
+            amplifier("XMS5", "s2 VSS VDD VDD", pfet, "startup_p"),
+            amplifier("XMS2", "z bn VSS VSS", nfet, "startup_n"),
+            amplifier("XMS3", "bp z VSS VSS", nfet, "kick"),
+            amplifier("XM1", "A FB T VSS", nfet, "pair"),
+            amplifier("XM2", "O1 VREF T VSS", nfet, "pair"),
+            amplifier("XM3", "A A VDD VDD", lvt, "load"),
+            amplifier("XM4", "O1 O1 VDD VDD", lvt, "load"),
+            amplifier("XM5", "T bn VSS VSS", nfet, "tail"),
+            amplifier("XM6", "D7 O1 VDD VDD", lvt, "drive"),
+            amplifier("XM7", "D7 D7 VSS VSS", nfet, "mirror"),
+            amplifier("XM8", "S D7 VSS VSS", nfet, "mirror"),
+            amplifier("XML", "VOUT bn VSS VSS", nfet, "bleed"),
+            amplifier("XM9", "S A VDD VDD", lvt, "drive"),
+            amplifier("XMA1", "ad S VDD VDD", pfet, "sense"),
+            amplifier("XMA2", "ad ad VSS VSS", nfet, "adapt", "adapt_diode_mult"),
+            amplifier("XMA3", "T ad VSS VSS", nfet, "adapt", "adapt_tail_mult"),
+            amplifier("XMD1", "nd A VDD VDD", lvt, "detect_p"),
+            amplifier("XMD2", "nd bn VSS VSS", nfet, "detect_n"),
+            amplifier("XMD5", "nd z VSS VSS", nfet, "clear"),
+            amplifier("XMD3", "RST nd VDD VDD", pfet, "inverter_p"),
+            amplifier("XMD4", "RST nd VSS VSS", nfet, "inverter_n"),
+        ],
     }
     for cell, devices in expected.items():
         lines = (ROOT / "netlist" / f"{cell}.spice").read_text().splitlines()
         assert lines[1] == f".subckt {cell} {' '.join(render.PORTS[cell])}"
         assert [line for line in lines if line.startswith("X")] == devices
+
+
+def test_regulator_netlist():
+    sizes = tomllib.loads(DESIGN)["ldo"]
+    lines = (ROOT / "netlist" / "ldo.spice").read_text().splitlines()
+    assert lines[1] == ".subckt ldo VDD VSS VREF VOUT VSENSE"
+    assert [line for line in lines if line.lower().startswith("x")] == [
+        "xea VDD VSS VREF FB A S RST VOUT ea",
+        "xpass VOUT S VDD VSS pass_array",
+        "xrc1 S n1 VSS rc1",
+        "xcc1 n1 A VSS cc1",
+        "xrc2 S n2 VSS rc2",
+        *[f"xscdm{unit} n2 VOUT RST VSS scdm" for unit in range(1, sizes["scdm_units"] + 1)],
+        *[f"xcout{unit} VOUT VSS cout" for unit in range(1, sizes["cout_units"] + 1)],
+        "xrfb VSENSE FB VSS rfb",
+    ]
 
 
 # ----------------------------------------------------------------------------
@@ -149,6 +209,26 @@ def test_size_change_reaches_layout_and_schematic(tmp_path):
         return text.split("\n", 1)[1]
     changed = [path for path, text in files.items() if body(text) != body((ROOT / path).read_text())]
     assert sorted(changed) == ["layout/params.tcl", "xschem/pass_array.sch"]
+
+
+@pytest.mark.parametrize("table, key, value, path, text", [
+    ("ea", "pair_w", 12.0, "xschem/ea.sch", "W=12.0\n"),
+    ("ea", "bleed_mult", 16, "xschem/ea.sch", "mult=16\n"),
+    ("rc1", "length", 1.5, "xschem/rc1.sch", "L=1.5\n"),
+    ("rc2", "length", 0.6, "xschem/rc2.sch", "L=0.6\n"),
+    ("rfb", "bottom_length", 30.0, "xschem/rfb.sch", "L=30.0\n"),
+])
+def test_new_cells_render_from_the_design_file(tmp_path, table, key, value, path, text):
+    design = tmp_path / "ldo.toml"
+    design.write_text(edit(key, value, table))
+    files = render.render(design)
+    for cell in ("ea", "rc1", "rc2", "rfb", "ldo"):
+        assert f"xschem/{cell}.sch" in files and f"xschem/{cell}.sym" in files
+    assert text in files[path] and text not in (ROOT / path).read_text()
+
+    changed = [name for name, view in files.items()
+               if view.split("\n", 1)[1] != (ROOT / name).read_text().split("\n", 1)[1]]
+    assert changed == [path]
 
 
 def test_unchanged_files_are_not_rewritten(tmp_path):
@@ -180,6 +260,15 @@ BAD_DESIGNS = {
     "zero_size":        (edit("rows", "0"), "is not positive"),
     "fractional_count": (edit("fingers", "58.5"),
                          "device count 58.5 is not a whole number"),
+    "ea_missing_key":   (edit("pair_w", None, "ea"), r"has no ea\.pair_w, which xschem/ea\.sch needs"),
+    "ea_unused_key":    (DESIGN.replace("[ea]\n", "[ea]\nbias_w = 2.0\n", 1), r"no template reads ea\.bias_w$"),
+    "ldo_missing_key":  (edit("scdm_units", None, "ldo"),
+                         r"has no ldo\.scdm_units, which xschem/ldo\.sch needs"),
+    "ldo_unused_key":   (DESIGN.replace("[ldo]\n", "[ldo]\npass_units = 1\n", 1),
+                         r"no template reads ldo\.pass_units$"),
+    "fractional_units": (edit("cout_units", "9.5", "ldo"),
+                         r"xschem/ldo\.sch: device count 9\.5 is not a whole number"),
+    "missing_ldo":      (DESIGN.split("[ldo]")[0], r"has no table \[ldo\]"),
     "binary":           (bytes(range(256)) * 4, "is not UTF-8 text"),
     "nul_bytes":        (DESIGN.replace("[cc1]", "[cc1]\0", 1), "is not valid TOML"),
 }
@@ -235,6 +324,43 @@ def test_missing_kit_symbol_fails_and_writes_nothing(tmp_path):
     assert result.returncode == 1
     assert "xschem failed on" in result.stderr and "nokit_fet" in result.stderr
     assert not (tmp_path / "netlist").exists()
+
+
+def test_regulator_units_follow_the_design_file(tmp_path):
+    design = tmp_path / "ldo.toml"
+    design.write_text(edit("cout_units", 7, "ldo", edit("scdm_units", 3, "ldo")))
+    assert main(["render", "--design", str(design), "--out", str(tmp_path)]) == 0
+    result = netlist("--schematics", tmp_path / "xschem", "--out", tmp_path / "netlist", "ldo")
+    assert result.returncode == 0, result.stderr
+
+    lines = (tmp_path / "netlist" / "ldo.spice").read_text().splitlines()
+    assert [line for line in lines if line.startswith(".subckt")] == [".subckt ldo VDD VSS VREF VOUT VSENSE"]
+    instances = [line.split() for line in lines if line.startswith("x")]
+    cells = [words[-1] for words in instances]
+    assert cells.count("scdm") == 3 and cells.count("cout") == 7
+    assert [words[0] for words in instances if words[-1] == "cout"] == [f"xcout{unit}" for unit in range(1, 8)]
+    assert set(cells) == set(render.PORTS) - {"ldo", "scdm_joined"}
+    assert not any("=" in word for words in instances for word in words)
+    for port in render.PORTS["ldo"]:
+        assert any(port in words[1:-1] for words in instances), port
+
+
+def test_instance_must_wire_every_port():
+    assert render.wired("rc1", {"P": "S", "N": "n1", "VSS": "VSS"})[0] == ("P", -80, -10, "S")
+    with pytest.raises(jinja2.TemplateRuntimeError, match="wires P, N, not its ports P, N, VSS"):
+        render.wired("rc1", {"P": "S", "N": "n1"})
+    with pytest.raises(jinja2.TemplateRuntimeError, match="wires P, N, VSS, B"):
+        render.wired("rc1", {"P": "S", "N": "n1", "VSS": "VSS", "B": "VSS"})
+
+
+def test_netlist_takes_the_symbols_beside_the_schematic(tmp_path):
+    assert main(["render", "--out", str(tmp_path)]) == 0
+    symbol = tmp_path / "xschem" / "rc1.sym"
+    symbol.write_text(symbol.read_text().replace('format="@name @pinlist @symname"',
+                                                 'format="@name @pinlist nokit_rc1"'))
+    result = netlist("--schematics", tmp_path / "xschem", "--out", tmp_path / "netlist", "ldo")
+    assert result.returncode == 0, result.stderr
+    assert "xrc1 S n1 VSS nokit_rc1\n" in (tmp_path / "netlist" / "ldo.spice").read_text()
 
 
 def test_clean_drops_absolute_paths():

@@ -1,0 +1,40 @@
+{% import "devices.j2" as devices -%}
+{{ devices.header(generated) }}
+{{ devices.ports(ports) | trim }}
+{{ devices.title("bias core", -60, -220) }}
+{{ devices.mos("nfet", "MB1", 0, -100, ea.bias_n_w, ea.bias_n_l, ea.bias_diode_mult, "bn", "bn", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MB2", 0, 20, ea.bias_n_w, ea.bias_n_l, ea.bias_mirror_mult, "bp", "bn", "nr", "VSS") }}
+{{ devices.resistor("RB", 0, 160, ea.bias_length, "nr", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MB3", 0, 300, ea.bias_p_w, ea.bias_p_l, ea.bias_p_mult, "bp", "bp", "VDD", "VDD", lvt=true) }}
+{{ devices.mos("pfet", "MB4", 0, 420, ea.bias_p_w, ea.bias_p_l, ea.bias_p_mult, "bn", "bp", "VDD", "VDD", lvt=true) }}
+{{ devices.title("start-up", 240, -220) }}
+{{ devices.mos("pfet", "MS1", 300, -100, ea.startup_p_w, ea.startup_p_l, ea.startup_p_mult, "z", "VSS", "s1", "VDD") }}
+{{ devices.mos("pfet", "MS4", 300, 20, ea.startup_p_w, ea.startup_p_l, ea.startup_p_mult, "s1", "VSS", "s2", "VDD") }}
+{{ devices.mos("pfet", "MS5", 300, 140, ea.startup_p_w, ea.startup_p_l, ea.startup_p_mult, "s2", "VSS", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MS2", 300, 260, ea.startup_n_w, ea.startup_n_l, ea.startup_n_mult, "z", "bn", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MS3", 300, 380, ea.kick_w, ea.kick_l, ea.kick_mult, "bp", "z", "VSS", "VSS") }}
+{{ devices.title("first stage", 540, -220) }}
+{{ devices.mos("nfet", "M1", 600, -100, ea.pair_w, ea.pair_l, ea.pair_mult, "A", "FB", "T", "VSS") }}
+{{ devices.mos("nfet", "M2", 600, 20, ea.pair_w, ea.pair_l, ea.pair_mult, "O1", "VREF", "T", "VSS") }}
+{{ devices.mos("pfet", "M3", 600, 140, ea.load_w, ea.load_l, ea.load_mult, "A", "A", "VDD", "VDD", lvt=true) }}
+{{ devices.mos("pfet", "M4", 600, 260, ea.load_w, ea.load_l, ea.load_mult, "O1", "O1", "VDD", "VDD", lvt=true) }}
+{{ devices.mos("nfet", "M5", 600, 380, ea.tail_w, ea.tail_l, ea.tail_mult, "T", "bn", "VSS", "VSS") }}
+{{ devices.title("second stage", 840, -220) }}
+{{ devices.mos("pfet", "M6", 900, -100, ea.drive_w, ea.drive_l, ea.drive_mult, "D7", "O1", "VDD", "VDD", lvt=true) }}
+{{ devices.mos("nfet", "M7", 900, 20, ea.mirror_w, ea.mirror_l, ea.mirror_mult, "D7", "D7", "VSS", "VSS") }}
+{{ devices.mos("nfet", "M8", 900, 140, ea.mirror_w, ea.mirror_l, ea.mirror_mult, "S", "D7", "VSS", "VSS") }}
+{{ devices.mos("nfet", "ML", 900, 260, ea.bleed_w, ea.bleed_l, ea.bleed_mult, "VOUT", "bn", "VSS", "VSS") }}
+{{ devices.mos("pfet", "M9", 900, 380, ea.drive_w, ea.drive_l, ea.drive_mult, "S", "A", "VDD", "VDD", lvt=true) }}
+{{ devices.title("adaptive tail", 1140, -220) }}
+{{ devices.mos("pfet", "MA1", 1200, -100, ea.sense_w, ea.sense_l, ea.sense_mult, "ad", "S", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MA2", 1200, 20, ea.adapt_w, ea.adapt_l, ea.adapt_diode_mult, "ad", "ad", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MA3", 1200, 140, ea.adapt_w, ea.adapt_l, ea.adapt_tail_mult, "T", "ad", "VSS", "VSS") }}
+{{ devices.title("regulation detector", 1440, -220) }}
+{{ devices.mos("pfet", "MD1", 1500, -100, ea.detect_p_w, ea.detect_p_l, ea.detect_p_mult, "nd", "A", "VDD", "VDD",
+               lvt=true) }}
+{{ devices.mos("nfet", "MD2", 1500, 20, ea.detect_n_w, ea.detect_n_l, ea.detect_n_mult, "nd", "bn", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MD5", 1500, 140, ea.clear_w, ea.clear_l, ea.clear_mult, "nd", "z", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MD3", 1500, 260, ea.inverter_p_w, ea.inverter_p_l, ea.inverter_p_mult, "RST", "nd", "VDD",
+               "VDD") }}
+{{ devices.mos("nfet", "MD4", 1500, 380, ea.inverter_n_w, ea.inverter_n_l, ea.inverter_n_mult, "RST", "nd", "VSS",
+               "VSS") }}

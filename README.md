@@ -6,11 +6,11 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, and the C-V extraction of the MOS capacitors. The error amplifier, the resistors, the top cell, the regulator benches and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, and the C-V extraction of the MOS capacitors. The error amplifier, the resistors and the top cell have schematics rendered from the same file but no layout yet, and the regulator benches and the sizer are not built. Each of them stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
-Every cell is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators, and has an xschem schematic in `xschem/` with the same ports labelled on metal in the top cell. Every size is in `design/ldo.toml`, which is written by hand today and by the sizer later. `kensize render` writes `layout/params.tcl` and the schematics and symbols from it, and `make netlist` writes `netlist/*.spice` from the schematics with the xschem netlister. Each generated file says so in its first line, and sign-off checks that the committed views equal a fresh build (`[[rebuilt]]`). Each cell carries its own substrate tie to VSS. The cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run` made by `.ci/run` on a clean clone of commit 5d25cbf on 2026-12-24, the run that every figure of this section comes from.
+Each cell of the first table below is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators, and has an xschem schematic in `xschem/` with the same ports labelled on metal in the top cell. Every size is in `design/ldo.toml`, which is written by hand today and by the sizer later. `kensize render` writes `layout/params.tcl` and the schematics and symbols from it, and `make netlist` writes `netlist/*.spice` from the schematics with the xschem netlister. Each generated file says so in its first line, and sign-off checks that the committed views equal a fresh build (`[[rebuilt]]`). Each drawn cell carries its own substrate tie to VSS. The drawn cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run` made by `.ci/run` on a clean clone of commit 5d25cbf on 2026-12-24, the run that every figure of this section comes from.
 
 | Cell | Ports | Devices | Area (um2) |
 |---|---|---|---|
@@ -19,6 +19,18 @@ Every cell is drawn by a Magic Tcl generator in `layout/`, run in batch with the
 | `scdm` | P, N, RST, VSS | two pfet_01v8 MOSCAPs with gates on P and N and their wells and diffusions joined on X in one n-well, nfet in cut-off holding X at VSS, reset nfet from X to VSS with its gate on RST | 2242.9 |
 | `scdm_joined` | P, N, RST, VSS | the same devices with the gates joined on X and the wells on P and N, the measured alternative | 2363.4 |
 | `cout` | TOP, VSS | nfet_01v8 MOSCAP unit, gate on TOP, source, drain and body on VSS, a tile that abuts into an array | 1565.7 |
+
+The cells in the table below have a schematic and no layout yet. Their sizes are the tables `[ea]`, `[rc1]`, `[rc2]`, `[rfb]` and `[ldo]` of `design/ldo.toml`, and `signoff/ldo.toml` lists them with `layout = ""`, so that DRC and LVS note them as not laid out. The top cell repeats the SCDM stack and the output capacitor unit as `scdm_units` and `cout_units` separate instances, never with m=.
+
+| Cell | Ports | Devices |
+|---|---|---|
+| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST |
+| `rc1` | P, N, VSS | RC1, one res_xhigh_po_0p35 with its body on VSS |
+| `rc2` | P, N, VSS | RC2, one res_xhigh_po_0p35 with its body on VSS |
+| `rfb` | TOP, FB, VSS | RF1 from TOP to FB and RF2 from FB to VSS, both res_xhigh_po_0p35 |
+| `ldo` | VDD, VSS, VREF, VOUT, VSENSE | `ea`, `pass_array` from VDD to VOUT with its gate on S, `rc1` and `cc1` from S to A, `rc2` and the SCDM stacks from S to VOUT, the `cout` units on VOUT, `rfb` from VSENSE |
+
+Every cell symbol is an xschem primitive, so the netlist of a cell that instantiates others holds only their instance lines, and a deck includes the netlist of each cell it uses from `netlist/`. Inner nets of the top cell keep their names (S, A, FB, RST, n1, n2), so benches probe them as `v(xdut.s)` or `xdut.xea.xm1`.
 
 ### 2.1 Pass array
 
