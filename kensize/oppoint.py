@@ -60,7 +60,18 @@ TABLE  = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdb")
 SIZES  = ("w", "l", "m")
 
 # Nodes of the circuit model, by their name inside the error amplifier
-EA_NODES = {"o1": "o1", "d7": "d7"}
+EA_NODES = {"o1": "o1", "d7": "d7", "t": "t"}
+
+# Branches of the error amplifier by device name, in the table's order
+BRANCHES = (
+    ("bias core",       r"xmb\d+"),
+    ("start-up",        r"xms\d+"),
+    ("first stage",     r"xm[1-5]"),
+    ("second stage",    r"xm[6-9]"),
+    ("adaptive tail",   r"xma\d+"),
+    ("output sink",     r"xml\d*"),
+    ("reset detector",  r"xmd\d+"),
+)
 
 # Drain and gate of each device as the circuit model takes them. A netlist
 # wired otherwise would be mapped onto elements that do not describe it.
@@ -273,6 +284,11 @@ class Topology:
         return self.port(self.cells["scdm"][0], "p")
 
     @property
+    def x(self):
+        """Middle node X of the first SCDM."""
+        return self.net("x", self.cells["scdm"][0])
+
+    @property
     def named_nets(self):
         """Deck nets by the names of the model and of the error amplifier's ports."""
         return {**self.model_nets, "fb": self.port(self.ea, "fb"), "vref": self.port(self.ea, "vref"),
@@ -318,6 +334,15 @@ def expect_ports(subcircuits, name, ports, exactly=True):
                            + ("" if exactly else " among them"))
 
 
+def branch(device, path):
+    """The branch of the error amplifier that a device belongs to, by its name."""
+    for name, pattern in BRANCHES:
+        if re.fullmatch(pattern, device.name):
+            return name
+    raise NetlistError(f"{shown(path)}: {device.name.upper()} of ea belongs to no branch of the current table "
+                       f"({', '.join(name for name, _ in BRANCHES)})")
+
+
 def check_wiring(layout, devices):
     nets = layout.named_nets
     for key, (drain, gate) in WIRING.items():
@@ -352,13 +377,14 @@ def topology(folder=NETLIST):
                       subcircuits[parent.cell].path)
 
     ea_cell = subcircuits["ea"]
-    ea_devices = tuple(device(card.name, card.name.upper(), "", layout.ea, card) for card in kit_devices(ea_cell))
     devices = {}
     for name, role in DEVICES:
         card = ea_cell.instance(name)
         if not KIT_MOS.match(card.cell):
             raise NetlistError(f"{shown(ea_cell.path)}: {name.upper()} of ea is a {card.cell}, not a kit MOSFET")
         devices[name] = device(name, name[1:].upper(), role, layout.ea, card)
+    ea_devices = tuple(device(card.name, card.name.upper(), branch(card, ea_cell.path), layout.ea, card)
+                       for card in kit_devices(ea_cell))
 
     # One kit device in the pass array and in each CC1, two gates in each SCDM
     for cell, role in (("pass_array", "pass device"), ("cc1", "CC1 MOSCAP")):
@@ -411,6 +437,8 @@ def nets_of(layout):
     for device in layout.ea_devices:
         found.update(device.nets)
     found.add(layout.net(EA_NODES["d7"], layout.ea))
+    found.add(layout.net(EA_NODES["t"], layout.ea))
+    found.add(layout.x)
     found.discard("0")
     return sorted(found)
 
@@ -458,7 +486,7 @@ def op_deck(corner, load, layout, folder=NETLIST, steer=True):
              "", ".control", "set num_threads=1", "op"]
     for net in nets_of(layout):
         lines += [f"let {voltage_name(net)} = v({net})", f"print {voltage_name(net)}"]
-    lines += ["let divider = -i(vsense)", "print divider"]
+    lines += ["let divider = -i(vsense)", "print divider", "let supply = -i(vdd)", "print supply"]
 
     for key, quantity, path in requests(layout):
         name = quantity_name(key, quantity)
@@ -479,6 +507,7 @@ class OperatingPoint:
     voltages: dict      # deck net to V
     divider:  float     # A through VSENSE
     devices:  dict      # device key to {quantity: value}
+    supply:   float     # A drawn from VDD
 
     def v(self, net):
         return 0.0 if net == "0" else self.voltages[net]
@@ -519,9 +548,10 @@ def collect_op(result, corner, load, layout):
         if name not in values:
             raise spice.SimulationError(f"{result.folder}: the deck printed no {quantity} of {key}")
         devices.setdefault(key, {})[quantity] = values[name]
-    if "divider" not in values:
-        raise spice.SimulationError(f"{result.folder}: the deck printed no divider current")
-    return OperatingPoint(corner.name, corner.vdd, load, voltages, values["divider"], devices)
+    for name in ("divider", "supply"):
+        if name not in values:
+            raise spice.SimulationError(f"{result.folder}: the deck printed no {name} current")
+    return OperatingPoint(corner.name, corner.vdd, load, voltages, values["divider"], devices, values["supply"])
 
 
 # ----------------------------------------------------------------------------
@@ -837,6 +867,44 @@ def unused_gains(point, layout):
     return tuple(found)
 
 
+@dataclasses.dataclass(frozen=True)
+class Budget:
+    branches: tuple     # (branch, A drawn from VDD) of the error amplifier, in table order
+    load:     float
+    divider:  float
+    sink:     float     # A of the error amplifier's devices with a drain on VOUT
+    pass_id:  float     # BSIM4 id of the pass device
+    supply:   float     # A at the VDD source
+
+    @property
+    def delivered(self):
+        """Current of the pass device into VOUT, by the elements that take it."""
+        return self.load + self.divider + self.sink
+
+    @property
+    def drawn(self):
+        """Supply current the branches account for."""
+        return sum(amps for _, amps in self.branches) + self.delivered
+
+
+def budget(point, layout):
+    """Supply current by branch. A device draws from VDD when its source is on VDD.
+
+    The pass device is counted by what VOUT takes, because its BSIM4 id reads
+    about 0.1 % above that at 1 mA, which at 10 mA would swamp the quiescent
+    current.
+    """
+    drawn = {name: 0.0 for name, _ in BRANCHES}
+    sink = 0.0
+    for device in layout.ea_devices:
+        amps = abs(point.devices[device.card.name]["id"])
+        if device.nets[2] == "vdd":
+            drawn[device.role] += amps
+        if device.nets[0] in ("vout", "vsense"):
+            sink += amps
+    return Budget(tuple(drawn.items()), point.load, point.divider, sink, abs(point.devices[PASS]["id"]), point.supply)
+
+
 def stale_pass(netlist_ratio, design_ratio, design=render.DESIGN):
     if abs(netlist_ratio / design_ratio - 1) > PASS_TOLERANCE:
         return (f"the pass device of the netlist has W/L {netlist_ratio:.6g} and that of {shown(design)} "
@@ -899,23 +967,32 @@ def run_op(deck, folder, cpu_seconds):
         found = [line.strip() for line in log.splitlines() if NO_CONVERGENCE.fullmatch(line.strip())]
         if not found:
             raise
-        found.sort(key=lambda line: "trouble with node" not in line)
+        found.sort(key=lambda line: ("trouble with node" not in line, not line.lower().startswith("doanalyses")))
         raise spice.SimulationError(f"ngspice run in {folder}: the operating point of the regulator did not "
                                     f"converge ({found[0]})") from None
 
 
-def run_folder(runs, corner, load):
-    return Path(runs) / f"{corner}_{load * 1e6:g}uA"
+def run_folder(runs, corner, load, vdd=None):
+    supply = "" if vdd is None else f"_{vdd:g}V"
+    return Path(runs) / f"{corner}{supply}_{load * 1e6:g}uA"
 
 
-def measure(corner_name, load, netlist=NETLIST, runs=RUNS, design=render.DESIGN, cpu_seconds=spice.CPU_SECONDS):
-    """The operating point, probes and loop elements of the regulator at one corner and load."""
+def measure(corner_name, load, netlist=NETLIST, runs=RUNS, design=render.DESIGN, cpu_seconds=spice.CPU_SECONDS,
+            vdd=None):
+    """The operating point, probes and loop elements of the regulator at one corner and load.
+
+    A vdd given replaces the corner's supply, its process and temperature kept.
+    """
     if not math.isfinite(load) or load < 0:
         raise KensizeError(f"the load must be a current of 0 A or more, not {load!r}")
+    if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
+        raise KensizeError(f"the supply must be a voltage above 0 V, not {vdd!r}")
     corner = spice.corner(corner_name)
+    if vdd is not None:
+        corner = dataclasses.replace(corner, vdd=vdd)
     render.load(design)
     layout = topology(netlist)
-    folder = run_folder(runs, corner.name, load)
+    folder = run_folder(runs, corner.name, load, vdd)
 
     result = run_op(op_deck(corner, load, layout, netlist), folder / "op", cpu_seconds)
     point = collect_op(result, corner, load, layout)
@@ -950,13 +1027,41 @@ def scaled(name, value):
 def table(report):
     point, caps, layout = report.point, report.capacitors, report.layout
     nets = layout.model_nets
-    lines = [f"Operating point at {point.corner}, load {engineering(point.load, 'A')}, "
+    lines = [f"Operating point at {point.corner}, VDD {point.vdd:g} V, load {engineering(point.load, 'A')}, "
              f"netlist {shown(report.netlist)}", "", "Node      V (V)"]
-    for name, net in (("VDD", "vdd"), ("VOUT", "vout"), ("FB", layout.port(layout.ea, "fb")), ("S", nets["s"]),
-                      ("A", nets["a"]), ("O1", nets["o1"]), ("D7", layout.net(EA_NODES["d7"], layout.ea)),
-                      ("RST", layout.port(layout.cells["scdm"][0], "rst"))):
+    for name, net in (("VDD", "vdd"), ("VOUT", "vout"), ("S", nets["s"]), ("A", nets["a"]), ("O1", nets["o1"]),
+                      ("D7", layout.net(EA_NODES["d7"], layout.ea)), ("T", layout.net(EA_NODES["t"], layout.ea)),
+                      ("FB", layout.port(layout.ea, "fb")), ("RST", layout.port(layout.cells["scdm"][0], "rst")),
+                      (f"X {layout.cells['scdm'][0].name.upper()}", layout.x)):
         lines.append(f"{name:<9} {point.v(net):.5f}")
-    lines.append(f"Divider current {engineering(point.divider, 'A')}.")
+
+    # drain currents by branch
+    lines += ["", "Drain currents at the op. A device draws from VDD when its source is on VDD.", "",
+              f"{'Branch':<15} {'Device':<7} {'Id (uA)':>10} {'|V_DS| (V)':>10}"]
+    for name, _ in BRANCHES:
+        first = name
+        for device in (device for device in layout.ea_devices if device.role == name):
+            drain, source = device.nets[0], device.nets[2]
+            lines.append(f"{first:<15} {device.label:<7} {abs(point.devices[device.card.name]['id']) * 1e6:>10.4g} "
+                         f"{abs(point.v(drain) - point.v(source)):>10.4f}")
+            first = ""
+    lines.append(f"{'pass device':<15} {'P':<7} {abs(point.devices[PASS]['id']) * 1e6:>10.4g} "
+                 f"{abs(point.v('vout') - point.v('vdd')):>10.4f}")
+
+    drawn = budget(point, layout)
+    lines += ["", "The supply current is read at the VDD source and set against the branches.", "",
+              f"{'Supply current':<32} {'uA':>10}"]
+    for name, amps in drawn.branches:
+        lines.append(f"{'  ' + name + ', from VDD':<32} {amps * 1e6:>10.4f}")
+    lines += [f"{'  pass device, into VOUT':<32} {drawn.delivered * 1e6:>10.4f}",
+              f"{'    load':<32} {drawn.load * 1e6:>10.4f}",
+              f"{'    divider':<32} {drawn.divider * 1e6:>10.4f}",
+              f"{'    output sink':<32} {drawn.sink * 1e6:>10.4f}",
+              f"{'sum of branches':<32} {drawn.drawn * 1e6:>10.4f}",
+              f"{'at the VDD source':<32} {drawn.supply * 1e6:>10.4f}",
+              f"{'quiescent, less the load':<32} {(drawn.supply - point.load) * 1e6:>10.4f}",
+              f"The pass device's BSIM4 id is {drawn.pass_id * 1e6:.4f} uA, "
+              f"{(drawn.pass_id - drawn.delivered) * 1e6:+.4f} uA off its current into VOUT."]
 
     # device table
     lines += ["", "Device quantities are ngspice's BSIM4 values, whose cgg, cgs, cgd and cdb are the",
@@ -1050,9 +1155,17 @@ def current(text):
     return float(match[1]) * SI_PREFIXES[match[2]]
 
 
+def supply(text):
+    """A supply voltage such as 1.388 or 1.388V."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*[vV]?\s*", str(text))
+    if not match or not float(match[1]) > 0:
+        raise KensizeError(f"the supply {text!r} is not a voltage above 0 V (for example 1.388)")
+    return float(match[1])
+
+
 def command(arguments):
     report = measure(arguments.corner, current(arguments.load), arguments.netlist, arguments.runs,
-                     arguments.design)
+                     arguments.design, vdd=None if arguments.vdd is None else supply(arguments.vdd))
     print(table(report), end="")
     if arguments.out is not None:
         try:
@@ -1070,6 +1183,8 @@ def add_command(commands):
                                              "to the loop elements of the circuit model.")
     parser.add_argument("--corner", required=True, help="corner of the specification, for example tt")
     parser.add_argument("--load", required=True, help="load current, for example 10u, 1m or 10m")
+    parser.add_argument("--vdd", default=None, metavar="V",
+                        help="supply in volts in place of the corner's, for example 1.388")
     parser.add_argument("--netlist", type=Path, default=NETLIST, metavar="DIR",
                         help="folder of the regulator netlists, ldo.spice and its cells (default netlist)")
     parser.add_argument("--design", type=Path, default=render.DESIGN, help="design file (default design/ldo.toml)")

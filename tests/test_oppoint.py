@@ -49,13 +49,13 @@ def test_cards_join_continuations_and_drop_comments():
     assert oppoint.cards(text) == ["XM1 a b c d sky130_fd_pr__nfet_01v8 L=1", "R1 a b 1k"]
 
 
-def test_instance_nodes_end_where_the_parameters_begin():
-    card = "XRC1 S n1 VSS sky130_fd_pr__res_xhigh_po_0p35 L={lrc1}"
-    found = oppoint.instance(card)
+@pytest.mark.parametrize("parameters", ["L=1", "L={lrc1}", "params: L=1"])
+def test_instance_nodes_end_where_the_parameters_begin(parameters):
+    found = oppoint.instance(f"XRC1 S n1 VSS sky130_fd_pr__res_xhigh_po_0p35 {parameters}")
     assert found.name == "xrc1"
     assert found.nodes == ("s", "n1", "vss")
     assert found.cell == "sky130_fd_pr__res_xhigh_po_0p35"
-    assert found.parameters == "L={lrc1}"
+    assert found.parameters == parameters
 
 
 def test_draft_topology(tmp_path):
@@ -67,7 +67,35 @@ def test_draft_topology(tmp_path):
     assert layout.devices["xm9"].nets == ("xdut.s", "xdut.a", "vdd", "vdd")
     assert layout.model_nets == {"o1": "xdut.xea.o1", "a": "xdut.a", "s": "xdut.s", "vout": "vout"}
     assert (layout.n1, layout.n2) == ("xdut.n1", "xdut.n2")
+    assert layout.devices["xm4"].nets == ("xdut.xea.o1", "xdut.xea.o1", "vdd", "vdd")
+    assert layout.port(layout.ea, "vout") == "vout"
+    assert layout.x == "xdut.xscdm.x"
+    assert len(layout.cells["scdm"]) == 4
     assert len(layout.couts) == 10
+
+
+def test_draft_branches(tmp_path):
+    layout = oppoint.topology(draft(tmp_path))
+    found = {}
+    for device in layout.ea_devices:
+        found.setdefault(device.role, []).append(device.label)
+    assert found == {
+        "bias core":      ["XMB1", "XMB2", "XMB3", "XMB4"],
+        "start-up":       ["XMS1", "XMS4", "XMS5", "XMS2", "XMS3"],
+        "first stage":    ["XM1", "XM2", "XM3", "XM4", "XM5"],
+        "second stage":   ["XM6", "XM7", "XM8", "XM9"],
+        "adaptive tail":  ["XMA1", "XMA2", "XMA3"],
+        "output sink":    ["XML"],
+        "reset detector": ["XMD1", "XMD2", "XMD5", "XMD3", "XMD4"],
+    }
+
+
+def test_device_of_no_branch_fails(tmp_path):
+    folder = draft(tmp_path)
+    ea = folder / "ea.spice"
+    ea.write_text(ea.read_text().replace("XML VOUT", "XMX VOUT"))
+    with pytest.raises(KensizeError, match="XMX of ea belongs to no branch of the current table"):
+        oppoint.topology(folder)
 
 
 def test_draft_resistors(tmp_path):
@@ -117,35 +145,51 @@ def test_second_pass_device_fails(tmp_path):
 
 
 def test_scdm_stacks_in_parallel(tmp_path):
-    folder = draft(tmp_path, **{"xscdm n2 VOUT RST VSS scdm": "xscdm n2 VOUT RST VSS scdm\n"
-                                                             "xscdm1 n2 VOUT RST VSS scdm"})
-    layout = oppoint.topology(folder)
-    assert [instance.name for instance in layout.cells["scdm"]] == ["xscdm", "xscdm1"]
-    assert layout.devices["xscdm1_p"].path == "m.xdut.xscdm1.xm1.msky130_fd_pr__pfet_01v8"
+    layout = oppoint.topology(draft(tmp_path))
+    assert [instance.name for instance in layout.cells["scdm"]] == ["xscdm", "xscdm1", "xscdm2", "xscdm3"]
+    assert layout.devices["xscdm3_p"].path == "m.xdut.xscdm3.xm1.msky130_fd_pr__pfet_01v8"
+    assert layout.devices["xscdm3_n"].nets[1] == "vout"
 
 
 def test_scdm_stacks_on_other_nets_fail(tmp_path):
-    folder = draft(tmp_path, **{"xscdm n2 VOUT RST VSS scdm": "xscdm n2 VOUT RST VSS scdm\n"
-                                                             "xscdm1 S VOUT RST VSS scdm"})
+    folder = draft(tmp_path, **{"xscdm1 n2 VOUT RST VSS scdm": "xscdm1 S VOUT RST VSS scdm"})
     with pytest.raises(KensizeError, match="XSCDM1 has P on xdut.s and XSCDM on xdut.n2, so they are not one scdm"):
         oppoint.topology(folder)
 
 
 def test_error_amplifier_with_a_further_port(tmp_path):
-    folder = draft(tmp_path, **{"xea VDD VSS VREF FB A S RST ea": "xea VDD VSS VREF FB A S RST VOUT ea"})
+    folder = draft(tmp_path, **{"xea VDD VSS VREF FB A S RST VOUT ea": "xea VDD VSS VREF FB A S RST VOUT VSS ea"})
     ea = folder / "ea.spice"
-    text = ea.read_text().replace(".subckt ea VDD VSS VREF FB A S RST", ".subckt ea VDD VSS VREF FB A S RST OUT")
+    text = ea.read_text().replace(".subckt ea VDD VSS VREF FB A S RST VOUT",
+                                  ".subckt ea VDD VSS VREF FB A S RST VOUT TEST")
     ea.write_text(text)
     layout = oppoint.topology(folder)
     assert layout.port(layout.ea, "fb") == "xdut.fb"
+    assert layout.port(layout.ea, "test") == "0"
 
 
-def test_mirror_wired_as_a_second_diode_fails(tmp_path):
-    # Both loads as diodes is another amplifier than the model's
+def test_error_amplifier_without_a_model_port_fails(tmp_path):
     folder = draft(tmp_path)
     ea = folder / "ea.spice"
-    ea.write_text(ea.read_text().replace("XM4 O1 A VDD", "XM4 O1 O1 VDD"))
-    with pytest.raises(KensizeError, match=r"takes the gate of M4 on A \(xdut.a\), the netlist puts it on xdut.xea.o1"):
+    ea.write_text(ea.read_text().replace(".subckt ea VDD VSS VREF FB A S", ".subckt ea VDD VSS VREF FB AA S"))
+    with pytest.raises(KensizeError, match="subcircuit ea has ports .*, expected VREF FB A S among them"):
+        oppoint.topology(folder)
+
+
+def test_load_wired_as_a_mirror_output_fails(tmp_path):
+    # M4 copying node A into O1 is the earlier amplifier, not the symmetric one
+    folder = draft(tmp_path)
+    ea = folder / "ea.spice"
+    ea.write_text(ea.read_text().replace("XM4 O1 O1 VDD", "XM4 O1 A VDD"))
+    with pytest.raises(KensizeError, match=r"takes the gate of M4 on O1 \(xdut.xea.o1\), the netlist puts it on xdut.a"):
+        oppoint.topology(folder)
+
+
+def test_second_stage_on_the_wrong_node_fails(tmp_path):
+    folder = draft(tmp_path)
+    ea = folder / "ea.spice"
+    ea.write_text(ea.read_text().replace("XM6 D7 O1 VDD", "XM6 D7 A VDD"))
+    with pytest.raises(KensizeError, match=r"takes the gate of M6 on O1 \(xdut.xea.o1\), the netlist puts it on xdut.a"):
         oppoint.topology(folder)
 
 
@@ -172,6 +216,10 @@ def test_op_deck_steers_the_feedback_node(tmp_path):
     assert "Vdd    vdd    0    dc 1.6" in lines
     assert "Iload  vout   0    dc 1e-05" in lines
     assert "let xm8_gm = @m.xdut.xea.xm8.msky130_fd_pr__nfet_01v8[gm]" in lines
+    assert "let xml_id = @m.xdut.xea.xml.msky130_fd_pr__nfet_01v8[id]" in lines
+    assert "let supply = -i(vdd)" in lines
+    assert "let v_xdut_xscdm_x = v(xdut.xscdm.x)" in lines
+    assert "let v_xdut_xea_t = v(xdut.xea.t)" in lines
     assert "set num_threads=1" in lines
 
 
@@ -225,7 +273,39 @@ def test_draft_regulates(report):
     point = report.point
     assert point.v("vout") == pytest.approx(1.2, abs=0.01)
     assert point.v("xdut.fb") == pytest.approx(0.9, abs=0.01)
-    assert abs(point.devices["pass"]["id"]) == pytest.approx(1e-3 + point.divider, rel=1e-3)
+    # The pass device feeds the load, the divider and the sink XML. Its BSIM4
+    # id reads about 0.1 % above their sum, so the bound is 0.2 %.
+    delivered = 1e-3 + point.divider + abs(point.devices["xml"]["id"])
+    assert abs(point.devices["pass"]["id"]) == pytest.approx(delivered, rel=2e-3)
+
+
+def test_branch_currents_add_up_to_the_supply(report):
+    # Every device with its source on VDD, and the pass device by what VOUT
+    # takes. 50 nA is below the smallest branch, XMD1 at about 130 nA.
+    point = report.point
+    d = point.devices
+    from_vdd = ("xmb3", "xmb4", "xms5", "xm3", "xm4", "xm6", "xm9", "xma1", "xmd1", "xmd3")
+    hand = sum(abs(d[key]["id"]) for key in from_vdd) + 1e-3 + point.divider + abs(d["xml"]["id"])
+    assert point.supply == pytest.approx(hand, abs=50e-9)
+    assert abs(d["xmd1"]["id"]) > 100e-9
+    drawn = oppoint.budget(point, report.layout)
+    assert drawn.drawn == pytest.approx(hand, rel=1e-12)
+    assert drawn.supply == point.supply
+    assert dict(drawn.branches)["output sink"] == 0
+    assert drawn.sink == abs(d["xml"]["id"])
+
+
+def test_branch_currents_by_kirchhoff(report):
+    # Series branches carry one current, the tail is the sum of the pair
+    d = report.point.devices
+    amps = {key: abs(d[key]["id"]) for key in d if "id" in d[key]}
+    assert amps["xms1"] == pytest.approx(amps["xms5"], rel=1e-3)
+    assert amps["xmb2"] == pytest.approx(amps["xmb3"], rel=1e-3)
+    assert amps["xm6"] == pytest.approx(amps["xm7"], rel=1e-3)
+    assert amps["xm8"] == pytest.approx(amps["xm9"], rel=1e-3)
+
+    # BSIM4's id of the tail pair reads 0.13 % above that of its sinks
+    assert amps["xm5"] + amps["xma3"] == pytest.approx(amps["xm1"] + amps["xm2"], rel=2e-3)
 
 
 def test_divider_by_its_current(report):
@@ -249,7 +329,7 @@ def test_cc1_bias_against_equation_12_by_hand(report):
     assert caps.vgb_cc1 == pytest.approx(point.v("xdut.n1") - point.v("xdut.a"), abs=1e-9)
     m3 = point.devices["xm3"]
     ratio_m3 = m3["w"] * m3["m"] / m3["l"]
-    assert ratio_m3 == pytest.approx(40, rel=1e-6)
+    assert ratio_m3 == pytest.approx(40 / 2, rel=1e-6)
     tail = 2 * abs(m3["id"])
     device = abs(point.devices["pass"]["id"])
     hand = math.sqrt(tail / (mirror.mu_cox * ratio_m3)) - math.sqrt(2 * device / (mirror.mu_cox * 4320 / 0.35))
@@ -259,7 +339,10 @@ def test_cc1_bias_against_equation_12_by_hand(report):
 def test_elements_by_hand(report):
     d = report.point.devices
     values = {element.name: element.value for element in report.elements}
-    assert values["R_i"] == pytest.approx(1 / (d["xm2"]["gds"] + d["xm4"]["gds"]), rel=1e-9)
+    assert values["R_i"] == pytest.approx(1 / (d["xm4"]["gm"] + d["xm2"]["gds"] + d["xm4"]["gds"]), rel=1e-9)
+    assert values["gm_A"] == d["xm3"]["gm"]
+    assert values["gm_S"] == pytest.approx(d["xm6"]["gm"] * d["xm8"]["gm"]
+                                           / (d["xm7"]["gm"] + d["xm6"]["gds"] + d["xm7"]["gds"]), rel=1e-9)
     assert values["R_S"] == pytest.approx(1 / (d["xm8"]["gds"] + d["xm9"]["gds"]), rel=1e-9)
     assert values["gm_P"] == d["pass"]["gm"]
     assert values["R_L"] == pytest.approx(1 / d["pass"]["gds"], rel=1e-9)
@@ -312,7 +395,8 @@ def pass_card():
 @pytest.mark.parametrize("key, card, nodes", [
     ("pass", None, ("vout", "xdut.s", "vdd", "vdd")),
     ("xm1", "sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 m=1", ("xdut.a", "xdut.fb", "xdut.xea.t", "0")),
-    ("xm8", "sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m=4", ("xdut.s", "xdut.xea.d7", "0", "0")),
+    ("xm4", "sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=1 m=1", ("xdut.xea.o1", "xdut.xea.o1", "vdd", "vdd")),
+    ("xm8", "sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1", ("xdut.s", "xdut.xea.d7", "0", "0")),
 ])
 def test_gm_against_a_finite_difference(report, tmp_path, key, card, nodes):
     point = report.point
@@ -331,7 +415,7 @@ def test_command_writes_the_element_set(report, tmp_path, capsys):
     assert kensize("--corner", "tt", "--load", "1m", "--netlist", str(folder), "--runs", str(tmp_path / "runs"),
                    "--out", str(out)) == 0
     printed = capsys.readouterr().out
-    assert "Operating point at tt, load 1 mA" in printed
+    assert "Operating point at tt, VDD 1.8 V, load 1 mA" in printed
     assert f"wrote {out}" in printed
     values = loop.read_values(out)
     reference = loop.read_values(CASES / "loop_sky130_10ma.toml")
@@ -370,14 +454,16 @@ def test_command_on_a_netlist_that_does_not_converge_fails(tmp_path, capsys):
     shutil.copy(CASES / "oppoint_no_dc.spice", folder)
     status, printed = failing(tmp_path, capsys, "--netlist", str(folder))
     assert status == 1
+    # With the final draft ngspice records no node for the failure
     assert 'the operating point of the regulator did not converge (doAnalyses: OP:  Timestep too small; ' \
-           'trouble with node "nodc")' in printed.err
+           'cause unrecorded.)' in printed.err
     assert printed.out == ""
 
 
 def test_command_off_regulation_fails(tmp_path, capsys):
     # RF1 twice as long sets VOUT near 1.5 V
-    folder = draft(tmp_path / "netlist", **{"lrf1=10.5": "lrf1=21"})
+    folder = draft(tmp_path / "netlist", **{"XRF1 VSENSE FB VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.5":
+                                            "XRF1 VSENSE FB VSS sky130_fd_pr__res_xhigh_po_0p35 L=21"})
     status, printed = failing(tmp_path, capsys, "--netlist", str(folder))
     assert status == 1
     assert "VOUT = 1.5" in printed.err and "so the op is not the regulating solution" in printed.err
@@ -400,3 +486,42 @@ def test_pass_device_of_the_design_against_the_netlist(ratio, passes):
     assert (problem is None) == passes
     if not passes:
         assert "so the netlist is stale" in problem
+
+
+@pytest.mark.parametrize("text, volts", [("1.388", 1.388), ("1.388V", 1.388), ("1.6 v", 1.6), ("18e-1", 1.8)])
+def test_supply_voltages(text, volts):
+    assert oppoint.supply(text) == pytest.approx(volts)
+
+
+@pytest.mark.parametrize("text", ["0", "-1.8", "1.4x", "", "V", "1.388 mV"])
+def test_bad_supply_fails(text):
+    with pytest.raises(KensizeError, match="is not a voltage above 0 V"):
+        oppoint.supply(text)
+
+
+def test_command_with_a_supply(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    assert kensize("--corner", "tt", "--load", "1m", "--vdd", "1.6", "--netlist", str(draft(tmp_path / "netlist")),
+                   "--runs", str(runs)) == 0
+    printed = capsys.readouterr().out
+    lines = printed.splitlines()
+    assert lines[0].startswith("Operating point at tt, VDD 1.6 V, load 1 mA")
+    assert "VDD       1.60000" in lines
+    assert "Vdd    vdd    0    dc 1.6" in (runs / "tt_1.6V_1000uA" / "op" / "deck.spice").read_text().splitlines()
+    nodes = [line.split()[0] for line in lines[3:13]]
+    assert nodes == ["VDD", "VOUT", "S", "A", "O1", "D7", "T", "FB", "RST", "X"]
+    for name, _ in oppoint.BRANCHES:
+        assert any(line.startswith(f"  {name}, from VDD") for line in lines)
+    assert any(line.startswith("at the VDD source") for line in lines)
+
+
+def test_command_with_a_bad_supply_fails(tmp_path, capsys):
+    status, printed = failing(tmp_path, capsys, "--netlist", str(draft(tmp_path / "netlist")), "--vdd", "0")
+    assert status == 1
+    assert "the supply '0' is not a voltage above 0 V" in printed.err
+    assert printed.out == ""
+
+
+def test_measure_with_a_garbled_supply_fails(tmp_path):
+    with pytest.raises(KensizeError, match="the supply must be a voltage above 0 V, not nan"):
+        oppoint.measure("tt", 1e-3, draft(tmp_path / "netlist"), tmp_path / "runs", vdd=float("nan"))
