@@ -88,6 +88,7 @@ WIRING = {
 }
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+KIT_RESISTOR = re.compile(r"^sky130_fd_pr__res_\w+$")
 
 
 class NetlistError(KensizeError):
@@ -362,7 +363,7 @@ def topology(folder=NETLIST):
     ldo = subcircuits["ldo"]
     expect_ports(subcircuits, "ea", EA_PORTS, exactly=False)
     for cell, ports in render.PORTS.items():
-        if cell != "scdm_joined":
+        if cell not in ("scdm_joined", "ea", "ldo"):
             expect_ports(subcircuits, cell, [port.lower() for port in ports])
 
     layout = Topology(subcircuits, ldo, one(ldo, "ea"), {}, (), {}, ())
@@ -602,11 +603,24 @@ def resistor_ends(layout):
     return {"R_C1": (s, {layout.n1}), "R_C2": (s, {layout.n2}), "R_F1": (out, fb), "R_F2": (fb, {"0"})}
 
 
+def resistor_candidates(layout):
+    """(card, deck nets) of every element of ldo outside ea, and of the kit resistors inside the
+    resistor cells (rc1, rc2, rfb) with their nets seen from ldo."""
+    for instance in layout.ldo.instances:
+        if instance.cell == "ea":
+            continue
+        inner = layout.subcircuits.get(instance.cell)
+        if inner is not None and inner.instances and all(KIT_RESISTOR.match(card.cell) for card in inner.instances):
+            for card in inner.instances:
+                yield card, tuple(layout.net(node, instance) for node in card.nodes)
+        else:
+            yield instance, tuple(layout.net(node) for node in instance.nodes)
+
+
 def resistor(layout, name, ends):
     found = []
-    for instance in layout.ldo.instances:
-        wired = tuple(layout.net(node) for node in instance.nodes)
-        if instance.cell != "ea" and len(wired) >= 2 and (
+    for instance, wired in resistor_candidates(layout):
+        if len(wired) >= 2 and (
                 (wired[0] in ends[0] and wired[1] in ends[1]) or (wired[1] in ends[0] and wired[0] in ends[1])):
             found.append((instance, wired))
     if len(found) != 1:

@@ -525,3 +525,13 @@ def test_command_with_a_bad_supply_fails(tmp_path, capsys):
 def test_measure_with_a_garbled_supply_fails(tmp_path):
     with pytest.raises(KensizeError, match="the supply must be a voltage above 0 V, not nan"):
         oppoint.measure("tt", 1e-3, draft(tmp_path / "netlist"), tmp_path / "runs", vdd=float("nan"))
+
+
+def test_resistors_found_inside_the_resistor_cells_of_the_netlist():
+    layout = oppoint.topology(ROOT / "netlist")
+    ends = oppoint.resistor_ends(layout)
+    found = {name: oppoint.resistor(layout, name, nets) for name, nets in ends.items()}
+    assert found["R_F1"][1][:2] == ("vsense", "xdut.fb")
+    assert found["R_F2"][1][:2] == ("xdut.fb", "0")
+    assert found["R_C1"][1][:2] == ("xdut.s", "xdut.n1")
+    assert all(card.cell == "sky130_fd_pr__res_xhigh_po_0p35" for card, _ in found.values())
