@@ -1,0 +1,117 @@
+# Hand design of the 1.2 V capless LDO
+
+## 1. Circuit
+
+The regulator is the three-stage loop of the plan, with the amplifier built as a symmetric OTA. An NMOS pair (M1 on FB, M2 on VREF) over a tail M5 works into two lvt PMOS diodes, M3 on node A and M4 on O1. Node S, the gate of the pass device, is driven by two current mirrors: M9 copies the diode on A and pushes S up, and M6 copies the diode on O1 into the NMOS diode M7, which M8 copies to pull S down. A rise of VOUT raises the current of M1, so M9 pushes harder and M8 pulls less, node S rises and the pass device gives less current. The OTA is the second stage, and its output current is the difference of the two mirrored pair currents, so the amplifier from FB to node S is one transconductance with its gain at node S only. The sizes are in `design/ldo.toml`, tables `[ea]`, `[rc1]`, `[rc2]`, `[rfb]` and `[ldo]`.
+
+The second stage is adaptively biased. MA1 is a 25 um copy of the pass device with its gate on node S, and its current, halved by the mirror MA2 to MA3, is added to the tail. At no load the tail carries about 0.3 uA, so the transconductance and the unity-gain frequency are low where the output pole of the pass device is lowest, and at 10 mA the copy adds about 23 uA and the loop crosses at 2 MHz or more. The output sink XML draws 5 to 13 uA from VOUT at every load, which raises the transconductance of the pass device at no load and with it the output pole.
+
+A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the four SCDM cells on until then.
+
+The compensation is the SCDM (four `scdm` cells in parallel, 9.9 pF at the op) with RC2 from node S to VOUT, and CC1 with RC1 from node S to node A. C_L is ten `cout` units, 101 pF. The ports of the top cell `ldo` are given in the table below.
+
+| Port | Direction | Range |
+|---|---|---|
+| VDD | supply | 1.6 to 1.95 V, down to 1.388 V in dropout |
+| VSS | ground | 0 V |
+| VREF | input | 0.9 V, an ideal source in every testbench |
+| VOUT | output | 1.2 V, 0 to 10 mA |
+| VSENSE | input | top of the divider, tied to VOUT except in the loop bench |
+
+## 2. Compensation
+
+The first draft followed the paper's drawing literally: a PMOS mirror as the load of the pair, a class-A second stage from O1, and CC1 through RC1 into node A. Its loop had two high-impedance nodes ahead of node S. CC1 then made the first two stages one integrator that drove node S as a voltage, so the SCDM could no longer split the poles of node S and VOUT, and the loop crossed unity on a slope of two poles. At tt it gave a phase margin of -113 degrees at 62 MHz at 10 mA and +34 degrees at no load. Neither a smaller RC1 nor four SCDM cells moved the crossing at 10 mA below 50 MHz.
+
+With the OTA, node S is the only high-impedance node, and the SCDM makes it the dominant pole by the Miller effect of the pass device. The output pole then lies near gm_P C_C2 / (C_L (C_S + C_C2)), which falls with the load, while the unity-gain frequency follows the tail. The adaptive tail ties the two together, so the phase margin stays above 60 degrees from no load to 10 mA. RC2 adds a zero that lifts the phase at light load but flattens the gain near 10 MHz at 10 mA, so it is short (0.8 um, 5.7 kohm at tt). The lvt mirror devices are 2 um long, because at 0.5 um their leakage at ff_hot with no gate drive (1 uA) held node S 0.45 V below VDD and the no-load output at 1.39 V. These steps were taken on netlists of the draft before it was rendered, with the loop bench method of section 6, and those netlists are not kept.
+
+## 3. Headroom at 1.388 V
+
+The dropout row puts VOUT at 1.188 V with VDD at 1.388 V and 10 mA, and ss_cold is the corner with the least headroom. The node voltages and the drain-source voltages at that point are given in the table below, from `kensize oppoint --corner ss_cold --load 10m --vdd 1.388` at commit ee1bef0.
+
+| Node or device | Figure | Note |
+|---|---|---|
+| node S | 0.163 V | the lowest V(S) the second stage reaches here; M8 has 0.163 V across it and is in triode |
+| node A, O1 | 0.598 V, 0.586 V | V_SG of the lvt diodes is 0.79 to 0.80 V at 10 to 12 uA |
+| tail node T | 0.149 V | M5 and MA3 have 0.149 V across them |
+| M1, M2 | V_DS 0.448, 0.437 V | saturated |
+| FB | 0.8915 V | 8.5 mV below VREF, the loop still regulates |
+| pass device | V_SD 0.200 V | 10.0 mA |
+
+The loop gain at DC is 42 dB at this point against 67 dB at 1.6 V (loop bench at ss_cold, 10 mA), because M8 and the pass device leave saturation. The pass device is the 4320 um array of the previous step. Its own row holds 10 mA with the gate at 0.15 V, the drain at 1.188 V and the source at 1.388 V, and the extracted array gives 11.08 mA at ss_cold. The regulator reaches 0.163 V on node S here, so the pass device is near the edge of its row, and the dropout bench gives the figure of section 7.
+
+## 4. Quiescent current
+
+The quiescent current is greatest at ff_hot and 1.95 V, because the beta-multiplier current rises with temperature. The branches are given in the table below, from `kensize oppoint --corner CORNER --load 0 --vdd VDD` at commit ee1bef0. The pass device carries the divider and the output sink, which reach VDD through it.
+
+| Branch (uA) | ss_cold, 1.6 V | tt, 1.8 V | ff_hot, 1.95 V |
+|---|---|---|---|
+| bias core | 0.54 | 0.80 | 1.28 |
+| start-up | 0.11 | 0.21 | 0.30 |
+| first stage | 0.23 | 0.35 | 0.57 |
+| second stage | 0.25 | 0.40 | 0.71 |
+| adaptive tail copy | 0.07 | 0.09 | 0.13 |
+| reset detector | 0.09 | 0.13 | 0.19 |
+| divider | 3.38 | 3.91 | 4.64 |
+| output sink | 5.67 | 8.39 | 13.39 |
+| total, at the VDD source | 10.34 | 14.28 | 21.22 |
+
+The limit is 60 uA, so 39 uA are unspent at the worst corner. They were tried as a larger bias (section 5) and bought no load-step figure.
+
+## 5. Current into node S
+
+Node S carries the gate of the pass device (6.5 pF of intrinsic gate capacitance at 1 mA, C_S of 6.9 pF with the rest of the node), the SCDM (9.9 pF) and CC1 (0.83 pF), 17.6 pF in all. From 0.1 mA to 10 mA it moves from 1.03 to 0.72 V at tt, so a step in 100 ns needs 17.6 pF times 0.31 V over 100 ns, 55 uA, in each direction. The stage is class A with an adaptive tail: the most it can pull S down is the tail current, steered fully to M2, and the most it can push S up is the same current through M3 and M9. At 0.1 mA the tail carries about 0.6 uA, and at 10 mA about 23 uA, so the stage falls short by two decades at the start of a rising load step and by a factor of about 2.4 at the start of a falling one.
+
+A load step therefore leaves node S where it was until VOUT has moved it through the SCDM. The SCDM and C_S divide a step of VOUT onto node S by about 0.39, and 0.3 V on node S takes about 0.7 V on VOUT, which is the undershoot that the load-step bench gives. The load-step rows stand in `signoff/pending` with the best figures of the attempts in the table below. Each attempt is the committed design with one change of `design/ldo.toml` or of the amplifier, run with the load-step bench at tt.
+
+| Attempt | Change | Undershoot (mV) | Overshoot (mV) | Effect on the loop |
+|---|---|---|---|---|
+| 1 | none, the committed design | 697 | 424 | phase margin 70 degrees or more |
+| 2 | fixed tail three times wider | 701 | 366 | a second crossing near 25 MHz at 10 mA, phase margin below zero |
+| 3 | C_L doubled to 20 cout units | 664 | 388 | phase margin at 10 mA 16.5 degrees at ss_cold |
+| 4 | bias current 2.9 times higher (XRB 7 um) | 665 | 413 | quiescent current 68 uA at ff_hot, over the limit |
+| 5 | class-AB tail: the rectified difference of the pair currents fed back to the tail, three times | 702 | 235 | phase margin at 10 mA below zero at ss_cold |
+
+The rows need about 55 uA into node S within some 10 ns of the edge, because 100 pF falls 0.67 V in the first 50 ns of the 10 mA ramp. The amplifier's inner nodes are biased at a fraction of a microampere and carry the gates of 40/2 um lvt mirrors, so it answers in about 100 ns, and a class-AB drive of node S that does not wait for the first stage is the next step of the design.
+
+## 6. Poles and zeros
+
+The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. Its poles and zeros, and its figures against the Tian probe, are in `reports/agreement.md` (`make agreement`). The OTA departs from the paper's circuit in three ways that the model does not hold: O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model's misses stand as `kensize:agreement:...` rows.
+
+## 7. Rows on the schematic
+
+Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` at commit 9ca98ce plus the pending list of this step (the regulator netlists are those of commit ee1bef0). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vout_low, V (at least 1.164) | 1.197 | 1.195 | 1.198 | 1.195 | 1.199 |
+| vout_high, V (at most 1.236) | 1.213 | 1.209 | 1.219 | 1.209 | 1.220 |
+| quiescent, uA (at most 60) | 14.6 | 11.0 | 15.0 | 15.3 | 21.2 |
+| dropout, mV (at most 200) | 118.8 | 173.7 | 88.3 | 157.2 | 88.8 |
+| V(S) at the dropout point, V | 0.194 | 0.130 | 0.254 | 0.158 | 0.312 |
+| phase_margin, deg (at least 45) | 76.2 | 75.2 | 77.6 | 74.2 | 76.8 |
+| unity_gain at 10 mA, MHz (at least 2) | 3.07 | 5.02 | 2.27 | 3.75 | 2.17 |
+| load_undershoot, mV (at most 150) | 682.7 | 638.8 | 814.2 | 522.1 | 694.8 |
+| load_overshoot, mV (at most 150) | 427.2 | 382.5 | 510.9 | 349.1 | 476.4 |
+| settle_rise, us (stretch, at most 2) | 0.50 | 0.49 | 0.63 | 0.39 | 0.53 |
+| settle_fall, us (stretch, at most 2) | 7.9 | 7.7 | 9.1 | 6.1 | 7.6 |
+| phase_margin_no_load, deg (stretch, recorded) | 72.0 | 69.8 | 73.7 | 69.5 | 73.7 |
+
+Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4 (section 5). The dropout at ss_cold leaves 26 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout becomes 213.2 mV at ss_cold and the row catches it there only; the other corners stay within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ff_hot and 1.6 V, 0.17 MHz above its limit.
+
+Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground and the inner nodes of RC1 and RC2 to within 3 V of node S, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V. With the clamps, the mismatch samples at tt still end on such roots in 6 of 40 runs, so the mismatch rows stand in `signoff/pending` until the next step.
+
+## 8. Area
+
+The area of each cell against the stretch row of 40,000 um2 is given in the table below. The drawn cells take the lvs figure of the CI run; the amplifier and the resistors have no layout yet, and their figure is three times the sum of their gate and resistor areas.
+
+| Cell | Instances | Area each (um2) | Area (um2) |
+|---|---|---|---|
+| `pass_array` | 1 | 6536.5 | 6536.5 |
+| `scdm` | 4 | 2242.9 | 8971.6 |
+| `cc1` | 1 | 591.4 | 591.4 |
+| `cout` | 10 | 1565.7 | 15657.0 |
+| `ea` | 1 | about 2300 (gate area 767) | 2300 |
+| `rc1`, `rc2`, `rfb` | 3 | about 60 in all | 60 |
+| sum before routing | | | 34116 |
+
+The sum leaves about 15% for routing within the stretch row.
