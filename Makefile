@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring cv loop clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring cv loop agreement clean
 
 all: setup layout signoff
 
@@ -85,6 +85,13 @@ LOOP_SETS := $(addprefix tests/cases/loop_,sky130_10ma.toml sky130_10ua.toml \
 
 loop: setup
 	$(VENV)/bin/kensize loop --report reports/loop.md --workers 4 $(LOOP_SETS)
+
+# ----------------------------------------------------------------------------
+# Loop models against the Tian probe on the regulator
+# ----------------------------------------------------------------------------
+
+agreement: setup
+	$(VENV)/bin/kensize agree --report reports/agreement.md
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 from kensize import KensizeError, loop, oppoint, render, spice, write_atomic
@@ -19,11 +20,36 @@ PM_TOLERANCE_DEG = 5.0
 UGF_TOLERANCE    = 0.20
 
 
+INCLUDE = re.compile(r"""^(\s*\.inc(?:lude)?\s+)(['"]?)([^'"\s]+)\2\s*$""", re.IGNORECASE)
+
+
 # ----------------------------------------------------------------------------
 # Tian probe
 # ----------------------------------------------------------------------------
 
-def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH):
+def resolve_includes(lines, bench, root=spice.ROOT):
+    """The bench's lines with every .include made absolute, as signoff finds it."""
+    # ngspice runs in the run folder, so a relative include would be looked up
+    # there. Signoff tries the bench's own folder first and then the project
+    # root, and the same order is kept here.
+    bench = Path(bench)
+    found = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            found.append(line)
+            continue
+        name = Path(match[3])
+        candidates = [name] if name.is_absolute() else [bench.parent / name, Path(root) / name]
+        path = next((candidate for candidate in candidates if candidate.is_file()), None)
+        if path is None:
+            raise KensizeError(f"{bench}: include file {match[3]} not found (looked for "
+                               f"{' and '.join(str(candidate) for candidate in candidates)})")
+        found.append(f"{match[1]}{path.resolve()}")
+    return found
+
+
+def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH, root=spice.ROOT):
     """The loop bench with the models, the cells and the corner's parameters."""
     try:
         text = Path(bench).read_text()
@@ -31,6 +57,7 @@ def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH):
         raise KensizeError(f"cannot read the loop bench {bench}: {error.strerror}") from None
     title, _, body = text.partition("\n")
     lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
+    lines = resolve_includes(lines, bench, root)
     return "\n".join([
         title,
         spice.model_header(corner).rstrip(),

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -81,6 +82,39 @@ def test_deck_sets_the_corner_after_the_bench(tmp_path):
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(KensizeError, match="cannot read the loop bench"):
         agree.tian_deck(spice.corner("tt"), 1e-3, bench=tmp_path / "none.spice")
+
+
+CASES       = Path(__file__).parent / "cases"
+CONVERGENCE = spice.ROOT / "benches" / "convergence.spice"
+
+
+def test_include_from_the_project_root_is_made_absolute():
+    deck = agree.tian_deck(spice.corner("tt"), 1e-3, bench=CASES / "loop_root_include.spice")
+    assert deck.count(f".include {CONVERGENCE}\n") == 2
+    assert ".include benches/" not in deck and '"benches/' not in deck
+
+
+def test_include_beside_the_bench_is_taken_before_the_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "convergence.spice").write_text("* local clamps\n")
+    bench = tmp_path / "benches" / "loop.spice"
+    bench.write_text("title\n.include convergence.spice\n.include benches/convergence.spice\n.end\n")
+    lines = agree.resolve_includes(bench.read_text().splitlines()[1:], bench, root=tmp_path)
+    local = tmp_path / "benches" / "convergence.spice"
+    assert lines == [f".include {local}", f".include {local}", ".end"]
+
+
+def test_missing_include_fails():
+    with pytest.raises(KensizeError, match="include file benches/none.spice not found"):
+        agree.tian_deck(spice.corner("tt"), 1e-3, bench=CASES / "loop_missing_include.spice")
+
+
+def test_loop_bench_has_no_relative_include_left():
+    deck = agree.tian_deck(spice.corner("tt"), 1e-3)
+    assert f".include {CONVERGENCE}" in deck.splitlines()
+    for line in deck.splitlines():
+        if agree.INCLUDE.match(line):
+            assert Path(agree.INCLUDE.match(line)[3]).is_absolute(), line
 
 
 def test_a_point_outside_the_tolerance_is_a_miss_with_its_pending_key():
