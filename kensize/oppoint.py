@@ -835,11 +835,20 @@ def bridges(probes, layout):
             coupling(probes, "vout", layout.model_nets["s"], "the pass device's C_gd"))
 
 
+def output_sinks(layout):
+    """Devices of the error amplifier that drain into VOUT, whose gds loads it beside the pass device."""
+    vout = layout.model_nets["vout"]
+    return [device for device in layout.ea_devices if device.nets[0] == vout]
+
+
 def elements(point, probes, layout):
     d = point.devices
     gm = {key: d[key]["gm"] for key in d if "gm" in d[key]}
     gds = {key: d[key]["gds"] for key in d if "gds" in d[key]}
     cc1, scdm, bridge = bridges(probes, layout)
+    sinks = output_sinks(layout)
+    sink_gds = sum(gds[device.card.name] for device in sinks)
+    sink_names = "".join(f" + gds of {device.label}" for device in sinks)
 
     def node(name):
         return f"{name.upper()} node with all else held ({contributors(layout, name)})"
@@ -856,7 +865,8 @@ def elements(point, probes, layout):
         Element("R_S", 1 / (gds["xm8"] + gds["xm9"]), "1 / (gds8 + gds9)"),
         Element("C_S", probes.node["s"] - bridge, node("s") + " less the pass device's C_gd"),
         Element("gm_P", gm[PASS], "gm of the pass device"),
-        Element("R_L", 1 / gds[PASS], "1 / gds of the pass device, the load an ideal current sink"),
+        Element("R_L", 1 / (gds[PASS] + sink_gds),
+                f"1 / (gds of the pass device{sink_names}), the load an ideal current sink"),
         Element("C_L", probes.node["vout"] - bridge - scdm, node("vout") + " less C_C2"),
         Element("R_F1", probes.resistance["R_F1"], "small-signal at the op, 1 MHz"),
         Element("R_F2", probes.resistance["R_F2"], "small-signal at the op, 1 MHz"),

@@ -345,11 +345,18 @@ def test_elements_by_hand(report):
                                            / (d["xm7"]["gm"] + d["xm6"]["gds"] + d["xm7"]["gds"]), rel=1e-9)
     assert values["R_S"] == pytest.approx(1 / (d["xm8"]["gds"] + d["xm9"]["gds"]), rel=1e-9)
     assert values["gm_P"] == d["pass"]["gm"]
-    assert values["R_L"] == pytest.approx(1 / d["pass"]["gds"], rel=1e-9)
+    assert values["R_L"] == pytest.approx(1 / (d["pass"]["gds"] + d["xml"]["gds"]), rel=1e-9)
     caps = report.capacitors
     assert values["C_C1"] == caps.cc1_ac
     assert values["C_C2"] == pytest.approx(caps.scdm_ac + caps.pass_cgd, rel=1e-12)
     assert 0 < caps.pass_cgd < 0.2 * caps.scdm_ac
+
+
+def test_output_sink_loads_vout_beside_the_pass_device(report):
+    assert [device.label for device in oppoint.output_sinks(report.layout)] == ["XML"]
+    element = next(element for element in report.elements if element.name == "R_L")
+    assert "gds of XML" in element.formed
+    assert element.value < 1 / report.point.devices["pass"]["gds"]
 
 
 def test_pass_device_by_gm_over_id(report):
