@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring cv loop clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop clean
 
 all: setup layout signoff
 
@@ -92,6 +92,9 @@ loop: setup
 
 check-guard-ring: build/gds/pass_array.gds
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/pass_array.gds --cell pass_array --net VSS
+
+check-tian:
+	python3 checks/tian.py
 
 signoff: layout rebuilt
 	signoff run signoff/ldo.toml
