@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring cv loop agreement clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement clean
 
 all: setup layout signoff
 
@@ -99,6 +99,9 @@ agreement: setup
 
 check-guard-ring: build/gds/pass_array.gds
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/pass_array.gds --cell pass_array --net VSS
+
+check-tian:
+	python3 checks/tian.py
 
 signoff: layout rebuilt
 	signoff run signoff/ldo.toml
