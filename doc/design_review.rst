@@ -33,10 +33,15 @@ listed miss fails by design and is counted in the README's listed misses.
      - The loop cannot be broken inside a four-port cell, so no phase margin
        can be measured
      - serious
-     - A fifth port VSENSE for the divider top, with the Tian probe between
-       VOUT and VSENSE. Not built: the top cell is not drawn (steps 3 to 7).
-     - later: loop bench on the extracted cell at every corner, LVS with
-       separate VSENSE and VOUT (``kensize:cell:ldo``,
+     - Fixed at schematic level: the top cell ``ldo`` has the fifth port
+       VSENSE, and ``benches/loop.spice`` injects Tian's voltage and current
+       between VOUT and VSENSE. A second break of the loop, an inductor and
+       capacitor with a replica divider (``benches/loop_lc.spice``), agrees
+       with it to 0.01 degrees at tt, 10 uA and 10 mA. The layout is not
+       drawn.
+     - ``make check-tian`` and the planted fault ``tian_swapped``; rows
+       ``phase_margin`` and ``unity_gain`` on the schematic at every corner;
+       later on the extracted cell (``kensize:cell:ldo``,
        ``ldo:spec:phase_margin``)
    * - R2
      - The sizer stops on a limit at one corner, before extraction
@@ -61,7 +66,9 @@ listed miss fails by design and is counted in the README's listed misses.
      - An ideal 10 mA sink breaks the start-up bench
      - serious
      - The start-up load is a resistor. Not built: no start-up bench yet
-       (step 4).
+       (step 4). The dc, dropout, loop and load-step benches draw their load
+       through a source that falls to zero as VOUT falls to ground, so no
+       operating point holds VOUT below ground through the load.
      - later: start-up bench at every corner (``ldo:spec:startup_low``,
        ``ldo:spec:startup_high``)
    * - R5
@@ -74,10 +81,14 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R6
      - Overshoot is read against an output that has not settled
      - serious
-     - Both deviations read against the DC output at 0.1 mA, settling in
-       ``may_fail``. Not built: no load-step bench yet (step 4).
-     - later: load-step bench test with a slow tail
-       (``ldo:spec:load_overshoot``)
+     - Fixed: ``benches/load_step.spice`` reads both deviations against the
+       operating point at 0.1 mA, and each settling time against the
+       operating point at its new load; an output that has not settled by
+       the end of its window gives no figure, and both settling figures are
+       in ``may_fail``.
+     - rows ``load_undershoot`` and ``load_overshoot`` on the schematic at
+       every corner (missed, ``ldo:spec:load_undershoot/schematic``);
+       ``tests/test_regulator_benches.py``
    * - R7
      - Zero load is never checked for stability
      - serious
@@ -93,16 +104,21 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R9
      - Headroom is budgeted at 1.6 V, but dropout runs the block at 1.388 V
      - serious
-     - Headroom budgeted at 1.388 V and ss_cold. The pass array is redrawn for
-       it under P2. Not built: no dropout bench yet (steps 3 and 4).
-     - later: dropout row at every corner (``ldo:spec:dropout``)
+     - Fixed at schematic level: the headroom of every branch at 1.388 V and
+       ss_cold is worked in ``doc/design.md``, section 3, and the dropout
+       bench gives 173.7 mV at ss_cold with node S at 0.130 V.
+     - row ``dropout`` on the schematic at every corner; later on the
+       extracted cell (``ldo:spec:dropout``)
    * - R10
      - A class-A second stage cannot meet the load step
      - serious
-     - Class-AB or adaptively biased second stage inside 60 uA. Not built: no
-       error amplifier yet (step 3).
-     - later: load-step rows at every corner (``kensize:cell:ea``,
-       ``ldo:spec:load_undershoot``)
+     - Built: the second stage is an OTA whose tail follows the pass current
+       through a copy of the pass device, inside 21 uA of quiescent current.
+       It still misses the load step by a factor of 3.5 to 5.4, and the
+       attempts of ``doc/attempts/README.md`` show why (``doc/design.md``,
+       section 5).
+     - rows ``load_undershoot`` and ``load_overshoot`` on the schematic at
+       every corner (missed, ``ldo:spec:load_undershoot/schematic``)
    * - R11
      - The sizer's run count takes all of a work step
      - serious
@@ -236,7 +252,11 @@ listed miss fails by design and is counted in the README's listed misses.
        1.79 V after the ramp and the stack gives a quarter to a third of its
        value (CI run of commit 5d25cbf).
      - own row ``scdm_reset`` (``benches/scdm_reset.spice``) at every
-       corner on the extracted cell, with the reset driven and held off
+       corner on the extracted cell, with the reset driven and held off; in
+       the regulator the detector in ``ea`` drives RST and holds it high
+       until M1 carries its share of the tail (``doc/design.md``,
+       section 1); the start-up bench that checks X in the regulator is the
+       next step
    * - P2
      - 3.7 mm of pass device still fails dropout at ss_cold with the bus drop
      - serious
@@ -250,8 +270,10 @@ listed miss fails by design and is counted in the README's listed misses.
        with them (202.6 mV at 3.7 mm, 190.2 mV at 4.3 mm), because only the
        source-side drop costs its full value.
      - own row ``pass_current`` at every corner on the rc-extracted cell;
-       ``reports/pass_array.md``; planted fault ``pass_w_cut``; later
-       ``ldo:spec:dropout`` (``kensize:fault:pass_w_cut_dropout``)
+       ``reports/pass_array.md``; row ``dropout`` on the schematic (173.7 mV
+       at ss_cold, node S at 0.130 V); planted faults ``pass_w_cut``
+       (caught by ``dropout``, 213.2 mV at ss_cold) and
+       ``pass_w_cut_current``
    * - P3
      - With the gates joined on the inner node, no bias meets 15% at ff_hot
      - serious

@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, and the C-V extraction of the MOS capacitors. The error amplifier, the resistors and the top cell have schematics rendered from the same file but no layout yet, and the regulator benches and the sizer are not built. Each of them stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -81,6 +81,32 @@ The same benches on the schematic netlists (`signoff sim signoff/ldo.toml BENCH 
 
 The variation is (C max - C min) / C mean at 1 MHz over P of 0.3 to 1.6 V in steps of 0.1 V. The corner f_c is where the capacitance has fallen to half its value at 1 MHz, which for Im(I) marks G / (2 pi C_X), taken at the higher of P = 0.3 V and 1.6 V. A hand value of G / (2 pi C_X), from the conductances and capacitances at X in an ngspice operating point, agrees with the bench within 3% at tt and ff_hot (`tests/test_scdm_corner.py`). In the power-up bench P rises to the corner supply and N to 1.2 V in 10 us, and the reset is released at 20 us. The capacitance after power-up is the charge of a 10 mV step of P. The leakage drift of X over 1 ms after the reset is released, with P at 0.3 and 1.6 V, is below 1 mV at every corner.
 
+### 2.3 Regulator
+
+The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the CI run named in section 4. The figures at each corner, and the hand design behind them, are in `doc/design.md`.
+
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| vout_low | at least 1.164 V | 1.195 V | ss_cold |
+| vout_high | at most 1.236 V | 1.220 V | ff_hot |
+| quiescent | at most 60 uA | 21.2 uA | ff_hot, 1.95 V |
+| dropout | at most 200 mV | 173.7 mV | ss_cold |
+| phase_margin | at least 45 deg | 74.2 deg | ff_cold, 10 uA, 1.95 V |
+| unity_gain | at least 2 MHz | 2.17 MHz | ff_hot, 1.6 V |
+| load_undershoot | at most 150 mV | 814 mV, missed | ss_hot, 1.95 V |
+| load_overshoot | at most 150 mV | 511 mV, missed | ss_hot, 1.95 V |
+
+The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
+
+Each regulator bench includes `benches/convergence.spice`, whose clamps keep Newton away from the false roots of the kit's res_xhigh_po model (FB near 250 V, VOUT at the supply or below ground), and stops where FB leaves 0.75 VOUT by more than 0.1 V. Every load is drawn through a source that falls to zero as VOUT falls to ground. `doc/design.md`, section 7, gives the reason.
+
+The planted fault `pass_w_cut` narrows every finger of the pass array from 5 to 3 um, 0.6 of its width. With it the dropout bench gives the figures in the table below (`signoff sim signoff/ldo.toml dropout --schematic` on a copy with the patch applied and the views rebuilt), so the dropout row catches it at ss_cold only.
+
+| Figure, pass array at 0.6 of its width | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| dropout at 10 mA (mV) | 166.4 | 213.2 | 133.4 | 195.6 | 131.1 |
+| V(S) at the dropout point (V) | 0.205 | 0.137 | 0.257 | 0.169 | 0.314 |
+
 ## 3. Getting started
 
 The project needs the tools below, all of which are installed on the project's machines.
@@ -115,7 +141,9 @@ The guard ring of the pass array is checked by `checks/guard_ring.py`, run by `$
 | Fault | Patch | Caught by |
 |---|---|---|
 | `no_guard_ring` | `tests/faults/no_guard_ring.patch` deletes the ring from `layout/pass_array.tcl` | the guard ring check |
-| `pass_w_cut` | `tests/faults/pass_w_cut.patch` cuts the pass array in `design/ldo.toml` to 0.61 of its width, and the views are rebuilt | the row `pass_current` at ss_cold |
+| `pass_w_cut` | `tests/faults/pass_w_cut.patch` cuts the fingers of the pass array in `design/ldo.toml` to 0.6 of their width, and the views are rebuilt | the row `dropout` at ss_cold (section 2.3) |
+| `pass_w_cut_current` | the same patch | the row `pass_current` at ss_cold |
+| `tian_swapped` | `tests/faults/tian_swapped.patch` reverses the current injection of `benches/loop.spice` | `make check-tian` |
 
 The status of each check in the CI run named in section 2 is given in the table below.
 
@@ -126,8 +154,8 @@ The status of each check in the CI run named in section 2 is given in the table 
 | drc | passed, five cells |
 | lvs | passed, five cells with their port order |
 | pex | passed, five cells, the pass array with wire resistance |
-| faults | passed, both caught |
-| spec | open: the own rows of the pass array and the SCDM pass except the SCDM corner at ss_hot and ff_hot, and every binding row waits for the regulator and its benches |
+| faults | passed, all four caught |
+| spec | open: the own rows of the pass array and the SCDM pass except the SCDM corner at ss_hot and ff_hot; six binding rows are met on the schematic and wait for the layout, the load-step rows are missed, and the start-up and mismatch rows wait for the next step |
 
 `signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, the cases of the second plan review, and two figures of the plan and the design review that the runs here contradict. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
