@@ -1,0 +1,51 @@
+* ============================================================================
+* ldo_standin.spice  Behavioural regulator for the regulator bench tests
+* ============================================================================
+
+* Every ldo_ parameter is a global .param that the test sets ahead of this
+* file, so a parameter left out stops ngspice. With I the load current and
+* L its first-order lag (ldo_tau_up while I rises, ldo_tau_down while it
+* falls), the output is the softer minimum of
+*
+*   VREF / 0.75 + ldo_slope (VDD - 1.8) - ldo_rout L - ldo_rfast (I - L) - dip
+*   VDD - ldo_ron I
+*
+* where dip is ldo_dip at exactly one point of the supply and load grid
+* (ldo_dip_vdd, ldo_dip_load) and nothing at its neighbours. The supply
+* draws ldo_iq + ldo_iq_slope (VDD - 1.8) + I. FB is 0.75 VSENSE plus
+* ldo_fb_offset below a supply of ldo_fb_below, plus ldo_fb_kick for each
+* 10 mA of I - L. S is half the supply.
+
+.subckt ldo VDD VSS VREF VOUT VSENSE
+
+* load current and its lag, 1 V for each 10 mA
+Biout  iout VSS  v = 100 * i(Vmeter)
+Cilag  ilag VSS  1n
+* The falling rate is written as the whole term so the lag keeps a
+* conductance where I and L meet, and the operating point is not singular.
+Bilag  VSS  ilag i = 1n * (v(iout, ilag) / ldo_tau_down + max(v(iout, ilag), 0) * (1 / ldo_tau_up - 1 / ldo_tau_down))
+
+* regulated and dropout branches
+Breg   reg  VSS  v = v(VREF, VSS) / 0.75 + ldo_slope * (v(VDD, VSS) - 1.8)
++                    - ldo_rout * v(ilag, VSS) / 100 - ldo_rfast * v(iout, ilag) / 100
++                    - ldo_dip * exp(-((v(VDD, VSS) - ldo_dip_vdd) / 0.01) ** 2
++                                    - ((v(iout, VSS) / 100 - ldo_dip_load) / 0.5e-3) ** 2)
+Bdrop  drop VSS  v = v(VDD, VSS) - ldo_ron * v(iout, VSS) / 100
+
+* The log term rounds the corner of the minimum over 2 mV, so Newton sees
+* a smooth output through the edge of dropout.
+Bout   out  VSS  v = min(v(reg), v(drop)) - 2e-3 * ln(1 + exp(-abs(v(reg, drop)) / 2e-3))
+Vmeter out  VOUT dc 0
+
+* supply current
+Bsupply VDD VSS  i = ldo_iq + ldo_iq_slope * (v(VDD, VSS) - 1.8) + i(Vmeter)
+
+* feedback, gate drive and the compensation nets
+Bfb    fb   VSS  v = 0.75 * v(VSENSE, VSS)
++                    + ldo_fb_offset * 0.5 * (1 - tanh((v(VDD, VSS) - ldo_fb_below) / 0.01))
++                    + ldo_fb_kick * v(iout, ilag)
+Bs     s    VSS  v = 0.5 * v(VDD, VSS)
+Rn1    n1   s    1k
+Rn2    n2   s    1k
+
+.ends

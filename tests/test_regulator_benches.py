@@ -1,0 +1,272 @@
+# ============================================================================
+# test_regulator_benches.py  Regulator benches against a behavioural stand-in
+# ============================================================================
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "ldo_standin.spice"
+CONVERGENCE = ".include benches/convergence.spice"
+
+# A regulator with no line or load error, a 20 uA supply current and
+# 15 ohm of pass device.
+PARAMETERS = {
+    "ldo_slope":     0,
+    "ldo_rout":      0,
+    "ldo_rfast":     0,
+    "ldo_tau_up":    1e-6,
+    "ldo_tau_down":  1e-6,
+    "ldo_ron":       15,
+    "ldo_iq":        20e-6,
+    "ldo_iq_slope":  0,
+    "ldo_dip":       0,
+    "ldo_dip_vdd":   1.75,
+    "ldo_dip_load":  4e-3,
+    "ldo_fb_offset": 0,
+    "ldo_fb_below":  10,
+    "ldo_fb_kick":   0,
+}
+
+EDGE_US  = 0.1
+STEP_MA  = 9.9
+
+
+def simulate(tmp_path, bench, vdd=1.8, omit=(), **parameters):
+    """Runs a regulator bench on the stand-in, as signoff would on the regulator, and returns the result."""
+    title, *body = (ROOT / "benches" / bench).read_text().splitlines()
+    assert CONVERGENCE in body
+    body = [f".include {ROOT / 'benches' / 'convergence.spice'}" if line == CONVERGENCE else line for line in body]
+    values = {name: value for name, value in {**PARAMETERS, **parameters}.items() if name not in omit}
+    deck = [title, f".param vdd={vdd}", *(f".param {name}={value}" for name, value in values.items()),
+            f".include {STANDIN}", *body]
+    (tmp_path / "deck.spice").write_text("\n".join(deck) + "\n")
+    return subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=60)
+
+
+def printed(result):
+    """The figures of a run that must pass."""
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def stopped(result, phrase):
+    assert result.returncode != 0, result.stdout[-2000:]
+    assert phrase in result.stdout
+
+
+def lag_gain(tau_us):
+    """What is left of a step's error after a 100 ns ramp into a first-order lag, as a share of the step."""
+    return tau_us / EDGE_US * (1 - math.exp(-EDGE_US / tau_us))
+
+
+def lag_settle_us(step_mv, tau_us, band_mv):
+    """Time from the start of the ramp until the lag's error falls to band_mv."""
+    return EDGE_US + tau_us * math.log(step_mv * lag_gain(tau_us) / band_mv)
+
+
+# ----------------------------------------------------------------------------
+# dc
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope, iq_slope, low, high, iq_ua", [
+    (0.02, 40e-6, 1.176, 1.203, 26.0),
+    (-0.02, -40e-6, 1.177, 1.204, 28.0),
+])
+def test_dc_extremes_over_supply_and_load(tmp_path, slope, iq_slope, low, high, iq_ua):
+    """VOUT = 1.2 + a (VDD - 1.8) - 2 ohm I and IQ = 20 uA + b (VDD - 1.8).
+
+    a = +20 mV/V: lowest 1.2 - 0.004 - 0.020 = 1.176 V (1.6 V, 10 mA),
+    highest 1.2 + 0.003 = 1.203 V (1.95 V, no load).
+    a = -20 mV/V: lowest 1.2 - 0.003 - 0.020 = 1.177 V (1.95 V, 10 mA),
+    highest 1.2 + 0.004 = 1.204 V (1.6 V, no load).
+    b = +40 uA/V gives 20 + 6 = 26 uA at 1.95 V, b = -40 uA/V 20 + 8 = 28 uA
+    at 1.6 V. The supply also carries the load, so a current read at any
+    load other than none would come out near 10 mA.
+    """
+    figures = printed(simulate(tmp_path, "dc.spice", ldo_slope=slope, ldo_rout=2, ldo_iq_slope=iq_slope))
+    assert figures["vout_min_v"] == pytest.approx(low, abs=1e-5)
+    assert figures["vout_max_v"] == pytest.approx(high, abs=1e-5)
+    assert figures["iq_ua"] == pytest.approx(iq_ua, abs=1e-3)
+
+
+def test_dc_point_just_inside_regulation(tmp_path):
+    # 99 mV dip at 1.75 V and 4 mA only: lowest 1.2 - 0.099 = 1.101 V
+    figures = printed(simulate(tmp_path, "dc.spice", ldo_dip=0.099))
+    assert figures["vout_min_v"] == pytest.approx(1.101, abs=1e-5)
+    assert figures["vout_max_v"] == pytest.approx(1.2, abs=1e-5)
+
+
+def test_dc_point_just_off_regulation_stops(tmp_path):
+    result = simulate(tmp_path, "dc.spice", ldo_dip=0.101)
+    stopped(result, "error: VOUT is 1.099 V")
+    assert "at 1.75 V and 0.004 A" in result.stdout
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_dc_guard_on_fb(tmp_path, offset, passes):
+    result = simulate(tmp_path, "dc.spice", ldo_fb_offset=offset)
+    if passes:
+        assert printed(result)["vout_min_v"] == pytest.approx(1.2, abs=1e-5)
+    else:
+        stopped(result, "not in regulation")
+
+
+# ----------------------------------------------------------------------------
+# dropout
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd", [1.6, 1.95])
+def test_dropout_at_10ma(tmp_path, vdd):
+    """VOUT = min(1.2 - 2 ohm I, VDD - 15 ohm I) at 10 mA, and S = VDD / 2.
+
+    The corner output is 1.18 V and the 1% point 0.99 x 1.18 = 1.1682 V,
+    reached at VDD = 1.1682 + 0.15 = 1.3182 V, so the dropout is 150 mV and
+    S there 0.6591 V. The rounded corner of the stand-in adds 5 uV and the
+    bisection at most 0.6 V / 2^16 = 9.2 uV.
+    """
+    figures = printed(simulate(tmp_path, "dropout.spice", vdd=vdd, ldo_rout=2))
+    assert figures["vout_corner_v"] == pytest.approx(1.18, abs=1e-5)
+    assert figures["dropout_mv"] == pytest.approx(150.0, abs=0.02)
+    assert figures["vs_dropout_v"] == pytest.approx(0.6591, abs=2e-5)
+
+
+def test_dropout_just_below_the_1pct_point_at_1v2(tmp_path):
+    # 1.25 ohm: VOUT at 1.2 V is 1.2 - 0.0125 = 1.1875 V, under 1.188 V, and the dropout 12.5 mV
+    figures = printed(simulate(tmp_path, "dropout.spice", ldo_ron=1.25))
+    assert figures["dropout_mv"] == pytest.approx(12.5, abs=0.02)
+
+
+def test_dropout_above_the_1pct_point_at_1v2_stops(tmp_path):
+    # 1.15 ohm: VOUT at 1.2 V is 1.2 - 0.0115 = 1.1885 V, still over 1.188 V
+    stopped(simulate(tmp_path, "dropout.spice", ldo_ron=1.15), "not below the 1% point")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_dropout_guard_on_fb_at_the_corner(tmp_path, offset, passes):
+    result = simulate(tmp_path, "dropout.spice", ldo_fb_offset=offset)
+    if passes:
+        assert printed(result)["dropout_mv"] == pytest.approx(150.0, abs=0.02)
+    else:
+        stopped(result, "at the corner supply, not in regulation")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_dropout_guard_on_fb_in_the_bisection(tmp_path, offset, passes):
+    # The offset holds only below a 1.4 V supply, so the corner passes and the second halving (1.35 V) meets it.
+    result = simulate(tmp_path, "dropout.spice", ldo_fb_offset=offset, ldo_fb_below=1.4)
+    if passes:
+        assert printed(result)["dropout_mv"] == pytest.approx(150.0, abs=0.02)
+    else:
+        stopped(result, "away from 0.75 VOUT at a supply of 1.35 V")
+
+
+# ----------------------------------------------------------------------------
+# load_step
+# ----------------------------------------------------------------------------
+
+def test_load_step_deviation_and_settling(tmp_path):
+    """VOUT = 1.2 - 1 ohm L - 5 ohm (I - L), L the load current I through a lag.
+
+    The lag is 1 us while the load rises and 2 us while it falls. A ramp of
+    T0 = 100 ns into a lag of tau leaves an error of g = (tau / T0)
+    (1 - exp(-T0 / tau)) of the step at its end, 0.9516 for 1 us and 0.9754
+    for 2 us, and the error then decays as exp(-t / tau). With a 9.9 mA step
+    the fast part is 4 ohm x 9.9 mA = 39.6 mV, so
+
+    undershoot  9.9 + 39.6 x 0.9516             = 47.584 mV
+    overshoot   39.6 x 0.9754                   = 38.626 mV
+    settle up   0.1 + 1 us ln(39.6 x 0.9516 / 11.9)  = 1.253 us
+    settle down 0.1 + 2 us ln(39.6 x 0.9754 / 12.0)  = 2.438 us
+
+    where the bands are 1% of 1.19 V and of 1.1999 V. The bench reports the
+    first time point after the last one outside its band, up to one 10 ns
+    step late.
+    """
+    figures = printed(simulate(tmp_path, "load_step.spice", ldo_rout=1, ldo_rfast=5, ldo_tau_down=2e-6))
+    assert figures["vout_10ma_v"] == pytest.approx(1.19, abs=1e-5)
+    assert figures["vout_01ma_v"] == pytest.approx(1.1999, abs=1e-5)
+    assert figures["undershoot_mv"] == pytest.approx(STEP_MA + 4 * STEP_MA * lag_gain(1), abs=0.01)
+    assert figures["overshoot_mv"] == pytest.approx(4 * STEP_MA * lag_gain(2), abs=0.01)
+    assert figures["undershoot_mv"] == pytest.approx(47.584, abs=0.01)
+    assert figures["overshoot_mv"] == pytest.approx(38.626, abs=0.01)
+    settle_up = lag_settle_us(4 * STEP_MA, 1, 11.9)
+    settle_down = lag_settle_us(4 * STEP_MA, 2, 11.999)
+    assert figures["settle_up_us"] - settle_up == pytest.approx(0.005, abs=0.007)
+    assert figures["settle_down_us"] - settle_down == pytest.approx(0.005, abs=0.007)
+
+
+@pytest.mark.parametrize("tau_us, settles", [(16.5, True), (16.7, False)])
+def test_load_step_settling_at_the_end_of_the_rise(tmp_path, tau_us, settles):
+    # 16.5 us settles at 0.1 + 16.5 ln(39.6 x 0.9970 / 11.9) = 19.89 us, 16.7 us at 20.13 us, after 25 us
+    result = simulate(tmp_path, "load_step.spice", ldo_rout=1, ldo_rfast=5, ldo_tau_up=tau_us * 1e-6)
+    figures = printed(result)
+    if settles:
+        assert figures["settle_up_us"] - lag_settle_us(4 * STEP_MA, tau_us, 11.9) == pytest.approx(0.005, abs=0.007)
+    else:
+        assert "settle_up_us" not in figures
+        assert "note: the output is still outside 1% of its 10 mA value at 25 us" in result.stdout
+    assert "settle_down_us" in figures
+
+
+@pytest.mark.parametrize("tau_us, settles", [(29.0, True), (29.5, False)])
+def test_load_step_settling_at_the_end_of_the_fall(tmp_path, tau_us, settles):
+    # 29 us settles at 0.1 + 29 ln(39.6 x 0.9983 / 12.0) = 34.68 us, 29.5 us at 35.27 us, after 60 us
+    result = simulate(tmp_path, "load_step.spice", ldo_rout=1, ldo_rfast=5, ldo_tau_down=tau_us * 1e-6)
+    figures = printed(result)
+    if settles:
+        assert figures["settle_down_us"] - lag_settle_us(4 * STEP_MA, tau_us, 11.999) == pytest.approx(0.005,
+                                                                                                       abs=0.007)
+    else:
+        assert "settle_down_us" not in figures
+        assert "note: the output is still outside 1% of its 0.1 mA value at 60 us" in result.stdout
+    assert "settle_up_us" in figures
+
+
+@pytest.mark.xfail(strict=True, reason="an output that never leaves its band takes the point after index 0, "
+                                       "so load_step prints -5 and -25 us in place of 0")
+def test_load_step_within_the_band_settles_at_once(tmp_path):
+    # 0.5 ohm throughout: the step moves VOUT by 4.95 mV, inside both 12 mV bands
+    figures = printed(simulate(tmp_path, "load_step.spice", ldo_rout=0.5, ldo_rfast=0.5))
+    assert figures["undershoot_mv"] == pytest.approx(4.95, abs=0.01)
+    assert figures["settle_up_us"] == 0
+    assert figures["settle_down_us"] == 0
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_load_step_guard_on_fb_at_dc(tmp_path, offset, passes):
+    result = simulate(tmp_path, "load_step.spice", ldo_fb_offset=offset)
+    if passes:
+        assert printed(result)["undershoot_mv"] == pytest.approx(0.0, abs=0.01)
+    else:
+        stopped(result, "at 10 mA, not in regulation")
+
+
+@pytest.mark.parametrize("kick, passes", [(0.1, True), (0.105, False)])
+def test_load_step_guard_on_fb_during_the_step(tmp_path, kick, passes):
+    # FB leaves 0.75 VOUT by kick x 0.99 x 0.9754 at the end of the fall: 96.6 mV, then 101.4 mV
+    result = simulate(tmp_path, "load_step.spice", ldo_rout=1, ldo_rfast=5, ldo_tau_down=2e-6, ldo_fb_kick=kick)
+    if passes:
+        assert printed(result)["overshoot_mv"] == pytest.approx(38.626, abs=0.01)
+    else:
+        stopped(result, "during the step")
+        error = float(re.search(r"FB leaves 0.75 VOUT by (\S+) V", result.stdout).group(1))
+        assert error == pytest.approx(kick * 0.99 * lag_gain(2), abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", ["dc.spice", "dropout.spice", "load_step.spice"])
+def test_missing_parameter_stops(tmp_path, bench):
+    result = simulate(tmp_path, bench, omit=("ldo_ron",))
+    assert result.returncode != 0
+    assert "Undefined parameter [ldo_ron]" in result.stdout + result.stderr
+    with pytest.raises(AssertionError):
+        printed(result)
