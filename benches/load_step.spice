@@ -76,13 +76,15 @@ echo "overshoot_mv = $&overshoot_mv"
 
 * Settling: the first point after the last one outside the band, within
 * each window. A window whose last point is still outside gives no figure.
+* The points before a window count as outside, so an output that never
+* leaves its band settles at the edge instead of at the second point.
 let point    = vector(length(time))
 let up_win   = (time ge 5u) * (time le 25u)
 let down_win = (time ge 25u) * (time le 60u)
 let up_out   = abs(v(vout) - vout_10ma_v) gt 0.01 * vout_10ma_v
 let down_out = abs(v(vout) - vout_01ma_v) gt 0.01 * vout_01ma_v
-let up_last    = vecmax(up_out * up_win * point)
-let down_last  = vecmax(down_out * down_win * point)
+let up_last    = vecmax((up_out * up_win + (time lt 5u)) * point)
+let down_last  = vecmax((down_out * down_win + (time lt 25u)) * point)
 let up_end     = vecmax(up_win * point)
 let down_end   = vecmax(down_win * point)
 if up_last lt up_end

@@ -228,8 +228,6 @@ def test_load_step_settling_at_the_end_of_the_fall(tmp_path, tau_us, settles):
     assert "settle_up_us" in figures
 
 
-@pytest.mark.xfail(strict=True, reason="an output that never leaves its band takes the point after index 0, "
-                                       "so load_step prints -5 and -25 us in place of 0")
 def test_load_step_within_the_band_settles_at_once(tmp_path):
     # 0.5 ohm throughout: the step moves VOUT by 4.95 mV, inside both 12 mV bands
     figures = printed(simulate(tmp_path, "load_step.spice", ldo_rout=0.5, ldo_rfast=0.5))
