@@ -31,6 +31,7 @@ set num_threads = 1
 let vout_corner_v = 0
 let vout_drop_v   = 0
 let vout_low_v    = 0
+let fb_error      = 0
 let fb_corner_v   = 0
 let vdd_corner_v  = 0
 let vdd_low       = 1.2
@@ -58,6 +59,11 @@ destroy $curplot
 alter vdd dc = 1.2
 op
 let vout_low_v = v(vout)
+let fb_error   = abs(v(xdut.fb) - 0.75 * vout_low_v)
+if fb_error gt 0.1
+  echo "error: FB is $&fb_error V away from 0.75 VOUT at a supply of 1.2 V"
+  quit 1
+end
 if vout_low_v ge vout_drop_v
   echo "error: VOUT is $&vout_low_v V at a supply of 1.2 V, not below the 1% point"
   quit 1

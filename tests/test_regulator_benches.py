@@ -29,6 +29,7 @@ PARAMETERS = {
     "ldo_dip_load":  4e-3,
     "ldo_fb_offset": 0,
     "ldo_fb_below":  10,
+    "ldo_fb_above":  -10,
     "ldo_fb_kick":   0,
 }
 
@@ -158,12 +159,22 @@ def test_dropout_guard_on_fb_at_the_corner(tmp_path, offset, passes):
 
 @pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
 def test_dropout_guard_on_fb_in_the_bisection(tmp_path, offset, passes):
-    # The offset holds only below a 1.4 V supply, so the corner passes and the second halving (1.35 V) meets it.
-    result = simulate(tmp_path, "dropout.spice", ldo_fb_offset=offset, ldo_fb_below=1.4)
+    # The offset holds only between 1.25 and 1.4 V, so the corner and 1.2 V pass and the second halving (1.35 V) meets it.
+    result = simulate(tmp_path, "dropout.spice", ldo_fb_offset=offset, ldo_fb_below=1.4, ldo_fb_above=1.25)
     if passes:
         assert printed(result)["dropout_mv"] == pytest.approx(150.0, abs=0.02)
     else:
         stopped(result, "away from 0.75 VOUT at a supply of 1.35 V")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_dropout_guard_on_fb_at_the_lowest_supply(tmp_path, offset, passes):
+    # The offset holds only below 1.25 V, so the operating point at 1.2 V is the only one that meets it.
+    result = simulate(tmp_path, "dropout.spice", ldo_fb_offset=offset, ldo_fb_below=1.25)
+    if passes:
+        assert printed(result)["dropout_mv"] == pytest.approx(150.0, abs=0.02)
+    else:
+        stopped(result, "away from 0.75 VOUT at a supply of 1.2 V")
 
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@
 * where dip is ldo_dip at exactly one point of the supply and load grid
 * (ldo_dip_vdd, ldo_dip_load) and nothing at its neighbours. The supply
 * draws ldo_iq + ldo_iq_slope (VDD - 1.8) + I. FB is 0.75 VSENSE plus
-* ldo_fb_offset below a supply of ldo_fb_below, plus ldo_fb_kick for each
+* ldo_fb_offset between supplies of ldo_fb_above and ldo_fb_below, plus ldo_fb_kick for each
 * 10 mA of I - L. S is half the supply.
 
 .subckt ldo VDD VSS VREF VOUT VSENSE
@@ -43,6 +43,7 @@ Bsupply VDD VSS  i = ldo_iq + ldo_iq_slope * (v(VDD, VSS) - 1.8) + i(Vmeter)
 * feedback, gate drive and the compensation nets
 Bfb    fb   VSS  v = 0.75 * v(VSENSE, VSS)
 +                    + ldo_fb_offset * 0.5 * (1 - tanh((v(VDD, VSS) - ldo_fb_below) / 0.01))
++                                    * 0.5 * (1 + tanh((v(VDD, VSS) - ldo_fb_above) / 0.01))
 +                    + ldo_fb_kick * v(iout, ilag)
 Bs     s    VSS  v = 0.5 * v(VDD, VSS)
 Rn1    n1   s    1k
