@@ -22,7 +22,7 @@ The compensation is the SCDM (four `scdm` cells in parallel, 9.9 pF at the op) w
 
 The first draft followed the paper's drawing literally: a PMOS mirror as the load of the pair, a class-A second stage from O1, and CC1 through RC1 into node A. Its loop had two high-impedance nodes ahead of node S. CC1 then made the first two stages one integrator that drove node S as a voltage, so the SCDM could no longer split the poles of node S and VOUT, and the loop crossed unity on a slope of two poles. At tt it gave a phase margin of -113 degrees at 62 MHz at 10 mA and +34 degrees at no load. Neither a smaller RC1 nor four SCDM cells moved the crossing at 10 mA below 50 MHz.
 
-With the OTA, node S is the only high-impedance node, and the SCDM makes it the dominant pole by the Miller effect of the pass device. The output pole then lies near gm_P C_C2 / (C_L (C_S + C_C2)), which falls with the load, while the unity-gain frequency follows the tail. The adaptive tail ties the two together, so the phase margin stays above 60 degrees from no load to 10 mA. RC2 adds a zero that lifts the phase at light load but flattens the gain near 10 MHz at 10 mA, so it is short (0.8 um, 5.7 kohm at tt). The lvt mirror devices are 2 um long, because at 0.5 um their leakage at ff_hot with no gate drive (1 uA) held node S 0.45 V below VDD and the no-load output at 1.39 V. These steps were taken on netlists of the draft before it was rendered, with the loop bench method of section 6, and those netlists are not kept.
+With the OTA, node S is the only high-impedance node, and the SCDM makes it the dominant pole by the Miller effect of the pass device. The output pole then lies near gm_P C_C2 / (C_L (C_S + C_C2)), which falls with the load, while the unity-gain frequency follows the tail. The adaptive tail ties the two together, so the phase margin stays above 60 degrees from no load to 10 mA. RC2 adds a zero that lifts the phase at light load but flattens the gain near 10 MHz at 10 mA, so it is short (0.8 um, 5.7 kohm at tt). The lvt mirror devices are 2 um long, because at 0.5 um their leakage at ff_hot with no gate drive (1 uA) held node S 0.45 V below VDD and the no-load output at 1.39 V. These steps were taken on netlists of the draft before it was rendered, with a Tian probe like that of `benches/loop.spice`, and those netlists are not kept, so their figures are not reproduced here.
 
 ## 3. Headroom at 1.388 V
 
@@ -55,27 +55,38 @@ The quiescent current is greatest at ff_hot and 1.95 V, because the beta-multipl
 | output sink | 5.67 | 8.39 | 13.39 |
 | total, at the VDD source | 10.34 | 14.28 | 21.22 |
 
-The limit is 60 uA, so 39 uA are unspent at the worst corner. They were tried as a larger bias (section 5) and bought no load-step figure.
+The limit is 60 uA, so 39 uA are unspent at the worst corner. A larger bias was tried (section 5) and bought 6% of undershoot for 67.7 uA.
 
 ## 5. Current into node S
 
-Node S carries the gate of the pass device (6.5 pF of intrinsic gate capacitance at 1 mA, C_S of 6.9 pF with the rest of the node), the SCDM (9.9 pF) and CC1 (0.83 pF), 17.6 pF in all. From 0.1 mA to 10 mA it moves from 1.03 to 0.72 V at tt, so a step in 100 ns needs 17.6 pF times 0.31 V over 100 ns, 55 uA, in each direction. The stage is class A with an adaptive tail: the most it can pull S down is the tail current, steered fully to M2, and the most it can push S up is the same current through M3 and M9. At 0.1 mA the tail carries about 0.6 uA, and at 10 mA about 23 uA, so the stage falls short by two decades at the start of a rising load step and by a factor of about 2.4 at the start of a falling one.
+Node S carries the gate of the pass device and the rest of C_S (5.4 pF at 0.1 mA and 8.4 pF at 10 mA, where the pass gate is in strong inversion), the SCDM (10.2 pF) and CC1 (0.82 pF). From 0.1 mA to 10 mA it moves from 1.010 to 0.717 V at tt (`kensize oppoint --corner tt --load 100u` and `--load 10m`). To hold VOUT within 150 mV while node S falls 0.293 V, the driver must take 8.37 pF times 0.293 V (2.45 pC) from C_S and 10.17 pF times 0.143 V (1.45 pC) from the SCDM, 3.9 pC within the 100 ns edge, about 39 uA from its start. The plan's 25 to 35 uA leaves out the SCDM's share. The stage is class A with an adaptive tail. The most it can pull S down is the tail current steered fully to M2, and the most it can push S up is the same current through M3 and M9. At 0.1 mA the tail carries 0.68 uA (M5 and MA3), 57 times short, and even at 10 mA its 22.9 uA would need 170 ns.
 
-A load step therefore leaves node S where it was until VOUT has moved it through the SCDM. The SCDM and C_S divide a step of VOUT onto node S by about 0.39, and 0.3 V on node S takes about 0.7 V on VOUT, which is the undershoot that the load-step bench gives. The load-step rows stand in `signoff/pending` with the best figures of the attempts in the table below. Each attempt is the committed design with one change of `design/ldo.toml` or of the amplifier, run with the load-step bench at tt.
+A load step therefore leaves node S where it was until VOUT has moved it through the SCDM. With C_S and C_C2 as a divider, node S falls 0.293 V only when VOUT has fallen 0.293 V times 18.54 / 10.17, or 0.53 V at tt, and RC2 with the two capacitances in series (26 ns) delays it further. C_L alone holds 150 mV for the first 17.5 ns of the ramp, and a pass current that lagged the load by more than 1.5 ns would already exceed the row, which a single-pole loop would need about 100 MHz of unity-gain frequency to achieve. The bench gives 682 mV of undershoot at tt.
 
-| Attempt | Change | Undershoot (mV) | Overshoot (mV) | Effect on the loop |
+Five single changes of `design/ldo.toml` were run at every corner and both supplies with the load-step, loop and dc benches. The patches, the scripts that ran them and the full analysis are in `doc/attempts/`, and the worst figures are given in the table below.
+
+| Attempt | Change | Undershoot (mV) | Overshoot (mV) | Other rows |
 |---|---|---|---|---|
-| 1 | none, the committed design | 697 | 424 | phase margin 70 degrees or more |
-| 2 | fixed tail three times wider | 701 | 366 | a second crossing near 25 MHz at 10 mA, phase margin below zero |
-| 3 | C_L doubled to 20 cout units | 664 | 388 | phase margin at 10 mA 16.5 degrees at ss_cold |
-| 4 | bias current 2.9 times higher (XRB 7 um) | 665 | 413 | quiescent current 68 uA at ff_hot, over the limit |
-| 5 | class-AB tail: the rectified difference of the pair currents fed back to the tail, three times | 702 | 235 | phase margin at 10 mA below zero at ss_cold |
+| none | the committed design | 814.2 | 510.9 | all met |
+| 1 | tail three times wider | 815.5 | 508.0 | phase margin falls to 62.6 degrees |
+| 2 | C_L doubled to 20 cout units | 795.8 | 459.3 | phase margin 16.2 degrees at ss_cold, 10 mA |
+| 3 | bias currents 3.7 times higher (XRB 7 um) | 766.5 | 499.3 | quiescent current 67.7 uA at ff_hot |
+| 4 | SCDM doubled to 8 cells | 759.7 | 471.7 | phase margin 28.1 degrees, unity gain down to 1.16 MHz |
+| 5 | RC2 cut from 0.8 to 0.2 um | 505.7 | 479.9 | unity gain down to 1.72 MHz at ss_hot |
 
-The rows need about 55 uA into node S within some 10 ns of the edge, because 100 pF falls 0.67 V in the first 50 ns of the 10 mA ramp. The amplifier's inner nodes are biased at a fraction of a microampere and carry the gates of 40/2 um lvt mirrors, so it answers in about 100 ns, and a class-AB drive of node S that does not wait for the first stage is the next step of the design.
+No attempt meets either row at any corner, and only the shorter RC2, which speeds the SCDM path, moves the undershoot, at the cost of the unity-gain row. Sizing this topology does not reach the rows. A driver of node S that sinks and sources tens of microamperes within nanoseconds of the edge while drawing little at no load, a class-AB second stage or a tail boost triggered by VOUT, is the next change of the circuit. A larger static bias breaks the 60 uA row first. The rows stand in `signoff/pending` with their best figures, 520 mV of undershoot and 343 mV of overshoot at ff_cold.
 
 ## 6. Poles and zeros
 
-The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. Its poles and zeros, and its figures against the Tian probe, are in `reports/agreement.md` (`make agreement`). The OTA departs from the paper's circuit in three ways that the model does not hold: O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model's misses stand as `kensize:agreement:...` rows.
+The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 905c122 (`reports/agreement.md`).
+
+| Load | LG0 (dB) | Dominant pole | Next poles | Lowest zeros | Model PM, UGF | Probe PM, UGF |
+|---|---|---|---|---|---|---|
+| 10 uA | 66.9 | 29.8 Hz | 343 kHz, 712 kHz | 1.13 MHz, 2.93 MHz | 74.2 deg, 64.7 kHz | 76.2 deg, 60.3 kHz |
+| 1 mA | 72.7 | 107 Hz | 3.04 MHz, a pair at 10.5 MHz (Q 1.3) | 2.76 MHz, 7.17 MHz | 89.1 deg, 463 kHz | 89.1 deg, 458 kHz |
+| 10 mA | 73.9 | 436 Hz | 9.59 MHz, a pair at 24.5 MHz (Q 2.2) | 2.76 MHz, 18.9 MHz | 120.4 deg, 3.22 MHz | 115.3 deg, 3.18 MHz |
+
+Node S sets the dominant pole at every load, and the output pole rises with the load from 343 kHz to 9.6 MHz. The zero near 2.8 MHz (RC2 with the SCDM) sits below the crossing at 10 mA, so the loop crosses with phase to spare and the margin exceeds 90 degrees. The complex pair near 25 MHz at 10 mA leaves the gain margin small, which the rows do not measure. The OTA departs from the paper's circuit in three ways that the model does not hold. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model still lies within 2 degrees and 7.4% at 10 uA and 1 mA, and misses at 10 mA by 5.1 degrees, a miss that stands as `kensize:agreement:tt_10mA`.
 
 ## 7. Rows on the schematic
 

@@ -28,7 +28,7 @@ moves node S quickly at light load.
 
 ## 2. Method
 
-Every figure in this document was made by the two scripts beside it, run
+Every figure in this document was made at commit 9ca98ce by the two scripts beside it, run
 from the repository root:
 
     doc/attempts/run.sh NAME
