@@ -37,7 +37,7 @@ The dropout row puts VOUT at 1.188 V with VDD at 1.388 V and 10 mA, and ss_cold 
 | FB | 0.8915 V | 8.5 mV below VREF, the loop still regulates |
 | pass device | V_SD 0.200 V | 10.0 mA |
 
-The loop gain at DC is 42 dB at this point against 67 dB at 1.6 V (loop bench at ss_cold, 10 mA), because M8 and the pass device leave saturation. The pass device is the 4320 um array of the previous step. Its own row holds 10 mA with the gate at 0.15 V, the drain at 1.188 V and the source at 1.388 V, and the extracted array gives 11.08 mA at ss_cold. The regulator reaches 0.163 V on node S here, so the pass device is near the edge of its row, and the dropout bench gives the figure of section 7.
+The first stage is loaded by diodes, so its gain from FB to node A is only gm1 / gm3, 199.6 over 141.4 uS or 1.4, and the amplifier's gain is taken at node S. There the pair's transconductance of 211.7 uS works into R_S of 68.6 kohm, which is low because M8 is in triode with 13.7 uS of output conductance, and the gain from FB to node S is 211.7 uS times 68.6 kohm, 14.5 or 23 dB (same run). The loop gain at DC is 42 dB at this point against 67 dB at 1.6 V (loop bench at ss_cold, 10 mA), because M8 and the pass device leave saturation. The pass device is the 4320 um array of the previous step. Its own row holds 10 mA with the gate at 0.15 V, the drain at 1.188 V and the source at 1.388 V, and the extracted array gives 11.08 mA at ss_cold. The regulator reaches 0.163 V on node S here, so the pass device is near the edge of its row, and the dropout bench gives the figure of section 7.
 
 ## 4. Quiescent current
 
