@@ -31,3 +31,12 @@ def write_atomic(path, data):
         os.unlink(temporary)
         raise
     return True
+
+
+def write_output(path, text):
+    """Writes a command's output file and says so, or stops with the reason."""
+    try:
+        write_atomic(path, text.encode())
+    except OSError as error:
+        raise KensizeError(f"cannot write {path}: {error.strerror}") from None
+    print(f"wrote {path}")

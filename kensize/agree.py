@@ -8,7 +8,7 @@ import re
 import shlex
 from pathlib import Path
 
-from kensize import KensizeError, loop, oppoint, render, spice, write_atomic
+from kensize import KensizeError, loop, oppoint, render, spice, write_output
 
 BENCH  = spice.ROOT / "benches" / "loop.spice"
 REPORT = spice.ROOT / "reports" / "agreement.md"
@@ -268,11 +268,7 @@ def command(arguments):
               f"{found.probe.pm_deg:.1f} deg, circuit model {shown}"
               + ("" if not found.miss() else f"  miss, {pending_key(arguments.corner, found.load)}"))
     if arguments.report is not None:
-        try:
-            write_atomic(arguments.report, text.encode())
-        except OSError as error:
-            raise KensizeError(f"cannot write {arguments.report}: {error.strerror}") from None
-        print(f"wrote {arguments.report}")
+        write_output(arguments.report, text)
     return 0
 
 

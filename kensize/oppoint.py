@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kensize import KensizeError, bias, loop, moscap, render, spice, write_atomic
+from kensize import KensizeError, bias, loop, moscap, render, spice, write_output
 
 ROOT    = spice.ROOT
 NETLIST = ROOT / "netlist"
@@ -1192,11 +1192,7 @@ def command(arguments):
                      arguments.design, vdd=None if arguments.vdd is None else supply(arguments.vdd))
     print(table(report), end="")
     if arguments.out is not None:
-        try:
-            write_atomic(arguments.out, element_file(report, arguments.out).encode())
-        except OSError as error:
-            raise KensizeError(f"cannot write {arguments.out}: {error.strerror}") from None
-        print(f"wrote {arguments.out}")
+        write_output(arguments.out, element_file(report, arguments.out))
     return 0
 
 
