@@ -10,7 +10,7 @@ The central cells are drawn and clean in DRC, LVS and extraction, and their own 
 
 ## 2. Cells
 
-Each cell of the first table below is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators, and has an xschem schematic in `xschem/` with the same ports labelled on metal in the top cell. Every size is in `design/ldo.toml`, which is written by hand today and by the sizer later. `kensize render` writes `layout/params.tcl` and the schematics and symbols from it, and `make netlist` writes `netlist/*.spice` from the schematics with the xschem netlister. Each generated file says so in its first line, and sign-off checks that the committed views equal a fresh build (`[[rebuilt]]`). Each drawn cell carries its own substrate tie to VSS. The drawn cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run` made by `.ci/run` on a clean clone of commit 5d25cbf on 2026-12-24, the run that every figure of this section comes from.
+Each cell of the first table below is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators, and has an xschem schematic in `xschem/` with the same ports labelled on metal in the top cell. Every size is in `design/ldo.toml`, which is written by hand today and by the sizer later. `kensize render` writes `layout/params.tcl` and the schematics and symbols from it, and `make netlist` writes `netlist/*.spice` from the schematics with the xschem netlister. Each generated file says so in its first line, and sign-off checks that the committed views equal a fresh build (`[[rebuilt]]`). Each drawn cell carries its own substrate tie to VSS. The drawn cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run` made by `.ci/run` on a clean clone of commit 5d25cbf on 2026-12-24, the run that every figure of sections 2.1 and 2.2 comes from.
 
 | Cell | Ports | Devices | Area (um2) |
 |---|---|---|---|
@@ -83,7 +83,7 @@ The variation is (C max - C min) / C mean at 1 MHz over P of 0.3 to 1.6 V in ste
 
 ### 2.3 Regulator
 
-The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the CI run named in section 4. The figures at each corner, and the hand design behind them, are in `doc/design.md`.
+The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the CI run of commit bee0f87 (section 4). The figures at each corner, and the hand design behind them, are in `doc/design.md`.
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
@@ -145,7 +145,7 @@ The guard ring of the pass array is checked by `checks/guard_ring.py`, run by `$
 | `pass_w_cut_current` | the same patch | the row `pass_current` at ss_cold |
 | `tian_swapped` | `tests/faults/tian_swapped.patch` reverses the current injection of `benches/loop.spice` | `make check-tian` |
 
-The status of each check in the CI run named in section 2 is given in the table below.
+The status of each check in the CI run of commit bee0f87 is given in the table below.
 
 | Check | Status |
 |---|---|
@@ -159,7 +159,7 @@ The status of each check in the CI run named in section 2 is given in the table 
 
 `signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, the cases of the second plan review, and two figures of the plan and the design review that the runs here contradict. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
-`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit 5d25cbf took 142 s of wall time with an empty HOME.
+`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit bee0f87 took 239 s of wall time with an empty HOME, of which the pytest suite took 75 s and the planted faults 83 s. The run pinned to two cores is not timed yet.
 
 ## 5. Sizing tool
 

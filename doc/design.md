@@ -90,7 +90,7 @@ Node S sets the dominant pole at every load, and the output pole rises with the 
 
 ## 7. Rows on the schematic
 
-Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` at commit 9ca98ce plus the pending list of this step (the regulator netlists are those of commit ee1bef0). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
+Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit bee0f87 (the regulator netlists are those of commit ee1bef0). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
