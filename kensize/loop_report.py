@@ -3,12 +3,11 @@
 # ============================================================================
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 
-from kensize import KensizeError, loop, spice
+from kensize import KensizeError, loop, spice, write_atomic
 
 RUNS = spice.ROOT / "build" / "loop"
 
@@ -318,12 +317,8 @@ def write(paths, output, runs=RUNS, workers=None):
     name = spice.run_name()
     text = report(collect(paths, runs, workers), name)
     output = Path(output)
-    temporary = output.with_name(f".{output.name}.tmp")
     try:
-        output.parent.mkdir(parents=True, exist_ok=True)
-        temporary.write_text(text)
-        os.replace(temporary, output)
+        write_atomic(output, text.encode())
     except OSError as error:
-        temporary.unlink(missing_ok=True)
         raise KensizeError(f"cannot write {output}: {error.strerror}") from None
     return output

@@ -176,20 +176,13 @@ def test_error_amplifier_without_a_model_port_fails(tmp_path):
         oppoint.topology(folder)
 
 
-def test_load_wired_as_a_mirror_output_fails(tmp_path):
-    # M4 copying node A into O1 is the earlier amplifier, not the symmetric one
+# M4 copying node A into O1 is the earlier amplifier, not the symmetric one
+@pytest.mark.parametrize("line, device", [("XM4 O1 O1 VDD", "M4"), ("XM6 D7 O1 VDD", "M6")])
+def test_gate_on_node_a_in_place_of_o1_fails(tmp_path, line, device):
     folder = draft(tmp_path)
     ea = folder / "ea.spice"
-    ea.write_text(ea.read_text().replace("XM4 O1 O1 VDD", "XM4 O1 A VDD"))
-    with pytest.raises(KensizeError, match=r"takes the gate of M4 on O1 \(xdut.xea.o1\), the netlist puts it on xdut.a"):
-        oppoint.topology(folder)
-
-
-def test_second_stage_on_the_wrong_node_fails(tmp_path):
-    folder = draft(tmp_path)
-    ea = folder / "ea.spice"
-    ea.write_text(ea.read_text().replace("XM6 D7 O1 VDD", "XM6 D7 A VDD"))
-    with pytest.raises(KensizeError, match=r"takes the gate of M6 on O1 \(xdut.xea.o1\), the netlist puts it on xdut.a"):
+    ea.write_text(ea.read_text().replace(line, line.replace(" O1 VDD", " A VDD")))
+    with pytest.raises(KensizeError, match=rf"takes the gate of {device} on O1 \(xdut.xea.o1\), the netlist puts it on xdut.a"):
         oppoint.topology(folder)
 
 

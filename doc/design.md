@@ -37,7 +37,7 @@ The dropout row puts VOUT at 1.188 V with VDD at 1.388 V and 10 mA, and ss_cold 
 | FB | 0.8915 V | 8.5 mV below VREF, the loop still regulates |
 | pass device | V_SD 0.200 V | 10.0 mA |
 
-The first stage is loaded by diodes, so its gain from FB to node A is only gm1 / gm3, 199.6 over 141.4 uS or 1.4, and the amplifier's gain is taken at node S. There the pair's transconductance of 211.7 uS works into R_S of 68.6 kohm, which is low because M8 is in triode with 13.7 uS of output conductance, and the gain from FB to node S is 211.7 uS times 68.6 kohm, 14.5 or 23 dB (same run). The loop gain at DC is 42 dB at this point against 67 dB at 1.6 V (loop bench at ss_cold, 10 mA), because M8 and the pass device leave saturation. The pass device is the 4320 um array of the previous step. Its own row holds 10 mA with the gate at 0.15 V, the drain at 1.188 V and the source at 1.388 V, and the extracted array gives 11.08 mA at ss_cold. The regulator reaches 0.163 V on node S here, so the pass device is near the edge of its row, and the dropout bench gives the figure of section 7.
+The first stage is loaded by diodes, so its gain from FB to node A is only gm1 / gm3, 199.6 over 141.4 uS or 1.4, and the amplifier's gain is taken at node S. There the pair's transconductance of 211.7 uS works into R_S of 68.6 kohm, which is low because M8 is in triode with 13.7 uS of output conductance, and the gain from FB to node S is 211.7 uS times 68.6 kohm, 14.5 or 23 dB (the same command, rerun at commit e08be5c). The loop gain at DC is 42 dB at this point against 67 dB at 1.6 V (loop bench at ss_cold, 10 mA), because M8 and the pass device leave saturation. The pass device is the 4320 um array of the previous step. Its own row holds 10 mA with the gate at 0.15 V, the drain at 1.188 V and the source at 1.388 V, and the extracted array gives 11.08 mA at ss_cold. The regulator reaches 0.163 V on node S here, so the pass device is near the edge of its row, and the dropout bench gives the figure of section 7.
 
 ## 4. Quiescent current
 
@@ -59,7 +59,7 @@ The limit is 60 uA, so 39 uA are unspent at the worst corner. A larger bias was 
 
 ## 5. Current into node S
 
-Node S carries the gate of the pass device and the rest of C_S (5.4 pF at 0.1 mA and 8.4 pF at 10 mA, where the pass gate is in strong inversion), the SCDM (10.2 pF) and CC1 (0.82 pF). From 0.1 mA to 10 mA it moves from 1.010 to 0.717 V at tt (`kensize oppoint --corner tt --load 100u` and `--load 10m`). To hold VOUT within 150 mV while node S falls 0.293 V, the driver must take 8.37 pF times 0.293 V (2.45 pC) from C_S and 10.17 pF times 0.143 V (1.45 pC) from the SCDM, 3.9 pC within the 100 ns edge, about 39 uA from its start. The plan's 25 to 35 uA leaves out the SCDM's share. The stage is class A with an adaptive tail. The most it can pull S down is the tail current steered fully to M2, and the most it can push S up is the same current through M3 and M9. At 0.1 mA the tail carries 0.68 uA (M5 and MA3), 57 times short, and even at 10 mA its 22.9 uA would need 170 ns.
+Node S carries the gate of the pass device and the rest of C_S (5.4 pF at 0.1 mA and 8.4 pF at 10 mA, where the pass gate is in strong inversion), the SCDM (10.2 pF) and CC1 (0.82 pF). From 0.1 mA to 10 mA it moves from 1.010 to 0.717 V at tt (`kensize oppoint --corner tt --load 100u` and `--load 10m`, rerun at commit e08be5c). To hold VOUT within 150 mV while node S falls 0.293 V, the driver must take 8.37 pF times 0.293 V (2.45 pC) from C_S and 10.17 pF times 0.143 V (1.45 pC) from the SCDM, 3.9 pC within the 100 ns edge, about 39 uA from its start. The plan's 25 to 35 uA leaves out the SCDM's share. The stage is class A with an adaptive tail. The most it can pull S down is the tail current steered fully to M2, and the most it can push S up is the same current through M3 and M9. At 0.1 mA the tail carries 0.68 uA (M5 and MA3), 57 times short, and even at 10 mA its 22.9 uA would need 170 ns.
 
 A load step therefore leaves node S where it was until VOUT has moved it through the SCDM. With C_S and C_C2 as a divider, node S falls 0.293 V only when VOUT has fallen 0.293 V times 18.54 / 10.17, or 0.53 V at tt, and RC2 with the two capacitances in series (26 ns) delays it further. C_L alone holds 150 mV for the first 17.5 ns of the ramp, and a pass current that lagged the load by more than 1.5 ns would already exceed the row, which a single-pole loop would need about 100 MHz of unity-gain frequency to achieve. The bench gives 682 mV of undershoot at tt.
 
