@@ -27,6 +27,10 @@ Vbase base 0 dc 0.1m
 Vstep step 0 pwl(0 0 5u 0 5.1u 9.9m 25u 9.9m 25.1u 0)
 Bload vout 0 i = (v(base) + v(step)) * tanh(max(v(vout), 0) / 0.05)
 
+* load capacitance that the testbench adds at VOUT, none unless the run sets it
+Cload vout 0 {cload}
+.param cload = 0
+
 .include benches/convergence.spice
 .nodeset v(vout)=1.2 v(xdut.fb)=0.9
 

@@ -20,6 +20,10 @@ Vdd   vdd  0 dc {vdd}
 Vref  vref 0 dc 0.9
 Bload vo   0 i = {iload} * tanh(max(v(vo), 0) / 0.05)
 
+* load capacitance that the testbench adds at VOUT, none unless the run sets it
+Cload vo 0 {cload}
+.param cload = 0
+
 * probe
 Vi vs vo dc 0 ac {av}
 Ii 0  vo dc 0 ac {ai}
