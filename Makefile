@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement psrr clean
 
 all: setup layout signoff
 
@@ -92,6 +92,14 @@ loop: setup
 
 agreement: setup
 	$(VENV)/bin/kensize agree --report reports/agreement.md
+
+# ----------------------------------------------------------------------------
+# PSRR curves for the datasheet
+# ----------------------------------------------------------------------------
+
+psrr: setup
+	signoff sim signoff/ldo.toml psrr --schematic -j 4
+	$(VENV)/bin/kensize psrr --report reports/psrr.md --plot reports/psrr.png
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off
