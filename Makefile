@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement mismatch clean
 
 all: setup layout signoff
 
@@ -92,6 +92,14 @@ loop: setup
 
 agreement: setup
 	$(VENV)/bin/kensize agree --report reports/agreement.md
+
+# ----------------------------------------------------------------------------
+# Output error under mismatch
+# ----------------------------------------------------------------------------
+
+mismatch: setup
+	signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 40
+	$(VENV)/bin/kensize mismatch --report reports/mismatch.md --csv reports/mismatch_samples.csv
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off

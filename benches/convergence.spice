@@ -17,3 +17,16 @@
 Bclamp_fb  xdut.fb 0      i = max(v(xdut.fb) - 3, 0) + min(v(xdut.fb) + 3, 0)
 Bclamp_rc1 xdut.n1 xdut.s i = max(v(xdut.n1, xdut.s) - 3, 0) + min(v(xdut.n1, xdut.s) + 3, 0)
 Bclamp_rc2 xdut.n2 xdut.s i = max(v(xdut.n2, xdut.s) - 3, 0) + min(v(xdut.n2, xdut.s) + 3, 0)
+
+* Under mismatch, gmin stepping still walked into the body of RF1 (136 V,
+* VOUT near -2.8 V) or of RF2 (337 V, FB near -4.5 V), which the FB clamp
+* cannot stop because the heads of the resistor carry the current. The
+* bodies of RF1 and RF2, between the nodes t1 and t2 of the kit's model,
+* are therefore clamped to 3 V as well. In regulation they see about 0.3
+* and 0.9 V. A regulator netlist without these node names would leave the
+* two clamps on floating nodes of their own, which upsets the transient of
+* the load step, so a stand-in or an extracted divider must keep them.
+Bclamp_rf1 xdut.xrfb.xrf1.x0.t1 xdut.xrfb.xrf1.x0.t2
++ i = max(v(xdut.xrfb.xrf1.x0.t1, xdut.xrfb.xrf1.x0.t2) - 3, 0) + min(v(xdut.xrfb.xrf1.x0.t1, xdut.xrfb.xrf1.x0.t2) + 3, 0)
+Bclamp_rf2 xdut.xrfb.xrf2.x0.t1 xdut.xrfb.xrf2.x0.t2
++ i = max(v(xdut.xrfb.xrf2.x0.t1, xdut.xrfb.xrf2.x0.t2) - 3, 0) + min(v(xdut.xrfb.xrf2.x0.t1, xdut.xrfb.xrf2.x0.t2) + 3, 0)

@@ -7,7 +7,8 @@ dc: regulator output and quiescent current over supply and load
 * 8m and 10m of load, each point an operating point of its own. A point
 * off regulation (VOUT or FB more than 0.1 V from 1.2 and 0.9 V) stops
 * the run, so a false root of the divider cannot pass as a figure.
-* VREF is an ideal 0.9 V source of this bench.
+* VREF is an ideal 0.9 V source of this bench. VOUT and FB at 1.8 V and
+* 100 uA are printed as well, for the mismatch report, and no row uses them.
 
 * regulator
 Xdut vdd 0 vref vout vout ldo
@@ -48,6 +49,10 @@ while s < length(supplies)
     if abs(vout_here - 1.2) gt 0.1 or abs(fb_here - 0.9) gt 0.1
       echo "error: VOUT is $&vout_here V and FB $&fb_here V at $&supply V and $&load A, not in regulation"
       quit 1
+    end
+    if abs(supply - 1.8) lt 1e-6 and abs(load - 1e-4) lt 1e-9
+      echo "vout_op_v = $&vout_here"
+      echo "fb_op_v = $&fb_here"
     end
     if vout_here lt vout_min_v
       let vout_min_v = vout_here

@@ -5,11 +5,11 @@
 import argparse
 import sys
 
-from kensize import KensizeError, __version__, agree, cv, loop, oppoint, render
+from kensize import KensizeError, __version__, agree, cv, loop, mismatch, oppoint, render
 
 # Each command module gives add_command(commands), which adds its subparser
 # with a handler(arguments) default.
-COMMANDS = (loop, cv, oppoint, agree, render)
+COMMANDS = (loop, cv, oppoint, agree, mismatch, render)
 
 
 def build_parser():

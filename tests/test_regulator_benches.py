@@ -109,6 +109,15 @@ def test_dc_point_just_off_regulation_stops(tmp_path):
     assert "at 1.75 V and 0.004 A" in result.stdout
 
 
+@pytest.mark.parametrize("dip_vdd, dip_load, vout_op", [(1.8, 100e-6, 1.15), (1.85, 100e-6, 1.2), (1.8, 2e-3, 1.2)])
+def test_dc_operating_point_at_1v8_and_100ua(tmp_path, dip_vdd, dip_load, vout_op):
+    # 50 mV dip at one grid point; only 1.8 V and 100 uA is the printed operating point
+    figures = printed(simulate(tmp_path, "dc.spice", ldo_dip=0.05, ldo_dip_vdd=dip_vdd, ldo_dip_load=dip_load))
+    assert figures["vout_op_v"] == pytest.approx(vout_op, abs=1e-5)
+    assert figures["fb_op_v"] == pytest.approx(0.75 * vout_op, abs=1e-5)
+    assert figures["vout_min_v"] == pytest.approx(1.15, abs=1e-5)
+
+
 @pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
 def test_dc_guard_on_fb(tmp_path, offset, passes):
     result = simulate(tmp_path, "dc.spice", ldo_fb_offset=offset)

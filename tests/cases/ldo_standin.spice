@@ -49,4 +49,10 @@ Bs     s    VSS  v = 0.5 * v(VDD, VSS)
 Rn1    n1   s    1k
 Rn2    n2   s    1k
 
+* body ends of RF1 and RF2 under the kit's node names, for the clamps
+Rf1a   xrfb.xrf1.x0.t1 VSENSE 1k
+Rf1b   xrfb.xrf1.x0.t2 fb     1k
+Rf2a   xrfb.xrf2.x0.t1 fb     1k
+Rf2b   xrfb.xrf2.x0.t2 VSS    1k
+
 .ends

@@ -1,0 +1,6 @@
+* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=1
+.option seed=1
+.include cells.spice
+.param MC_MM_SWITCH=1
+.end

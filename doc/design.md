@@ -109,7 +109,9 @@ Every binding row with a bench runs on the schematic netlists at the five corner
 
 Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4 (section 5). The dropout at ss_cold leaves 26 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout becomes 213.2 mV at ss_cold and the row catches it there only; the other corners stay within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ff_hot and 1.6 V, 0.17 MHz above its limit.
 
-Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground and the inner nodes of RC1 and RC2 to within 3 V of node S, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V. With the clamps, the mismatch samples at tt still end on such roots in 6 of 40 runs, so the mismatch rows stand in `signoff/pending` until the next step.
+Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground, the inner nodes of RC1 and RC2 to within 3 V of node S, and the bodies of RF1 and RF2 (the nodes t1 and t2 inside the kit's model) to 3 V, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V.
+
+The body clamps were added for the mismatch samples. signoff runs ngspice in HSPICE compatibility mode, and every `op` of the dc bench starts afresh from the nodeset in either mode. Where Newton fails within its iteration limit, dynamic gmin stepping takes over, and in 6 of the 40 samples at tt it walked into the body of a divider resistor. In four of them RF1 holds about 136 V across its body, with VOUT near -2.8 V and FB near 3.6 V, and in two RF2 holds about 337 V, with VOUT near 1.6 V and FB near -4.5 V. The FB clamp cannot stop that, because the heads of the resistor carry the current. The mismatch itself is drawn once for each sample and stays the same over all 72 points. A `.dc` sweep differs between the modes: in HSPICE mode ngspice solves every point of it from the start, where its default mode starts each point from the one before, so only the former jumps between neighbouring points. The default mode also draws other mismatch values for the same seed, so a run in it is not the same sample. With the body clamps every sample runs at all five corners. The mismatch figures and a hand figure of the output error are in `reports/mismatch.md` (`make mismatch`), and at tt the row `vout_high_mismatch` is missed by one sample in 40, 1.23678 V against 1.236 V.
 
 ## 8. Area
 
