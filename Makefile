@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement psrr clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement psrr mismatch clean
 
 all: setup layout signoff
 
@@ -100,6 +100,14 @@ agreement: setup
 psrr: setup
 	signoff sim signoff/ldo.toml psrr --schematic -j 4
 	$(VENV)/bin/kensize psrr --report reports/psrr.md --plot reports/psrr.png
+
+# ----------------------------------------------------------------------------
+# Output error under mismatch
+# ----------------------------------------------------------------------------
+
+mismatch: setup
+	signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 40
+	$(VENV)/bin/kensize mismatch --report reports/mismatch.md --csv reports/mismatch_samples.csv
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off
