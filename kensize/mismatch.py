@@ -177,11 +177,11 @@ COEFFICIENTS = {
     "poly_head":     "sw_mm_sky130_fd_pr__res_generic_po_head",
 }
 
-# Sheet resistance and poly bias of res_xhigh_po at tt, from
-# parameters_res_nom.spice and parameters_fet_tt.spice
-XHIGH_RS    = 2000.0
-XHIGH_WIDTH = 0.35
-XHIGH_WEFF  = XHIGH_WIDTH - 0.056
+# Sheet resistance of res_xhigh_po at tt, from parameters_res_nom.spice, and
+# its poly bias from parameters_fet_tt.spice
+XHIGH_RS   = 2000.0
+XHIGH_BIAS = 0.056
+XHIGH_CELL = re.compile(r"^sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$")
 
 
 def kit_folder():
@@ -239,21 +239,22 @@ def nfet_geometry(w, l):
 class Resistor:
     name:   str
     length: float       # um
+    width:  float       # um
     body:   float       # ohm
     head:   float       # ohm, each of the two
     sigma:  float       # relative, of the whole resistor
 
 
-def xhigh_resistor(name, length, coefficients):
-    """A res_xhigh_po_0p35 at tt, its two heads drawn together and its body on its own."""
-    narrow = XHIGH_WEFF - 0.0672 * max(0.69 - XHIGH_WIDTH, 0)
+def xhigh_resistor(name, length, width, coefficients):
+    """A res_xhigh_po at tt, its two heads drawn together and its body on its own."""
+    narrow = width - XHIGH_BIAS - 0.0672 * max(0.69 - width, 0)
     body = XHIGH_RS * (length - 0.0592) / narrow
     head = 188.2 / (narrow + 1.41)
     total = body + 2 * head
-    body_sigma = coefficients["xhigh_body"] / math.sqrt(XHIGH_WIDTH * length)
-    head_sigma = coefficients["poly_head"] / math.sqrt(XHIGH_WIDTH)
+    body_sigma = coefficients["xhigh_body"] / math.sqrt(width * length)
+    head_sigma = coefficients["poly_head"] / math.sqrt(width)
     sigma = math.hypot(body / total * body_sigma, 2 * head / total * head_sigma)
-    return Resistor(name, length, body, head, sigma)
+    return Resistor(name, length, width, body, head, sigma)
 
 
 # ----------------------------------------------------------------------------
@@ -288,8 +289,8 @@ class Hand:
     vout:        float      # V, both together
 
 
-def hand_figure(devices, lengths, coefficients):
-    """Sigma of FB and VOUT from the devices' {key: {gm, w, l, m}} (SI) and the divider lengths (um).
+def hand_figure(devices, sizes, coefficients):
+    """Sigma of FB and VOUT from the devices' {key: {gm, w, l, m}} (SI) and the divider's (length, width) in um.
 
     Node S settles where M9 pushes what M8 pulls. A threshold step of M1 or
     M2 acts as an input voltage itself. One of M3 or M9 moves the current of
@@ -315,30 +316,31 @@ def hand_figure(devices, lengths, coefficients):
     fb = math.sqrt(sum(term.at_fb ** 2 for term in terms))
     transistors = fb * VOUT / VFB
 
-    resistors = tuple(xhigh_resistor(name, lengths[name], coefficients) for name, _ in DIVIDER)
+    resistors = tuple(xhigh_resistor(name, *sizes[name], coefficients) for name, _ in DIVIDER)
     top, bottom = (resistor.body + 2 * resistor.head for resistor in resistors)
     relative = top / (top + bottom) * math.hypot(*(resistor.sigma for resistor in resistors))
     divider = VOUT * relative
     return Hand(tuple(terms), gain, resistors, fb, transistors, relative, divider, math.hypot(transistors, divider))
 
 
-def divider_lengths(netlist=oppoint.NETLIST):
-    """Lengths in um of RF1 and RF2 in the rfb netlist."""
+def divider_sizes(netlist=oppoint.NETLIST):
+    """Length and width in um of RF1 and RF2 in the rfb netlist."""
     path = Path(netlist) / "rfb.spice"
     found = [subcircuit for subcircuit in oppoint.read_subcircuits(path) if subcircuit.name == "rfb"]
     if len(found) != 1:
         raise KensizeError(f"{render.shown(path)} holds {len(found)} subcircuits rfb, not one")
-    lengths = {}
+    sizes = {}
     for name, instance_name in DIVIDER:
         instance = found[0].instance(instance_name)
-        if instance.cell.lower() != "sky130_fd_pr__res_xhigh_po_0p35":
-            raise KensizeError(f"{render.shown(path)}: {name} is {instance.cell}, not res_xhigh_po_0p35")
+        cell = XHIGH_CELL.match(instance.cell.lower())
+        if not cell:
+            raise KensizeError(f"{render.shown(path)}: {name} is {instance.cell}, not a res_xhigh_po")
         length = re.search(r"\bl\s*=\s*(\S+)", instance.parameters, re.I)
         multiple = re.findall(r"\b(?:m|mult)\s*=\s*(\S+)", instance.parameters, re.I)
         if not length or any(value != "1" for value in multiple):
             raise KensizeError(f"{render.shown(path)}: {name} must give L and no multiplier other than 1")
-        lengths[name] = float(length.group(1))
-    return lengths
+        sizes[name] = (float(length.group(1)), float(f"{cell.group(1)}.{cell.group(2)}"))
+    return sizes
 
 
 # ----------------------------------------------------------------------------
@@ -523,11 +525,12 @@ def report_text(samples, nominal, limits, hand, kit, run, invocation, oppoint_po
         "### 3.2 Divider",
         "",
         "VOUT is VFB (1 + RF1 / RF2), so a relative change of RF1 against RF2 moves VOUT by RF1 / (RF1 + RF2) of "
-        "it, close to a quarter. Both resistors are res_xhigh_po_0p35, whose body and heads at tt follow from "
+        "it, close to a quarter. Both resistors are res_xhigh_po, whose body and heads at tt follow from "
         f"the kit's equations with {XHIGH_RS:g} ohm per square. The resistors are given in the table below.",
         "",
-        *table(["Resistor", "L (um)", "Body (kohm)", "Each head (ohm)", "sigma(R) / R (%)"], [
-            [resistor.name, f"{resistor.length:g}", f"{resistor.body / 1e3:.2f}", f"{resistor.head:.1f}",
+        *table(["Resistor", "W / L (um)", "Body (kohm)", "Each head (ohm)", "sigma(R) / R (%)"], [
+            [resistor.name, f"{resistor.width:g} / {resistor.length:g}", f"{resistor.body / 1e3:.2f}",
+             f"{resistor.head:.1f}",
              f"{resistor.sigma * 100:.3f}"] for resistor in hand.resistors
         ]),
         "",
@@ -550,14 +553,13 @@ def report_text(samples, nominal, limits, hand, kit, run, invocation, oppoint_po
     for name, figure, monte_carlo, scale, unit in comparisons(hand, samples):
         lines.append(f"| {name} | {figure * scale:.3f} {unit} | {monte_carlo * scale:.3f} {unit} | "
                      f"{(figure / monte_carlo - 1) * 100:+.1f} | {'yes' if agrees(figure, monte_carlo) else 'no'} |")
+    larger = "the amplifier's offset" if hand.transistors > hand.divider else "the divider's res_xhigh_po mismatch"
     lines += [
         "",
-        f"The transistors alone give {hand.transistors * 1e3:.2f} mV against {vout_sigma * 1e3:.2f} mV, a factor "
-        f"of {vout_sigma / hand.transistors:.1f} short. The split shows why: FB and the ratio each agree with "
-        "their own hand figure, and the divider's res_xhigh_po mismatch is the larger part of the output error. "
-        f"RF1 is only {hand.resistors[0].length:g} um long at {XHIGH_WIDTH:g} um wide, so it alone varies by "
-        f"{hand.resistors[0].sigma * 100:.1f}%. Forty samples give a sigma to about 11%, so the gaps of the "
-        "other three lines lie within the sampling error.",
+        f"The transistors alone give {hand.transistors * 1e3:.2f} mV against {vout_sigma * 1e3:.2f} mV of the "
+        f"whole output, and the divider {hand.divider * 1e3:.2f} mV, so {larger} is the larger part. "
+        f"RF1 is {hand.resistors[0].length:g} um long and {hand.resistors[0].width:g} um wide and varies by "
+        f"{hand.resistors[0].sigma * 100:.2f}%. Forty samples give a sigma to about 11%.",
         "",
     ]
     return "\n".join(lines)
@@ -604,7 +606,7 @@ def measure_hand(netlist=oppoint.NETLIST, runs=OPPOINT_RUNS, design=render.DESIG
         cell = report.layout.devices[key].card.cell.lower()
         if cell != f"sky130_fd_pr__{kit}":
             raise KensizeError(f"{key[1:].upper()} is {cell}, and the hand figure takes it as {kit}")
-    return hand_figure(report.point.devices, divider_lengths(netlist), read_kit()), report.point
+    return hand_figure(report.point.devices, divider_sizes(netlist), read_kit()), report.point
 
 
 def invocation(arguments):

@@ -206,7 +206,7 @@ def test_hand_figure_with_equal_gm():
     ratio 77.235 / 309.365 x sqrt(2.4136^2 + 1.3961^2) = 0.69612%, 8.3535 mV at 1.2 V
     """
     devices = {key: {"gm": 10e-6, "w": w * 1e-6, "l": l * 1e-6, "m": 1.0} for key, (w, l) in SIZES.items()}
-    hand = mismatch.hand_figure(devices, {"RF1": 10.5, "RF2": 31.5}, COEFFICIENTS)
+    hand = mismatch.hand_figure(devices, {"RF1": (10.5, 0.35), "RF2": (31.5, 0.35)}, COEFFICIENTS)
     assert hand.gain == pytest.approx(10e-6)
     assert {term.device: term.weight for term in hand.terms} == pytest.approx(
         {"xm1": 1, "xm2": -1, "xm3": 1, "xm9": -1, "xm4": -1, "xm6": 1, "xm7": -1, "xm8": 1})
@@ -223,15 +223,26 @@ def test_hand_figure_weights_follow_the_mirror_gains():
     """gm9 twice gm3 doubles the M9 path: G = 5 uS (2 + 1) = 15 uS, M3 and M9 weigh 20 / 15."""
     devices = {key: {"gm": 10e-6, "w": w * 1e-6, "l": l * 1e-6, "m": 1.0} for key, (w, l) in SIZES.items()}
     devices["xm9"]["gm"] = 20e-6
-    hand = mismatch.hand_figure(devices, {"RF1": 10.5, "RF2": 31.5}, COEFFICIENTS)
+    hand = mismatch.hand_figure(devices, {"RF1": (10.5, 0.35), "RF2": (31.5, 0.35)}, COEFFICIENTS)
     weights = {term.device: term.weight for term in hand.terms}
     assert hand.gain == pytest.approx(15e-6)
     assert weights["xm3"] == pytest.approx(20 / 15)
     assert weights["xm8"] == pytest.approx(10 / 15)
 
 
-def test_divider_lengths_of_the_netlist():
-    assert mismatch.divider_lengths() == {"RF1": 10.5, "RF2": 31.5}
+def test_divider_sizes_of_the_netlist():
+    assert mismatch.divider_sizes() == {"RF1": (52.5, 1.41), "RF2": (157.5, 1.41)}
+
+
+def test_wide_divider_resistor():
+    """res_xhigh_po_1p41 of 52.5 um: weff 1.354 um, body 2000 x 52.4408 / 1.354 = 77.461 kohm,
+    head 188.2 / 2.764 = 68.09 ohm; body 4.64% / sqrt(74.025) = 0.53930%, heads 6.3% / sqrt(1.41) = 5.3055%,
+    sqrt((0.998245 x 0.53930)^2 + (0.0017550 x 5.3055)^2) = 0.53844%
+    """
+    resistor = mismatch.xhigh_resistor("RF1", 52.5, 1.41, COEFFICIENTS)
+    assert resistor.body == pytest.approx(77.461e3, rel=1e-4)
+    assert resistor.head == pytest.approx(68.09, rel=1e-4)
+    assert resistor.sigma == pytest.approx(0.53844e-2, rel=2e-4)
 
 
 # ----------------------------------------------------------------------------
@@ -253,8 +264,6 @@ def test_hand_figure_agrees_with_the_monte_carlo(measured, quantity):
     assert mismatch.agrees(figure, monte_carlo), f"hand {figure:.4g}, Monte Carlo {monte_carlo:.4g}"
 
 
-@pytest.mark.xfail(strict=True, reason="the transistors give 3.9 mV of the 9.9 mV at VOUT; the mismatch of the "
-                                       "res_xhigh_po divider is the larger part")
 def test_transistors_alone_agree_with_the_monte_carlo(measured):
     figure, monte_carlo = measured["VOUT, transistors alone"]
     assert mismatch.agrees(figure, monte_carlo)

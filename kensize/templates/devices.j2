@@ -44,13 +44,14 @@ C {devices/lab_pin.sym} {{ x + 60 }} {{ y + 30 }} 0 1 {name=l{{ name }}s sig_typ
 
 
 {#- The kit symbol lists pin M before P, so M takes the first net of the netlist line -#}
-{% macro resistor(name, x, y, length, first, second, body) -%}
+{% macro resistor(name, x, y, length, first, second, body, width=0.35) -%}
+{% set model = "res_xhigh_po_" ~ ("%.2f" | format(width) | replace(".", "p")) -%}
 N {{ x }} {{ y + 30 }} {{ x }} {{ y + 60 }} {lab={{ first }}}
 N {{ x }} {{ y - 30 }} {{ x }} {{ y - 60 }} {lab={{ second }}}
 N {{ x - 20 }} {{ y }} {{ x - 60 }} {{ y }} {lab={{ body }}}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+C {sky130_fd_pr/{{ model }}.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
 L={{ length }}
-model=res_xhigh_po_0p35
+model={{ model }}
 spiceprefix=X
 mult=1
 }
