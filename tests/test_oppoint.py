@@ -534,4 +534,5 @@ def test_resistors_found_inside_the_resistor_cells_of_the_netlist():
     assert found["R_F1"][1][:2] == ("vsense", "xdut.fb")
     assert found["R_F2"][1][:2] == ("xdut.fb", "0")
     assert found["R_C1"][1][:2] == ("xdut.s", "xdut.n1")
-    assert all(card.cell == "sky130_fd_pr__res_xhigh_po_0p35" for card, _ in found.values())
+    assert found["R_F1"][0].cell == found["R_F2"][0].cell == "sky130_fd_pr__res_xhigh_po_1p41"
+    assert all(found[name][0].cell == "sky130_fd_pr__res_xhigh_po_0p35" for name in found if not name.startswith("R_F"))

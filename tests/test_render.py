@@ -117,8 +117,9 @@ def test_port_order_and_devices_of_the_netlists():
                 mos("XM3", "X VSS VSS VSS", nfet, cell["hold_w"], cell["hold_l"], 1),
                 mos("XM4", "X RST VSS VSS", nfet, cell["reset_w"], cell["reset_l"], 1)]
 
-    def resistor(name, nets, length):
-        return f"{name} {nets} sky130_fd_pr__res_xhigh_po_0p35 L={float(length)} mult=1 m=1"
+    def resistor(name, nets, length, width=0.35):
+        model = f"{width:.2f}".replace(".", "p")
+        return f"{name} {nets} sky130_fd_pr__res_xhigh_po_{model} L={float(length)} mult=1 m=1"
 
     ea, rc1, rc2, rfb = sizes["ea"], sizes["rc1"], sizes["rc2"], sizes["rfb"]
     lvt = "sky130_fd_pr__pfet_01v8_lvt"
@@ -136,8 +137,8 @@ def test_port_order_and_devices_of_the_netlists():
         "scdm_joined": stack(joined, "well"),
         "rc1":         [resistor("XR1", "P N VSS", rc1["length"])],
         "rc2":         [resistor("XR1", "P N VSS", rc2["length"])],
-        "rfb":         [resistor("XRF1", "TOP FB VSS", rfb["top_length"]),
-                        resistor("XRF2", "FB VSS VSS", rfb["bottom_length"])],
+        "rfb":         [resistor("XRF1", "TOP FB VSS", rfb["top_length"], rfb["width"]),
+                        resistor("XRF2", "FB VSS VSS", rfb["bottom_length"], rfb["width"])],
         "ea": [
             amplifier("XMB1", "bn bn VSS VSS", nfet, "bias_n", "bias_diode_mult"),
             amplifier("XMB2", "bp bn nr VSS", nfet, "bias_n", "bias_mirror_mult"),
