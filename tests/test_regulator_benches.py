@@ -31,20 +31,32 @@ PARAMETERS = {
     "ldo_fb_below":  10,
     "ldo_fb_above":  -10,
     "ldo_fb_kick":   0,
+    "ldo_start":     0,
+    "ldo_ripple":    0,
+    "ldo_x_bias":    0,
+    "ldo_x_offset":  0,
+    "ldo_x_drift":   0,
 }
 
 EDGE_US  = 0.1
 STEP_MA  = 9.9
 
 
-def simulate(tmp_path, bench, vdd=1.8, omit=(), **parameters):
-    """Runs a regulator bench on the stand-in, as signoff would on the regulator, and returns the result."""
+def simulate(tmp_path, bench, vdd=1.8, omit=(), standin=STANDIN, deck_parameters=None, **parameters):
+    """Runs a regulator bench on the stand-in, as signoff would on the regulator, and returns the result.
+
+    deck_parameters are stated again after the deck, as signoff does, so they
+    override the deck's own defaults (iload of the startup bench).
+    """
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
     assert CONVERGENCE in body
     body = [f".include {ROOT / 'benches' / 'convergence.spice'}" if line == CONVERGENCE else line for line in body]
     values = {name: value for name, value in {**PARAMETERS, **parameters}.items() if name not in omit}
+    restated = [f".param {name}={value}" for name, value in (deck_parameters or {}).items()]
     deck = [title, f".param vdd={vdd}", *(f".param {name}={value}" for name, value in values.items()),
-            f".include {STANDIN}", *body]
+            f".include {standin}", *body]
+    end = max(index for index, line in enumerate(deck) if line.strip().lower() == ".end")
+    deck[end:end] = restated
     (tmp_path / "deck.spice").write_text("\n".join(deck) + "\n")
     return subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, timeout=60)
@@ -269,10 +281,140 @@ def test_load_step_guard_on_fb_during_the_step(tmp_path, kick, passes):
 
 
 # ----------------------------------------------------------------------------
+# startup
+# ----------------------------------------------------------------------------
+
+def power_up(tmp_path, iload="0", **parameters):
+    return simulate(tmp_path, "startup.spice", deck_parameters={"iload": iload}, **parameters)
+
+
+@pytest.mark.parametrize("iload, settle_us", [("0", 6.6), ("10m", 7.425)])
+def test_startup_settling(tmp_path, iload, settle_us):
+    """VOUT = min(1.2, VDD - 15 ohm I) while the supply ramps to 1.8 V in 10 us.
+
+    No load: VOUT reaches 0.99 x 1.2 = 1.188 V with the supply, at
+    10 us x 1.188 / 1.8 = 6.6 us. 10 mA: the resistor is 120 ohm, so
+    VOUT = VDD / (1 + 15 / 120) and reaches 1.188 V at a supply of 1.3365 V,
+    7.425 us. The bench reports the first point after the last one outside
+    the band, at most one 10 ns step late.
+    """
+    figures = printed(power_up(tmp_path, iload))
+    assert figures["vout_op_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["settle_us"] - settle_us == pytest.approx(0.005, abs=0.006)
+    assert figures["vout_late_min_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vout_late_max_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["x_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, drift, error_mv", [
+    (0,     100,  30.0),
+    (0.06,  -100, 30.1),
+    (-0.06, 100,  30.1),
+])
+def test_startup_x_error_over_the_last_microsecond(tmp_path, offset, drift, error_mv):
+    """X = 0.5 V at the operating point and 0.5 V + offset + drift t after it.
+
+    Over 299 to 300 us, a drift of 100 V/s (0.1 mV/us) from no offset
+    moves X from 29.9 to 30.0 mV off its operating point, largest at the
+    end; with 60 mV of offset and -100 V/s it moves from 30.1 to 30.0 mV,
+    largest at the start, and the same mirrored below the operating point.
+    """
+    figures = printed(power_up(tmp_path, ldo_x_bias=0.5, ldo_x_offset=offset, ldo_x_drift=drift))
+    assert figures["x_error_mv"] == pytest.approx(error_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("amplitude_mv", [2.45, 2.55])
+def test_startup_ripple_around_the_row(tmp_path, amplitude_mv):
+    """A 100 kHz sine of amplitude A on the regulated output.
+
+    The window of 200 to 300 us holds ten periods, so the ripple is 2 A,
+    4.9 and 5.1 mV about the 5 mV row. The last microsecond is the last
+    tenth of a period, from -36 degrees to 0, so VOUT runs from
+    1.2 - A sin(36 deg) up to 1.2 V there, and the peak is 1.2 V + A. At
+    -36 degrees the sine moves 13 uV in one 10 ns step, so the low end of
+    the last microsecond is held to 20 uV.
+    """
+    amplitude = amplitude_mv * 1e-3
+    figures = printed(power_up(tmp_path, ldo_ripple=amplitude))
+    assert figures["ripple_mv"] == pytest.approx(2 * amplitude_mv, abs=1e-3)
+    assert figures["vout_late_min_v"] == pytest.approx(1.2 - amplitude * math.sin(math.radians(36)), abs=2e-5)
+    assert figures["vout_late_max_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.2 + amplitude, abs=1e-6)
+    assert figures["settle_us"] - 6.6 == pytest.approx(0.005, abs=0.006)
+
+
+@pytest.mark.parametrize("start_us, passes", [(199.9, True), (200.1, False)])
+def test_startup_settling_at_the_ripple_window(tmp_path, start_us, passes):
+    # the output is held at 0 V until start_us and settles there, on the first point at or after it
+    result = power_up(tmp_path, ldo_start=start_us * 1e-6)
+    if passes:
+        figures = printed(result)
+        assert figures["settle_us"] - start_us == pytest.approx(0.005, abs=0.006)
+        assert figures["ripple_mv"] == pytest.approx(0, abs=1e-6)
+    else:
+        stopped(result, "inside the ripple window from 200 us")
+        assert "ripple_mv" not in result.stdout
+
+
+def test_startup_that_never_settles_stops(tmp_path):
+    result = power_up(tmp_path, ldo_start=300.5e-6)
+    stopped(result, "still outside 1% of its final value at 300 us")
+    assert "settle_us" not in result.stdout
+
+
+@pytest.mark.parametrize("rout, passes", [(10.8, True), (11.0, False)])
+def test_startup_guard_on_vout_at_the_operating_point(tmp_path, rout, passes):
+    # 120 ohm of load: VOUT = 1.2 / (1 + rout / 120), 1.100917 V for 10.8 ohm and 1.099237 V for 11 ohm
+    result = power_up(tmp_path, "10m", ldo_rout=rout)
+    if passes:
+        assert printed(result)["vout_op_v"] == pytest.approx(1.2 / (1 + rout / 120), abs=1e-5)
+    else:
+        stopped(result, "error: VOUT is 1.09924 V")
+        assert "at the operating point, not in regulation" in result.stdout
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_startup_guard_on_fb_at_the_operating_point(tmp_path, offset, passes):
+    result = power_up(tmp_path, ldo_fb_offset=offset)
+    if passes:
+        assert printed(result)["vout_late_min_v"] == pytest.approx(1.2, abs=1e-6)
+    else:
+        stopped(result, "at the operating point, not in regulation")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_startup_guard_on_fb_during_the_ramp(tmp_path, offset, passes):
+    # The offset holds only between supplies of 1.0 and 1.5 V, which the ramp passes and the operating point does not.
+    result = power_up(tmp_path, ldo_fb_offset=offset, ldo_fb_above=1.0, ldo_fb_below=1.5)
+    if passes:
+        assert printed(result)["settle_us"] - 6.6 == pytest.approx(0.005, abs=0.006)
+    else:
+        stopped(result, "during the power-up")
+        error = float(re.search(r"FB leaves 0.75 VOUT by (\S+) V", result.stdout).group(1))
+        assert error == pytest.approx(offset, abs=1e-4)
+
+
+def test_startup_without_the_scdm_node_stops(tmp_path):
+    standin = tmp_path / "standin_without_x.spice"
+    lines = STANDIN.read_text().splitlines()
+    standin.write_text("\n".join(line for line in lines if not line.startswith("Xscdm1")) + "\n")
+    stopped(power_up(tmp_path, standin=standin), "X of xscdm1 is not found at the operating point")
+
+
+def test_startup_with_a_garbled_load_stops(tmp_path):
+    result = power_up(tmp_path, iload="{1 / }")
+    assert result.returncode != 0
+    with pytest.raises(AssertionError):
+        printed(result)
+
+
+# ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["dc.spice", "dropout.spice", "load_step.spice"])
+@pytest.mark.parametrize("bench", ["dc.spice", "dropout.spice", "load_step.spice", "startup.spice"])
 def test_missing_parameter_stops(tmp_path, bench):
     result = simulate(tmp_path, bench, omit=("ldo_ron",))
     assert result.returncode != 0

@@ -167,6 +167,9 @@ def test_port_order_and_devices_of_the_netlists():
             amplifier("XMD5", "nd z VSS VSS", nfet, "clear"),
             amplifier("XMD3", "RST nd VDD VDD", pfet, "inverter_p"),
             amplifier("XMD4", "RST nd VSS VSS", nfet, "inverter_n"),
+            amplifier("XMD6", "nd tm VSS VSS", nfet, "hold"),
+            amplifier("XMD7", "tm bn VSS VSS", nfet, "timer_n"),
+            amplifier("XMD8", "tm VDD tm tm", pfet, "timer_cap"),
         ],
     }
     for cell, devices in expected.items():

@@ -38,3 +38,7 @@
                "VDD") }}
 {{ devices.mos("nfet", "MD4", 1500, 380, ea.inverter_n_w, ea.inverter_n_l, ea.inverter_n_mult, "RST", "nd", "VSS",
                "VSS") }}
+{{ devices.title("power-up hold", 1740, -220) }}
+{{ devices.mos("nfet", "MD6", 1800, -100, ea.hold_w, ea.hold_l, ea.hold_mult, "nd", "tm", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MD7", 1800, 20, ea.timer_n_w, ea.timer_n_l, ea.timer_n_mult, "tm", "bn", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MD8", 1800, 140, ea.timer_cap_w, ea.timer_cap_l, ea.timer_cap_mult, "tm", "VDD", "tm", "tm") }}

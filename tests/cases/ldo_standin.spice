@@ -15,6 +15,16 @@
 * draws ldo_iq + ldo_iq_slope (VDD - 1.8) + I. FB is 0.75 VSENSE plus
 * ldo_fb_offset between supplies of ldo_fb_above and ldo_fb_below, plus ldo_fb_kick for each
 * 10 mA of I - L. S is half the supply.
+*
+* In a transient the output is held at 0 V from the first step until
+* ldo_start, and the regulated branch carries a 100 kHz sine of amplitude
+* ldo_ripple. X of the first SCDM cell is ldo_x_bias at the operating point
+* and ldo_x_bias + ldo_x_offset + ldo_x_drift t in a transient.
+
+* inner node X of an SCDM cell
+.subckt ldo_scdm VSS
+Bx X VSS v = ldo_x_bias + (time > 0) * (ldo_x_offset + ldo_x_drift * time)
+.ends
 
 .subckt ldo VDD VSS VREF VOUT VSENSE
 
@@ -27,6 +37,7 @@ Bilag  VSS  ilag i = 1n * (v(iout, ilag) / ldo_tau_down + max(v(iout, ilag), 0) 
 
 * regulated and dropout branches
 Breg   reg  VSS  v = v(VREF, VSS) / 0.75 + ldo_slope * (v(VDD, VSS) - 1.8)
++                    + ldo_ripple * sin(2 * pi * 100k * time)
 +                    - ldo_rout * v(ilag, VSS) / 100 - ldo_rfast * v(iout, ilag) / 100
 +                    - ldo_dip * exp(-((v(VDD, VSS) - ldo_dip_vdd) / 0.01) ** 2
 +                                    - ((v(iout, VSS) / 100 - ldo_dip_load) / 0.5e-3) ** 2)
@@ -34,7 +45,8 @@ Bdrop  drop VSS  v = v(VDD, VSS) - ldo_ron * v(iout, VSS) / 100
 
 * The log term rounds the corner of the minimum over 2 mV, so Newton sees
 * a smooth output through the edge of dropout.
-Bout   out  VSS  v = min(v(reg), v(drop)) - 2e-3 * ln(1 + exp(-abs(v(reg, drop)) / 2e-3))
+Bout   out  VSS  v = (1 - (time > 0) * (time < ldo_start))
++                    * (min(v(reg), v(drop)) - 2e-3 * ln(1 + exp(-abs(v(reg, drop)) / 2e-3)))
 Vmeter out  VOUT dc 0
 
 * supply current
@@ -48,5 +60,6 @@ Bfb    fb   VSS  v = 0.75 * v(VSENSE, VSS)
 Bs     s    VSS  v = 0.5 * v(VDD, VSS)
 Rn1    n1   s    1k
 Rn2    n2   s    1k
+Xscdm1 VSS  ldo_scdm
 
 .ends

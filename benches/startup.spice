@@ -1,0 +1,105 @@
+startup: power-up of the regulator from a supply ramp into a resistive load
+* ============================================================================
+* startup.spice  Power-up of the regulator into a resistive load
+* ============================================================================
+
+* The supply ramps from 0 to {vdd} in 10 us and then holds until 300 us.
+* The load is a resistor that draws {iload} at 1.2 V. An iload of 0 means
+* no load, and the resistor is then 1.2 V / 1 pA, 1.2 Tohm. Cload is a load
+* capacitance of this bench, none by default. The final value is VOUT at
+* an operating point at the full supply with the same load, and X of the
+* first SCDM cell is judged against its value at that point.
+*
+* The settling time runs from the start of the ramp to the first point after
+* the last one outside 1% of the final value. The ripple is VOUT peak to
+* peak from 200 to 300 us. An output that has not settled by 200 us stops
+* the run, so the ripple window never holds the start-up itself. The run is
+* long because the reset of the SCDM is held for up to about 100 us after
+* the ramp, and at no load the output settles only once it is released.
+* FB must follow 0.75 VOUT within 0.1 V throughout. VREF is an ideal 0.9 V
+* source of this bench.
+
+* regulator
+Xdut vdd 0 vref vout vout ldo
+
+* supply ramp and reference; the operating point takes the dc value
+Vdd   vdd  0 dc {vdd} pwl(0 0 10u {vdd})
+Vref  vref 0 dc 0.9
+
+* load
+Rload vout 0 {1.2 / max(iload, 1e-12)}
+Cload vout 0 {cload}
+.param iload = 10m
+.param cload = 0
+
+.include benches/convergence.spice
+.nodeset v(vout)=1.2 v(xdut.fb)=0.9
+
+.control
+set num_threads = 1
+
+* Every value that outlives an operating point is made before the first.
+* X starts far outside the rails, so a probe that finds no node stops the run.
+let vout_op_v = 0
+let fb_op_v   = 0
+let x_op_v    = 10
+
+* final value, at the full supply
+op
+let vout_op_v = v(vout)
+let fb_op_v   = v(xdut.fb)
+let x_op_v    = v(xdut.xscdm1.x)
+if abs(vout_op_v - 1.2) gt 0.1 or abs(fb_op_v - 0.9) gt 0.1
+  echo "error: VOUT is $&vout_op_v V and FB $&fb_op_v V at the operating point, not in regulation"
+  quit 1
+end
+if abs(x_op_v) gt 5
+  echo "error: X of xscdm1 is not found at the operating point"
+  quit 1
+end
+destroy $curplot
+echo "vout_op_v = $&vout_op_v"
+
+* power-up
+tran 1n 300u 0 10n
+let fb_error = vecmax(abs(v(xdut.fb) - 0.75 * v(vout)))
+if fb_error gt 0.1
+  echo "error: FB leaves 0.75 VOUT by $&fb_error V during the power-up"
+  quit 1
+end
+
+* last microsecond and the ripple window
+meas tran late_low    min v(vout) from=299u to=300u
+meas tran late_high   max v(vout) from=299u to=300u
+meas tran window_low  min v(vout) from=200u to=300u
+meas tran window_high max v(vout) from=200u to=300u
+let vout_late_min_v = late_low
+let vout_late_max_v = late_high
+let vout_peak_v     = vecmax(v(vout))
+let late            = time ge 299u
+let x_error_mv      = vecmax(abs(v(xdut.xscdm1.x) - x_op_v) * late) * 1e3
+let ripple_mv       = (window_high - window_low) * 1e3
+echo "vout_late_min_v = $&vout_late_min_v"
+echo "vout_late_max_v = $&vout_late_max_v"
+echo "vout_peak_v = $&vout_peak_v"
+echo "x_error_mv = $&x_error_mv"
+
+* Settling: the first point after the last one outside the band. A run
+* whose last point is still outside gives no figure and stops.
+let point   = vector(length(time))
+let outside = abs(v(vout) - vout_op_v) gt 0.01 * vout_op_v
+let last    = vecmax(outside * point)
+let final   = length(time) - 1
+if last ge final
+  echo "error: the output is still outside 1% of its final value at 300 us"
+  quit 1
+end
+let settle_us = time[last + 1] * 1e6
+echo "settle_us = $&settle_us"
+if settle_us gt 200
+  echo "error: the output settles at $&settle_us us, inside the ripple window from 200 us"
+  quit 1
+end
+echo "ripple_mv = $&ripple_mv"
+.endc
+.end
