@@ -3,12 +3,12 @@ startup: power-up of the regulator from a supply ramp into a resistive load
 * startup.spice  Power-up of the regulator into a resistive load
 * ============================================================================
 
-* The supply ramps from 0 to {vdd} in 10 us and then holds until 300 us.
-* The load is a resistor that draws {iload} at 1.2 V. An iload of 0 means
-* no load, and the resistor is then 1.2 V / 1 pA, 1.2 Tohm. Cload is a load
-* capacitance of this bench, none by default. The final value is VOUT at
-* an operating point at the full supply with the same load, and X of the
-* first SCDM cell is judged against its value at that point.
+* The supply ramps from 0 to {vdd} in {ramp} (10 us unless set) and then
+* holds until 300 us. The load is a resistor that draws {iload} at 1.2 V.
+* An iload of 0 means no load, and the resistor is then 1.2 V / 1 pA,
+* 1.2 Tohm. Cload is a load capacitance of this bench, none by default. The
+* final value is VOUT at an operating point at the full supply with the same
+* load, and X of the first SCDM cell is judged against its value there.
 *
 * The settling time runs from the start of the ramp to the first point after
 * the last one outside 1% of the final value. The ripple is VOUT peak to
@@ -23,8 +23,9 @@ startup: power-up of the regulator from a supply ramp into a resistive load
 Xdut vdd 0 vref vout vout ldo
 
 * supply ramp and reference; the operating point takes the dc value
-Vdd   vdd  0 dc {vdd} pwl(0 0 10u {vdd})
+Vdd   vdd  0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Vref  vref 0 dc 0.9
+.param ramp = 10u
 
 * load
 Rload vout 0 {1.2 / max(iload, 1e-12)}
@@ -85,11 +86,15 @@ echo "vout_peak_v = $&vout_peak_v"
 echo "x_error_mv = $&x_error_mv"
 
 * Settling: the first point after the last one outside the band. A run
-* whose last point is still outside gives no figure and stops.
+* whose last point is still outside gives no figure and stops. The dip is
+* the lowest output from the first point inside the band on.
 let point   = vector(length(time))
 let outside = abs(v(vout) - vout_op_v) gt 0.01 * vout_op_v
 let last    = vecmax(outside * point)
 let final   = length(time) - 1
+let first   = vecmin(point + outside * length(time))
+let vout_dip_v = vecmin(v(vout) + (point lt first) * 10)
+echo "vout_dip_v = $&vout_dip_v"
 if last ge final
   echo "error: the output is still outside 1% of its final value at 300 us"
   quit 1

@@ -296,11 +296,13 @@ def test_startup_settling(tmp_path, iload, settle_us):
     10 us x 1.188 / 1.8 = 6.6 us. 10 mA: the resistor is 120 ohm, so
     VOUT = VDD / (1 + 15 / 120) and reaches 1.188 V at a supply of 1.3365 V,
     7.425 us. The bench reports the first point after the last one outside
-    the band, at most one 10 ns step late.
+    the band, at most one 10 ns step late. The output only rises from there,
+    so the dip is that first point, at most 10 ns x 0.18 V/us above 1.188 V.
     """
     figures = printed(power_up(tmp_path, iload))
     assert figures["vout_op_v"] == pytest.approx(1.2, abs=1e-6)
     assert figures["settle_us"] - settle_us == pytest.approx(0.005, abs=0.006)
+    assert figures["vout_dip_v"] - 1.188 == pytest.approx(0.0009, abs=0.001)
     assert figures["vout_late_min_v"] == pytest.approx(1.2, abs=1e-6)
     assert figures["vout_late_max_v"] == pytest.approx(1.2, abs=1e-6)
     assert figures["vout_peak_v"] == pytest.approx(1.2, abs=1e-6)
@@ -347,11 +349,13 @@ def test_startup_ripple_around_the_row(tmp_path, amplitude_mv):
 
 @pytest.mark.parametrize("start_us, passes", [(199.9, True), (200.1, False)])
 def test_startup_settling_at_the_ripple_window(tmp_path, start_us, passes):
-    # the output is held at 0 V until start_us and settles there, on the first point at or after it
+    # The output is held at 0 V until start_us and then steps to 1.2 V, so it settles on the first point at or
+    # after start_us and never dips below 1.2 V once inside the band.
     result = power_up(tmp_path, ldo_start=start_us * 1e-6)
     if passes:
         figures = printed(result)
         assert figures["settle_us"] - start_us == pytest.approx(0.005, abs=0.006)
+        assert figures["vout_dip_v"] == pytest.approx(1.2, abs=1e-6)
         assert figures["ripple_mv"] == pytest.approx(0, abs=1e-6)
     else:
         stopped(result, "inside the ripple window from 200 us")
