@@ -65,12 +65,14 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R4
      - An ideal 10 mA sink breaks the start-up bench
      - serious
-     - The start-up load is a resistor. Not built: no start-up bench yet
-       (step 4). The dc, dropout, loop and load-step benches draw their load
-       through a source that falls to zero as VOUT falls to ground, so no
-       operating point holds VOUT below ground through the load.
-     - later: start-up bench at every corner (``ldo:spec:startup_low``,
-       ``ldo:spec:startup_high``)
+     - Fixed: the start-up load is a resistor that draws the load current at
+       1.2 V (``benches/startup.spice``). The dc, dropout, loop and load-step
+       benches draw their load through a source that falls to zero as VOUT
+       falls to ground, so no operating point holds VOUT below ground through
+       the load.
+     - rows ``startup_low`` and ``startup_high`` on the schematic at every
+       corner with no load and 10 mA (``doc/design.md``, section 9); later
+       on the extracted netlist (``ldo:spec:startup_low``)
    * - R5
      - The CI time budget is wrong by its own arithmetic
      - serious
@@ -92,10 +94,10 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R7
      - Zero load is never checked for stability
      - serious
-     - Start-up rows at zero load, no-load phase margin as a stretch row. Not
-       built: no regulator yet (step 4).
-     - later: start-up rows at zero load
-       (``kensize:stretch:phase_margin_no_load``)
+     - Start-up rows at zero load, no-load phase margin as a stretch row.
+     - start-up rows and ``startup_ripple`` at zero load on the schematic at
+       every corner; ``kensize:stretch:phase_margin_no_load`` recorded on the
+       schematic
    * - R8
      - Agreement misses could fall outside the locked pending list
      - serious
@@ -149,9 +151,11 @@ listed miss fails by design and is counted in the README's listed misses.
      - A regulator that oscillates at no load can pass the start-up rows
      - serious
      - No-load phase margin of 45 degrees and start-up ripple over a late
-       window of at least 20 us, both on the extracted netlist. Not built: no
-       regulator yet.
-     - later: ``kensize:case:no_load_stability``
+       window of at least 20 us, both on the extracted netlist. The ripple row
+       ``startup_ripple`` (100 us window, 5 mV) is built and met on the
+       schematic; the margin row and the extracted netlist are not.
+     - partly: ``startup_ripple`` and ``tests/test_regulator_benches.py``;
+       later ``kensize:case:no_load_stability``
    * - M1
      - The printed loop model disagrees with its own circuit (48.3 degrees at
        9.8 MHz against -68 degrees at 40 MHz on the illustrative set)
@@ -248,15 +252,17 @@ listed miss fails by design and is counted in the README's listed misses.
      - The SCDM's inner node keeps its power-up charge for seconds to minutes
      - serious
      - Fixed: a reset nfet of 0.42 by 4 um from X to VSS with its own port
-       RST, held on by the start-up circuit. Without it X sits at 1.41 to
-       1.79 V after the ramp and the stack gives a quarter to a third of its
-       value (CI run of commit 5d25cbf).
+       RST, held on after power-up by a timer in ``ea``. Without it X sits
+       at 1.41 to 1.79 V after the ramp and the stack gives a quarter to a
+       third of its value (CI run of commit 5d25cbf).
      - own row ``scdm_reset`` (``benches/scdm_reset.spice``) at every
        corner on the extracted cell, with the reset driven and held off; in
-       the regulator the detector in ``ea`` drives RST and holds it high
-       until M1 carries its share of the tail (``doc/design.md``,
-       section 1); the start-up bench that checks X in the regulator is the
-       next step
+       the regulator the detector in ``ea`` never raised RST at power-up, and
+       X ended 513 to 1108 mV off, so a timer in ``ea`` now holds RST high
+       after the ramp; row ``scdm_x_startup`` (``benches/startup.spice``)
+       is met at every corner with no load and 10 mA, and with X held at
+       1.62 V the margin at 10 uA falls to 35.1 degrees (``doc/design.md``,
+       section 9)
    * - P2
      - 3.7 mm of pass device still fails dropout at ss_cold with the bus drop
      - serious

@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, the start-up rows and the regulator's own rows for X of the SCDM after power-up and for the no-load ripple are met at every corner with no load and 10 mA, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -24,7 +24,7 @@ The cells in the table below have a schematic and no layout yet. Their sizes are
 
 | Cell | Ports | Devices |
 |---|---|---|
-| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST |
+| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST, and a timer that holds RST high after power-up |
 | `rc1` | P, N, VSS | RC1, one res_xhigh_po_0p35 with its body on VSS |
 | `rc2` | P, N, VSS | RC2, one res_xhigh_po_0p35 with its body on VSS |
 | `rfb` | TOP, FB, VSS | RF1 from TOP to FB and RF2 from FB to VSS, both res_xhigh_po_0p35 |
@@ -48,7 +48,7 @@ The SCDM stack couples node S (P) to VOUT (N) through two MOSCAPs in anti-series
 
 Magic extracts no junction diode for the n-well, so every bench adds the kit's n-well junction on X of `scdm` with the drawn well. At 125 C its zero-bias conductance sets the high-pass corner near 300 Hz, against 0.03 Hz at tt, where the cut-off nfets set it. Both the well and the capacitance scale with the MOSCAP area, so no size of this arrangement meets the 100 Hz row at the hot corners, and the row stands in `signoff/pending` with its best figure. With the gates joined on X the corner stays below 20 Hz, because X then carries no well.
 
-X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on by the start-up circuit until VOUT is in regulation, keeps X within 1 mV of VSS. When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
+X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up by a timer in the error amplifier (`doc/design.md`, section 9), keeps X within 1 mV of VSS. When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -234,5 +234,5 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 | `checks/` | the guard ring check and the comparison of the two loop breaks (`tian.py`) |
 | `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the hand design (`design.md`), the load-step attempts (`attempts/`) and the project's review table, `design_review.rst` |
+| `doc/` | the hand design (`design.md`), the load-step attempts and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
 | `.ci/run` | the CI job |

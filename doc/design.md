@@ -6,7 +6,7 @@ The regulator is the three-stage loop of the plan, with the amplifier built as a
 
 The second stage is adaptively biased. MA1 is a 25 um copy of the pass device with its gate on node S, and its current, halved by the mirror MA2 to MA3, is added to the tail. At no load the tail carries about 0.3 uA, so the transconductance and the unity-gain frequency are low where the output pole of the pass device is lowest, and at 10 mA the copy adds about 23 uA and the loop crosses at 2 MHz or more. The output sink XML draws 5 to 13 uA from VOUT at every load, which raises the transconductance of the pass device at no load and with it the output pole.
 
-A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the four SCDM cells on until then.
+A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the four SCDM cells on until then. At power-up the detector alone never raises RST, so a timer holds nd low (section 9). MD8, a 16 by 16 um pfet capacitor from VDD to node tm, lifts tm with the supply, and MD7, a 0.42 by 16 um copy of the bias diode, discharges it once the core runs. MD6 pulls nd low, and so holds RST high, until tm falls below its threshold. Once tm has discharged the timer draws no current.
 
 The compensation is the SCDM (four `scdm` cells in parallel, 9.9 pF at the op) with RC2 from node S to VOUT, and CC1 with RC1 from node S to node A. C_L is ten `cout` units, 101 pF. The ports of the top cell `ldo` are given in the table below.
 
@@ -107,7 +107,7 @@ Every binding row with a bench runs on the schematic netlists at the five corner
 | settle_fall, us (stretch, at most 2) | 7.9 | 7.7 | 9.1 | 6.1 | 7.6 |
 | phase_margin_no_load, deg (stretch, recorded) | 72.0 | 69.8 | 73.7 | 69.5 | 73.7 |
 
-Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4 (section 5). The dropout at ss_cold leaves 26 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout becomes 213.2 mV at ss_cold and the row catches it there only; the other corners stay within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ff_hot and 1.6 V, 0.17 MHz above its limit.
+Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4 (section 5). The dropout at ss_cold leaves 26 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout becomes 213.2 mV at ss_cold and the row catches it there only; the other corners stay within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ff_hot and 1.6 V, 0.17 MHz above its limit. The power-up timer of section 9 leaves every figure of the table unchanged, to the printed digits, in the dc, dropout, loop and load-step benches run with `signoff sim signoff/ldo.toml BENCH --schematic --samples 0` on the netlists of commit 253d5bd.
 
 Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground and the inner nodes of RC1 and RC2 to within 3 V of node S, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V. With the clamps, the mismatch samples at tt still end on such roots in 6 of 40 runs, so the mismatch rows stand in `signoff/pending` until the next step.
 
@@ -121,8 +121,57 @@ The area of each cell against the stretch row of 40,000 um2 is given in the tabl
 | `scdm` | 4 | 2242.9 | 8971.6 |
 | `cc1` | 1 | 591.4 | 591.4 |
 | `cout` | 10 | 1565.7 | 15657.0 |
-| `ea` | 1 | about 2300 (gate area 767) | 2300 |
+| `ea` | 1 | about 3100 (gate area 1031) | 3100 |
 | `rc1`, `rc2`, `rfb` | 3 | about 60 in all | 60 |
-| sum before routing | | | 34116 |
+| sum before routing | | | 34916 |
 
-The sum leaves about 15% for routing within the stretch row.
+The sum leaves about 13% for routing within the stretch row. The capacitor of the power-up timer takes 256 um2 of the amplifier's gate area.
+
+## 9. Power-up
+
+The startup bench ramps the supply from 0 V to the corner supply in 10 us into a resistor that draws 0 or 10 mA at 1.2 V, and compares the output and X of the first SCDM cell with an operating point at the same load. Its figures are given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0,10m` at commit 61dba46. The lowest and highest output over the last microsecond agree to 0.1 mV, so one row gives both.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| output over the last microsecond, no load (V) | 1.2106 | 1.2024 | 1.2124 | 1.2093 | 1.2202 |
+| output over the last microsecond, 10 mA (V) | 1.1987 | 1.1945 | 1.1981 | 1.1993 | 1.2024 |
+| settling time to 1%, no load (us) | 92.5 | 110.0 | 87.6 | 84.1 | 68.2 |
+| settling time to 1%, 10 mA (us) | 10.96 | 10.84 | 11.57 | 10.61 | 11.23 |
+| highest output, no load (V) | 1.800 | 1.600 | 1.600 | 1.950 | 1.949 |
+| highest output, 10 mA (V) | 1.249 | 1.241 | 1.253 | 1.249 | 1.266 |
+| lowest output after it first comes within 1%, no load (V) | 0.960 | 1.015 | 1.049 | 0.925 | 0.959 |
+| lowest output after it first comes within 1%, 10 mA (V) | 1.188 | 1.187 | 1.187 | 1.192 | 1.191 |
+| X from its operating point, no load (mV) | 4.4 | 0.006 | 0.32 | 7.1 | 4.5 |
+| X from its operating point, 10 mA (mV) | 0.64 | 0.51 | 0.60 | 0.68 | 0.73 |
+| ripple from 200 to 300 us, no load (mV) | 0 | 0 | 0 | 0 | 0 |
+
+The output reaches a steady state well before 200 us, and ngspice then returns the same solution at every step, so the ripple is exactly zero. The start-up rows, the X row (50 mV) and the ripple row (5 mV) are met at every corner.
+
+### 9.1 Reset of X
+
+The same command with `netlist/ea.spice` of commit d1bace6, before the timer, started the regulator at every corner and load, but RST never rose. During the ramp node A trails the supply, so MD1 conducts while M1 is still off, and MD2 and MD5 stay off until the bias core starts with the supply near 1.4 V. Node z of the start-up path stays near VSS and never clears nd. X then ended 513 to 1108 mV from its operating point (577.7 to 957.6 mV at 10 mA), and the X row was missed at every corner. A detector that releases the reset at regulation cannot meet the row either, because the output reaches 1.2 V before the supply is up, and node S, which X follows, keeps rising with the supply. The reset must therefore stay on until node S has settled, which the timer provides.
+
+At no load the held reset slows node S. With X on VSS the P side of the SCDM loads node S with its full capacitance, so the output follows the supply to its peak and then falls to 0.92 to 1.05 V before it settles, when the reset is released. Without the timer the output fell from a peak of 1.55 to 1.84 V with at most 9 mV of undershoot and settled within 22.4 to 29.2 us. No row bounds the output during power-up, and the case stands in `signoff/pending` as `kensize:case:startup_transient`.
+
+The timer is counted from the start of the bias core, so a slow supply ramp releases the reset before the supply is up. X after ramps of 10 to 100 us at no load is given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=30u,50u,100u` at commit 61dba46 and the table above for 10 us.
+
+| Ramp | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|---|
+| 10 us | 4.4 | 0.006 | 4.5 |
+| 30 us | 0.96 | 3.7 | 0.22 |
+| 50 us | 8.0 | 6.3 | 21.7 |
+| 100 us | 15.1 | 1.7 | 136.1 |
+
+At ff_hot the bias current, and with it the discharge of tm, is greatest, and a 100 us ramp leaves X 136 mV from its operating point. A release tied to the supply level is not designed, and the case stands in `signoff/pending` as `kensize:case:startup_slow_ramp`.
+
+### 9.2 Loop with X off its reset value
+
+Without the reset X sits at 0.77 V (10 mA) and 0.82 V (no load) in the regulator at tt (the run of commit d1bace6 above), and at 1.5 to 1.7 V in the SCDM's own power-up bench, where node S rises to the supply (README, section 2.2). `doc/attempts/loop_x_forced.spice` is the loop bench with X of the four SCDM cells held at a set voltage through 1 TH inductors, which set the operating point and leave the AC coupling of the SCDM as it is. With X at 0 V it gives the loop bench's figures within 0.02 degrees and 0.1%. The figures at tt and 1.8 V are given in the table below, from `signoff sim signoff/ldo.toml loop_x_forced --schematic --corner tt --at iload=10u,10m --at xforce=0,0.8,1.62` and `signoff sim signoff/ldo.toml loop --schematic --corner tt --at vdd=1.8 --at iload=10u,10m` at commit 253d5bd.
+
+| X | PM at 10 uA (deg) | UGF at 10 uA (kHz) | PM at 10 mA (deg) | UGF at 10 mA (MHz) |
+|---|---|---|---|---|
+| reset, loop bench | 76.2 | 60.3 | 115.3 | 3.18 |
+| held at 0.8 V | 73.7 | 68.9 | 103.1 | 4.47 |
+| held at 1.62 V | 35.1 | 173.3 | 68.8 | 7.93 |
+
+With X at 1.62 V the SCDM gives about a quarter of its value, node S loses most of its Miller capacitance, and the unity-gain frequency rises 2.5 to 2.9 times. The margin at 10 uA falls to 35.1 degrees, below the 45 degrees of the phase_margin row. At 0.8 V the margin falls by 2.5 degrees at 10 uA and by 12.2 degrees at 10 mA, and the row is still met.
