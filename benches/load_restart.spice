@@ -8,9 +8,13 @@ load_restart: output deviation for a load that stops and restarts
 * it), each edge 100 ns long, and the run ends 20 us after the last edge.
 * The undershoot is the DC output at 0.1 mA minus the lowest output from
 * 5 us to the end, and the overshoot the highest output over the same time
-* minus that DC output. FB must follow 0.75 VOUT within 0.1 V throughout,
-* so a false root of the divider stops the run. VREF is an ideal 0.9 V
-* source of this bench.
+* minus that DC output. VREF is an ideal 0.9 V source of this bench.
+
+* A false root of the divider stops the run. FB and VOUT must stay within
+* 0.1 V of the rails throughout, and FB within 0.1 V of 0.75 VOUT over the
+* last microsecond. FB is not held to 0.75 VOUT during the edges, because
+* an output that collapses at 0.1 V/ns leaves FB about 0.12 V behind
+* through the capacitance of the divider, with no false root.
 
 * regulator
 Xdut vdd 0 vref vout vout ldo
@@ -65,9 +69,18 @@ if abs(v(vout) - 1.2) gt 0.1 or abs(fb_here - 0.9) gt 0.1
 end
 destroy $curplot
 tran 1n $&stop_s 0 10n
-let fb_error = vecmax(abs(v(xdut.fb) - 0.75 * v(vout)))
+let fb_above  = vecmax(v(xdut.fb)) - v(vdd)[0]
+let out_above = vecmax(v(vout)) - v(vdd)[0]
+let fb_below  = -vecmin(v(xdut.fb))
+let out_below = -vecmin(v(vout))
+if fb_above gt 0.1 or out_above gt 0.1 or fb_below gt 0.1 or out_below gt 0.1
+  echo "error: FB or VOUT leaves the rails by more than 0.1 V during the load sequence"
+  quit 1
+end
+let late     = time ge (stop_s - 1u)
+let fb_error = vecmax(abs(v(xdut.fb) - 0.75 * v(vout)) * late)
 if fb_error gt 0.1
-  echo "error: FB leaves 0.75 VOUT by $&fb_error V during the load sequence"
+  echo "error: FB leaves 0.75 VOUT by $&fb_error V over the last microsecond"
   quit 1
 end
 meas tran vout_low_v  min v(vout) from=5u to=$&stop_s

@@ -31,6 +31,7 @@ PARAMETERS = {
     "ldo_fb_below":  10,
     "ldo_fb_above":  -10,
     "ldo_fb_kick":   0,
+    "ldo_fb_late":   0,
     "ldo_start":     0,
     "ldo_ripple":    0,
     "ldo_x_bias":    0,

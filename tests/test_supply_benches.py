@@ -132,14 +132,29 @@ def test_load_restart_guard_on_fb_at_dc(tmp_path, offset, passes):
         stopped(result, "at 0.1 mA, not in regulation")
 
 
-@pytest.mark.parametrize("kick, passes", [(0.1, True), (0.105, False)])
-def test_load_restart_guard_on_fb_during_the_sequence(tmp_path, kick, passes):
-    # FB leaves 0.75 VOUT by kick x 1.0 x 0.9754 at the end of the fall: 97.5 mV, then 102.4 mV
+@pytest.mark.parametrize("kick, passes", [(1.05, True), (1.06, False), (-0.99, True), (-1.0, False)])
+def test_load_restart_guard_on_the_rails(tmp_path, kick, passes):
+    """FB against the rails of 0 and 1.8 V, 0.1 V wide, during the sequence.
+
+    At the end of the fall VOUT is 1.23902 V and L - I is 9.754 mA, so FB is
+    0.929265 V - kick x 0.9754 V. It falls below -0.1 V past a kick of
+    1.0552 and rises above 1.9 V past a kick of -0.9952. L has decayed by
+    the last microsecond, so the check there stops none of these runs.
+    """
     result = simulate(tmp_path, "load_restart.spice", ldo_rout=1, ldo_rfast=5, ldo_tau_down=2e-6, ldo_fb_kick=kick)
     if passes:
         assert printed(result)["overshoot_mv"] == pytest.approx(40 * lag_gain(2) + 0.1, abs=0.01)
     else:
-        stopped(result, "during the load sequence")
+        stopped(result, "leaves the rails")
+
+
+@pytest.mark.parametrize("late, passes", [(0.099, True), (0.101, False), (-0.099, True), (-0.101, False)])
+def test_load_restart_guard_on_fb_over_the_last_microsecond(tmp_path, late, passes):
+    result = simulate(tmp_path, "load_restart.spice", ldo_fb_late=late)
+    if passes:
+        assert printed(result)["undershoot_mv"] == pytest.approx(0.0, abs=0.01)
+    else:
+        stopped(result, "over the last microsecond")
 
 
 # ----------------------------------------------------------------------------

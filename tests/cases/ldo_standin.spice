@@ -14,7 +14,7 @@
 * (ldo_dip_vdd, ldo_dip_load) and nothing at its neighbours. The supply
 * draws ldo_iq + ldo_iq_slope (VDD - 1.8) + I. FB is 0.75 VSENSE plus
 * ldo_fb_offset between supplies of ldo_fb_above and ldo_fb_below, plus ldo_fb_kick for each
-* 10 mA of I - L. S is half the supply.
+* 10 mA of I - L, plus ldo_fb_late in a transient only. S is half the supply.
 *
 * In a transient the output is held at 0 V from the first step until
 * ldo_start, and the regulated branch carries a 100 kHz sine of amplitude
@@ -57,6 +57,7 @@ Bfb    fb   VSS  v = 0.75 * v(VSENSE, VSS)
 +                    + ldo_fb_offset * 0.5 * (1 - tanh((v(VDD, VSS) - ldo_fb_below) / 0.01))
 +                                    * 0.5 * (1 + tanh((v(VDD, VSS) - ldo_fb_above) / 0.01))
 +                    + ldo_fb_kick * v(iout, ilag)
++                    + (time > 0) * ldo_fb_late
 Bs     s    VSS  v = 0.5 * v(VDD, VSS)
 Rn1    n1   s    1k
 Rn2    n2   s    1k
