@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, the start-up rows and the regulator's own rows for X of the SCDM after power-up and for the no-load ripple are met at every corner with no load and 10 mA, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, the start-up rows and the regulator's own rows for X of the SCDM after power-up and for the no-load ripple are met at every corner with no load and 10 mA, and the two load-step rows are missed at every corner by a factor of 2.3 to 4.2. The loop and start-up rows also hold with 150 pF of load capacitance at VOUT, the greatest the regulator is rated for. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -20,7 +20,7 @@ Each cell of the first table below is drawn by a Magic Tcl generator in `layout/
 | `scdm_joined` | P, N, RST, VSS | the same devices with the gates joined on X and the wells on P and N, the measured alternative | 2363.4 |
 | `cout` | TOP, VSS | nfet_01v8 MOSCAP unit, gate on TOP, source, drain and body on VSS, a tile that abuts into an array | 1565.7 |
 
-The cells in the table below have a schematic and no layout yet. Their sizes are the tables `[ea]`, `[rc1]`, `[rc2]`, `[rfb]` and `[ldo]` of `design/ldo.toml`, and `signoff/ldo.toml` lists them with `layout = ""`, so that DRC and LVS note them as not laid out. The top cell repeats the SCDM stack and the output capacitor unit as `scdm_units` and `cout_units` separate instances, never with m=.
+The cells in the table below have a schematic and no layout yet. Their sizes are the tables `[ea]`, `[rc1]`, `[rc2]`, `[rfb]` and `[ldo]` of `design/ldo.toml`, and `signoff/ldo.toml` lists them with `layout = ""`, so that DRC and LVS note them as not laid out. The top cell repeats the SCDM stack and the output capacitor unit as `scdm_units` and `cout_units` separate instances, never with m=. The load may add up to 150 pF at VOUT to the 101 pF of the ten `cout` units, and the loop rows hold with none and with that capacitance (`doc/design.md`, section 10).
 
 | Cell | Ports | Devices |
 |---|---|---|
@@ -83,18 +83,22 @@ The variation is (C max - C min) / C mean at 1 MHz over P of 0.3 to 1.6 V in ste
 
 ### 2.3 Regulator
 
-The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the CI run of commit bee0f87 (section 4). The figures at each corner, and the hand design behind them, are in `doc/design.md`.
+The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 3` for each bench at commit eba0d1f. The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`.
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
 | vout_low | at least 1.164 V | 1.195 V | ss_cold |
-| vout_high | at most 1.236 V | 1.220 V | ff_hot |
+| vout_high | at most 1.236 V | 1.221 V | ff_hot |
 | quiescent | at most 60 uA | 21.2 uA | ff_hot, 1.95 V |
-| dropout | at most 200 mV | 173.7 mV | ss_cold |
-| phase_margin | at least 45 deg | 74.2 deg | ff_cold, 10 uA, 1.95 V |
-| unity_gain | at least 2 MHz | 2.17 MHz | ff_hot, 1.6 V |
-| load_undershoot | at most 150 mV | 814 mV, missed | ss_hot, 1.95 V |
-| load_overshoot | at most 150 mV | 511 mV, missed | ss_hot, 1.95 V |
+| dropout | at most 200 mV | 173.1 mV | ss_cold |
+| phase_margin | at least 45 deg | 67.6 deg | ff_cold, 10 uA, 1.95 V |
+| unity_gain | at least 2 MHz | 2.31 MHz | ss_hot, 1.6 V |
+| phase_margin_cload | at least 45 deg | 46.9 deg | ff_cold, 150 pF, no load, 1.95 V |
+| unity_gain_cload | at least 2 MHz | 2.31 MHz | ss_hot, no added capacitance, 1.6 V |
+| load_undershoot | at most 150 mV | 630 mV, missed | ss_hot, 1.95 V |
+| load_overshoot | at most 150 mV | 521 mV, missed | ss_hot, 1.95 V |
+| load_undershoot_cload | at most 150 mV | 647 mV, missed | ss_hot, 150 pF, 1.6 V |
+| load_overshoot_cload | at most 150 mV | 521 mV, missed | ss_hot, no added capacitance, 1.95 V |
 
 The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
 
@@ -235,5 +239,5 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 | `checks/` | the guard ring check and the comparison of the two loop breaks (`tian.py`) |
 | `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the hand design (`design.md`), the load-step attempts and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
+| `doc/` | the hand design (`design.md`), the load-step and load-capacitance attempts and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
 | `.ci/run` | the CI job |

@@ -8,21 +8,21 @@ The second stage is adaptively biased. MA1 is a 25 um copy of the pass device wi
 
 A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the four SCDM cells on until then. At power-up the detector alone never raises RST, so a timer holds nd low (section 9). MD8, a 16 by 16 um pfet capacitor from VDD to node tm, lifts tm with the supply, and MD7, a 0.42 by 16 um copy of the bias diode, discharges it once the core runs. MD6 pulls nd low, and so holds RST high, until tm falls below its threshold. Once tm has discharged the timer draws no current.
 
-The compensation is the SCDM (four `scdm` cells in parallel, 9.9 pF at the op) with RC2 from node S to VOUT, and CC1 with RC1 from node S to node A. C_L is ten `cout` units, 101 pF. The ports of the top cell `ldo` are given in the table below.
+The compensation is the SCDM (three `scdm` cells in parallel, 7.4 pF at the op) with RC2 (0.4 um, 2.7 kohm at tt) from node S to VOUT, and CC1 with RC1 from node S to node A. C_L is ten `cout` units, 101 pF, and the load may add up to 150 pF (section 10). The ports of the top cell `ldo` are given in the table below.
 
 | Port | Direction | Range |
 |---|---|---|
 | VDD | supply | 1.6 to 1.95 V, down to 1.388 V in dropout |
 | VSS | ground | 0 V |
 | VREF | input | 0.9 V, an ideal source in every testbench |
-| VOUT | output | 1.2 V, 0 to 10 mA |
+| VOUT | output | 1.2 V, 0 to 10 mA, 0 to 150 pF of load capacitance |
 | VSENSE | input | top of the divider, tied to VOUT except in the loop bench |
 
 ## 2. Compensation
 
 The first draft followed the paper's drawing literally: a PMOS mirror as the load of the pair, a class-A second stage from O1, and CC1 through RC1 into node A. Its loop had two high-impedance nodes ahead of node S. CC1 then made the first two stages one integrator that drove node S as a voltage, so the SCDM could no longer split the poles of node S and VOUT, and the loop crossed unity on a slope of two poles. At tt it gave a phase margin of -113 degrees at 62 MHz at 10 mA and +34 degrees at no load. Neither a smaller RC1 nor four SCDM cells moved the crossing at 10 mA below 50 MHz.
 
-With the OTA, node S is the only high-impedance node, and the SCDM makes it the dominant pole by the Miller effect of the pass device. The output pole then lies near gm_P C_C2 / (C_L (C_S + C_C2)), which falls with the load, while the unity-gain frequency follows the tail. The adaptive tail ties the two together, so the phase margin stays above 60 degrees from no load to 10 mA. RC2 adds a zero that lifts the phase at light load but flattens the gain near 10 MHz at 10 mA, so it is short (0.8 um, 5.7 kohm at tt). The lvt mirror devices are 2 um long, because at 0.5 um their leakage at ff_hot with no gate drive (1 uA) held node S 0.45 V below VDD and the no-load output at 1.39 V. These steps were taken on netlists of the draft before it was rendered, with a Tian probe like that of `benches/loop.spice`, and those netlists are not kept, so their figures are not reproduced here.
+With the OTA, node S is the only high-impedance node, and the SCDM makes it the dominant pole by the Miller effect of the pass device. The output pole then lies near gm_P C_C2 / (C_L (C_S + C_C2)), which falls with the load, while the unity-gain frequency follows the tail. The adaptive tail ties the two together, so the phase margin stays above 60 degrees from no load to 10 mA. RC2 adds a zero that lifts the phase at light load but flattens the gain near 10 MHz at 10 mA, so it is short. It was first 0.8 um (5.7 kohm at tt) with four SCDM cells, and section 10 gives the reason for the present 0.4 um and three cells. The lvt mirror devices are 2 um long, because at 0.5 um their leakage at ff_hot with no gate drive (1 uA) held node S 0.45 V below VDD and the no-load output at 1.39 V. These steps were taken on netlists of the draft before it was rendered, with a Tian probe like that of `benches/loop.spice`, and those netlists are not kept, so their figures are not reproduced here.
 
 ## 3. Headroom at 1.388 V
 
@@ -67,18 +67,18 @@ Five single changes of `design/ldo.toml` were run at every corner and both suppl
 
 | Attempt | Change | Undershoot (mV) | Overshoot (mV) | Other rows |
 |---|---|---|---|---|
-| none | the committed design | 814.2 | 510.9 | all met |
+| none | RC2 0.8 um, four SCDM cells | 814.2 | 510.9 | all met |
 | 1 | tail three times wider | 815.5 | 508.0 | phase margin falls to 62.6 degrees |
 | 2 | C_L doubled to 20 cout units | 795.8 | 459.3 | phase margin 16.2 degrees at ss_cold, 10 mA |
 | 3 | bias currents 3.7 times higher (XRB 7 um) | 766.5 | 499.3 | quiescent current 67.7 uA at ff_hot |
 | 4 | SCDM doubled to 8 cells | 759.7 | 471.7 | phase margin 28.1 degrees, unity gain down to 1.16 MHz |
 | 5 | RC2 cut from 0.8 to 0.2 um | 505.7 | 479.9 | unity gain down to 1.72 MHz at ss_hot |
 
-No attempt meets either row at any corner, and only the shorter RC2, which speeds the SCDM path, moves the undershoot, at the cost of the unity-gain row. Sizing this topology does not reach the rows. A driver of node S that sinks and sources tens of microamperes within nanoseconds of the edge while drawing little at no load, a class-AB second stage or a tail boost triggered by VOUT, is the next change of the circuit. A larger static bias breaks the 60 uA row first. The rows stand in `signoff/pending` with their best figures, 520 mV of undershoot and 343 mV of overshoot at ff_cold.
+No attempt meets either row at any corner, and only the shorter RC2, which speeds the SCDM path, moves the undershoot, at the cost of the unity-gain row. Sizing this topology does not reach the rows, and the sizing of section 10 leaves them at 405 to 647 mV of undershoot and 330 to 521 mV of overshoot. A driver of node S that sinks and sources tens of microamperes within nanoseconds of the edge while drawing little at no load, a class-AB second stage or a tail boost triggered by VOUT, is the next change of the circuit. A larger static bias breaks the 60 uA row first. The rows stand in `signoff/pending` with their figures.
 
 ## 6. Poles and zeros
 
-The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 905c122 (`reports/agreement.md`).
+The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The figures of this section are of RC2 0.8 um and four SCDM cells, and section 10 gives the roots of the present sizing at ss_cold. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 905c122 (`reports/agreement.md`).
 
 | Load | LG0 (dB) | Dominant pole | Next poles | Lowest zeros | Model PM, UGF | Probe PM, UGF |
 |---|---|---|---|---|---|---|
@@ -90,28 +90,28 @@ Node S sets the dominant pole at every load, and the output pole rises with the 
 
 ## 7. Rows on the schematic
 
-Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit bee0f87 (the regulator netlists are those of commit ee1bef0). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
+Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 3` for the dc (with `--samples 0`), dropout, loop, load-step and startup benches at commit eba0d1f, whose netlists are those of 2dcc0e5. The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vout_low, V (at least 1.164) | 1.197 | 1.195 | 1.198 | 1.195 | 1.199 |
-| vout_high, V (at most 1.236) | 1.213 | 1.209 | 1.219 | 1.209 | 1.220 |
-| quiescent, uA (at most 60) | 14.6 | 11.0 | 15.0 | 15.3 | 21.2 |
-| dropout, mV (at most 200) | 118.8 | 173.7 | 88.3 | 157.2 | 88.8 |
-| V(S) at the dropout point, V | 0.194 | 0.130 | 0.254 | 0.158 | 0.312 |
-| phase_margin, deg (at least 45) | 76.2 | 75.2 | 77.6 | 74.2 | 76.8 |
-| unity_gain at 10 mA, MHz (at least 2) | 3.07 | 5.02 | 2.27 | 3.75 | 2.17 |
-| load_undershoot, mV (at most 150) | 682.7 | 638.8 | 814.2 | 522.1 | 694.8 |
-| load_overshoot, mV (at most 150) | 427.2 | 382.5 | 510.9 | 349.1 | 476.4 |
-| settle_rise, us (stretch, at most 2) | 0.50 | 0.49 | 0.63 | 0.39 | 0.53 |
-| settle_fall, us (stretch, at most 2) | 7.9 | 7.7 | 9.1 | 6.1 | 7.6 |
-| phase_margin_no_load, deg (stretch, recorded) | 72.0 | 69.8 | 73.7 | 69.5 | 73.7 |
+| vout_low, V (at least 1.164) | 1.197 | 1.195 | 1.199 | 1.196 | 1.200 |
+| vout_high, V (at most 1.236) | 1.214 | 1.209 | 1.219 | 1.210 | 1.221 |
+| quiescent, uA (at most 60) | 14.6 | 10.9 | 15.0 | 15.3 | 21.2 |
+| dropout, mV (at most 200) | 118.5 | 173.1 | 88.1 | 156.7 | 88.6 |
+| V(S) at the dropout point, V | 0.194 | 0.130 | 0.255 | 0.158 | 0.312 |
+| phase_margin, deg (at least 45) | 70.3 | 69.0 | 72.1 | 67.6 | 71.0 |
+| unity_gain at 10 mA, MHz (at least 2) | 2.91 | 3.30 | 2.31 | 3.49 | 2.45 |
+| load_undershoot, mV (at most 150) | 529.9 | 458.7 | 629.8 | 405.3 | 572.6 |
+| load_overshoot, mV (at most 150) | 438.7 | 373.8 | 521.2 | 358.4 | 505.3 |
+| settle_rise, us (stretch, at most 2) | 0.355 | 0.335 | 0.435 | 0.285 | 0.355 |
+| settle_fall, us (stretch, at most 2) | 6.355 | 6.245 | 7.055 | 4.905 | 6.105 |
+| phase_margin_no_load, deg (stretch, recorded) | 65.0 | 62.3 | 67.2 | 61.9 | 67.1 |
 
-Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4 (section 5). The dropout at ss_cold leaves 26 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout becomes 213.2 mV at ss_cold and the row catches it there only; the other corners stay within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ff_hot and 1.6 V, 0.17 MHz above its limit. The power-up timer of section 9 leaves every figure of the table unchanged, to the printed digits, in the dc, dropout, loop and load-step benches run with `signoff sim signoff/ldo.toml BENCH --schematic --samples 0` on the netlists of commit 253d5bd.
+Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 2.3 to 4.2 (section 5). The dropout at ss_cold leaves 27 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout became 213.2 mV at ss_cold on the sizing before section 10, and the row caught it there only; the other corners stayed within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The fault was not run again on the present sizing, which leaves the dropout within 0.6 mV of its former figures. The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ss_hot and 1.6 V, 0.31 MHz above its limit. The power-up timer of section 9 leaves every figure of the table unchanged, to the printed digits, in the dc, dropout, loop and load-step benches run with `signoff sim signoff/ldo.toml BENCH --schematic --samples 0` on the netlists of commit 253d5bd.
 
 Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground, the inner nodes of RC1 and RC2 to within 3 V of node S, and the bodies of RF1 and RF2 (the nodes t1 and t2 inside the kit's model) to 3 V, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V.
 
-The body clamps were added for the mismatch samples. signoff runs ngspice in HSPICE compatibility mode, and every `op` of the dc bench starts afresh from the nodeset in either mode. Where Newton fails within its iteration limit, dynamic gmin stepping takes over, and in 6 of the 40 samples at tt it walked into the body of a divider resistor. In four of them RF1 holds about 136 V across its body, with VOUT near -2.8 V and FB near 3.6 V, and in two RF2 holds about 337 V, with VOUT near 1.6 V and FB near -4.5 V. The FB clamp cannot stop that, because the heads of the resistor carry the current. The mismatch itself is drawn once for each sample and stays the same over all 72 points. A `.dc` sweep differs between the modes: in HSPICE mode ngspice solves every point of it from the start, where its default mode starts each point from the one before, so only the former jumps between neighbouring points. The default mode also draws other mismatch values for the same seed, so a run in it is not the same sample. With the body clamps every sample runs at all five corners. The mismatch figures and a hand figure of the output error are in `reports/mismatch.md` (`make mismatch`), and at tt the row `vout_high_mismatch` is missed by one sample in 40, 1.23678 V against 1.236 V.
+The body clamps were added for the mismatch samples. signoff runs ngspice in HSPICE compatibility mode, and every `op` of the dc bench starts afresh from the nodeset in either mode. Where Newton fails within its iteration limit, dynamic gmin stepping takes over, and in 6 of the 40 samples at tt it walked into the body of a divider resistor. In four of them RF1 holds about 136 V across its body, with VOUT near -2.8 V and FB near 3.6 V, and in two RF2 holds about 337 V, with VOUT near 1.6 V and FB near -4.5 V. The FB clamp cannot stop that, because the heads of the resistor carry the current. The mismatch itself is drawn once for each sample and stays the same over all 72 points. A `.dc` sweep differs between the modes: in HSPICE mode ngspice solves every point of it from the start, where its default mode starts each point from the one before, so only the former jumps between neighbouring points. The default mode also draws other mismatch values for the same seed, so a run in it is not the same sample. With the body clamps every sample runs at all five corners. The mismatch figures and a hand figure of the output error are in `reports/mismatch.md` (`make mismatch`, run with `-j 3` on the netlists of commit 2dcc0e5). Both mismatch rows are met at tt, with 1.1875 V at least (sample 3) and 1.2229 V at most (sample 34).
 
 ## 8. Area
 
@@ -120,18 +120,18 @@ The area of each cell against the stretch row of 40,000 um2 is given in the tabl
 | Cell | Instances | Area each (um2) | Area (um2) |
 |---|---|---|---|
 | `pass_array` | 1 | 6536.5 | 6536.5 |
-| `scdm` | 4 | 2242.9 | 8971.6 |
+| `scdm` | 3 | 2242.9 | 6728.7 |
 | `cc1` | 1 | 591.4 | 591.4 |
 | `cout` | 10 | 1565.7 | 15657.0 |
 | `ea` | 1 | about 3100 (gate area 1031) | 3100 |
 | `rc1`, `rc2`, `rfb` | 3 | about 60 in all | 60 |
-| sum before routing | | | 34916 |
+| sum before routing | | | 32673 |
 
-The sum leaves about 13% for routing within the stretch row. The capacitor of the power-up timer takes 256 um2 of the amplifier's gate area.
+The sum leaves about 18% for routing within the stretch row. The capacitor of the power-up timer takes 256 um2 of the amplifier's gate area.
 
 ## 9. Power-up
 
-The startup bench ramps the supply from 0 V to the corner supply in 10 us into a resistor that draws 0 or 10 mA at 1.2 V, and compares the output and X of the first SCDM cell with an operating point at the same load. Its figures are given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0,10m` at commit 61dba46. The lowest and highest output over the last microsecond agree to 0.1 mV, so one row gives both.
+The startup bench ramps the supply from 0 V to the corner supply in 10 us into a resistor that draws 0 or 10 mA at 1.2 V, and compares the output and X of the first SCDM cell with an operating point at the same load. Its figures are given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0,10m` at commit 61dba46. That is the sizing before section 10, whose start-up rows are given there. The lowest and highest output over the last microsecond agree to 0.1 mV, so one row gives both.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -177,3 +177,37 @@ Without the reset X sits at 0.77 V (10 mA) and 0.82 V (no load) in the regulator
 | held at 1.62 V | 35.1 | 173.3 | 68.8 | 7.93 |
 
 With X at 1.62 V the SCDM gives about a quarter of its value, node S loses most of its Miller capacitance, and the unity-gain frequency rises 2.5 to 2.9 times. The margin at 10 uA falls to 35.1 degrees, below the 45 degrees of the phase_margin row. At 0.8 V the margin falls by 2.5 degrees at 10 uA and by 12.2 degrees at 10 mA, and the row is still met.
+
+## 10. Load capacitance
+
+VOUT may carry up to 150 pF of load capacitance beside the on-chip C_L, and the C2 rows (`phase_margin_cload`, `unity_gain_cload` and the load-step and start-up rows with `_cload`) run with none and with 150 pF. With RC2 of 0.8 um and four SCDM cells, 100 pF at VOUT dropped the phase margin at ss_cold, 10 mA, 1.95 V from 117.9 to 14.6 deg, and raised the unity-gain frequency from 5.7 to 16.6 MHz (`signoff sim signoff/ldo.toml loop --schematic --corner ss_cold --at iload=10m --at vdd=1.6,1.95 --at cload=0,100p,200p -j 3` at commit 40e2320).
+
+Above the zero of RC2 and the SCDM, the amplifier's current into node S flows through RC2 to VOUT, so the pass device with RC2 as its shunt feedback is a transimpedance, and the loop gain flattens at beta gm1 R_C2. With the elements of `kensize oppoint --corner ss_cold --load 10m --vdd 1.95` (gm_i 212.4 uS, R_C2 6.53 kohm) that is 0.75 x 212.4 uS x 6.53 kohm = 1.04. The flat stretch ends at a complex pair of the local loop of the pass device, C_L, RC2 and C_S, which `kensize loop` on the same elements puts at 23.9 MHz (Q 2.3), and at 14.9 MHz (Q 1.8) with C_L raised by 150 pF. With no added capacitance |T| stays within 1 dB of 0 dB from 5 to 20 MHz, and the gain margin is 2.3 dB. The added capacitance moves the pair down and lifts the stretch above 0 dB, and the last fall of |T| through 0 dB, which the row takes, moves to 17 MHz with the phase near -165 deg. The input pair has its greatest transconductance at ss_cold and 1.95 V, so that point fails first.
+
+The stretch must therefore lie well below 0 dB at ss_cold, while the crossing below the zero, beta gm1 / (2 pi C_C2), must stay above 2 MHz at the hot corners at 1.6 V, where gm_i falls to 153.7 uS. RC2 was shortened to 0.4 um for the first condition, and one SCDM cell was removed for the second, which C_C2 sets without changing the first. The elements at ss_cold, 10 mA, 1.95 V and at ss_hot, 10 mA, 1.6 V on the netlists of commits 40e2320 and 2dcc0e5 give the figures in the table below.
+
+| Figure | RC2 0.8 um, four cells | RC2 0.4 um, three cells |
+|---|---|---|
+| R_C2, C_C2 at ss_cold | 6.53 kohm, 10.26 pF | 3.14 kohm, 7.77 pF |
+| zero of RC2 and C_C2 | 2.38 MHz | 6.55 MHz |
+| flat stretch, beta gm1 R_C2 | 1.04 (+0.3 dB) | 0.50 (-6.0 dB) |
+| complex pair, no added capacitance | 23.9 MHz, Q 2.32 | 34.7 MHz, Q 1.97 |
+| complex pair, 150 pF added | 14.9 MHz, Q 1.84 | 22.1 MHz, Q 1.40 |
+| beta gm1 / (2 pi C_C2) at ss_hot, 1.6 V | 1.84 MHz | 2.42 MHz |
+
+The twelve attempts behind the choice, with their worst figures, are in `doc/attempts/load_capacitance.md`. The rows with the chosen sizing are given in the table below, from the runs of section 7 at commit eba0d1f. The gain margin is taken by `doc/attempts/gain_margin.py` from the loop curves of every point (`doc/attempts/cload.sh chosen ""` at the same commit).
+
+| Row or figure (limit) | With no added capacitance | With 150 pF | Worst point |
+|---|---|---|---|
+| phase_margin_cload, 10 uA to 10 mA, deg (at least 45) | 67.6 | 54.5 | ff_cold, 10 uA, 1.95 V |
+| phase_margin_cload, no load, deg (at least 45) | 61.9 | 46.9 | ff_cold, 1.95 V |
+| unity_gain_cload, MHz (at least 2) | 2.31 | 2.32 | ss_hot, 1.6 V |
+| gain margin, dB (no row) | 10.0 | 9.1 | ss_cold, 10 mA, 1.95 V |
+| startup_low_cload, V (at least 1.164) | 1.195 | 1.195 | ss_cold, 10 mA |
+| startup_high_cload, V (at most 1.236) | 1.221 | 1.221 | ff_hot, no load |
+| load_undershoot_cload, mV (at most 150) | 629.8 | 646.9 | ss_hot |
+| load_overshoot_cload, mV (at most 150) | 521.2 | 487.6 | ss_hot, 1.95 V |
+
+The margin falls with the added capacitance at light load, where the output pole is lowest. From 10 uA to 10 mA it holds 46.4 deg with 300 pF and misses with 400 pF (42.4 deg), but at no load it falls to 43.7 deg with 200 pF, so 150 pF is the rating. The start-up rows, the X row (6.5 mV at most, ss_cold, no load) and the ripple row are met, and the dc and dropout rows move by less than 1 mV (section 7). Against the former sizing the undershoot falls from 814 to 630 mV and the overshoot rises from 511 to 521 mV at the worst corner, and both rows stay missed. In the restart bench (`signoff sim signoff/ldo.toml load_restart --schematic -j 3` at the same commit) the worst undershoot falls from 1177 to 924 mV and the worst overshoot rises from 620 to 670 mV, and both rows stay missed. The light-load margin with no added capacitance falls from 74.2 to 67.6 deg, because the output pole at light load falls with C_C2.
+
+Removing the output capacitor in favour of the load's was tried with one `cout` unit in place of ten. Every loop row is then met with more margin (54.7 deg at worst), but with no added capacitance the load-step bench leaves regulation at ss_cold and ss_hot, so the ten units stay.

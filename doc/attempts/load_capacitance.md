@@ -77,8 +77,8 @@ the views and runs the loop bench. `doc/attempts/cload.sh` does this:
 Attempts 1 to 11 were run on a copy of commit 40e2320, with the rows at 0
 and 100 pF, by a scratch script that did what `cload.sh` does, with
 `signoff sim signoff/ldo.toml loop --schematic -j 3` and then
-`--at cload=150p,200p,300p`. Attempt 12 was run with `cload.sh` at the
-commit that adds this file, with the rows at 0 and 150 pF and the no-load
+`--at cload=150p,200p,300p`. Attempt 12 was run with `cload.sh` at commit
+eba0d1f, with the rows at 0 and 150 pF and the no-load
 point added to `phase_margin_cload`. The worst figure of each row is given
 in the table below.
 
