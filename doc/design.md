@@ -182,18 +182,18 @@ With X at 1.62 V the SCDM gives about a quarter of its value, node S loses most 
 
 VOUT may carry up to 150 pF of load capacitance beside the on-chip C_L, and the C2 rows (`phase_margin_cload`, `unity_gain_cload` and the load-step and start-up rows with `_cload`) run with none and with 150 pF. With RC2 of 0.8 um and four SCDM cells, 100 pF at VOUT dropped the phase margin at ss_cold, 10 mA, 1.95 V from 117.9 to 14.6 deg, and raised the unity-gain frequency from 5.7 to 16.6 MHz (`signoff sim signoff/ldo.toml loop --schematic --corner ss_cold --at iload=10m --at vdd=1.6,1.95 --at cload=0,100p,200p -j 3` at commit 40e2320).
 
-Above the zero of RC2 and the SCDM, the amplifier's current into node S flows through RC2 to VOUT, so the pass device with RC2 as its shunt feedback is a transimpedance, and the loop gain flattens at beta gm1 R_C2. With the elements of `kensize oppoint --corner ss_cold --load 10m --vdd 1.95` (gm_i 212.4 uS, R_C2 6.53 kohm) that is 0.75 x 212.4 uS x 6.53 kohm = 1.04. The flat stretch ends at a complex pair of the local loop of the pass device, C_L, RC2 and C_S, which `kensize loop` on the same elements puts at 23.9 MHz (Q 2.3), and at 14.9 MHz (Q 1.8) with C_L raised by 150 pF. With no added capacitance |T| stays within 1 dB of 0 dB from 5 to 20 MHz, and the gain margin is 2.3 dB. The added capacitance moves the pair down and lifts the stretch above 0 dB, and the last fall of |T| through 0 dB, which the row takes, moves to 17 MHz with the phase near -165 deg. The input pair has its greatest transconductance at ss_cold and 1.95 V, so that point fails first.
+Above the zero of RC2 and the SCDM, the amplifier's current into node S flows through RC2 to VOUT, so the pass device with RC2 as its shunt feedback is a transimpedance, and the loop gain flattens at beta gm_i R_C2. With the elements of `kensize oppoint --corner ss_cold --load 10m --vdd 1.95` (gm_i 212.4 uS, R_C2 6.53 kohm) that is 0.75 x 212.4 uS x 6.53 kohm = 1.04. The flat stretch ends at a complex pair of the local loop of the pass device, C_L, RC2 and C_S, which `kensize loop` on the same elements puts at 23.9 MHz (Q 2.3), and at 14.9 MHz (Q 1.8) with C_L raised by 150 pF. With no added capacitance |T| stays within 1 dB of 0 dB from 5 to 20 MHz, and the gain margin is 2.3 dB. The added capacitance moves the pair down and lifts the stretch above 0 dB, and the last fall of |T| through 0 dB, which the row takes, moves to 17 MHz with the phase near -165 deg. The input pair has its greatest transconductance at ss_cold and 1.95 V, so that point fails first.
 
-The stretch must therefore lie well below 0 dB at ss_cold, while the crossing below the zero, beta gm1 / (2 pi C_C2), must stay above 2 MHz at the hot corners at 1.6 V, where gm_i falls to 153.7 uS. RC2 was shortened to 0.4 um for the first condition, and one SCDM cell was removed for the second, which C_C2 sets without changing the first. The elements at ss_cold, 10 mA, 1.95 V and at ss_hot, 10 mA, 1.6 V on the netlists of commits 40e2320 and 2dcc0e5 give the figures in the table below.
+The stretch must therefore lie well below 0 dB at ss_cold, while the crossing below the zero, beta gm_i / (2 pi C_C2), must stay above 2 MHz at the hot corners at 1.6 V, where gm_i is least (153.7 uS at ss_hot). RC2 was shortened to 0.4 um for the first condition, and one SCDM cell was removed for the second, which C_C2 sets without changing the first. The elements at ss_cold, 10 mA, 1.95 V and at ss_hot, 10 mA, 1.6 V on the netlists of commits 40e2320 and 2dcc0e5 give the figures in the table below.
 
 | Figure | RC2 0.8 um, four cells | RC2 0.4 um, three cells |
 |---|---|---|
 | R_C2, C_C2 at ss_cold | 6.53 kohm, 10.26 pF | 3.14 kohm, 7.77 pF |
 | zero of RC2 and C_C2 | 2.38 MHz | 6.55 MHz |
-| flat stretch, beta gm1 R_C2 | 1.04 (+0.3 dB) | 0.50 (-6.0 dB) |
+| flat stretch, beta gm_i R_C2 | 1.04 (+0.3 dB) | 0.50 (-6.0 dB) |
 | complex pair, no added capacitance | 23.9 MHz, Q 2.32 | 34.7 MHz, Q 1.97 |
 | complex pair, 150 pF added | 14.9 MHz, Q 1.84 | 22.1 MHz, Q 1.40 |
-| beta gm1 / (2 pi C_C2) at ss_hot, 1.6 V | 1.84 MHz | 2.42 MHz |
+| beta gm_i / (2 pi C_C2) at ss_hot, 1.6 V | 1.84 MHz | 2.42 MHz |
 
 The twelve attempts behind the choice, with their worst figures, are in `doc/attempts/load_capacitance.md`. The rows with the chosen sizing are given in the table below, from the runs of section 7 at commit eba0d1f. The gain margin is taken by `doc/attempts/gain_margin.py` from the loop curves of every point (`doc/attempts/cload.sh chosen ""` at the same commit).
 
@@ -208,6 +208,6 @@ The twelve attempts behind the choice, with their worst figures, are in `doc/att
 | load_undershoot_cload, mV (at most 150) | 629.8 | 646.9 | ss_hot |
 | load_overshoot_cload, mV (at most 150) | 521.2 | 487.6 | ss_hot, 1.95 V |
 
-The margin falls with the added capacitance at light load, where the output pole is lowest. From 10 uA to 10 mA it holds 46.4 deg with 300 pF and misses with 400 pF (42.4 deg), but at no load it falls to 43.7 deg with 200 pF, so 150 pF is the rating. The start-up rows, the X row (6.5 mV at most, ss_cold, no load) and the ripple row are met, and the dc and dropout rows move by less than 1 mV (section 7). Against the former sizing the undershoot falls from 814 to 630 mV and the overshoot rises from 511 to 521 mV at the worst corner, and both rows stay missed. In the restart bench (`signoff sim signoff/ldo.toml load_restart --schematic -j 3` at the same commit) the worst undershoot falls from 1177 to 924 mV and the worst overshoot rises from 620 to 670 mV, and both rows stay missed. The light-load margin with no added capacitance falls from 74.2 to 67.6 deg, because the output pole at light load falls with C_C2.
+The margin falls with the added capacitance at light load, where the output pole is lowest. From 10 uA to 10 mA it holds 46.3 deg with 300 pF and misses with 400 pF (42.4 deg), but at no load it falls to 43.7 deg with 200 pF (attempt 4 of the attempts file, the same sizing on commit 40e2320), so 150 pF is the rating. The start-up rows, the X row (6.5 mV at most, ss_cold, no load) and the ripple row are met, and the dc and dropout rows move by less than 1 mV (section 7). Against the former sizing the undershoot falls from 814 to 630 mV and the overshoot rises from 511 to 521 mV at the worst corner, and both rows stay missed. In the restart bench (`signoff sim signoff/ldo.toml load_restart --schematic -j 3` at the same commit) the worst undershoot falls from 1177 to 924 mV and the worst overshoot rises from 620 to 670 mV, and both rows stay missed. The light-load margin with no added capacitance falls from 74.2 to 67.6 deg, because the output pole at light load falls with C_C2.
 
 Removing the output capacitor in favour of the load's was tried with one `cout` unit in place of ten. Every loop row is then met with more margin (54.7 deg at worst), but with no added capacitance the load-step bench leaves regulation at ss_cold and ss_hot, so the ten units stay.

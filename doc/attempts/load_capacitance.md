@@ -39,7 +39,7 @@ The flat stretch is the transimpedance of the pass device with RC2 as its
 shunt feedback. Above the zero of RC2 and the SCDM, the current of the
 amplifier into node S flows through RC2 to VOUT, so
 
-    |T| -> beta gm1 R_C2 = 0.75 x 212.4 uS x 6.53 kohm = 1.04 (+0.3 dB)
+    |T| -> beta gm_i R_C2 = 0.75 x 212.4 uS x 6.53 kohm = 1.04 (+0.3 dB)
 
 with the figures of `kensize oppoint --corner ss_cold --load 10m --vdd 1.95`
 at 40e2320 (gm_i 212.4 uS, R_C2 6.53 kohm, C_C2 10.26 pF, C_S 8.73 pF,
@@ -61,10 +61,10 @@ there (10.9 uA each from the adaptive tail, gm/Id 19.5 at -40 C). A larger C_L
 alone (the `cout_x2` attempt of `README.md` in this folder) fails the same
 way.
 
-Two conditions follow. beta gm1 R_C2 must stay well below 1 at the corner
-of greatest gm1 (ss_cold, 1.95 V, 10 mA), and the crossing below the zero,
-beta gm1 / (2 pi C_C2), must stay above 2 MHz at the corner of least gm1
-(ss_hot and ff_hot at 1.6 V, gm_i 153.7 uS). A shorter RC2 serves the
+Two conditions follow. beta gm_i R_C2 must stay well below 1 at the corner
+of greatest gm_i (ss_cold, 1.95 V, 10 mA), and the crossing below the zero,
+beta gm_i / (2 pi C_C2), must stay above 2 MHz at the hot corners at
+1.6 V, where gm_i is least (153.7 uS at ss_hot). A shorter RC2 serves the
 first, and a smaller C_C2 restores the second without changing the first.
 
 ## 3. Attempts
@@ -74,12 +74,15 @@ the views and runs the loop bench. `doc/attempts/cload.sh` does this:
 
     doc/attempts/cload.sh NAME "rc2.length=0.4 ldo.scdm_units=3" [--at ...]
 
-Attempts 1 to 11 were run on a copy of commit 40e2320, with the rows at 0
+Attempts 1 to 10 were run on a copy of commit 40e2320, with the rows at 0
 and 100 pF, by a scratch script that did what `cload.sh` does, with
-`signoff sim signoff/ldo.toml loop --schematic -j 3` and then
-`--at cload=150p,200p,300p`. Attempt 12 was run with `cload.sh` at commit
-eba0d1f, with the rows at 0 and 150 pF and the no-load
-point added to `phase_margin_cload`. The worst figure of each row is given
+`signoff sim signoff/ldo.toml loop --schematic -j 3`, for attempts 4 to 7
+also with `--at cload=150p,200p,300p`, and for attempt 10 with
+`--at cload=0,100p,300p` alone. Attempts 11 and 12 were run at commit
+eba0d1f, with the rows at 0 and 150 pF and the no-load point added to
+`phase_margin_cload`, as `cload.sh chosen ""` and as
+`cload.sh cout1 "rc2.length=0.4 ldo.scdm_units=3 ldo.cout_units=1"`.
+The worst figure of each row is given
 in the table below.
 
 | # | Change | phase_margin (deg) | unity_gain (MHz) | phase_margin_cload (deg) | no load (deg) | Gain margin (dB) |
@@ -123,10 +126,10 @@ both supplies is given in the table below.
 | cload | 10 uA to 10 mA (deg) | No load (deg) | unity_gain (MHz) |
 |---|---|---|---|
 | 0 | 67.6 | 61.9 | 2.31 |
-| 100 pF | 58.2 | 50.8 | 2.31 |
-| 150 pF | 54.6 | 46.9 | 2.32 |
-| 200 pF | 51.5 | 43.7 | 2.32 |
-| 300 pF | 46.4 | 38.9 | 2.32 |
+| 100 pF | 58.2 | 50.8 | 2.32 |
+| 150 pF | 54.5 | 46.9 | 2.32 |
+| 200 pF | 51.3 | 43.7 | 2.33 |
+| 300 pF | 46.3 | 38.9 | 2.33 |
 | 400 pF | 42.4 | not run | 2.33 |
 
 Every least figure is at ff_cold, 1.95 V, at 10 uA or no load. The margin
