@@ -83,6 +83,16 @@ The variation is (C max - C min) / C mean at 1 MHz over P of 0.3 to 1.6 V in ste
 
 ### 2.3 Regulator
 
+The ports of the top cell `ldo` are given in the table below.
+
+| Port | Direction | Range |
+|---|---|---|
+| VDD | supply | 1.6 to 1.95 V, down to 1.388 V in dropout |
+| VSS | ground | 0 V |
+| VREF | input | 0.9 V, an ideal source in every testbench |
+| VOUT | output | 1.2 V, 0 to 10 mA, up to 150 pF of load capacitance beside the 101 pF on chip |
+| VSENSE | input | top of the divider, tied to VOUT except in the loop bench |
+
 The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 3` for each bench at commit eba0d1f. The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`.
 
 | Row | Limit | Worst figure | Corner |
