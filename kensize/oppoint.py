@@ -64,13 +64,15 @@ EA_NODES = {"o1": "o1", "d7": "d7", "t": "t"}
 
 # Branches of the error amplifier by device name, in the table's order
 BRANCHES = (
-    ("bias core",       r"xmb\d+"),
-    ("start-up",        r"xms\d+"),
-    ("first stage",     r"xm[1-5]"),
-    ("second stage",    r"xm[6-9]"),
-    ("adaptive tail",   r"xma\d+"),
-    ("output sink",     r"xml\d*"),
-    ("reset detector",  r"xmd\d+"),
+    ("bias core",          r"xmb\d+"),
+    ("start-up",           r"xms\d+"),
+    ("first stage",        r"xm[1-5]"),
+    ("second stage",       r"xm[6-9]"),
+    ("adaptive tail",      r"xma\d+"),
+    ("output sink",        r"xml\d*"),
+    ("reset detector",     r"xmd\d+"),
+    ("undershoot driver",  r"xmu[a-z]\d*"),
+    ("overshoot driver",   r"xmo[a-z]\d*"),
 )
 
 # Drain and gate of each device as the circuit model takes them. A netlist
