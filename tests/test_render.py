@@ -124,10 +124,6 @@ def test_port_order_and_devices_of_the_netlists():
     ea, rc1, rc2, rfb = sizes["ea"], sizes["rc1"], sizes["rc2"], sizes["rfb"]
     lvt = "sky130_fd_pr__pfet_01v8_lvt"
 
-    def chain(net, stages):
-        nets = [f"{net}0", *[f"{net}{stage}" for stage in range(1, stages)], net]
-        return [(stage, nets[stage - 1], nets[stage]) for stage in range(1, stages + 1)]
-
     def amplifier(name, nets, model, group, mult=None):
         return mos(name, nets, model, ea[f"{group}_w"], ea[f"{group}_l"], ea[mult or f"{group}_mult"])
 
@@ -177,11 +173,7 @@ def test_port_order_and_devices_of_the_netlists():
             amplifier("XMD8", "tm VDD tm tm", pfet, "timer_cap"),
             amplifier("XMUR", "gu0 gu0 VDD VDD", pfet, "under_replica"),
             amplifier("XMUB", "gu0 bn VSS VSS", nfet, "bias_n", "under_feed_mult"),
-            *[line for stage, first, second in chain("gu", ea["under_isolation_count"]) for line in (
-                mos(f"XMUI{stage}", f"{first} VSS {second} gu0", pfet, ea["under_isolation_p_w"],
-                    ea["under_isolation_p_l"], 1),
-                mos(f"XMUJ{stage}", f"{first} VDD {second} VSS", nfet, ea["under_isolation_n_w"],
-                    ea["under_isolation_n_l"], 1))],
+            resistor("XRU", "gu0 gu VSS", ea["under_isolation_length"]),
             mos("XMUC", "VOUT gu VOUT VOUT", pfet, ea["under_coupling_w"], ea["under_coupling_l"], 1),
             amplifier("XMUS", "nu gu VDD VDD", pfet, "under_replica", "under_sense_mult"),
             amplifier("XMUN", "nu bn VSS VSS", nfet, "bias_n", "under_reference_mult"),
@@ -190,9 +182,7 @@ def test_port_order_and_devices_of_the_netlists():
             amplifier("XMUO", "S nu VSS VSS", nfet, "under_mirror", "under_sink_mult"),
             amplifier("XMOR", "go0 go0 VSS VSS", nfet, "over_replica"),
             amplifier("XMOB", "go0 bp VDD VDD", lvt, "bias_p", "over_feed_mult"),
-            *[mos(f"XMOI{stage}", f"{first} VDD {second} VSS", nfet, ea["over_isolation_w"],
-                  ea["over_isolation_l"], 1)
-              for stage, first, second in chain("go", ea["over_isolation_count"])],
+            resistor("XRO", "go0 go VSS", ea["over_isolation_length"]),
             mos("XMOC", "VOUT go VOUT VOUT", lvt, ea["over_coupling_w"], ea["over_coupling_l"], 1),
             amplifier("XMOS", "no go VSS VSS", nfet, "over_replica", "over_sense_mult"),
             amplifier("XMON", "no bp VDD VDD", lvt, "bias_p", "over_reference_mult"),

@@ -46,38 +46,24 @@
 {{ devices.mos("pfet", "MUR", 2100, -100, ea.under_replica_w, ea.under_replica_l, ea.under_replica_mult, "gu0", "gu0", "VDD",
                "VDD") }}
 {{ devices.mos("nfet", "MUB", 2100, 20, ea.bias_n_w, ea.bias_n_l, ea.under_feed_mult, "gu0", "bn", "VSS", "VSS") }}
-{% set stages = ea.under_isolation_count | count %}
-{% for stage in range(stages) %}
-{% set first = "gu0" if loop.first else "gu" ~ stage %}
-{% set second = "gu" if loop.last else "gu" ~ (stage + 1) %}
-{{ devices.mos("pfet", "MUI" ~ (stage + 1), 2100, 140 + 120 * stage, ea.under_isolation_p_w, ea.under_isolation_p_l, 1, first,
-               "VSS", second, "gu0") }}
-{{ devices.mos("nfet", "MUJ" ~ (stage + 1), 2400, 140 + 120 * stage, ea.under_isolation_n_w, ea.under_isolation_n_l, 1, first,
-               "VDD", second, "VSS") }}
-{% endfor %}
-{{ devices.mos("pfet", "MUC", 2700, -100, ea.under_coupling_w, ea.under_coupling_l, 1, "VOUT", "gu", "VOUT", "VOUT") }}
-{{ devices.mos("pfet", "MUS", 2700, 20, ea.under_replica_w, ea.under_replica_l, ea.under_sense_mult, "nu", "gu", "VDD",
+{{ devices.resistor("RU", 2100, 160, ea.under_isolation_length, "gu0", "gu", "VSS") }}
+{{ devices.mos("pfet", "MUC", 2400, -100, ea.under_coupling_w, ea.under_coupling_l, 1, "VOUT", "gu", "VOUT", "VOUT") }}
+{{ devices.mos("pfet", "MUS", 2400, 20, ea.under_replica_w, ea.under_replica_l, ea.under_sense_mult, "nu", "gu", "VDD",
                "VDD") }}
-{{ devices.mos("nfet", "MUN", 2700, 140, ea.bias_n_w, ea.bias_n_l, ea.under_reference_mult, "nu", "bn", "VSS", "VSS") }}
-{{ devices.mos("nfet", "MUA", 2700, 260, ea.adapt_w, ea.adapt_l, ea.under_adapt_mult, "nu", "ad", "VSS", "VSS") }}
-{{ devices.mos("nfet", "MUD", 2700, 380, ea.under_mirror_w, ea.under_mirror_l, ea.under_diode_mult, "nu", "nu", "VSS", "VSS") }}
-{{ devices.mos("nfet", "MUO", 2700, 500, ea.under_mirror_w, ea.under_mirror_l, ea.under_sink_mult, "S", "nu", "VSS", "VSS") }}
-{{ devices.title("overshoot driver", 2940, -220) }}
-{{ devices.mos("nfet", "MOR", 3000, -100, ea.over_replica_w, ea.over_replica_l, ea.over_replica_mult, "go0", "go0", "VSS",
+{{ devices.mos("nfet", "MUN", 2400, 140, ea.bias_n_w, ea.bias_n_l, ea.under_reference_mult, "nu", "bn", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUA", 2400, 260, ea.adapt_w, ea.adapt_l, ea.under_adapt_mult, "nu", "ad", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUD", 2400, 380, ea.under_mirror_w, ea.under_mirror_l, ea.under_diode_mult, "nu", "nu", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUO", 2400, 500, ea.under_mirror_w, ea.under_mirror_l, ea.under_sink_mult, "S", "nu", "VSS", "VSS") }}
+{{ devices.title("overshoot driver", 2640, -220) }}
+{{ devices.mos("nfet", "MOR", 2700, -100, ea.over_replica_w, ea.over_replica_l, ea.over_replica_mult, "go0", "go0", "VSS",
                "VSS") }}
-{{ devices.mos("pfet", "MOB", 3000, 20, ea.bias_p_w, ea.bias_p_l, ea.over_feed_mult, "go0", "bp", "VDD", "VDD", lvt=true) }}
-{% set stages = ea.over_isolation_count | count %}
-{% for stage in range(stages) %}
-{% set first = "go0" if loop.first else "go" ~ stage %}
-{% set second = "go" if loop.last else "go" ~ (stage + 1) %}
-{{ devices.mos("nfet", "MOI" ~ (stage + 1), 3300 + 300 * (stage // 5), -100 + 120 * (stage % 5), ea.over_isolation_w,
-               ea.over_isolation_l, 1, first, "VDD", second, "VSS") }}
-{% endfor %}
-{{ devices.mos("pfet", "MOC", 3900, -100, ea.over_coupling_w, ea.over_coupling_l, 1, "VOUT", "go", "VOUT", "VOUT", lvt=true) }}
-{{ devices.mos("nfet", "MOS", 3900, 20, ea.over_replica_w, ea.over_replica_l, ea.over_sense_mult, "no", "go", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MON", 3900, 140, ea.bias_p_w, ea.bias_p_l, ea.over_reference_mult, "no", "bp", "VDD", "VDD",
+{{ devices.mos("pfet", "MOB", 2700, 20, ea.bias_p_w, ea.bias_p_l, ea.over_feed_mult, "go0", "bp", "VDD", "VDD", lvt=true) }}
+{{ devices.resistor("RO", 2700, 160, ea.over_isolation_length, "go0", "go", "VSS") }}
+{{ devices.mos("pfet", "MOC", 3000, -100, ea.over_coupling_w, ea.over_coupling_l, 1, "VOUT", "go", "VOUT", "VOUT", lvt=true) }}
+{{ devices.mos("nfet", "MOS", 3000, 20, ea.over_replica_w, ea.over_replica_l, ea.over_sense_mult, "no", "go", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MON", 3000, 140, ea.bias_p_w, ea.bias_p_l, ea.over_reference_mult, "no", "bp", "VDD", "VDD",
                lvt=true) }}
-{{ devices.mos("pfet", "MOD", 3900, 260, ea.over_mirror_w, ea.over_mirror_l, ea.over_diode_mult, "no", "no", "VDD", "VDD") }}
-{{ devices.mos("pfet", "MOO", 3900, 380, ea.over_mirror_w, ea.over_mirror_l, ea.over_source_mult, "S", "no", "VDD", "VDD") }}
-{{ devices.mos("nfet", "MOP", 3900, 500, ea.over_replica_w, ea.over_replica_l, ea.over_pulldown_mult, "VOUT", "go", "VSS",
+{{ devices.mos("pfet", "MOD", 3000, 260, ea.over_mirror_w, ea.over_mirror_l, ea.over_diode_mult, "no", "no", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MOO", 3000, 380, ea.over_mirror_w, ea.over_mirror_l, ea.over_source_mult, "S", "no", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MOP", 3000, 500, ea.over_replica_w, ea.over_replica_l, ea.over_pulldown_mult, "VOUT", "go", "VSS",
                "VSS") }}
