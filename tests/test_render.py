@@ -188,7 +188,9 @@ def test_port_order_and_devices_of_the_netlists():
             amplifier("XMON", "no bp VDD VDD", lvt, "bias_p", "over_reference_mult"),
             amplifier("XMOD", "no no VDD VDD", pfet, "over_mirror", "over_diode_mult"),
             amplifier("XMOO", "S no VDD VDD", pfet, "over_mirror", "over_source_mult"),
-            amplifier("XMOP", "VOUT go VSS VSS", nfet, "over_replica", "over_pulldown_mult"),
+            amplifier("XMOQ", "pd no VDD VDD", pfet, "over_mirror", "over_relay_mult"),
+            amplifier("XMOE", "pd pd VSS VSS", nfet, "over_pulldown", "over_pulldown_diode_mult"),
+            amplifier("XMOF", "VOUT pd VSS VSS", nfet, "over_pulldown"),
         ],
     }
     for cell, devices in expected.items():

@@ -65,5 +65,8 @@
                lvt=true) }}
 {{ devices.mos("pfet", "MOD", 3000, 260, ea.over_mirror_w, ea.over_mirror_l, ea.over_diode_mult, "no", "no", "VDD", "VDD") }}
 {{ devices.mos("pfet", "MOO", 3000, 380, ea.over_mirror_w, ea.over_mirror_l, ea.over_source_mult, "S", "no", "VDD", "VDD") }}
-{{ devices.mos("nfet", "MOP", 3000, 500, ea.over_replica_w, ea.over_replica_l, ea.over_pulldown_mult, "VOUT", "go", "VSS",
+{{ devices.mos("pfet", "MOQ", 3300, -100, ea.over_mirror_w, ea.over_mirror_l, ea.over_relay_mult, "pd", "no", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MOE", 3300, 20, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_diode_mult, "pd", "pd", "VSS",
+               "VSS") }}
+{{ devices.mos("nfet", "MOF", 3300, 140, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_mult, "VOUT", "pd", "VSS",
                "VSS") }}
