@@ -54,19 +54,22 @@
 {{ devices.mos("nfet", "MUA", 2400, 260, ea.adapt_w, ea.adapt_l, ea.under_adapt_mult, "nu", "ad", "VSS", "VSS") }}
 {{ devices.mos("nfet", "MUD", 2400, 380, ea.under_mirror_w, ea.under_mirror_l, ea.under_diode_mult, "nu", "nu", "VSS", "VSS") }}
 {{ devices.mos("nfet", "MUO", 2400, 500, ea.under_mirror_w, ea.under_mirror_l, ea.under_sink_mult, "S", "nu", "VSS", "VSS") }}
-{{ devices.title("overshoot driver", 2640, -220) }}
-{{ devices.mos("nfet", "MOR", 2700, -100, ea.over_replica_w, ea.over_replica_l, ea.over_replica_mult, "go0", "go0", "VSS",
+{{ devices.mos("nfet", "MUX", 2700, -100, ea.under_mirror_w, ea.under_mirror_l, ea.under_relay_mult, "nv", "nu", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MUY", 2700, 20, ea.under_boost_w, ea.under_boost_l, ea.under_boost_diode_mult, "nv", "nv", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MUZ", 2700, 140, ea.under_boost_w, ea.under_boost_l, ea.under_boost_mult, "VOUT", "nv", "VDD", "VDD") }}
+{{ devices.title("overshoot driver", 2940, -220) }}
+{{ devices.mos("nfet", "MOR", 3000, -100, ea.over_replica_w, ea.over_replica_l, ea.over_replica_mult, "go0", "go0", "VSS",
                "VSS") }}
-{{ devices.mos("pfet", "MOB", 2700, 20, ea.bias_p_w, ea.bias_p_l, ea.over_feed_mult, "go0", "bp", "VDD", "VDD", lvt=true) }}
-{{ devices.resistor("RO", 2700, 160, ea.over_isolation_length, "go0", "go", "VSS") }}
-{{ devices.mos("pfet", "MOC", 3000, -100, ea.over_coupling_w, ea.over_coupling_l, 1, "VOUT", "go", "VOUT", "VOUT", lvt=true) }}
-{{ devices.mos("nfet", "MOS", 3000, 20, ea.over_replica_w, ea.over_replica_l, ea.over_sense_mult, "no", "go", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MON", 3000, 140, ea.bias_p_w, ea.bias_p_l, ea.over_reference_mult, "no", "bp", "VDD", "VDD",
+{{ devices.mos("pfet", "MOB", 3000, 20, ea.bias_p_w, ea.bias_p_l, ea.over_feed_mult, "go0", "bp", "VDD", "VDD", lvt=true) }}
+{{ devices.resistor("RO", 3000, 160, ea.over_isolation_length, "go0", "go", "VSS") }}
+{{ devices.mos("pfet", "MOC", 3300, -100, ea.over_coupling_w, ea.over_coupling_l, 1, "VOUT", "go", "VOUT", "VOUT", lvt=true) }}
+{{ devices.mos("nfet", "MOS", 3300, 20, ea.over_replica_w, ea.over_replica_l, ea.over_sense_mult, "no", "go", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MON", 3300, 140, ea.bias_p_w, ea.bias_p_l, ea.over_reference_mult, "no", "bp", "VDD", "VDD",
                lvt=true) }}
-{{ devices.mos("pfet", "MOD", 3000, 260, ea.over_mirror_w, ea.over_mirror_l, ea.over_diode_mult, "no", "no", "VDD", "VDD") }}
-{{ devices.mos("pfet", "MOO", 3000, 380, ea.over_mirror_w, ea.over_mirror_l, ea.over_source_mult, "S", "no", "VDD", "VDD") }}
-{{ devices.mos("pfet", "MOQ", 3300, -100, ea.over_mirror_w, ea.over_mirror_l, ea.over_relay_mult, "pd", "no", "VDD", "VDD") }}
-{{ devices.mos("nfet", "MOE", 3300, 20, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_diode_mult, "pd", "pd", "VSS",
+{{ devices.mos("pfet", "MOD", 3300, 260, ea.over_mirror_w, ea.over_mirror_l, ea.over_diode_mult, "no", "no", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MOO", 3300, 380, ea.over_mirror_w, ea.over_mirror_l, ea.over_source_mult, "S", "no", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MOQ", 3600, -100, ea.over_mirror_w, ea.over_mirror_l, ea.over_relay_mult, "pd", "no", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MOE", 3600, 20, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_diode_mult, "pd", "pd", "VSS",
                "VSS") }}
-{{ devices.mos("nfet", "MOF", 3300, 140, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_mult, "VOUT", "pd", "VSS",
+{{ devices.mos("nfet", "MOF", 3600, 140, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_mult, "VOUT", "pd", "VSS",
                "VSS") }}
