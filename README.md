@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, the start-up rows and the regulator's own rows for X of the SCDM after power-up and for the no-load ripple are met at every corner with no load and 10 mA, and the two load-step rows are missed at every corner by a factor of 3.5 to 5.4. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, the start-up rows and the regulator's own rows for X of the SCDM after power-up and for the no-load ripple are met at every corner with no load and 10 mA, the overshoot rows of the load step and of a load restart are met at every corner, and the undershoot rows are missed at every corner by a factor of 1.4 to 2.4. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -24,7 +24,7 @@ The cells in the table below have a schematic and no layout yet. Their sizes are
 
 | Cell | Ports | Devices |
 |---|---|---|
-| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST, and a timer that holds RST high after power-up |
+| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST, a timer that holds RST high after power-up, and two detectors of VOUT, each a sense device whose gate is coupled to VOUT by a MOS capacitor and held by a res_xhigh_po_0p35 resistor, that sink or source node S and pull VOUT up or down only beyond a dead zone |
 | `rc1` | P, N, VSS | RC1, one res_xhigh_po_0p35 with its body on VSS |
 | `rc2` | P, N, VSS | RC2, one res_xhigh_po_0p35 with its body on VSS |
 | `rfb` | TOP, FB, VSS | RF1 from TOP to FB and RF2 from FB to VSS, both res_xhigh_po_0p35 |
@@ -95,6 +95,8 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `lo
 | unity_gain | at least 2 MHz | 2.17 MHz | ff_hot, 1.6 V |
 | load_undershoot | at most 150 mV | 814 mV, missed | ss_hot, 1.95 V |
 | load_overshoot | at most 150 mV | 511 mV, missed | ss_hot, 1.95 V |
+
+The drivers of node S (`doc/design.md`, section 10) came after that run. With them, `signoff run signoff/ldo.toml --only spec -j 3 -v` at commit cab073c gives 1.1954 V for vout_low, 1.2210 V for vout_high, 29.7 uA of quiescent current, 173.0 mV of dropout, 74.1 degrees of phase margin and 2.17 MHz of unity gain, all met, 328.7 mV of undershoot (ss_hot, 1.6 V), missed, and 135.8 mV of overshoot (ss_hot, 1.95 V), met.
 
 The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
 
@@ -235,5 +237,5 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 | `checks/` | the guard ring check and the comparison of the two loop breaks (`tian.py`) |
 | `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the hand design (`design.md`), the load-step attempts and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
+| `doc/` | the hand design (`design.md`), the load-step attempts, the attempts with drivers of node S (`node_s_driver.md`) and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
 | `.ci/run` | the CI job |

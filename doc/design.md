@@ -8,6 +8,8 @@ The second stage is adaptively biased. MA1 is a 25 um copy of the pass device wi
 
 A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the four SCDM cells on until then. At power-up the detector alone never raises RST, so a timer holds nd low (section 9). MD8, a 16 by 16 um pfet capacitor from VDD to node tm, lifts tm with the supply, and MD7, a 0.42 by 16 um copy of the bias diode, discharges it once the core runs. MD6 pulls nd low, and so holds RST high, until tm falls below its threshold. Once tm has discharged the timer draws no current.
 
+Two detectors of VOUT drive node S, and VOUT itself, during fast load edges and are off at DC (section 10).
+
 The compensation is the SCDM (four `scdm` cells in parallel, 9.9 pF at the op) with RC2 from node S to VOUT, and CC1 with RC1 from node S to node A. C_L is ten `cout` units, 101 pF. The ports of the top cell `ldo` are given in the table below.
 
 | Port | Direction | Range |
@@ -40,6 +42,8 @@ The dropout row puts VOUT at 1.188 V with VDD at 1.388 V and 10 mA, and ss_cold 
 The first stage is loaded by diodes, so its gain from FB to node A is only gm1 / gm3, 199.6 over 141.4 uS or 1.4, and the amplifier's gain is taken at node S. There the pair's transconductance of 211.7 uS works into R_S of 68.6 kohm, which is low because M8 is in triode with 13.7 uS of output conductance, and the gain from FB to node S is 211.7 uS times 68.6 kohm, 14.5 or 23 dB (the same command, rerun at commit e08be5c). The loop gain at DC is 42 dB at this point against 67 dB at 1.6 V (loop bench at ss_cold, 10 mA), because M8 and the pass device leave saturation. The pass device is the 4320 um array of the previous step. Its own row holds 10 mA with the gate at 0.15 V, the drain at 1.188 V and the source at 1.388 V, and the extracted array gives 11.08 mA at ss_cold. The regulator reaches 0.163 V on node S here, so the pass device is near the edge of its row, and the dropout bench gives the figure of section 7.
 
 ## 4. Quiescent current
+
+The table of this section predates the drivers of node S, which add 8.5 uA at ff_hot and 1.95 V (section 10.2).
 
 The quiescent current is greatest at ff_hot and 1.95 V, because the beta-multiplier current rises with temperature. The branches are given in the table below, from `kensize oppoint --corner CORNER --load 0 --vdd VDD` at commit ee1bef0. The pass device carries the divider and the output sink, which reach VDD through it.
 
@@ -74,7 +78,7 @@ Five single changes of `design/ldo.toml` were run at every corner and both suppl
 | 4 | SCDM doubled to 8 cells | 759.7 | 471.7 | phase margin 28.1 degrees, unity gain down to 1.16 MHz |
 | 5 | RC2 cut from 0.8 to 0.2 um | 505.7 | 479.9 | unity gain down to 1.72 MHz at ss_hot |
 
-No attempt meets either row at any corner, and only the shorter RC2, which speeds the SCDM path, moves the undershoot, at the cost of the unity-gain row. Sizing this topology does not reach the rows. A driver of node S that sinks and sources tens of microamperes within nanoseconds of the edge while drawing little at no load, a class-AB second stage or a tail boost triggered by VOUT, is the next change of the circuit. A larger static bias breaks the 60 uA row first. The rows stand in `signoff/pending` with their best figures, 520 mV of undershoot and 343 mV of overshoot at ff_cold.
+No attempt meets either row at any corner, and only the shorter RC2, which speeds the SCDM path, moves the undershoot, at the cost of the unity-gain row. Sizing this topology does not reach the rows. A driver of node S that sinks and sources tens of microamperes within nanoseconds of the edge while drawing little at no load, a class-AB second stage or a tail boost triggered by VOUT, is the next change of the circuit. A larger static bias breaks the 60 uA row first. Section 10 describes the drivers of node S that were added for this reason.
 
 ## 6. Poles and zeros
 
@@ -89,6 +93,8 @@ The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` an
 Node S sets the dominant pole at every load, and the output pole rises with the load from 343 kHz to 9.6 MHz. The zero near 2.8 MHz (RC2 with the SCDM) sits below the crossing at 10 mA, so the loop crosses with phase to spare and the margin exceeds 90 degrees. The complex pair near 25 MHz at 10 mA leaves the gain margin small, which the rows do not measure. The OTA departs from the paper's circuit in three ways that the model does not hold. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model still lies within 2 degrees and 7.4% at 10 uA and 1 mA, and misses at 10 mA by 5.1 degrees, a miss that stands as `kensize:agreement:tt_10mA`.
 
 ## 7. Rows on the schematic
+
+The figures of this section are those of the amplifier before the drivers of section 10, whose own figures are in section 10.3.
 
 Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit bee0f87 (the regulator netlists are those of commit ee1bef0). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
 
@@ -177,3 +183,93 @@ Without the reset X sits at 0.77 V (10 mA) and 0.82 V (no load) in the regulator
 | held at 1.62 V | 35.1 | 173.3 | 68.8 | 7.93 |
 
 With X at 1.62 V the SCDM gives about a quarter of its value, node S loses most of its Miller capacitance, and the unity-gain frequency rises 2.5 to 2.9 times. The margin at 10 uA falls to 35.1 degrees, below the 45 degrees of the phase_margin row. At 0.8 V the margin falls by 2.5 degrees at 10 uA and by 12.2 degrees at 10 mA, and the row is still met.
+
+## 10. Drivers of node S
+
+### 10.1 Circuit
+
+Two detectors in the amplifier watch VOUT through MOS capacitors and drive node S, and VOUT itself, only while VOUT has left its DC value by more than a dead zone. At DC each detector's reference current exceeds its sense current, so its mirror carries no current and the operating point, the dc rows and the small-signal loop are those of the amplifier without them.
+
+On the undershoot side, MUR is a pfet diode fed with two bias units by MUB, and RU, 175 um of res_xhigh_po_0p35, carries its gate voltage gu0 to gu, the gate of the sense pfet MUS. MUC, a pfet MOSCAP from gu to VOUT, couples VOUT into gu. MUS has twice the width of MUR and carries four units against the eight of the reference MUN, which then sits in triode and holds node nu near VSS. When VOUT falls, gu falls with it, MUS carries more than MUN and MUA together, and the excess flows into the diode MUD. MUO copies it six times out of node S, and MUX, MUY and MUZ copy it sixty times from VDD into VOUT. MUA is a copy of the adaptive-tail diode MA2 that adds half the current of MA1 to the reference, so the undershoot side needs a larger excursion the larger the load.
+
+The overshoot side is its mirror image. MOR is an nfet diode fed with two units by MOB, RO (700 um) holds the sense gate go, MOC couples it to VOUT, and MOS carries four units against the eight of the pfet reference MON. The excess flows into the pfet diode MOD, MOO copies it eight times into node S, and MOQ, MOE and MOF copy it 192 times out of VOUT. The pull-down keeps VOUT from staying high after a load release while the pass device is off, so node S returns to its no-load value within the gap of the load_restart bench. The devices are listed in the table below, with the sizes of `design/ldo.toml`, table `[ea]`.
+
+| Device | Kind | W/L (um) x fingers | Drain, gate, source | Role |
+|---|---|---|---|---|
+| MUR | pfet_01v8 | 4/1 x 2 | gu0, gu0, VDD | replica diode of the undershoot sense |
+| MUB | nfet_01v8 | 2/4 x 2 | gu0, bn, VSS | two bias units into MUR |
+| RU | res_xhigh_po_0p35 | 0.35 x 175 | gu0 to gu | hold of the sense gate |
+| MUC | pfet_01v8 | 30/10 | VOUT, gu, VOUT | coupling of VOUT into gu, well on VOUT |
+| MUS | pfet_01v8 | 4/1 x 4 | nu, gu, VDD | undershoot sense |
+| MUN | nfet_01v8 | 2/4 x 8 | nu, bn, VSS | reference, eight units |
+| MUA | nfet_01v8 | 2/1 | nu, ad, VSS | reference share that follows the load |
+| MUD, MUO | nfet_01v8 | 1/0.5 x 1, x 6 | nu, nu / S, nu | diode and sink of node S |
+| MUX | nfet_01v8 | 1/0.5 x 6 | nv, nu, VSS | copy into the pull-up diode |
+| MUY, MUZ | pfet_01v8 | 5/0.35 x 1, x 10 | nv, nv / VOUT, nv | diode and output pull-up |
+| MOR | nfet_01v8 | 1/0.5 x 2 | go0, go0, VSS | replica diode of the overshoot sense |
+| MOB | pfet_01v8_lvt | 4/4 x 2 | go0, bp, VDD | two bias units into MOR |
+| RO | res_xhigh_po_0p35 | 0.35 x 700 | go0 to go | hold of the sense gate |
+| MOC | pfet_01v8_lvt | 10/10 | VOUT, go, VOUT | coupling of VOUT into go, well on VOUT |
+| MOS | nfet_01v8 | 1/0.5 x 4 | no, go, VSS | overshoot sense |
+| MON | pfet_01v8_lvt | 4/4 x 8 | no, bp, VDD | reference, eight units |
+| MOD, MOO | pfet_01v8 | 4/0.5 x 1, x 8 | no, no / S, no | diode and source into node S |
+| MOQ | pfet_01v8 | 4/0.5 x 3 | pd, no, VDD | copy into the pull-down diode |
+| MOE, MOF | nfet_01v8 | 1/0.5 x 1, x 64 | pd, pd / VOUT, pd | diode and output pull-down |
+
+The sense gates are held by resistors because MOS devices do not serve. A long pfet with its gate on VSS left gu floating at ss_cold, where gu0 is only 0.54 V, and the dc bench found a false operating point with VOUT at 1.56 V. An nfet with its gate on VDD couples the supply into the sense gate through its channel, and a line step then fired the drivers (`doc/attempts/node_s_driver.md`, section 4.1).
+
+### 10.2 Sizing
+
+A bias unit, the current of a 2/4 nfet on bn or a 4/4 lvt pfet on bp, is 0.42 uA at tt and 0.67 uA at ff_hot (the 20 units of the bleed draw 8.39 and 13.39 uA, section 4). In weak inversion a sense device must raise its current by the ratio r of reference to sense current before its mirror conducts, which takes a gate step of n U_T ln r. With r = 2 on both sides and n about 1.3, the dead zone is
+
+    1.3 x 25.9 mV x ln 2 = 23.3 mV at 27 C,   1.3 x 34.3 mV x ln 2 = 30.9 mV at 125 C
+
+of gate voltage. A smaller dead zone acts earlier. With r = 4/3 and MUS and MUR at 2/0.5 um, 3 of 40 mismatch samples at tt tripped the undershoot side at DC, and MUZ then held VOUT at 1.32 V, so the dead zone of 9.7 mV was about 1.4 sigma of the mismatch between MUS and MUR. Sense and replica devices of 4 um2 in place of 1 um2 halve that sigma, and r = 2 puts the dead zone at about five of the new sigma.
+
+The fraction of a VOUT step that reaches a sense gate is C_MUC / (C_MUC + C_gu), where C_gu is the rest of the capacitance at gu, most of it the gate of MUS. In the load_step deck at ss_hot and 1.6 V of the run in section 10.3, rerun with a `wrdata` of the inner nodes, VOUT falls 109 mV in the first 15 ns of the edge, gu falls 97 mV and go 105 mV, so the fractions are 0.89 and 0.96. The undershoot side therefore acts once VOUT has fallen 23.3 / 0.89 = 26 mV at tt and 35 mV at 125 C, and the overshoot side once VOUT has risen 24 mV and 32 mV.
+
+At 10 mA MA1 carries about 45 uA (MA3 carries 22.63 uA, half of it, section 5), so MUA adds about 23 uA to the 3.4 uA of MUN at tt, and MUS must rise from 1.7 uA to 26 uA before node S is pulled. That takes a gate step of 1.3 x 25.9 mV x ln(26 / 1.7) = 92 mV. Without MUA, a sink gain of 10 or more set the two drivers oscillating at 10 mA with a period near 40 ns, where the transconductance of the pass device is highest.
+
+The holds must outlast the event and follow the supply. RU has 500 squares and RO 2000 squares of res_xhigh_po_0p35, about 1.2 and 5 Mohm at tt by the 2.49 kohm per square of RC2 (5.686 kohm over 2.29 squares). With 700 um on gu, gu trailed gu0 during the 1 us line step and line_deviation rose from 33.8 to 81.6 mV, and with 175 um on go the overshoot side let go of VOUT before it had come back after a release at ss_cold. The coupling capacitors were sized in the bench, 30 by 10 um on the undershoot side and 10 by 10 um of lvt pfet on the overshoot side.
+
+The quiescent current of the drivers is given in the table below, from `kensize oppoint --corner ff_hot --load 0 --vdd 1.95` at commit cab073c. The mirrors and the output devices carry leakage only.
+
+| Branch at ff_hot, 1.95 V, no load | Current |
+|---|---|
+| undershoot driver, from VDD | 4.07 uA |
+| overshoot driver, from VDD | 4.41 uA |
+| MUS against MUN and MUA | 2.73 uA against 2.69 and 0.05 uA |
+| MOS against MON | 3.10 uA against 3.11 uA |
+| MUO, sink of node S | 0.42 nA |
+| MOO, source into node S | 15 pA |
+| MUZ, pull-up into VOUT | 5.2 nA |
+| MOF, pull-down from VOUT | 2.4 nA |
+| quiescent current at the VDD source | 29.68 uA |
+
+### 10.3 Figures
+
+The rows of the specification on the schematic are given in the table below, from `signoff run signoff/ldo.toml --only spec -j 3 -v` at commit cab073c. Each figure is the worst over the row's loads, supplies, gaps and load capacitances at that corner.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vout_low, V (at least 1.164) | 1.197 | 1.195 | 1.199 | 1.196 | 1.200 |
+| vout_high, V (at most 1.236) | 1.214 | 1.209 | 1.219 | 1.210 | 1.221 |
+| quiescent, uA (at most 60) | 19.95 | 14.74 | 20.88 | 20.74 | 29.68 |
+| dropout, mV (at most 200) | 118.5 | 173.0 | 88.1 | 156.7 | 88.6 |
+| phase_margin, deg (at least 45) | 76.1 | 75.2 | 77.4 | 74.1 | 76.6 |
+| unity_gain at 10 mA, MHz (at least 2) | 3.06 | 4.96 | 2.26 | 3.75 | 2.17 |
+| phase_margin_no_load_min, deg (at least 45) | 71.8 | 69.8 | 73.5 | 69.4 | 73.4 |
+| load_undershoot, mV (at most 150) | 266.4 | 249.9 | 328.7 | 224.8 | 301.9 |
+| load_overshoot, mV (at most 150) | 113.0 | 104.3 | 135.8 | 87.3 | 131.6 |
+| load_undershoot_cload, mV (at most 150) | 280.0 | 249.9 | 328.7 | 231.6 | 301.9 |
+| load_overshoot_cload, mV (at most 150) | 113.7 | 112.5 | 146.1 | 87.3 | 131.6 |
+| restart_undershoot, mV (at most 150) | 309.7 | 290.0 | 354.7 | 255.9 | 318.8 |
+| restart_overshoot, mV (at most 150) | 115.9 | 105.6 | 137.0 | 88.2 | 133.6 |
+| startup_low, V (at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
+| startup_high, V (at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
+| scdm_x_startup, mV (at most 50) | 0.64 | 1.72 | 0.59 | 0.68 | 0.73 |
+| settle_fall, us (stretch, at most 2) | 2.73 | 3.12 | 3.43 | 2.18 | 2.50 |
+
+The same run gives 1.1828 V and 1.2230 V for vout_low_mismatch and vout_high_mismatch over 40 samples at tt, 0 mV of startup_ripple at every corner and 25.6 to 33.8 mV of line_deviation, as without the drivers. The three overshoot rows are met at every corner, supply, gap and load capacitance. In the start-up bench at no load the output now peaks at 1.26 to 1.33 V, where it followed the supply to 1.60 to 1.95 V before (section 9), and then dips to 1.11 to 1.20 V before it settles. The undershoot rows are missed at every point, by a factor of 1.4 to 2.4 against 3.4 to 7.8 without the drivers. The worst case is ss_hot at 1.6 V, where VOUT falls 109 mV in the first 15 ns while node S moves 18 mV, because the undershoot side conducts only once VOUT has fallen past its dead zone and nu has charged to the threshold of MUD. phase_margin_cload reads 14.1 degrees at ss_cold, 10 mA, 1.95 V and 100 pF, against 16.2 degrees without the drivers, because the wells of MUC and MOC add to the capacitance at VOUT. The attempts that led here and the reasons the undershoot rows stay out of reach are in `doc/attempts/node_s_driver.md`.
+
+The start-up bench prints X of the SCDM in mV, and with the drivers its figure falls below 1 mV at most corners, which signoff takes for a figure without its unit prefix. The bench therefore lists `x_error_mv` under `as_printed` in `signoff/ldo.toml`.
