@@ -42,3 +42,34 @@
 {{ devices.mos("nfet", "MD6", 1800, -100, ea.hold_w, ea.hold_l, ea.hold_mult, "nd", "tm", "VSS", "VSS") }}
 {{ devices.mos("nfet", "MD7", 1800, 20, ea.timer_n_w, ea.timer_n_l, ea.timer_n_mult, "tm", "bn", "VSS", "VSS") }}
 {{ devices.mos("pfet", "MD8", 1800, 140, ea.timer_cap_w, ea.timer_cap_l, ea.timer_cap_mult, "tm", "VDD", "tm", "tm") }}
+{{ devices.title("undershoot driver", 2040, -220) }}
+{{ devices.mos("pfet", "MUR", 2100, -100, ea.under_replica_w, ea.under_replica_l, ea.under_replica_mult, "gu0", "gu0", "VDD",
+               "VDD") }}
+{{ devices.mos("nfet", "MUB", 2100, 20, ea.bias_n_w, ea.bias_n_l, ea.under_feed_mult, "gu0", "bn", "VSS", "VSS") }}
+{{ devices.resistor("RU", 2100, 160, ea.under_isolation_length, "gu0", "gu", "VSS") }}
+{{ devices.mos("pfet", "MUC", 2400, -100, ea.under_coupling_w, ea.under_coupling_l, 1, "VOUT", "gu", "VOUT", "VOUT") }}
+{{ devices.mos("pfet", "MUS", 2400, 20, ea.under_replica_w, ea.under_replica_l, ea.under_sense_mult, "nu", "gu", "VDD",
+               "VDD") }}
+{{ devices.mos("nfet", "MUN", 2400, 140, ea.bias_n_w, ea.bias_n_l, ea.under_reference_mult, "nu", "bn", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUA", 2400, 260, ea.adapt_w, ea.adapt_l, ea.under_adapt_mult, "nu", "ad", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUD", 2400, 380, ea.under_mirror_w, ea.under_mirror_l, ea.under_diode_mult, "nu", "nu", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUO", 2400, 500, ea.under_mirror_w, ea.under_mirror_l, ea.under_sink_mult, "S", "nu", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MUX", 2700, -100, ea.under_mirror_w, ea.under_mirror_l, ea.under_relay_mult, "nv", "nu", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MUY", 2700, 20, ea.under_boost_w, ea.under_boost_l, ea.under_boost_diode_mult, "nv", "nv", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MUZ", 2700, 140, ea.under_boost_w, ea.under_boost_l, ea.under_boost_mult, "VOUT", "nv", "VDD", "VDD") }}
+{{ devices.title("overshoot driver", 2940, -220) }}
+{{ devices.mos("nfet", "MOR", 3000, -100, ea.over_replica_w, ea.over_replica_l, ea.over_replica_mult, "go0", "go0", "VSS",
+               "VSS") }}
+{{ devices.mos("pfet", "MOB", 3000, 20, ea.bias_p_w, ea.bias_p_l, ea.over_feed_mult, "go0", "bp", "VDD", "VDD", lvt=true) }}
+{{ devices.resistor("RO", 3000, 160, ea.over_isolation_length, "go0", "go", "VSS") }}
+{{ devices.mos("pfet", "MOC", 3300, -100, ea.over_coupling_w, ea.over_coupling_l, 1, "VOUT", "go", "VOUT", "VOUT", lvt=true) }}
+{{ devices.mos("nfet", "MOS", 3300, 20, ea.over_replica_w, ea.over_replica_l, ea.over_sense_mult, "no", "go", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MON", 3300, 140, ea.bias_p_w, ea.bias_p_l, ea.over_reference_mult, "no", "bp", "VDD", "VDD",
+               lvt=true) }}
+{{ devices.mos("pfet", "MOD", 3300, 260, ea.over_mirror_w, ea.over_mirror_l, ea.over_diode_mult, "no", "no", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MOO", 3300, 380, ea.over_mirror_w, ea.over_mirror_l, ea.over_source_mult, "S", "no", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MOQ", 3600, -100, ea.over_mirror_w, ea.over_mirror_l, ea.over_relay_mult, "pd", "no", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MOE", 3600, 20, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_diode_mult, "pd", "pd", "VSS",
+               "VSS") }}
+{{ devices.mos("nfet", "MOF", 3600, 140, ea.over_pulldown_w, ea.over_pulldown_l, ea.over_pulldown_mult, "VOUT", "pd", "VSS",
+               "VSS") }}

@@ -20,11 +20,11 @@ Each cell of the first table below is drawn by a Magic Tcl generator in `layout/
 | `scdm_joined` | P, N, RST, VSS | the same devices with the gates joined on X and the wells on P and N, the measured alternative | 2363.4 |
 | `cout` | TOP, VSS | nfet_01v8 MOSCAP unit, gate on TOP, source, drain and body on VSS, a tile that abuts into an array | 1565.7 |
 
-The cells in the table below have a schematic and no layout yet. Their sizes are the tables `[ea]`, `[rc1]`, `[rc2]`, `[rfb]` and `[ldo]` of `design/ldo.toml`, and `signoff/ldo.toml` lists them with `layout = ""`, so that DRC and LVS note them as not laid out. The top cell repeats the SCDM stack and the output capacitor unit as `scdm_units` and `cout_units` separate instances, never with m=. The load may add up to 150 pF at VOUT to the 101 pF of the ten `cout` units, and the loop rows hold with none and with that capacitance (`doc/design.md`, section 10).
+The cells in the table below have a schematic and no layout yet. Their sizes are the tables `[ea]`, `[rc1]`, `[rc2]`, `[rfb]` and `[ldo]` of `design/ldo.toml`, and `signoff/ldo.toml` lists them with `layout = ""`, so that DRC and LVS note them as not laid out. The top cell repeats the SCDM stack and the output capacitor unit as `scdm_units` and `cout_units` separate instances, never with m=. The load may add up to 150 pF at VOUT to the 101 pF of the ten `cout` units, and the loop rows hold with none and with that capacitance (`doc/design.md`, section 11).
 
 | Cell | Ports | Devices |
 |---|---|---|
-| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST, and a timer that holds RST high after power-up |
+| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST, a timer that holds RST high after power-up, and two detectors of VOUT, each a sense device whose gate is coupled to VOUT by a MOS capacitor and held by a res_xhigh_po_0p35 resistor, that sink or source node S and pull VOUT up or down only beyond a dead zone |
 | `rc1` | P, N, VSS | RC1, one res_xhigh_po_0p35 with its body on VSS |
 | `rc2` | P, N, VSS | RC2, one res_xhigh_po_0p35 with its body on VSS |
 | `rfb` | TOP, FB, VSS | RF1 from TOP to FB and RF2 from FB to VSS, both res_xhigh_po_0p35 |
@@ -109,6 +109,8 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `lo
 | load_overshoot | at most 150 mV | 521 mV, missed | ss_hot, 1.95 V |
 | load_undershoot_cload | at most 150 mV | 647 mV, missed | ss_hot, 150 pF, 1.6 V |
 | load_overshoot_cload | at most 150 mV | 521 mV, missed | ss_hot, no added capacitance, 1.95 V |
+
+The drivers of node S (`doc/design.md`, section 11) came after that run. With them, `signoff run signoff/ldo.toml --only spec -j 3 -v` at commit cab073c gives 1.1954 V for vout_low, 1.2210 V for vout_high, 29.7 uA of quiescent current, 173.0 mV of dropout, 74.1 degrees of phase margin and 2.17 MHz of unity gain, all met, 328.7 mV of undershoot (ss_hot, 1.6 V), missed, and 135.8 mV of overshoot (ss_hot, 1.95 V), met.
 
 The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
 
@@ -249,5 +251,5 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 | `checks/` | the guard ring check and the comparison of the two loop breaks (`tian.py`) |
 | `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the hand design (`design.md`), the load-step and load-capacitance attempts and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
+| `doc/` | the hand design (`design.md`), the attempts on the load step, the load capacitance and the drivers of node S and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
 | `.ci/run` | the CI job |
