@@ -76,10 +76,11 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R5
      - The CI time budget is wrong by its own arithmetic
      - serious
-     - Budget of 90 CPU-minutes for the parallel parts. The run pinned to two
-       cores is due before the benches land.
-     - partly: ``.ci/run`` wall time on this machine (README, section 4); the
-       two-core timing is not run yet
+     - Budget of 90 CPU-minutes for the parallel parts, and the job timed on
+       a clean clone pinned to two cores once every bench has landed.
+     - the clean-clone runs of commit 8941a4b: 12 min 37 s pinned to two
+       cores and 6 min 32 s on eight, 20.6 and 23.2 CPU-minutes (README,
+       section 4)
    * - R6
      - Overshoot is read against an output that has not settled
      - serious
@@ -88,16 +89,17 @@ listed miss fails by design and is counted in the README's listed misses.
        operating point at its new load; an output that has not settled by
        the end of its window gives no figure, and both settling figures are
        in ``may_fail``.
-     - rows ``load_undershoot`` and ``load_overshoot`` on the schematic at
-       every corner (missed, ``ldo:spec:load_undershoot/schematic``);
-       ``tests/test_regulator_benches.py``
+     - rows ``load_undershoot`` (missed,
+       ``ldo:spec:load_undershoot/schematic``) and ``load_overshoot`` (met)
+       on the schematic at every corner; ``tests/test_regulator_benches.py``
    * - R7
      - Zero load is never checked for stability
      - serious
-     - Start-up rows at zero load, no-load phase margin as a stretch row.
-     - start-up rows and ``startup_ripple`` at zero load on the schematic at
-       every corner; ``kensize:stretch:phase_margin_no_load`` recorded on the
-       schematic
+     - Start-up rows at zero load, no-load phase margin as a stretch row
+       and as the own row ``phase_margin_no_load_min`` of 45 degrees (C3).
+     - start-up rows, ``startup_ripple`` and ``phase_margin_no_load_min`` at
+       zero load on the schematic at every corner, all met;
+       ``kensize:stretch:phase_margin_no_load`` recorded on the schematic
    * - R8
      - Agreement misses could fall outside the locked pending list
      - serious
@@ -114,13 +116,16 @@ listed miss fails by design and is counted in the README's listed misses.
    * - R10
      - A class-A second stage cannot meet the load step
      - serious
-     - Built: the second stage is an OTA whose tail follows the pass current
-       through a copy of the pass device, inside 21 uA of quiescent current.
-       It still misses the load step by a factor of 3.5 to 5.4, and the
-       attempts of ``doc/attempts/README.md`` show why (``doc/design.md``,
-       section 5).
-     - rows ``load_undershoot`` and ``load_overshoot`` on the schematic at
-       every corner (missed, ``ldo:spec:load_undershoot/schematic``)
+     - Partly fixed: the second stage is an OTA whose tail follows the pass
+       current, and two detectors of VOUT, off at DC, sink and source node S
+       and pull VOUT during fast edges (``doc/design.md``, section 11), inside
+       29.7 uA of quiescent current. The overshoot rows are met; the
+       undershoot is missed by a factor of 1.4 to 2.1, because the detector
+       needs a dead zone that mismatch cannot close and C_L alone holds
+       150 mV for only 17.5 ns. Ten attempts are in ``doc/attempts/``.
+     - rows ``load_undershoot`` (missed,
+       ``ldo:spec:load_undershoot/schematic``) and ``load_overshoot`` on the
+       schematic at every corner
    * - R11
      - The sizer's run count takes all of a work step
      - serious
@@ -136,26 +141,42 @@ listed miss fails by design and is counted in the README's listed misses.
    * - C1
      - A 10 mA load that stops and restarts 1 us later collapses the output
      - serious
-     - The load-step bench also runs 0-10-0-10 mA with gaps of 0.1, 1 and
-       10 us and 100 ns edges against the same 150 mV limits. Not built: no
-       regulator yet.
-     - later: ``kensize:case:load_restart``
+     - Built: ``benches/load_restart.spice`` runs 0-10-0-10 mA with gaps of
+       0.1, 1 and 10 us and 100 ns edges against the DC output at 0.1 mA. It
+       collapsed the output to 0.06 V (1177 mV of undershoot). The output
+       pull-down of the overshoot detector now brings VOUT back within the
+       gap, so node S stays near its no-load value, and the undershoot sink
+       pulls it down at the next edge (``doc/design.md``, section 11.4).
+     - own rows ``restart_undershoot`` (missed, 347.1 mV at ss_hot,
+       ``ldo:spec:restart_undershoot/schematic``) and ``restart_overshoot``
+       (met, 115.0 mV) at every corner, gap and supply end on the schematic;
+       ``tests/test_supply_benches.py``
    * - C2
      - Stability is signed off with no load capacitance
      - serious
-     - A maximum load capacitance is stated, and the loop, load-step and
-       start-up benches run at zero and at that maximum. Not built: no
-       regulator yet.
-     - later: ``kensize:case:load_capacitance``
+     - Fixed: the greatest load capacitance is 150 pF, stated in the port
+       tables of the README and ``doc/design.md``. RC2 was shortened to
+       0.4 um and the SCDM cut to three cells, so the loop gain above the
+       zero of RC2 stays 6 dB below unity and 150 pF no longer moves the
+       crossing to 17 MHz (``doc/design.md``, section 10). The loop,
+       load-step and start-up benches run with none and with 150 pF.
+     - own rows ``phase_margin_cload`` (46.9 deg at ff_cold, no load),
+       ``unity_gain_cload``, ``load_undershoot_cload`` (missed, as
+       ``load_undershoot``), ``load_overshoot_cload``,
+       ``startup_low_cload`` and ``startup_high_cload`` at every corner on
+       the schematic; ``doc/attempts/load_capacitance.md``,
+       ``tests/test_gain_margin.py``
    * - C3
      - A regulator that oscillates at no load can pass the start-up rows
      - serious
-     - No-load phase margin of 45 degrees and start-up ripple over a late
-       window of at least 20 us, both on the extracted netlist. The ripple row
-       ``startup_ripple`` (100 us window, 5 mV) is built and met on the
-       schematic; the margin row and the extracted netlist are not.
-     - partly: ``startup_ripple`` and ``tests/test_regulator_benches.py``;
-       later ``kensize:case:no_load_stability``
+     - Built on the schematic: a no-load phase margin of 45 degrees and a
+       start-up ripple of 5 mV over 200 to 300 us, a window of 100 us after
+       the output has settled. Both on the extracted netlist wait for the
+       regulator's layout.
+     - own rows ``phase_margin_no_load_min`` (61.9 deg at ff_cold) and
+       ``startup_ripple`` (0 mV) at every corner on the schematic;
+       ``tests/test_regulator_benches.py``; later
+       ``kensize:case:no_load_stability``
    * - M1
      - The printed loop model disagrees with its own circuit (48.3 degrees at
        9.8 MHz against -68 degrees at 40 MHz on the illustrative set)
@@ -305,8 +326,9 @@ listed miss fails by design and is counted in the README's listed misses.
 2. Hand checks of the second reading
 ====================================
 
-Nothing was simulated for C1 to C3, because the regulator is not designed.
-Their figures were worked from the plan's own numbers, C2 with a short two-pole
+Nothing was simulated for C1 to C3 when they were found, because the
+regulator was not designed, and the figures on the schematic now stand in the
+table above. Their figures were worked from the plan's own numbers, C2 with a short two-pole
 calculation in Python that was worked again by hand for this table, and each
 case holds for the plan as written.
 

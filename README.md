@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists the dc, quiescent, dropout, phase-margin and unity-gain rows are met at every corner and both supply ends, the start-up rows and the regulator's own rows for X of the SCDM after power-up and for the no-load ripple are met at every corner with no load and 10 mA, and the two load-step rows are missed at every corner by a factor of 2.3 to 4.2. The loop and start-up rows also hold with 150 pF of load capacitance at VOUT, the greatest the regulator is rated for. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists every binding row is met at every corner and both supply ends except the load-step undershoot, which is missed at every corner by a factor of 1.4 to 2.1. The regulator's own rows for the cases of the second plan review (a load that stops and restarts, up to 150 pF of load capacitance at VOUT, and stability at no load) are met except the two undershoot rows of the same cause. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -93,30 +93,47 @@ The ports of the top cell `ldo` are given in the table below.
 | VOUT | output | 1.2 V, 0 to 10 mA, up to 150 pF of load capacitance beside the 101 pF on chip |
 | VSENSE | input | top of the divider, tied to VOUT except in the loop bench |
 
-The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice` and `load_step.spice`) run on the schematic netlist of `ldo` at every corner, the loop and load-step rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 3` for each bench at commit eba0d1f. The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`.
+The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_step.spice`, `load_restart.spice`, `line_step.spice`, `startup.spice` and `psrr.spice`) run on the schematic netlist of `ldo` at every corner, the loop, load-step and restart rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the two-core CI run of commit 8941a4b (section 4). The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`, section 7.
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| vout_low | at least 1.164 V | 1.195 V | ss_cold |
-| vout_high | at most 1.236 V | 1.221 V | ff_hot |
-| quiescent | at most 60 uA | 21.2 uA | ff_hot, 1.95 V |
-| dropout | at most 200 mV | 173.1 mV | ss_cold |
-| phase_margin | at least 45 deg | 67.6 deg | ff_cold, 10 uA, 1.95 V |
-| unity_gain | at least 2 MHz | 2.31 MHz | ss_hot, 1.6 V |
-| phase_margin_cload | at least 45 deg | 46.9 deg | ff_cold, 150 pF, no load, 1.95 V |
-| unity_gain_cload | at least 2 MHz | 2.31 MHz | ss_hot, no added capacitance, 1.6 V |
-| load_undershoot | at most 150 mV | 630 mV, missed | ss_hot, 1.95 V |
-| load_overshoot | at most 150 mV | 521 mV, missed | ss_hot, 1.95 V |
-| load_undershoot_cload | at most 150 mV | 647 mV, missed | ss_hot, 150 pF, 1.6 V |
-| load_overshoot_cload | at most 150 mV | 521 mV, missed | ss_hot, no added capacitance, 1.95 V |
+| Row | Kind | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| vout_low | binding | at least 1.164 V | 1.1954 V | ss_cold |
+| vout_high | binding | at most 1.236 V | 1.2210 V | ff_hot |
+| quiescent | binding | at most 60 uA | 29.7 uA | ff_hot, 1.95 V |
+| dropout | binding | at most 200 mV | 173.0 mV | ss_cold |
+| phase_margin | binding | at least 45 deg | 67.6 deg | ff_cold, 10 uA, 1.95 V |
+| unity_gain | binding | at least 2 MHz | 2.31 MHz | ss_hot, 1.6 V |
+| load_undershoot | binding | at most 150 mV | 320.6 mV, missed | ss_hot, 1.6 V |
+| load_overshoot | binding | at most 150 mV | 114.2 mV | ss_cold, 1.6 V |
+| startup_low | binding | at least 1.164 V | 1.1952 V | ss_cold, 10 mA |
+| startup_high | binding | at most 1.236 V | 1.2210 V | ff_hot, no load |
+| vout_low_mismatch | binding | at least 1.164 V | 1.1885 V | tt, sample 3 of 40 |
+| vout_high_mismatch | binding | at most 1.236 V | 1.2217 V | tt, sample 32 of 40 |
+| psrr_1mhz | stretch | at least 30 dB | 7.2 dB, missed | ff_hot, 10 uA |
+| settle_rise | stretch | at most 2 us | 0.335 us | ss_hot |
+| settle_fall | stretch | at most 2 us | 2.475 us, missed | ss_hot |
+| line_deviation | stretch | recorded | 26.6 mV | ss_hot |
+| startup_time | stretch | recorded | 97.5 us | ss_cold, no load |
+| phase_margin_no_load | stretch | recorded | 61.9 deg | ff_cold, 1.95 V |
+| restart_undershoot | own, C1 | at most 150 mV | 347.1 mV, missed | ss_hot, 0.1 us gap, 1.6 V |
+| restart_overshoot | own, C1 | at most 150 mV | 115.0 mV | ss_cold, 0.1 us gap, 1.6 V |
+| phase_margin_cload | own, C2 | at least 45 deg | 46.9 deg | ff_cold, 150 pF, no load, 1.95 V |
+| unity_gain_cload | own, C2 | at least 2 MHz | 2.31 MHz | ss_hot, none added, 1.6 V |
+| load_undershoot_cload | own, C2 | at most 150 mV | 320.6 mV, missed | ss_hot, none added, 1.6 V |
+| load_overshoot_cload | own, C2 | at most 150 mV | 117.3 mV | ss_hot, 150 pF, 1.6 V |
+| startup_low_cload | own, C2 | at least 1.164 V | 1.1952 V | ss_cold, 150 pF, 10 mA |
+| startup_high_cload | own, C2 | at most 1.236 V | 1.2210 V | ff_hot, 150 pF, no load |
+| phase_margin_no_load_min | own, C3 | at least 45 deg | 61.9 deg | ff_cold, 1.95 V |
+| startup_ripple | own, C3 | at most 5 mV | 0 mV | every corner |
+| scdm_x_startup | own, P1 | at most 50 mV | 1.67 mV | ss_cold, no load |
 
-The drivers of node S (`doc/design.md`, section 11) came after that run. With them, `signoff run signoff/ldo.toml --only spec -j 3 -v` at commit cab073c gives 1.1954 V for vout_low, 1.2210 V for vout_high, 29.7 uA of quiescent current, 173.0 mV of dropout, 74.1 degrees of phase margin and 2.17 MHz of unity gain, all met, 328.7 mV of undershoot (ss_hot, 1.6 V), missed, and 135.8 mV of overshoot (ss_hot, 1.95 V), met.
+The undershoot rows are out of reach of this circuit: the drivers of node S act only once VOUT has left a dead zone that mismatch must not close, while the on-chip capacitance alone holds 150 mV for the first 17.5 ns of a 100 ns edge. Ten recorded attempts, five of sizing and five of drivers, are in `doc/attempts/`, and the analysis in `doc/design.md`, sections 5 and 11.
 
 The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
 
 Each regulator bench includes `benches/convergence.spice`, whose clamps keep Newton away from the false roots of the kit's res_xhigh_po model (FB near 250 V, VOUT at the supply or below ground), and stops where FB leaves 0.75 VOUT by more than 0.1 V. Every load is drawn through a source that falls to zero as VOUT falls to ground. `doc/design.md`, section 7, gives the reason.
 
-The planted fault `pass_w_cut` narrows every finger of the pass array from 5 to 3 um, 0.6 of its width. With it the dropout bench gives the figures in the table below (`signoff sim signoff/ldo.toml dropout --schematic` on a copy with the patch applied and the views rebuilt), so the dropout row catches it at ss_cold only.
+The planted fault `pass_w_cut` narrows every finger of the pass array from 5 to 3 um, 0.6 of its width. With it the dropout bench gave the figures in the table below (`signoff sim signoff/ldo.toml dropout --schematic` on a copy with the patch applied and the views rebuilt, on the sizing before commit 2dcc0e5, which left the dropout within 0.6 mV), so the dropout row catches it at ss_cold only. The faults check of every CI run applies it again.
 
 | Figure, pass array at 0.6 of its width | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -161,7 +178,7 @@ The guard ring of the pass array is checked by `checks/guard_ring.py`, run by `$
 | `pass_w_cut_current` | the same patch | the row `pass_current` at ss_cold |
 | `tian_swapped` | `tests/faults/tian_swapped.patch` reverses the current injection of `benches/loop.spice` | `make check-tian` |
 
-The status of each check in the CI run of commit bee0f87 is given in the table below.
+The status of each check in the two-core CI run of commit 8941a4b is given in the table below.
 
 | Check | Status |
 |---|---|
@@ -171,11 +188,18 @@ The status of each check in the CI run of commit bee0f87 is given in the table b
 | lvs | passed, five cells with their port order |
 | pex | passed, five cells, the pass array with wire resistance |
 | faults | passed, all four caught |
-| spec | open: the own rows of the pass array and the SCDM pass except the SCDM corner at ss_hot and ff_hot; six binding rows are met on the schematic and wait for the layout, the load-step rows are missed, and the start-up and mismatch rows wait for the next step |
+| spec | open: the own rows of the pass array and the SCDM pass except the SCDM corner at ss_hot and ff_hot; every regulator row runs on the schematic and waits for the layout, and the undershoot rows of the load step and the load restart are missed (section 2.3) |
 
 `signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, the cases of the second plan review, and two figures of the plan and the design review that the runs here contradict. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
-`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. On this machine (8 cores) the clean-clone run of commit bee0f87 took 239 s of wall time with an empty HOME, of which the pytest suite took 75 s and the planted faults 83 s. The run pinned to two cores is not timed yet.
+`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. The clean-clone runs of commit 8941a4b with an empty HOME took the wall times given in the table below, each from the `time` of the whole job. The two-core run was pinned with `taskset -c 0,1` while nothing else ran on those cores.
+
+| Run | Wall time | pytest | spec | faults | CPU time |
+|---|---|---|---|---|---|
+| two cores (`taskset -c 0,1 .ci/run`) | 12 min 37 s | 117 s | 454 s | 135 s | 20.6 min |
+| eight cores (`.ci/run`) | 6 min 32 s | 106 s | 144 s | 98 s | 23.2 min |
+
+Both lie well within the 60 minutes of the job and the 90 CPU-minutes of its parallel parts, so no count was cut.
 
 ## 5. Sizing tool
 
@@ -188,6 +212,7 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 | `kensize cv`, run by `make cv` | C-V sweeps in ngspice of nfet_01v8, pfet_01v8, `cc1`, both SCDM stacks and `cout` at every corner of the specification, from the schematics and the extracted netlists, with the bias points of CC1 and the fits over the span it sees, written to `reports/cv.md` with plots |
 | `kensize oppoint --corner CORNER --load I [--netlist DIR] [--out FILE]` | the operating point of the regulator in ngspice at one corner and load: gm, gds and BSIM4 capacitances of the amplifier and pass devices, CC1 and the SCDM at their bias, CC1's Vgb beside equation (12), and the loop elements of the circuit model, written with `--out` as a TOML file for `kensize loop` |
 | `kensize mismatch --report OUT --csv OUT`, run by `make mismatch` | the spread of the dc bench's figures over the 40 samples of a signoff mismatch run at tt, read from its run logs, with the worst sample of each row, against a hand figure from the kit's matching coefficients and the operating point at tt and 100 uA, written to `reports/mismatch.md` and `reports/mismatch_samples.csv` |
+| `kensize psrr --report OUT --plot OUT`, run by `make psrr` | the PSRR curves of a signoff run of the psrr bench at every corner and load, read from the curves each run writes, as a table at each decade and a plot, with the least figure at 1 MHz, written to `reports/psrr.md` and `reports/psrr.png` |
 | `kensize agree --report OUT`, run by `make agreement` | the circuit model and the printed model, fed with the elements of `kensize oppoint`, against the Tian probe of `benches/loop.spice` at tt and 10 uA, 1 mA and 10 mA, with the poles and zeros of the circuit model, written to `reports/agreement.md` |
 | `kensize render [--design FILE] [--out DIR]`, run by `make render` | `layout/params.tcl` and the xschem schematics and symbols of the cells from `design/ldo.toml`, through the jinja2 templates in `kensize/templates/` |
 
@@ -241,7 +266,7 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 | Path | Contents |
 |---|---|
 | `kensize/` | the Python package: loop models and their report, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction, the regulator's operating point and loop elements, rendering of the cell views with its templates |
-| `reports/` | reports generated by kensize (`loop.md`, `cv.md` and its plots, `agreement.md`) and the pass array study (`pass_array.md`) |
+| `reports/` | reports generated by kensize (`loop.md`, `cv.md` and its plots, `agreement.md`, `mismatch.md` with its samples, `psrr.md` with its plot) and the pass array study (`pass_array.md`) |
 | `design/` | `ldo.toml`, every size of the cells |
 | `layout/` | Magic generators of the cells, `lib.tcl` and `devices.tcl` with shared procedures, and `params.tcl`, rendered from `design/ldo.toml` |
 | `xschem/` | schematics and symbols of the cells, rendered from `design/ldo.toml`, and `xschemrc` |

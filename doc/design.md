@@ -6,7 +6,7 @@ The regulator is the three-stage loop of the plan, with the amplifier built as a
 
 The second stage is adaptively biased. MA1 is a 25 um copy of the pass device with its gate on node S, and its current, halved by the mirror MA2 to MA3, is added to the tail. At no load the tail carries about 0.3 uA, so the transconductance and the unity-gain frequency are low where the output pole of the pass device is lowest, and at 10 mA the copy adds about 23 uA and the loop crosses at 2 MHz or more. The output sink XML draws 5 to 13 uA from VOUT at every load, which raises the transconductance of the pass device at no load and with it the output pole.
 
-A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the four SCDM cells on until then. At power-up the detector alone never raises RST, so a timer holds nd low (section 9). MD8, a 16 by 16 um pfet capacitor from VDD to node tm, lifts tm with the supply, and MD7, a 0.42 by 16 um copy of the bias diode, discharges it once the core runs. MD6 pulls nd low, and so holds RST high, until tm falls below its threshold. Once tm has discharged the timer draws no current.
+A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the three SCDM cells on until then. At power-up the detector alone never raises RST, so a timer holds nd low (section 9). MD8, a 16 by 16 um pfet capacitor from VDD to node tm, lifts tm with the supply, and MD7, a 0.42 by 16 um copy of the bias diode, discharges it once the core runs. MD6 pulls nd low, and so holds RST high, until tm falls below its threshold. Once tm has discharged the timer draws no current.
 
 Two detectors of VOUT drive node S, and VOUT itself, during fast load edges and are off at DC (section 11).
 
@@ -94,28 +94,45 @@ Node S sets the dominant pole at every load, and the output pole rises with the 
 
 ## 7. Rows on the schematic
 
-Every binding row with a bench runs on the schematic netlists at the five corners, with the loop and load-step rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 3` for the dc (with `--samples 0`), dropout, loop, load-step and startup benches at commit eba0d1f, whose netlists are those of 2dcc0e5. The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA; the phase margin is the least over 10 uA to 10 mA.
+Every binding row with a bench, every stretch row with a bench and every own row of the regulator runs on the schematic netlists at the five corners, the loop, load-step and restart rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit 8941a4b, pinned to two cores (README, section 4). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA. The phase margin is the least over 10 uA to 10 mA, and each row named `_cload` the worst with none and with 150 pF at VOUT (section 10).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | vout_low, V (at least 1.164) | 1.197 | 1.195 | 1.199 | 1.196 | 1.200 |
 | vout_high, V (at most 1.236) | 1.214 | 1.209 | 1.219 | 1.210 | 1.221 |
-| quiescent, uA (at most 60) | 14.6 | 10.9 | 15.0 | 15.3 | 21.2 |
-| dropout, mV (at most 200) | 118.5 | 173.1 | 88.1 | 156.7 | 88.6 |
-| V(S) at the dropout point, V | 0.194 | 0.130 | 0.255 | 0.158 | 0.312 |
-| phase_margin, deg (at least 45) | 70.3 | 69.0 | 72.1 | 67.6 | 71.0 |
-| unity_gain at 10 mA, MHz (at least 2) | 2.91 | 3.30 | 2.31 | 3.49 | 2.45 |
-| load_undershoot, mV (at most 150) | 529.9 | 458.7 | 629.8 | 405.3 | 572.6 |
-| load_overshoot, mV (at most 150) | 438.7 | 373.8 | 521.2 | 358.4 | 505.3 |
-| settle_rise, us (stretch, at most 2) | 0.355 | 0.335 | 0.435 | 0.285 | 0.355 |
-| settle_fall, us (stretch, at most 2) | 6.355 | 6.245 | 7.055 | 4.905 | 6.105 |
-| phase_margin_no_load, deg (stretch, recorded) | 65.0 | 62.3 | 67.2 | 61.9 | 67.1 |
+| quiescent, uA (at most 60) | 19.95 | 14.74 | 20.88 | 20.74 | 29.68 |
+| dropout, mV (at most 200) | 118.5 | 173.0 | 88.1 | 156.7 | 88.6 |
+| phase_margin, deg (at least 45) | 70.2 | 69.1 | 72.0 | 67.6 | 70.8 |
+| unity_gain at 10 mA, MHz (at least 2) | 2.92 | 3.30 | 2.31 | 3.49 | 2.45 |
+| load_undershoot, mV (at most 150) | 268.1 | 230.9 | 320.6 | 210.3 | 292.1 |
+| load_overshoot, mV (at most 150) | 89.0 | 114.2 | 103.4 | 85.7 | 96.1 |
+| startup_low, V (at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
+| startup_high, V (at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
+| psrr_1mhz, dB (stretch, at least 30) | 8.3 | 9.2 | 7.8 | 7.9 | 7.2 |
+| settle_rise, us (stretch, at most 2) | 0.275 | 0.265 | 0.335 | 0.225 | 0.275 |
+| settle_fall, us (stretch, at most 2) | 1.985 | 2.185 | 2.475 | 1.585 | 1.915 |
+| line_deviation, mV (stretch, recorded) | 22.1 | 20.7 | 26.6 | 20.4 | 26.2 |
+| startup_time, us (stretch, recorded) | 50.4 | 97.5 | 52.3 | 54.4 | 45.9 |
+| phase_margin_no_load, deg (stretch, recorded) | 64.9 | 62.4 | 67.0 | 61.9 | 66.8 |
+| restart_undershoot, mV (own, at most 150) | 304.7 | 283.4 | 347.1 | 252.6 | 313.7 |
+| restart_overshoot, mV (own, at most 150) | 90.0 | 115.0 | 106.0 | 85.5 | 98.4 |
+| phase_margin_cload, deg (own, at least 45) | 50.3 | 47.7 | 52.9 | 46.9 | 52.5 |
+| unity_gain_cload, MHz (own, at least 2) | 2.92 | 3.30 | 2.31 | 3.49 | 2.45 |
+| load_undershoot_cload, mV (own, at most 150) | 268.5 | 246.7 | 320.6 | 224.9 | 295.1 |
+| load_overshoot_cload, mV (own, at most 150) | 98.9 | 114.2 | 117.3 | 87.3 | 96.9 |
+| startup_low_cload, V (own, at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
+| startup_high_cload, V (own, at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
+| phase_margin_no_load_min, deg (own, at least 45) | 64.9 | 62.4 | 67.0 | 61.9 | 66.8 |
+| startup_ripple, mV (own, at most 5) | 0 | 0 | 0 | 0 | 0 |
+| scdm_x_startup, mV (own, at most 50) | 0.66 | 1.67 | 0.60 | 0.70 | 0.77 |
 
-Six binding rows are met at every corner, and the two load-step rows are missed at every corner by a factor of 2.3 to 4.2 (section 5). The dropout at ss_cold leaves 27 mV of margin, and there node S has fallen to 0.130 V, below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout became 213.2 mV at ss_cold on the sizing before section 10, and the row caught it there only; the other corners stayed within the limit (166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot). The fault was not run again on the present sizing, which leaves the dropout within 0.6 mV of its former figures. The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ss_hot and 1.6 V, 0.31 MHz above its limit. The power-up timer of section 9 leaves every figure of the table unchanged, to the printed digits, in the dc, dropout, loop and load-step benches run with `signoff sim signoff/ldo.toml BENCH --schematic --samples 0` on the netlists of commit 253d5bd.
+The same run gives 1.1885 V (sample 3) and 1.2217 V (sample 32) for vout_low_mismatch and vout_high_mismatch over the 40 samples at tt (section 13). Every binding row is met at every corner except load_undershoot, which is missed at every corner by a factor of 1.4 to 2.1 (section 11). Of the own rows only restart_undershoot and load_undershoot_cload are missed, for the same cause. The stretch rows psrr_1mhz and settle_fall are missed, the latter by 0.5 us at ss_hot (section 12). The phase margin with 150 pF at no load is least, 46.9 degrees at ff_cold and 1.95 V.
+
+The dropout at ss_cold leaves 27 mV of margin, and there node S has fallen to 0.130 V (the dropout bench at commit eba0d1f), below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout row catches the fault at ss_cold, in every CI run. On the sizing before section 10 the bench gave 213.2 mV at ss_cold and 166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot (README, section 2.3), and those four were not run again on the present sizing. The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ss_hot and 1.6 V, 0.31 MHz above its limit.
 
 Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground, the inner nodes of RC1 and RC2 to within 3 V of node S, and the bodies of RF1 and RF2 (the nodes t1 and t2 inside the kit's model) to 3 V, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V.
 
-The body clamps were added for the mismatch samples. signoff runs ngspice in HSPICE compatibility mode, and every `op` of the dc bench starts afresh from the nodeset in either mode. Where Newton fails within its iteration limit, dynamic gmin stepping takes over, and in 6 of the 40 samples at tt it walked into the body of a divider resistor. In four of them RF1 holds about 136 V across its body, with VOUT near -2.8 V and FB near 3.6 V, and in two RF2 holds about 337 V, with VOUT near 1.6 V and FB near -4.5 V. The FB clamp cannot stop that, because the heads of the resistor carry the current. The mismatch itself is drawn once for each sample and stays the same over all 72 points. A `.dc` sweep differs between the modes: in HSPICE mode ngspice solves every point of it from the start, where its default mode starts each point from the one before, so only the former jumps between neighbouring points. The default mode also draws other mismatch values for the same seed, so a run in it is not the same sample. With the body clamps every sample runs at all five corners. The mismatch figures and a hand figure of the output error are in `reports/mismatch.md` (`make mismatch`, run with `-j 3` on the netlists of commit 2dcc0e5). Both mismatch rows are met at tt, with 1.1875 V at least (sample 3) and 1.2229 V at most (sample 34).
+The body clamps were added for the mismatch samples. signoff runs ngspice in HSPICE compatibility mode, and every `op` of the dc bench starts afresh from the nodeset in either mode. Where Newton fails within its iteration limit, dynamic gmin stepping takes over, and in 6 of the 40 samples at tt it walked into the body of a divider resistor. In four of them RF1 holds about 136 V across its body, with VOUT near -2.8 V and FB near 3.6 V, and in two RF2 holds about 337 V, with VOUT near 1.6 V and FB near -4.5 V. The FB clamp cannot stop that, because the heads of the resistor carry the current. The mismatch itself is drawn once for each sample and stays the same over all 72 points. A `.dc` sweep differs between the modes: in HSPICE mode ngspice solves every point of it from the start, where its default mode starts each point from the one before, so only the former jumps between neighbouring points. The default mode also draws other mismatch values for the same seed, so a run in it is not the same sample. With the body clamps every sample runs at all five corners. The mismatch figures are in section 13.
 
 ## 8. Area
 
@@ -127,11 +144,11 @@ The area of each cell against the stretch row of 40,000 um2 is given in the tabl
 | `scdm` | 3 | 2242.9 | 6728.7 |
 | `cc1` | 1 | 591.4 | 591.4 |
 | `cout` | 10 | 1565.7 | 15657.0 |
-| `ea` | 1 | about 3100 (gate area 1031) | 3100 |
-| `rc1`, `rc2`, `rfb` | 3 | about 60 in all | 60 |
-| sum before routing | | | 32673 |
+| `ea` | 1 | about 6300 (gate area 1778, resistors 313) | 6300 |
+| `rc1`, `rc2`, `rfb` | 3 | about 900 in all (resistors 296) | 900 |
+| sum before routing | | | 36714 |
 
-The sum leaves about 18% for routing within the stretch row. The capacitor of the power-up timer takes 256 um2 of the amplifier's gate area.
+The sum leaves about 8% for routing within the stretch row. The gate and resistor areas are summed from `netlist/ea.spice`, `rc1.spice`, `rc2.spice` and `rfb.spice` at commit 8941a4b. The capacitor of the power-up timer takes 256 um2 of the amplifier's gate area, the coupling capacitors of the drivers of node S 400 um2, and the divider on res_xhigh_po_1p41 296 um2.
 
 ## 9. Power-up
 
@@ -153,11 +170,13 @@ The startup bench ramps the supply from 0 V to the corner supply in 10 us into a
 
 The output reaches a steady state well before 200 us, and ngspice then returns the same solution at every step, so the ripple is exactly zero. The start-up rows, the X row (50 mV) and the ripple row (5 mV) are met at every corner.
 
+The table above predates the drivers of node S (section 11) and the compensation of section 10. With both, in the CI run of section 7, the output over the last microsecond and the X row are those of section 7, the settling time at no load falls to 45.9 to 97.5 us (14.5 to 24.4 us at 10 mA), and at no load the output peaks at 1.255 to 1.314 V and then dips to 1.115 to 1.203 V before it settles, with and without 150 pF at VOUT. The overshoot side of the drivers holds the output down while the supply rises, where it followed the supply to 1.60 to 1.95 V before.
+
 ### 9.1 Reset of X
 
 The same command with `netlist/ea.spice` of commit d1bace6, before the timer, started the regulator at every corner and load, but RST never rose. During the ramp node A trails the supply, so MD1 conducts while M1 is still off, and MD2 and MD5 stay off until the bias core starts with the supply near 1.4 V. Node z of the start-up path stays near VSS and never clears nd. X then ended 513 to 1108 mV from its operating point (577.7 to 957.6 mV at 10 mA), and the X row was missed at every corner. A detector that releases the reset at regulation cannot meet the row either, because the output reaches 1.2 V before the supply is up, and node S, which X follows, keeps rising with the supply. The reset must therefore stay on until node S has settled, which the timer provides.
 
-At no load the held reset slows node S. With X on VSS the P side of the SCDM loads node S with its full capacitance, so the output follows the supply to its peak and then falls to 0.92 to 1.05 V before it settles, when the reset is released. Without the timer the output fell from a peak of 1.55 to 1.84 V with at most 9 mV of undershoot and settled within 22.4 to 29.2 us. No row bounds the output during power-up, and the case stands in `signoff/pending` as `kensize:case:startup_transient`.
+At no load the held reset slows node S. With X on VSS the P side of the SCDM loads node S with its full capacitance, so the output follows the supply to its peak and then falls to 0.92 to 1.05 V before it settles, when the reset is released. Without the timer the output fell from a peak of 1.55 to 1.84 V with at most 9 mV of undershoot and settled within 22.4 to 29.2 us. With the drivers the peak and the dip are those given in section 9, and no row bounds the output during power-up, so the case stands in `signoff/pending` as `kensize:case:startup_transient`.
 
 The timer is counted from the start of the bias core, so a slow supply ramp releases the reset before the supply is up. X after ramps of 10 to 100 us at no load is given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=30u,50u,100u` at commit 61dba46 and the table above for 10 us.
 
@@ -168,7 +187,7 @@ The timer is counted from the start of the bias core, so a slow supply ramp rele
 | 50 us | 8.0 | 6.3 | 21.7 |
 | 100 us | 15.1 | 1.7 | 136.1 |
 
-At ff_hot the bias current, and with it the discharge of tm, is greatest, and a 100 us ramp leaves X 136 mV from its operating point. A release tied to the supply level is not designed, and the case stands in `signoff/pending` as `kensize:case:startup_slow_ramp`.
+At ff_hot the bias current, and with it the discharge of tm, is greatest, and a 100 us ramp leaves X 136 mV from its operating point. With the drivers and the compensation of section 10 the same ramp at ff_hot and no load leaves X 27.9 mV off with no added capacitance and 93.7 mV off with 150 pF, and tt and ss_cold stay within 17.8 mV (`signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=10u,100u` at commit 8941a4b). A release tied to the supply level is not designed, and the case stands in `signoff/pending` as `kensize:case:startup_slow_ramp`.
 
 ### 9.2 Loop with X off its reset value
 
@@ -199,7 +218,7 @@ The stretch must therefore lie well below 0 dB at ss_cold, while the crossing be
 | complex pair, 150 pF added | 14.9 MHz, Q 1.84 | 22.1 MHz, Q 1.40 |
 | beta gm_i / (2 pi C_C2) at ss_hot, 1.6 V | 1.84 MHz | 2.42 MHz |
 
-The twelve attempts behind the choice, with their worst figures, are in `doc/attempts/load_capacitance.md`. The rows with the chosen sizing are given in the table below, from the runs of section 7 at commit eba0d1f. The gain margin is taken by `doc/attempts/gain_margin.py` from the loop curves of every point (`doc/attempts/cload.sh chosen ""` at the same commit).
+The twelve attempts behind the choice, with their worst figures, are in `doc/attempts/load_capacitance.md`. The rows with the chosen sizing, before the drivers of node S of section 11, are given in the table below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 3` for the loop, load-step and start-up benches at commit eba0d1f. The rows of the design with the drivers are those of section 7. The gain margin is taken by `doc/attempts/gain_margin.py` from the loop curves of every point (`doc/attempts/cload.sh chosen ""` at the same commit).
 
 | Row or figure (limit) | With no added capacitance | With 150 pF | Worst point |
 |---|---|---|---|
@@ -280,28 +299,34 @@ The quiescent current of the drivers is given in the table below, from `kensize 
 
 ### 11.3 Figures
 
-The rows of the specification on the schematic are given in the table below, from `signoff run signoff/ldo.toml --only spec -j 3 -v` at commit cab073c. Each figure is the worst over the row's loads, supplies, gaps and load capacitances at that corner.
+The drivers were sized on the compensation of RC2 0.8 um and four SCDM cells (branch commits d3739c9 to cab073c, `doc/attempts/node_s_driver.md`) and merged with the compensation of section 10 in commit 38439ff. The rows of the merged design are those of section 7. The overshoot rows are met at every corner, supply, gap and load capacitance, 117.3 mV at worst (load_overshoot_cload, ss_hot, 150 pF), against 521 mV without the drivers. The undershoot rows are missed at every point, 203.7 to 320.6 mV for the load step and 226.6 to 347.1 mV for the restart, against 405 to 647 mV and 662 to 924 mV without them. The worst case is ss_hot at 1.6 V, where VOUT falls 109 mV in the first 15 ns of the edge while node S moves 18 mV (the load_step deck at commit cab073c rerun with a `wrdata` of the inner nodes), because the undershoot side conducts only once VOUT has fallen past its dead zone and nu has charged to the threshold of MUD. C_L alone holds 150 mV for 17.5 ns of the edge (section 5), so a detector that is off at DC has about 2 ns left to act. A dead zone small enough for that is closed by mismatch, as attempt 4 showed with 3 samples of 40 tripped at DC. The five attempts and the reasons the undershoot rows stay out of reach are in `doc/attempts/node_s_driver.md`.
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| vout_low, V (at least 1.164) | 1.197 | 1.195 | 1.199 | 1.196 | 1.200 |
-| vout_high, V (at most 1.236) | 1.214 | 1.209 | 1.219 | 1.210 | 1.221 |
-| quiescent, uA (at most 60) | 19.95 | 14.74 | 20.88 | 20.74 | 29.68 |
-| dropout, mV (at most 200) | 118.5 | 173.0 | 88.1 | 156.7 | 88.6 |
-| phase_margin, deg (at least 45) | 76.1 | 75.2 | 77.4 | 74.1 | 76.6 |
-| unity_gain at 10 mA, MHz (at least 2) | 3.06 | 4.96 | 2.26 | 3.75 | 2.17 |
-| phase_margin_no_load_min, deg (at least 45) | 71.8 | 69.8 | 73.5 | 69.4 | 73.4 |
-| load_undershoot, mV (at most 150) | 266.4 | 249.9 | 328.7 | 224.8 | 301.9 |
-| load_overshoot, mV (at most 150) | 113.0 | 104.3 | 135.8 | 87.3 | 131.6 |
-| load_undershoot_cload, mV (at most 150) | 280.0 | 249.9 | 328.7 | 231.6 | 301.9 |
-| load_overshoot_cload, mV (at most 150) | 113.7 | 112.5 | 146.1 | 87.3 | 131.6 |
-| restart_undershoot, mV (at most 150) | 309.7 | 290.0 | 354.7 | 255.9 | 318.8 |
-| restart_overshoot, mV (at most 150) | 115.9 | 105.6 | 137.0 | 88.2 | 133.6 |
-| startup_low, V (at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
-| startup_high, V (at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
-| scdm_x_startup, mV (at most 50) | 0.64 | 1.72 | 0.59 | 0.68 | 0.73 |
-| settle_fall, us (stretch, at most 2) | 2.73 | 3.12 | 3.43 | 2.18 | 2.50 |
+The drivers draw 8.5 uA at ff_hot and 1.95 V, so the quiescent current rises from 21.2 to 29.7 uA. The phase margin of section 7 lies within 0.1 degree of the figures without the drivers on each sizing (74.1 against 74.2 degrees at commit cab073c, and 67.6 degrees at 8941a4b as at eba0d1f), so the detectors leave the small-signal loop alone.
 
-The same run gives 1.1828 V and 1.2230 V for vout_low_mismatch and vout_high_mismatch over 40 samples at tt, 0 mV of startup_ripple at every corner and 25.6 to 33.8 mV of line_deviation, as without the drivers. The three overshoot rows are met at every corner, supply, gap and load capacitance. In the start-up bench at no load the output now peaks at 1.26 to 1.33 V, where it followed the supply to 1.60 to 1.95 V before (section 9), and then dips to 1.11 to 1.20 V before it settles. The undershoot rows are missed at every point, by a factor of 1.4 to 2.4 against 3.4 to 7.8 without the drivers. The worst case is ss_hot at 1.6 V, where VOUT falls 109 mV in the first 15 ns while node S moves 18 mV, because the undershoot side conducts only once VOUT has fallen past its dead zone and nu has charged to the threshold of MUD. phase_margin_cload reads 14.1 degrees at ss_cold, 10 mA, 1.95 V and 100 pF, against 16.2 degrees without the drivers, because the wells of MUC and MOC add to the capacitance at VOUT. The attempts that led here and the reasons the undershoot rows stay out of reach are in `doc/attempts/node_s_driver.md`.
+### 11.4 Load restart
+
+The load_restart bench (case C1 of the second plan review) takes the load from nothing to 10 mA at 5 us, to nothing at 25 us, and to 10 mA again after a gap of 0.1, 1 or 10 us, each edge 100 ns long, and compares the lowest and highest output with the DC output at 0.1 mA. Without the drivers node S sat near its no-load value, close to VDD less a threshold, after the release, and only the weak second stage pulled it down at the next edge. The output then collapsed to 0.06 V at worst (930.6 to 1177.3 mV of undershoot and 384.6 to 621.1 mV of overshoot, `signoff sim signoff/ldo.toml load_restart --schematic --at gap=0.1u,1u,10u --at vdd=1.6,1.95` at commit 87c6dec). The output pull-down MOF now brings VOUT back within the 0.1 us gap, so node S never rises far above its no-load value, and the undershoot sink MUO pulls it down at the next edge. The restart then costs little more than a single step, 347.1 mV against 320.6 mV at ss_hot and 1.6 V.
+
+During such a collapse FB trails 0.75 VOUT by up to 0.12 V through the capacitance of the divider, so the bench holds FB to 0.75 VOUT only over its last microsecond and to the rails throughout. A false root of the divider puts FB beyond the 3 V of its clamp or VOUT below ground, which the rails check stops.
 
 The start-up bench prints X of the SCDM in mV, and with the drivers its figure falls below 1 mV at most corners, which signoff takes for a figure without its unit prefix. The bench therefore lists `x_error_mv` under `as_printed` in `signoff/ldo.toml`.
+
+## 12. Supply steps and rejection
+
+The line_step bench steps the supply from 1.6 to 1.95 V and back at 10 mA with edges of 1 us, and takes the largest distance of the output from its DC value at the corner's supply, so the line regulation from that supply to either end of the range counts in it. The psrr bench drives the supply with a 1 V AC source at the operating point of 10 uA and of 10 mA and writes the curve, which `make psrr` turns into the datasheet table and plot of `reports/psrr.md`. Their figures at each corner are those of section 7.
+
+Below the loop's unity-gain frequency the loop holds VOUT against the supply, and the rejection is 34 to 41 dB. Above it node S does not follow the supply, so the V_SG of the pass device carries the ripple into its current, and only C_L and the loop's falling gain filter it. The rejection at 10 uA has its minimum, near 0 dB, at 100 kHz, where the loop crosses unity at light load, and at 10 mA it reaches -1.2 dB near 10 MHz, above the crossing of the loop at 2.3 to 3.5 MHz. At 1 MHz it is 7.2 to 11.0 dB against the 30 dB of the stretch row psrr_1mhz. A rejection of 30 dB at 1 MHz needs node S to follow the supply up to there, for example a second stage referred to VDD with its own capacitance from S to VDD, which this design does not have.
+
+The curve also predicts the line step. At tt and 10 mA the rejection falls 19.1 dB from 100 kHz to 1 MHz, close to the 20 dB a decade of a derivative, and its 28.7 dB at 100 kHz is |H| = 0.037, a time constant of 0.037 / (2 pi x 100 kHz) = 58 ns. A ramp of 0.35 V in 1 us then moves VOUT by 58 ns x 0.35 V/us = 20.4 mV, and the DC rejection of 39.6 dB adds 2.1 mV between 1.8 and 1.6 V. The sum, about 20 mV either way, lies within 10% of the 22.1 mV of the bench. A second simulation holds the AC bench itself. A 10 mV sine of 1 MHz on the supply at tt and 10 mA gives 9.60 dB in time against 9.61 dB from the AC bench (`tests/test_psrr_transient.py`, run at commit 8941a4b).
+
+## 13. Mismatch
+
+The dc bench runs under the 40 fixed-seed mismatch samples of the rows vout_low_mismatch and vout_high_mismatch at tt, and `make mismatch` reads the run logs into `reports/mismatch.md`. The figures below are those of the report, made at commit 38439ff, and they agree with the CI run of section 7 to the printed digits.
+
+| Figure | Mean | Sigma | Worst (sample) |
+|---|---|---|---|
+| least VOUT over the supply and load grid (V) | 1.19710 | 3.39 mV | 1.18848 (3) |
+| greatest VOUT over the grid (V) | 1.21351 | 4.06 mV | 1.22167 (32) |
+| VOUT at 1.8 V and 100 uA (V) | 1.20769 | 4.03 mV | 1.21594 (32) |
+
+Both rows are met, the high one with 14.3 mV to spare. The hand figure takes the threshold mismatch of the input pair, the diode loads and the mirrors from the kit's matching coefficients (3.356 mV um for nfet_01v8, 10.89 mV um for pfet_01v8_lvt), weighs each by its transconductance against the gain from the input to the current balance at node S, and adds the divider's resistor mismatch. It gives 2.94 mV at FB and 4.34 mV at VOUT, against 3.07 and 4.03 mV from the samples (`reports/mismatch.md`, sections 3 and 4). The amplifier's offset is the larger part, 3.92 mV at VOUT, and the divider adds 1.87 mV. The drivers of node S are off at DC and add no offset, but a sample whose mismatch closed the dead zone of the undershoot side would hold VOUT high. With the dead zone of section 11.2 no sample of the 40 comes near that.

@@ -9,7 +9,7 @@ driver of node S to the error amplifier. An undershoot detector and an
 overshoot detector sense VOUT through MOS capacitors, each compares the
 current of its sense device with a reference, and the excess drives node S
 through a current mirror. The detectors are off at DC. The circuit of the
-last attempt is described in `doc/design.md`, section 10.
+last attempt is described in `doc/design.md`, section 11.
 
 The rows are load_undershoot, load_overshoot and their `_cload` variants
 (benches/load_step.spice) and restart_undershoot and restart_overshoot
@@ -41,10 +41,13 @@ the `ea` subcircuit replaced and ngspice run directly. Those decks and their
 scripts are not kept, so their figures are not given here except where
 section 4 quotes one as such; the findings they led to are stated there.
 
-The load_restart bench stops a run where FB leaves 0.75 VOUT by more than
-0.1 V, which a fast swing of VOUT by more than about 130 mV can cause. A row
-with such a run is not measured, and the table then gives the range of the
-runs that finished.
+On branch boost2 the load_restart bench stopped a run where FB left
+0.75 VOUT by more than 0.1 V, which a fast swing of VOUT by more than about
+130 mV can cause. A row with such a run is not measured, and the table then
+gives the range of the runs that finished. Main changed that check in commit
+87c6dec: FB is now held to the rails during the sequence and to 0.75 VOUT
+over the last microsecond only, and every run of the merged design gives a
+figure (`doc/design.md`, section 11.4).
 
 ## 3. Results
 
