@@ -248,7 +248,7 @@ Equation (12) as printed puts the no-load point at +0.07 to +0.10 V against a si
 
 The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1 and the SCDM are the couplings between their own two nets in the same run. The gate-drain capacitance of the pass device also bridges S and VOUT, and the model has no branch for it, so it is added to C_C2 and taken out of C_S and C_L. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%.
 
-`kensize agree` feeds the elements of `kensize oppoint` at tt to both models and compares them with the Tian probe at the same corner and load. In the `make agreement` run of commit 905c122 the circuit model lies within 2.0 degrees and 7.4% of the probe at 10 uA and within 0.1 degrees and 1.1% at 1 mA, and at 10 mA it gives 120.4 degrees against 115.3, 0.1 degrees past the 5 degree tolerance, so `kensize:agreement:tt_10mA` stands in `signoff/pending`. The model has no branch for the gate-drain capacitance of the pass device from node S to VOUT, which is added to C_C2 in series with RC2, and it copies node A into O1, where this amplifier carries node A to node S through M9. The printed model misses the probe by 47 to 71 degrees at every load.
+`kensize agree` feeds the elements of `kensize oppoint` at tt to both models and compares them with the Tian probe at the same corner and load. In the `make agreement` run of commit 2fb5c7e the circuit model lies within 1.9 degrees and 4.8% of the probe at 10 uA, within 0.2 degrees and 0.6% at 1 mA, and within 4.7 degrees and 0.9% at 10 mA, so it agrees at every load within the tolerance of 5 degrees and 20%. With RC2 of 0.8 um (the run of commit 905c122) it missed at 10 mA by 5.1 degrees. The model has no branch for the gate-drain capacitance of the pass device from node S to VOUT, which is added to C_C2 in series with RC2, and it copies node A into O1, where this amplifier carries node A to node S through M9. The printed model misses the probe by 42 to 64 degrees at every load.
 
 ## 6. Listed misses
 

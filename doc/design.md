@@ -82,15 +82,15 @@ No attempt meets either row at any corner, and only the shorter RC2, which speed
 
 ## 6. Poles and zeros
 
-The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The figures of this section are of RC2 0.8 um and four SCDM cells, and section 10 gives the roots of the present sizing at ss_cold. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 905c122 (`reports/agreement.md`).
+The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 2fb5c7e (`reports/agreement.md`), whose design is that of section 7.
 
 | Load | LG0 (dB) | Dominant pole | Next poles | Lowest zeros | Model PM, UGF | Probe PM, UGF |
 |---|---|---|---|---|---|---|
-| 10 uA | 66.9 | 29.8 Hz | 343 kHz, 712 kHz | 1.13 MHz, 2.93 MHz | 74.2 deg, 64.7 kHz | 76.2 deg, 60.3 kHz |
-| 1 mA | 72.7 | 107 Hz | 3.04 MHz, a pair at 10.5 MHz (Q 1.3) | 2.76 MHz, 7.17 MHz | 89.1 deg, 463 kHz | 89.1 deg, 458 kHz |
-| 10 mA | 73.9 | 436 Hz | 9.59 MHz, a pair at 24.5 MHz (Q 2.2) | 2.76 MHz, 18.9 MHz | 120.4 deg, 3.22 MHz | 115.3 deg, 3.18 MHz |
+| 10 uA | 63.3 | 57.7 Hz | 313 kHz, 713 kHz | 1.13 MHz, 2.93 MHz | 68.3 deg, 81.6 kHz | 70.3 deg, 77.8 kHz |
+| 1 mA | 72.5 | 144 Hz | 2.99 MHz, 11.8 MHz, a pair at 15.0 MHz (Q 0.88) | 7.17 MHz, 7.67 MHz | 80.8 deg, 596 kHz | 81.1 deg, 593 kHz |
+| 10 mA | 73.9 | 574 Hz | 9.46 MHz, a pair at 35.3 MHz (Q 1.8) | 7.58 MHz, 18.9 MHz | 94.1 deg, 2.94 MHz | 89.5 deg, 2.96 MHz |
 
-Node S sets the dominant pole at every load, and the output pole rises with the load from 343 kHz to 9.6 MHz. The zero near 2.8 MHz (RC2 with the SCDM) sits below the crossing at 10 mA, so the loop crosses with phase to spare and the margin exceeds 90 degrees. The complex pair near 25 MHz at 10 mA leaves the gain margin small, which the rows do not measure. The OTA departs from the paper's circuit in three ways that the model does not hold. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model still lies within 2 degrees and 7.4% at 10 uA and 1 mA, and misses at 10 mA by 5.1 degrees, a miss that stands as `kensize:agreement:tt_10mA`.
+Node S sets the dominant pole at every load, and the output pole rises with the load from 313 kHz to 9.5 MHz. The zero of RC2 with the SCDM, near 7.6 MHz with RC2 of 0.4 um, lies above the crossing at 10 mA, and the output pole lies above it too, so the loop crosses on one pole with about 90 degrees of margin. The complex pair at 35 MHz (Q 1.8) sets the gain margin, which `doc/attempts/gain_margin.py` takes from the loop curves (section 10). The OTA departs from the paper's circuit in three ways that the model does not hold. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model still lies within 1.9 degrees and 4.8% at 10 uA and 1 mA, and within 4.7 degrees and 0.9% at 10 mA, inside the 5 degrees and 20% of its tolerance. With RC2 of 0.8 um and four SCDM cells it missed at 10 mA by 5.1 degrees (the run of commit 905c122), because it has no branch for the gate-drain capacitance of the pass device and adds it to C_C2 in series with RC2, an error that shrinks with RC2.
 
 ## 7. Rows on the schematic
 
