@@ -6,8 +6,6 @@ import math
 import re
 import subprocess
 
-import pytest
-
 from kensize import oppoint, spice
 
 ROOT = oppoint.ROOT
@@ -16,8 +14,6 @@ BENCH = ROOT / "benches" / "psrr.spice"
 # 10 mV of supply sine, read over the last two of twelve periods
 SINE_V = 0.01
 TOLERANCE_DB = 1.0
-
-pytestmark = pytest.mark.skipif(not (spice.pdk_root() / "sky130A").is_dir(), reason="no SKY130A kit")
 
 
 def regulator(corner):
@@ -37,11 +33,10 @@ def run(tmp_path, name, lines):
 
 def ac_figure(tmp_path, corner, iload):
     title, *body = BENCH.read_text().splitlines()
-    body = [line for line in body if not line.startswith(".include")]
-    lines = [title, *regulator(corner), f".param vdd = 1.8", *body]
-    lines.insert(lines.index(".param iload = 10m") + 1, f".param iload = {iload}")
-    lines.remove(".param iload = 10m")
-    return run(tmp_path, "ac", lines)["psrr_1mhz_db"]
+    assert ".param iload = 10m" in body
+    body = [f".param iload = {iload}" if line == ".param iload = 10m" else line
+            for line in body if not line.startswith(".include")]
+    return run(tmp_path, "ac", [title, *regulator(corner), ".param vdd = 1.8", *body])["psrr_1mhz_db"]
 
 
 def transient_figure(tmp_path, corner, iload):

@@ -317,7 +317,7 @@ The line_step bench steps the supply from 1.6 to 1.95 V and back at 10 mA with e
 
 Below the loop's unity-gain frequency the loop holds VOUT against the supply, and the rejection is 34 to 41 dB. Above it node S does not follow the supply, so the V_SG of the pass device carries the ripple into its current, and only C_L and the loop's falling gain filter it. The rejection at 10 uA has its minimum, near 0 dB, at 100 kHz, where the loop crosses unity at light load, and at 10 mA it reaches -1.2 dB near 10 MHz, above the crossing of the loop at 2.3 to 3.5 MHz. At 1 MHz it is 7.2 to 11.0 dB against the 30 dB of the stretch row psrr_1mhz. A rejection of 30 dB at 1 MHz needs node S to follow the supply up to there, for example a second stage referred to VDD with its own capacitance from S to VDD, which this design does not have.
 
-The curve also predicts the line step. At tt and 10 mA the rejection falls 19.1 dB from 100 kHz to 1 MHz, close to the 20 dB a decade of a derivative, and its 28.7 dB at 100 kHz is |H| = 0.037, a time constant of 0.037 / (2 pi x 100 kHz) = 58 ns. A ramp of 0.35 V in 1 us then moves VOUT by 58 ns x 0.35 V/us = 20.4 mV, and the DC rejection of 39.6 dB adds 2.1 mV between 1.8 and 1.6 V. The sum, about 20 mV either way, lies within 10% of the 22.1 mV of the bench. A second simulation holds the AC bench itself. A 10 mV sine of 1 MHz on the supply at tt and 10 mA gives 9.60 dB in time against 9.61 dB from the AC bench (`tests/test_psrr_transient.py`, run at commit 8941a4b).
+The curve also predicts the line step. At tt and 10 mA the rejection falls 19.1 dB from 100 kHz to 1 MHz, close to the 20 dB a decade of a derivative, and its 28.7 dB at 100 kHz is |H| = 0.037, a time constant of 0.037 / (2 pi x 100 kHz) = 58 ns. A ramp of 0.35 V in 1 us then moves VOUT by 58 ns x 0.35 V/us = 20.4 mV, and the DC rejection of 39.6 dB adds 2.1 mV between 1.8 and 1.6 V. The sum, about 20 mV either way, lies within 10% of the 22.1 mV of the bench. A second simulation holds the AC bench itself. A 10 mV sine of 1 MHz on the supply at tt and 10 mA gives 9.60 dB in time against 9.61 dB from the AC bench (the two decks of `tests/test_psrr_transient.py`, run at commit 8941a4b, and the test holds them within 1 dB).
 
 ## 13. Mismatch
 
