@@ -81,7 +81,8 @@ cv: setup layout
 # ----------------------------------------------------------------------------
 
 LOOP_SETS := $(addprefix tests/cases/loop_,sky130_10ma.toml sky130_10ua.toml \
-               sky130_10ma_rc2_zero.toml ldo_10ma.toml two_pole.toml)
+               sky130_10ma_rc2_zero.toml ldo_10ma.toml two_pole.toml \
+               regulator_10ma.toml regulator_10ua.toml)
 
 loop: setup
 	$(VENV)/bin/kensize loop --report reports/loop.md --workers 4 $(LOOP_SETS)

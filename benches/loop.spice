@@ -80,7 +80,13 @@ meas ac phase_deg find loop_phase when loop_mag=1 fall=last
 let pm_deg  = 180 + phase_deg
 let ugf_mhz = ugf_hz / 1e6
 
+* loop gain a decade below the crossing
+let decade_hz = ugf_hz / 10
+meas ac decade_mag find loop_mag at=$&decade_hz
+let lg_decade_db = db(decade_mag)
+
 echo "lg0_db = $&lg0_db"
+echo "lg_decade_db = $&lg_decade_db"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 .endc

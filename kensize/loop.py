@@ -12,6 +12,7 @@ from pathlib import Path
 import mpmath
 import numpy as np
 import sympy as sp
+from sympy.polys.matrices import DomainMatrix
 from scipy.optimize import brentq, minimize_scalar
 
 from kensize import KensizeError
@@ -28,14 +29,32 @@ s = sp.Symbol("s")
 # RC2 of zero is one of the detuned designs, so it may not be positive.
 R_C2 = sp.Symbol("R_C2", nonnegative=True)
 
+# Elements of the regulator's own amplifier, which the paper's circuit lacks
+C_GD, C_X1, C_X2, C_F, k_M, gm_SA, C_SA, tau_S, tau_Z, gm_T, tau_T = sp.symbols(
+    "C_GD C_X1 C_X2 C_F k_M gm_SA C_SA tau_S tau_Z gm_T tau_T", nonnegative=True)
+d_i, d_T = sp.symbols("d_i d_T", real=True)
+
 # The paper's fifteen symbols, then node A of the mirror, which only the
-# circuit model uses
+# circuit model uses, then the elements of the regulator's amplifier
 SYMBOLS = (gm_i, gm_S, gm_P, R_i, R_S, R_L, R_F1, R_F2,
-           C_i, C_S, C_L, C_C1, C_C2, R_C1, R_C2, gm_A, C_A)
+           C_i, C_S, C_L, C_C1, C_C2, R_C1, R_C2, gm_A, C_A,
+           C_GD, C_X1, C_X2, C_F, k_M, gm_SA, C_SA, tau_S, tau_Z, gm_T, tau_T, d_T, d_i)
 NAMES = tuple(symbol.name for symbol in SYMBOLS)
 PRINTED_NAMES = NAMES[:15]
 TRANSCONDUCTANCES = ("gm_i", "gm_S", "gm_P", "gm_A")
 MODELS = ("printed", "circuit")
+
+# An element set may leave these out. Their defaults are the paper's circuit:
+# no gate-drain bridge of the pass device, no capacitance from the inner nodes
+# of the compensation branches or the divider to ground, a mirror that copies node A into O1
+# in full, no push device from node A into node S and a fixed tail current.
+DEFAULTS = {"C_GD": 0.0, "C_X1": 0.0, "C_X2": 0.0, "C_F": 0.0, "k_M": 1.0, "gm_SA": 0.0, "C_SA": 0.0, "tau_S": 0.0,
+            "tau_Z": 0.0, "gm_T": 0.0, "tau_T": 0.0, "d_T": 0.0, "d_i": 0.0}
+
+# Shares that node A takes beyond one half, of the input current (d_i) and of
+# a tail current change (d_T), O1 taking the rest
+SPLITS = ("d_i", "d_T")
+SPLIT_LIMIT = 0.5
 
 
 def parallel(a, b):
@@ -80,38 +99,60 @@ _printed_time_constants = {name: sp.lambdify(SYMBOLS, 1 / expression, "numpy")
 # Circuit model, nodal analysis of the small-signal circuit
 # ----------------------------------------------------------------------------
 
-# Node O1 is the first-stage output, A the mirror diode, S the pass gate,
-# X1 and X2 the inner nodes of the RC1-CC1 and RC2-CC2 branches.
-NODES = ("O1", "A", "S", "VOUT", "X1", "X2")
-VOLTAGES = sp.symbols("v_O1 v_A v_S v_OUT v_X1 v_X2")
+# Node O1 is the first-stage output, A the diode of the FB side, S the pass
+# gate, X1 and X2 the inner nodes of the RC1-CC1 and RC2-CC2 branches, and FB
+# the divider's tap.
+NODES = ("O1", "A", "S", "VOUT", "X1", "X2", "FB")
+VOLTAGES = sp.symbols("v_O1 v_A v_S v_OUT v_X1 v_X2 v_FB")
 
 
 def nodal_equations(test=1, second_stage=1):
     """Currents leaving each node, with the feedback input driven by test.
 
-    The loop is broken at the gate of the feedback input device, which draws
-    no current, so the divider loads VOUT as it does in closed loop. The
-    mirror copies the current of its diode (node A) into O1, so a current
-    that CC1 pushes into node A is drawn out of O1. With a non-inverting
-    second stage (second_stage = 1) the feedback device Mi1 drains into node
-    A and the VREF device Mi2 into O1, and the CC1 current is negative
-    feedback around the second stage. With an inverting second stage
-    (second_stage = -1) the two input devices swap sides to keep the loop
-    negative, and the CC1 current becomes positive feedback.
+    The loop is broken at the gate of the feedback input device, so the
+    divider loads VOUT as it does in closed loop, and its tap FB carries the
+    gate's capacitance in C_F. The
+    mirror copies k_M times the current of its diode (node A) into O1, so a
+    current that CC1 pushes into node A is drawn out of O1. With a
+    non-inverting second stage (second_stage = 1) the feedback device Mi1
+    drains into node A and the VREF device Mi2 into O1, and the CC1 current
+    is negative feedback around the second stage. With an inverting second
+    stage (second_stage = -1) the two input devices swap sides to keep the
+    loop negative, and the CC1 current becomes positive feedback.
+
+    The regulator's amplifier has no mirror (k_M = 0). O1 is the diode of
+    its own load device and reaches node S through a mirror whose diode node
+    delays it by tau_S and whose devices' drain charge leads it by tau_Z,
+    node A drives node S through a push device (gm_SA, current into S as A
+    falls, and C_SA of drain charge the other way), and an adaptive tail senses node S (gm_T,
+    tail current falling as S rises, after the delay tau_T of its diode
+    node). The input current reaches node A by a share of 1/2 + d_i and a
+    change of the tail current by 1/2 + d_T, O1 taking the rest of each. The pass device's gate-drain capacitance
+    C_GD joins S and VOUT beside the RC2 branch, and the inner nodes X1 and
+    X2 of the branches carry C_X1 and C_X2 to ground (the SCDM's wells).
     """
     if second_stage not in (1, -1):
         raise KensizeError(f"second_stage must be 1 or -1, not {second_stage!r}")
-    v_O1, v_A, v_S, v_OUT, v_X1, v_X2 = VOLTAGES
+    v_O1, v_A, v_S, v_OUT, v_X1, v_X2, v_FB = VOLTAGES
     current_c1 = s * C_C1 * (v_X1 - v_A)
     current_c2 = s * C_C2 * (v_X2 - v_OUT)
-    into_a = second_stage * gm_i * test / 2
+    current_gd = s * C_GD * (v_S - v_OUT)
+    current_r1 = current_c1 + s * C_X1 * v_X1
+    current_r2 = current_c2 + s * C_X2 * v_X2
+    tail = -gm_T * v_S / (1 + s * tau_T)
+    half = sp.Rational(1, 2)
+    into_a = second_stage * gm_i * test * (half + d_i) + tail * (half + d_T)
+    into_o1 = -second_stage * gm_i * test * (half - d_i) + tail * (half - d_T)
     return [
-        v_O1 * (1 / R_i + s * C_i) + gm_A * v_A - into_a,
+        v_O1 * (1 / R_i + s * C_i) + k_M * gm_A * v_A + into_o1,
         v_A * (gm_A + s * C_A) + into_a - current_c1,
-        v_S * (1 / R_S + s * C_S) - second_stage * gm_S * v_O1 + current_c1 + current_c2,
-        v_OUT * (1 / R_L + 1 / (R_F1 + R_F2) + s * C_L) + gm_P * v_S - current_c2,
-        (v_X1 - v_S) + R_C1 * current_c1,
-        (v_X2 - v_S) + R_C2 * current_c2,
+        v_S * (1 / R_S + s * C_S) - second_stage * gm_S * v_O1 * (1 - s * tau_Z) / (1 + s * tau_S)
+        + (gm_SA - s * C_SA) * v_A + current_r1 + current_r2
+        + current_gd,
+        v_OUT * (1 / R_L + s * C_L) + (v_OUT - v_FB) / R_F1 + gm_P * v_S - current_c2 - current_gd,
+        (v_X1 - v_S) + R_C1 * current_r1,
+        (v_X2 - v_S) + R_C2 * current_r2,
+        (v_FB - v_OUT) / R_F1 + v_FB * (1 / R_F2 + s * C_F),
     ]
 
 
@@ -123,23 +164,31 @@ class Polynomials:
 
 
 @functools.lru_cache(maxsize=None)
-def circuit_polynomials(second_stage=1):
-    """Numerator and denominator of the circuit loop gain T = -v_fb / v_test."""
-    matrix, right = sp.linear_eq_to_matrix(nodal_equations(second_stage=second_stage), VOLTAGES)
+def circuit_matrices(second_stage=1):
+    """The nodal matrix and the same with its VOUT column replaced by the drive."""
+    # Each row is cleared of its denominators first, which scales both
+    # determinants alike and keeps the delay of the adaptive tail polynomial.
+    rows = [sp.expand(sp.fraction(sp.together(equation))[0])
+            for equation in nodal_equations(second_stage=second_stage)]
+    matrix, right = sp.linear_eq_to_matrix(rows, VOLTAGES)
     output = matrix.copy()
-    output[:, NODES.index("VOUT")] = right
-    ratio = sp.together(-beta * output.det(method="berkowitz") / matrix.det(method="berkowitz"))
-    numerator, denominator = sp.fraction(ratio)
-    numerator = sp.Poly(sp.expand(numerator), s).all_coeffs()[::-1]
-    denominator = sp.Poly(sp.expand(denominator), s).all_coeffs()[::-1]
-    return Polynomials(tuple(numerator), tuple(denominator))
+    output[:, NODES.index("FB")] = right
+    return matrix, output
 
 
 @functools.lru_cache(maxsize=None)
-def _circuit_functions(second_stage=1):
-    polynomials = circuit_polynomials(second_stage)
-    return (sp.lambdify(SYMBOLS, list(polynomials.numerator), "numpy"),
-            sp.lambdify(SYMBOLS, list(polynomials.denominator), "numpy"))
+def circuit_polynomials(second_stage=1):
+    """Numerator and denominator of the paper's circuit, T = -v_fb / v_test.
+
+    The elements of the regulator's own amplifier are held at their defaults,
+    because the expanded polynomials of the whole model take minutes in sympy.
+    circuit_coefficients solves the whole model for numeric values instead.
+    """
+    paper = {symbol: DEFAULTS[symbol.name] for symbol in SYMBOLS if symbol.name in DEFAULTS}
+    matrix, output = (part.xreplace(paper) for part in circuit_matrices(second_stage))
+    numerator = sp.Poly(-output.det(method="berkowitz"), s).all_coeffs()[::-1]
+    denominator = sp.Poly(matrix.det(method="berkowitz"), s).all_coeffs()[::-1]
+    return Polynomials(tuple(numerator), tuple(denominator))
 
 
 def circuit_loop_gain():
@@ -334,6 +383,7 @@ def check_values(values, source="values"):
     if unknown:
         raise KensizeError(f"{source}: unknown symbol {', '.join(unknown)} "
                            f"(expected {', '.join(NAMES)})")
+    values = {**DEFAULTS, **values}
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise KensizeError(f"{source}: missing symbol {', '.join(missing)}")
@@ -346,6 +396,10 @@ def check_values(values, source="values"):
         if name in TRANSCONDUCTANCES:
             if value == 0:
                 raise KensizeError(f"{source}: {name} must not be zero")
+        elif name in SPLITS:
+            if abs(value) > SPLIT_LIMIT:
+                raise KensizeError(f"{source}: {name} must lie within -{SPLIT_LIMIT:g} and +{SPLIT_LIMIT:g} "
+                                   f"({value!r})")
         elif value < 0:
             raise KensizeError(f"{source}: {name} must not be negative ({value!r})")
         checked[name] = float(value)
@@ -387,7 +441,13 @@ def polynomial_roots(coefficients):
         return []
     scale = abs(coefficients[0] / coefficients[-1]) ** (1.0 / degree)
     scaled = [mpmath.mpf(value) * mpmath.mpf(scale) ** k for k, value in enumerate(coefficients)]
-    roots = mpmath.polyroots(scaled[::-1], maxsteps=400, extraprec=200)
+    try:
+        roots = mpmath.polyroots(scaled[::-1], maxsteps=400, extraprec=200)
+    except mpmath.libmp.NoConvergence:
+        try:
+            roots = mpmath.polyroots(scaled[::-1], maxsteps=4000, extraprec=800)
+        except mpmath.libmp.NoConvergence:
+            raise KensizeError(f"the roots of a polynomial of degree {degree} did not converge") from None
     return sorted((complex(root) * scale for root in roots), key=lambda root: (abs(root), root.imag))
 
 
@@ -535,6 +595,18 @@ def evaluate(values, model="circuit", f_low_hz=1.0, f_high_hz=1e10, points_per_d
                       f_high_hz=f_high_hz)
 
 
+def loop_gain(values, frequencies, model="circuit"):
+    """T at the given frequencies in Hz, as complex numbers."""
+    values = check_values(values)
+    if model == "printed":
+        gain = _printed(values)[3]
+    elif model == "circuit":
+        gain = _circuit(values)[3]
+    else:
+        raise KensizeError(f"unknown loop model {model!r}, known: {', '.join(MODELS)}")
+    return gain(np.asarray(frequencies, dtype=float))
+
+
 def _check_gain(lg0, unstable):
     if lg0 < 0:
         raise KensizeError(f"LG0 is negative ({lg0:.4g} V/V): the loop has positive feedback at DC, "
@@ -571,15 +643,25 @@ def _printed(values):
 
 
 def circuit_coefficients(values, second_stage=1):
-    """Numerator and denominator coefficients in rising powers of s."""
+    """Numerator and denominator coefficients in rising powers of s.
+
+    The determinants are taken in exact rational arithmetic on the values as
+    given, because their coefficients span some hundred decades.
+    """
     values = check_values(values)
-    numerator, denominator = _circuit_functions(second_stage)
-    arguments = [np.float64(values[name]) for name in NAMES]
-    with np.errstate(all="ignore"):
-        top = [float(value) for value in numerator(*arguments)]
-        bottom = [float(value) for value in denominator(*arguments)]
-    if not all(math.isfinite(value) for value in [*top, *bottom]):
-        raise KensizeError("the values leave the circuit loop gain undefined (a sum of resistances is zero)")
+    for name, total in (("R_i", values["R_i"]), ("R_S", values["R_S"]), ("R_L", values["R_L"]),
+                        ("R_F1", values["R_F1"]), ("R_F2", values["R_F2"])):
+        if total == 0:
+            raise KensizeError(f"the values leave the circuit loop gain undefined ({name} is zero)")
+    exact = {symbol: sp.Rational(values[symbol.name]) for symbol in SYMBOLS}
+    matrix, output = circuit_matrices(second_stage)
+    scale = {"top": -1, "bottom": 1}
+    found = {}
+    for name, part in (("top", output), ("bottom", matrix)):
+        determinant = DomainMatrix.from_Matrix(part.xreplace(exact)).convert_to(sp.QQ[s]).det()
+        polynomial = sp.Poly(sp.QQ[s].to_sympy(determinant) * scale[name], s)
+        found[name] = [float(value) for value in polynomial.all_coeffs()[::-1]]
+    top, bottom = found["top"], found["bottom"]
     while len(bottom) > 1 and bottom[-1] == 0:
         bottom.pop()
     while len(top) > 1 and top[-1] == 0:
@@ -723,7 +805,8 @@ def gap_figures(printed, circuit):
     """Printed less circuit, UGF as a ratio and PM as a difference."""
     if isinstance(printed, KensizeError) or isinstance(circuit, KensizeError):
         return {"LG0": "", "UGF": "", "PM": ""}
-    gap = {"LG0": f"{(printed.lg0 / circuit.lg0 - 1) * 100:+.2f}%"}
+    # A gap that rounds to zero prints as +0.00, whatever the sign of its rounding error
+    gap = {"LG0": f"{round((printed.lg0 / circuit.lg0 - 1) * 100, 2) + 0.0:+.2f}%"}
     if printed.status == "ok" and circuit.status == "ok":
         gap["UGF"] = f"{(printed.ugf_hz / circuit.ugf_hz - 1) * 100:+.1f}%"
         gap["PM"] = f"{printed.pm_deg - circuit.pm_deg:+.2f} deg"

@@ -37,6 +37,7 @@ VOUT_WINDOW = 0.1
 RAIL_MARGIN = 0.1
 
 FREQUENCY   = 1e6       # Hz of the capacitance and resistance probes
+TAIL_FREQUENCY = 1.0    # Hz of the tail's transfer into node S
 SWEEP_STEP  = 0.002     # V of V_SG in the square-law sweeps
 SWEEP_SPAN  = 1.8       # V
 LEAKAGE     = 1e-12     # A
@@ -54,13 +55,16 @@ DEVICES = (
     ("xm7", "second stage diode"),
     ("xm8", "second stage, pulls S"),
     ("xm9", "second stage, pushes S"),
+    ("xma1", "adaptive tail, senses S"),
+    ("xma2", "adaptive tail diode"),
+    ("xma3", "adaptive tail, feeds T"),
 )
 PASS   = "pass"
 TABLE  = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdb")
 SIZES  = ("w", "l", "m")
 
 # Nodes of the circuit model, by their name inside the error amplifier
-EA_NODES = {"o1": "o1", "d7": "d7", "t": "t"}
+EA_NODES = {"o1": "o1", "d7": "d7", "t": "t", "ad": "ad"}
 
 # Branches of the error amplifier by device name, in the table's order
 BRANCHES = (
@@ -85,7 +89,10 @@ WIRING = {
     "xm6": ("d7", "o1"),
     "xm7": ("d7", "d7"),
     "xm8": ("s", "d7"),
-    "xm9": ("s", None),
+    "xm9": ("s", "a"),
+    "xma1": ("ad", "s"),
+    "xma2": ("ad", "ad"),
+    "xma3": ("t", "ad"),
     PASS:  ("vout", "s"),
 }
 
@@ -270,12 +277,17 @@ class Topology:
 
     @property
     def model_nets(self):
-        """Deck nets of the circuit model's nodes O1, A, S and VOUT."""
+        """Deck nets of the circuit model's nodes and of the adaptive tail's diode."""
         return {
             "o1":   self.net(EA_NODES["o1"], self.ea),
             "a":    self.port(self.ea, "a"),
             "s":    self.port(self.ea, "s"),
             "vout": "vout",
+            "x1":   self.n1,
+            "x2":   self.n2,
+            "fb":   self.port(self.ea, "fb"),
+            "d7":   self.net(EA_NODES["d7"], self.ea),
+            "ad":   self.net(EA_NODES["ad"], self.ea),
         }
 
     @property
@@ -295,7 +307,7 @@ class Topology:
     def named_nets(self):
         """Deck nets by the names of the model and of the error amplifier's ports."""
         return {**self.model_nets, "fb": self.port(self.ea, "fb"), "vref": self.port(self.ea, "vref"),
-                "d7": self.net(EA_NODES["d7"], self.ea)}
+                "d7": self.net(EA_NODES["d7"], self.ea), "t": self.net(EA_NODES["t"], self.ea)}
 
 
 def one(ldo, cell):
@@ -633,6 +645,11 @@ def resistor(layout, name, ends):
     return found[0]
 
 
+def tail_nets(layout):
+    """Nets of the first stage and the mirror of the second, between the tail and node S."""
+    return tuple(layout.named_nets[name] for name in ("a", "o1", "t", "d7"))
+
+
 def copy(instance, name, nodes):
     return f"{name} {' '.join(nodes)} {instance.cell} {instance.parameters}".rstrip()
 
@@ -681,6 +698,29 @@ def probe_deck(corner, point, layout, folder=NETLIST):
         prints.append(f"let {vector(name)} = -1 / real(i(v{driven}))")
         prints.append(f"print {vector(name)}")
 
+    # Tail current into node S. The first and second stage are copied with S
+    # and every net outside them held, and a current drawn less from T.
+    free = tail_nets(layout)
+    held = {layout.model_nets["s"]: "t_s"}
+    lines += ["", "* tail into node S", f"Vt_s t_s 0 dc {point.v(layout.model_nets['s']):.9g}"]
+    for index, (_, instance, wired) in enumerate(elements_on(layout, free)):
+        nodes = [f"t_{vector(net)}" if net in free else hold("g_tail", net, held) for net in wired]
+        lines.append(copy(instance, f"xtail_{index}", nodes))
+    lines.append(f"It_inject 0 t_{vector(layout.net(EA_NODES['t'], layout.ea))} dc 0 ac 1")
+
+    # Input pair into the diodes, A and O1 held and FB driven, so the tail's
+    # own conductance splits the current as it does in the amplifier.
+    tail = layout.net(EA_NODES["t"], layout.ea)
+    fb = layout.named_nets["fb"]
+    held = {layout.model_nets["a"]: "i_a", layout.model_nets["o1"]: "i_o1", fb: "i_fb"}
+    lines += ["", "* input pair into the diodes",
+              f"Vi_a i_a 0 dc {point.v(layout.model_nets['a']):.9g}",
+              f"Vi_o1 i_o1 0 dc {point.v(layout.model_nets['o1']):.9g}",
+              f"Vi_fb i_fb 0 dc {point.v(fb):.9g} ac 1"]
+    for index, (_, instance, wired) in enumerate(elements_on(layout, (tail,))):
+        nodes = ["i_t" if net == tail else hold("g_pair", net, held) for net in wired]
+        lines.append(copy(instance, f"xpair_{index}", nodes))
+
     # mirror diode with its gate and drain swept, pass device with its gate
     # on the same sweep and its drain held at VOUT
     mirror = layout.devices["xm3"]
@@ -698,7 +738,9 @@ def probe_deck(corner, point, layout, folder=NETLIST):
 
     lines += ["", ".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", *prints,
               f"dc Vsweep {source:.9g} {source - SWEEP_SPAN:.9g} {-SWEEP_STEP:g}",
-              f"write {SWEEP} v(sweep) i(vsweep) i(vsweep_d)", ".endc", ".end"]
+              f"write {SWEEP} v(sweep) i(vsweep) i(vsweep_d)", f"ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}",
+              "let k_tail = -real(i(vt_s))", "print k_tail", "let pair_a = -real(i(vi_a))", "print pair_a",
+              "let pair_o1 = -real(i(vi_o1))", "print pair_o1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -711,6 +753,8 @@ class Probes:
     node:        dict     # model node to F, the node with every other net held
     coupling:    dict     # (model node, held net) to F
     resistance:  dict     # R_C1, R_C2, R_F1, R_F2 to ohm
+    tail:        float    # A drawn from node S per A less tail current, at 1 Hz
+    pair:        tuple    # A drawn from A and from O1 per V at FB, both held, at 1 Hz
     mirror:      moscap.SquareLaw
     device:      moscap.SquareLaw
 
@@ -736,6 +780,11 @@ def collect_probes(result, point, layout):
         if not resistance[name] > 0:
             raise spice.SimulationError(f"{result.folder}: {name} reads {resistance[name]:.4g} ohm")
 
+    missing = [name for name in ("k_tail", "pair_a", "pair_o1") if name not in values]
+    if missing:
+        raise spice.SimulationError(f"{result.folder}: the deck printed no {', '.join(missing)}")
+    tail, pair = values["k_tail"], (values["pair_a"], values["pair_o1"])
+
     # mirror diode and pass device, V_SG rising. The pass device's source is
     # on VDD, as is the mirror's.
     vectors = result.vectors(SWEEP)
@@ -752,7 +801,7 @@ def collect_probes(result, point, layout):
             laws.append(moscap.square_law(vsg[order], current, width_ratio(point, key)))
         except KensizeError as error:
             raise spice.SimulationError(f"{result.folder}: sweep of {key}: {error}") from None
-    return Probes(node, coupling, resistance, *laws)
+    return Probes(node, coupling, resistance, tail, pair, *laws)
 
 
 def width_ratio(point, key):
@@ -781,7 +830,7 @@ class Capacitors:
     cc1_ac:       float
     scdm_op:      float    # cgg of each SCDM's two devices in series, summed
     scdm_ac:      float
-    pass_cgd:     float    # the pass device's gate-drain coupling, folded into C_C2
+    pass_cgd:     float    # the pass device's gate-drain coupling, C_GD
 
 
 @dataclasses.dataclass(frozen=True)
@@ -837,10 +886,38 @@ def bridges(probes, layout):
             coupling(probes, "vout", layout.model_nets["s"], "the pass device's C_gd"))
 
 
+def drains_into(layout, net):
+    """Devices of the error amplifier with their drain on a net and their source off it.
+
+    A MOS capacitor with its drain and source both on the net carries no
+    current between them, so its gds loads nothing.
+    """
+    return [device for device in layout.ea_devices if device.nets[0] == net and device.nets[2] != net]
+
+
 def output_sinks(layout):
     """Devices of the error amplifier that drain into VOUT, whose gds loads it beside the pass device."""
-    vout = layout.model_nets["vout"]
-    return [device for device in layout.ea_devices if device.nets[0] == vout]
+    return drains_into(layout, layout.model_nets["vout"])
+
+
+def gate_loads(layout):
+    """Devices of the error amplifier that drain into node S, whose gds sets R_S."""
+    return drains_into(layout, layout.model_nets["s"])
+
+
+# A node's capacitance to ground is its total less its couplings, and a
+# remainder this small against the total is the probes' rounding, not a part.
+RESOLUTION = 1e-3
+
+
+def remainder(total, couplings, name):
+    """A node capacitance less its couplings, zero where it is within the probes' resolution."""
+    found = total - sum(couplings)
+    if found < 0:
+        if -found > RESOLUTION * abs(total):
+            raise KensizeError(f"{name} reads {found:.4g} F, its couplings exceeding the node's {total:.4g} F")
+        return 0.0
+    return found
 
 
 def elements(point, probes, layout):
@@ -851,38 +928,78 @@ def elements(point, probes, layout):
     sinks = output_sinks(layout)
     sink_gds = sum(gds[device.card.name] for device in sinks)
     sink_names = "".join(f" + gds of {device.label}" for device in sinks)
+    loads = gate_loads(layout)
+    load_gds = sum(gds[device.card.name] for device in loads)
+    load_names = " + ".join(f"gds of {device.label}" for device in loads)
+    adaptive = gm["xma2"] + gds["xma1"] + gds["xma2"]
+
+    # Node A's path into S and O1's, per ampere into their diodes
+    gm_a = gm["xm3"] + gds["xm1"] + gds["xm3"]
+    push = gm["xm9"] / gm_a
+    pull = gm["xm6"] * gm["xm8"] / (gm["xm7"] + gds["xm6"] + gds["xm7"]) / (gm["xm4"] + gds["xm2"] + gds["xm4"])
 
     def node(name):
         return f"{name.upper()} node with all else held ({contributors(layout, name)})"
 
     return (
-        Element("gm_i", 2 * gm["xm1"] * gm["xm2"] / (gm["xm1"] + gm["xm2"]),
-                "2 gm1 gm2 / (gm1 + gm2), the pair over an ideal tail"),
+        Element("gm_i", probes.pair[0] - probes.pair[1],
+                f"current drawn from A less that from O1 per volt at FB, both held at the op, at "
+                f"{TAIL_FREQUENCY:g} Hz (2 gm1 gm2 / (gm1 + gm2), the pair over an ideal tail, gives "
+                f"{2 * gm['xm1'] * gm['xm2'] / (gm['xm1'] + gm['xm2']):.5g} S)"),
         Element("R_i", 1 / (gm["xm4"] + gds["xm2"] + gds["xm4"]), "1 / (gm4 + gds2 + gds4), O1 is the diode of M4"),
         Element("C_i", probes.node["o1"], node("o1")),
-        Element("gm_A", gm["xm3"], "gm3; the model also copies node A into O1, which this amplifier does not"),
+        Element("gm_A", gm_a, "gm3 + gds1 + gds3, A is the diode of M3"),
         Element("C_A", probes.node["a"] - cc1, node("a") + " less C_C1"),
         Element("gm_S", gm["xm6"] * gm["xm8"] / (gm["xm7"] + gds["xm6"] + gds["xm7"]),
-                "gm6 gm8 / (gm7 + gds6 + gds7)"),
-        Element("R_S", 1 / (gds["xm8"] + gds["xm9"]), "1 / (gds8 + gds9)"),
+                "gm6 gm8 / (gm7 + gds6 + gds7), from O1 through M6 and the mirror M7, M8"),
+        Element("R_S", 1 / load_gds, f"1 / ({load_names}), every device that drains into S"),
         Element("C_S", probes.node["s"] - bridge, node("s") + " less the pass device's C_gd"),
         Element("gm_P", gm[PASS], "gm of the pass device"),
         Element("R_L", 1 / (gds[PASS] + sink_gds),
                 f"1 / (gds of the pass device{sink_names}), the load an ideal current sink"),
-        Element("C_L", probes.node["vout"] - bridge - scdm, node("vout") + " less C_C2"),
+        Element("C_L", probes.node["vout"] - bridge - scdm, node("vout") + " less C_C2 and C_GD"),
         Element("R_F1", probes.resistance["R_F1"], "small-signal at the op, 1 MHz"),
         Element("R_F2", probes.resistance["R_F2"], "small-signal at the op, 1 MHz"),
         Element("C_C1", cc1, "CC1 from its gate to node A at 1 MHz"),
         Element("R_C1", probes.resistance["R_C1"], "small-signal at the op, 1 MHz"),
-        Element("C_C2", scdm + bridge, "SCDM from its P side to VOUT at 1 MHz, plus the pass device's C_gd "
-                                       f"({bridge * 1e15:.4g} fF), which also bridges S and VOUT"),
+        Element("C_C2", scdm, "SCDM from its P side to VOUT at 1 MHz"),
         Element("R_C2", probes.resistance["R_C2"], "small-signal at the op, 1 MHz"),
+        Element("C_GD", bridge, "the pass device's gate-drain coupling from S to VOUT at 1 MHz"),
+        Element("C_X1", remainder(probes.node["x1"], (cc1, coupling(probes, "x1", layout.model_nets["s"], "C_X1")),
+                                  "C_X1"),
+                node("x1") + f" less its couplings to A and S, zero within {RESOLUTION:g} of the node"),
+        Element("C_X2", remainder(probes.node["x2"], (scdm, coupling(probes, "x2", layout.model_nets["s"], "C_X2")),
+                                  "C_X2"),
+                node("x2") + f" less its couplings to VOUT and S, zero within {RESOLUTION:g} of the node"),
+        Element("C_F", remainder(probes.node["fb"], [value for (name, net), value in probes.coupling.items()
+                                                     if name == "fb" and net in ("vout", "vsense")], "C_F"),
+                node("fb") + " less its coupling to VOUT"),
+        Element("k_M", 0.0, "no mirror, O1 and A are each the diode of their own load device"),
+        Element("gm_SA", gm["xm9"], "gm9, from node A into S"),
+        Element("C_SA", coupling(probes, "a", layout.model_nets["s"], "C_SA"),
+                "current into S held, per unit of s V_A, with A driven (M9's drain charge)"),
+        Element("tau_Z", coupling(probes, "o1", layout.named_nets["d7"], "tau_Z") / gm["xm6"]
+                + coupling(probes, "d7", layout.model_nets["s"], "tau_Z") / gm["xm8"],
+                "drain charge over gm of M6 from O1 into D7 and of M8 from D7 into S, each with its drain held"),
+        Element("tau_S", probes.node["d7"] / (gm["xm7"] + gds["xm6"] + gds["xm7"]),
+                f"D7 node with all else held, over gm7 + gds6 + gds7 ({contributors(layout, 'd7')})"),
+        Element("gm_T", gm["xma1"] * gm["xma3"] / adaptive,
+                "gmA1 gmA3 / (gmA2 + gdsA1 + gdsA2), node S through MA1 and the diode MA2 into the tail MA3"),
+        Element("d_i", probes.pair[0] / (probes.pair[0] - probes.pair[1]) - 0.5,
+                "share of gm_i that A takes beyond one half, with the same probe, because the tail's own "
+                "conductance unbalances the pair"),
+        Element("d_T", (probes.tail - (push - pull) / 2) / (push + pull),
+                f"set so that a tail current change pulls {probes.tail:.5g} A/A out of S at "
+                f"{TAIL_FREQUENCY:g} Hz, as on a copy of both stages with S held at the op, where gm9 / gm_A "
+                f"and gm_S R_i alone give {(push - pull) / 2:.5g} A/A"),
+        Element("tau_T", probes.node["ad"] / adaptive, "AD node with all else held, over gmA2 + gdsA1 + gdsA2 "
+                                                       f"({contributors(layout, 'ad')})"),
     )
 
 
 def unused_gains(point, layout):
     """Devices with a gate on a model node whose gm no element of the model takes."""
-    taken = {"xm1", "xm2", "xm3", "xm4", "xm6", "xm7", "xm8"}
+    taken = {"xm1", "xm2", "xm3", "xm4", "xm6", "xm7", "xm8", "xm9", "xma1", "xma2", "xma3"}
     nets = set(layout.model_nets.values())
     found = []
     for device in layout.ea_devices:
@@ -1035,7 +1152,7 @@ def measure(corner_name, load, netlist=NETLIST, runs=RUNS, design=render.DESIGN,
 # Output
 # ----------------------------------------------------------------------------
 
-UNITS  = {"g": "S", "R": "ohm", "C": "F"}
+UNITS  = {"g": "S", "R": "ohm", "C": "F", "k": "", "t": "s", "d": ""}
 SCALES = ((1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
 
 
@@ -1123,11 +1240,13 @@ def table(report):
 
 
 GROUPS = (
-    ("First stage", ("gm_i", "R_i", "C_i")),
-    ("Mirror diode", ("gm_A", "C_A")),
-    ("Second stage", ("gm_S", "R_S", "C_S")),
-    ("Pass device and output", ("gm_P", "R_L", "C_L")),
-    ("Divider", ("R_F1", "R_F2")),
+    ("First stage", ("gm_i", "d_i", "R_i", "C_i")),
+    ("Diode of node A", ("gm_A", "C_A", "k_M")),
+    ("Second stage", ("gm_S", "tau_S", "tau_Z", "gm_SA", "C_SA", "R_S", "C_S")),
+    ("Adaptive tail", ("gm_T", "tau_T", "d_T")),
+    ("Pass device and output", ("gm_P", "R_L", "C_L", "C_GD")),
+    ("Inner nodes of the compensation branches", ("C_X1", "C_X2")),
+    ("Divider", ("R_F1", "R_F2", "C_F")),
     ("Compensation", ("C_C1", "R_C1", "C_C2", "R_C2")),
 )
 
@@ -1162,7 +1281,7 @@ def element_file(report, path):
         for element in (by_name[name] for name in names):
             lines += comment(f"{element.name} = {element.formed}")
         for element in (by_name[name] for name in names):
-            lines.append(f"{element.name:<4} = {element.value:.6g}")
+            lines.append(f"{element.name:<5} = {element.value:.6g}")
     return "\n".join(lines) + "\n"
 
 

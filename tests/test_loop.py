@@ -154,16 +154,18 @@ def two_pole_hand():
 
 def test_symbol_names():
     assert loop.NAMES == ("gm_i", "gm_S", "gm_P", "R_i", "R_S", "R_L", "R_F1", "R_F2",
-                          "C_i", "C_S", "C_L", "C_C1", "C_C2", "R_C1", "R_C2", "gm_A", "C_A")
+                          "C_i", "C_S", "C_L", "C_C1", "C_C2", "R_C1", "R_C2", "gm_A", "C_A",
+                          "C_GD", "C_X1", "C_X2", "C_F", "k_M", "gm_SA", "C_SA", "tau_S", "tau_Z", "gm_T", "tau_T", "d_T", "d_i")
     assert {symbol.name for symbol in loop.T_PRINTED.free_symbols} == {*loop.PRINTED_NAMES, "s"}
-    assert all(symbol.is_positive for symbol in loop.SYMBOLS if symbol.name != "R_C2")
-    assert loop.R_C2.is_nonnegative
+    assert all(symbol.is_positive for symbol in loop.SYMBOLS if symbol.name not in ("R_C2", *loop.DEFAULTS))
+    assert all(symbol.is_nonnegative for symbol in loop.SYMBOLS if symbol.name not in loop.SPLITS)
+    assert loop.d_i.is_real and loop.d_T.is_real
 
 
 @pytest.mark.parametrize("name", ["LG0", "z1", "z2", "p1", "p2", "p3", "p4"])
 def test_equation_against_hand(name):
     expression = {"LG0": loop.LG0, **loop.PRINTED_ZEROS, **loop.PRINTED_POLES}[name]
-    substituted = {symbol: DISTINCT[symbol.name] for symbol in loop.SYMBOLS}
+    substituted = {symbol: {**loop.DEFAULTS, **DISTINCT}[symbol.name] for symbol in loop.SYMBOLS}
     assert float(expression.subs(substituted)) == pytest.approx(hand_figures(DISTINCT)[name], rel=1e-12)
 
 
@@ -172,7 +174,7 @@ def test_loop_gain_against_hand():
     s = 1j * TWO_PI * 1.3e6
     expected = (hand["LG0"] * (1 + s / hand["z1"]) * (1 + s / hand["z2"])
                 / ((1 + s / hand["p1"]) * (1 + s / hand["p2"]) * (1 + s / hand["p3"]) * (1 + s / hand["p4"])))
-    substituted = {symbol: DISTINCT[symbol.name] for symbol in loop.SYMBOLS}
+    substituted = {symbol: {**loop.DEFAULTS, **DISTINCT}[symbol.name] for symbol in loop.SYMBOLS}
     substituted[loop.s] = s
     assert complex(loop.T_PRINTED.subs(substituted)) == pytest.approx(expected, rel=1e-12)
 

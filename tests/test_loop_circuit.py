@@ -22,6 +22,8 @@ SETS = {
     "sky130_10ma_rc2_zero": CASES / "loop_sky130_10ma_rc2_zero.toml",
     "ldo_10ma":             CASES / "loop_ldo_10ma.toml",
     "two_pole":             CASES / "loop_two_pole.toml",
+    "regulator_10ma":       CASES / "loop_regulator_10ma.toml",
+    "regulator_10ua":       CASES / "loop_regulator_10ua.toml",
 }
 
 # Circuit model against the ideal-source deck, which solve the same circuit

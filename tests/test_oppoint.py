@@ -65,7 +65,9 @@ def test_draft_topology(tmp_path):
     assert layout.devices["pass"].path == "m.xdut.xpass.xm1.msky130_fd_pr__pfet_01v8"
     assert layout.devices["xscdm_n"].path == "m.xdut.xscdm.xm2.msky130_fd_pr__pfet_01v8"
     assert layout.devices["xm9"].nets == ("xdut.s", "xdut.a", "vdd", "vdd")
-    assert layout.model_nets == {"o1": "xdut.xea.o1", "a": "xdut.a", "s": "xdut.s", "vout": "vout"}
+    assert layout.model_nets == {"o1": "xdut.xea.o1", "a": "xdut.a", "s": "xdut.s", "vout": "vout",
+                                 "x1": "xdut.n1", "x2": "xdut.n2", "fb": "xdut.fb", "d7": "xdut.xea.d7",
+                                 "ad": "xdut.xea.ad"}
     assert (layout.n1, layout.n2) == ("xdut.n1", "xdut.n2")
     assert layout.devices["xm4"].nets == ("xdut.xea.o1", "xdut.xea.o1", "vdd", "vdd")
     assert layout.port(layout.ea, "vout") == "vout"
@@ -333,16 +335,75 @@ def test_elements_by_hand(report):
     d = report.point.devices
     values = {element.name: element.value for element in report.elements}
     assert values["R_i"] == pytest.approx(1 / (d["xm4"]["gm"] + d["xm2"]["gds"] + d["xm4"]["gds"]), rel=1e-9)
-    assert values["gm_A"] == d["xm3"]["gm"]
-    assert values["gm_S"] == pytest.approx(d["xm6"]["gm"] * d["xm8"]["gm"]
-                                           / (d["xm7"]["gm"] + d["xm6"]["gds"] + d["xm7"]["gds"]), rel=1e-9)
+    gm_a = d["xm3"]["gm"] + d["xm1"]["gds"] + d["xm3"]["gds"]
+    assert values["gm_A"] == pytest.approx(gm_a, rel=1e-12)
+    gm_s = d["xm6"]["gm"] * d["xm8"]["gm"] / (d["xm7"]["gm"] + d["xm6"]["gds"] + d["xm7"]["gds"])
+    assert values["gm_S"] == pytest.approx(gm_s, rel=1e-9)
     assert values["R_S"] == pytest.approx(1 / (d["xm8"]["gds"] + d["xm9"]["gds"]), rel=1e-9)
     assert values["gm_P"] == d["pass"]["gm"]
     assert values["R_L"] == pytest.approx(1 / (d["pass"]["gds"] + d["xml"]["gds"]), rel=1e-9)
     caps = report.capacitors
     assert values["C_C1"] == caps.cc1_ac
-    assert values["C_C2"] == pytest.approx(caps.scdm_ac + caps.pass_cgd, rel=1e-12)
+    assert values["C_C2"] == caps.scdm_ac
+    assert values["C_GD"] == caps.pass_cgd
     assert 0 < caps.pass_cgd < 0.2 * caps.scdm_ac
+
+    # regulator's own amplifier
+    assert values["k_M"] == 0
+    assert values["gm_SA"] == d["xm9"]["gm"]
+    adaptive = d["xma2"]["gm"] + d["xma1"]["gds"] + d["xma2"]["gds"]
+    assert values["gm_T"] == pytest.approx(d["xma1"]["gm"] * d["xma3"]["gm"] / adaptive, rel=1e-9)
+    assert values["tau_T"] == pytest.approx(report.probes.node["ad"] / adaptive, rel=1e-9)
+    mirror = d["xm7"]["gm"] + d["xm6"]["gds"] + d["xm7"]["gds"]
+    assert values["tau_S"] == pytest.approx(report.probes.node["d7"] / mirror, rel=1e-9)
+    into_a, into_o1 = report.probes.pair
+    assert values["gm_i"] == pytest.approx(into_a - into_o1, rel=1e-12)
+    assert values["d_i"] == pytest.approx(into_a / (into_a - into_o1) - 0.5, rel=1e-9)
+    push, pull = values["gm_SA"] / gm_a, gm_s * values["R_i"]
+    assert push * (0.5 + values["d_T"]) - pull * (0.5 - values["d_T"]) == pytest.approx(report.probes.tail, rel=1e-9)
+
+
+def held_regulator(report, tmp_path, holds, source):
+    """The draft regulator with nets held at the op, one of them carrying an AC source."""
+    point = report.point
+    lines = [
+        "held regulator",
+        spice.model_header(spice.corner("tt")).rstrip(),
+        *oppoint.includes(report.netlist),
+        "xdut vdd 0 vref vout vout ldo",
+        f"Vdd vdd 0 dc {point.vdd}",
+        "Vref vref 0 dc 0.9",
+        f"Iload vout 0 dc {point.load}",
+        *[f"V{index} {net} 0 dc {point.v(net)!r}" for index, net in enumerate(holds)],
+        source,
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1 1",
+        *[f"let i{index} = real(i(v{index}))" for index in range(len(holds))],
+        *[f"print i{index}" for index in range(len(holds))],
+        ".endc",
+        ".end",
+    ]
+    return spice.run("\n".join(lines) + "\n", tmp_path).values
+
+
+def test_tail_transfer_against_the_whole_regulator(report, tmp_path):
+    # Second simulation: the whole regulator with S, FB and AD held, 1 A
+    # drawn less from T. The probe copies only the devices on A, O1, T and D7.
+    values = held_regulator(report, tmp_path, ["xdut.s", "xdut.fb", "xdut.xea.ad"],
+                            "Iinject 0 xdut.xea.t dc 0 ac 1")
+    assert report.probes.tail == pytest.approx(-values["i0"], rel=0.01)
+    assert report.probes.tail > 0
+
+
+def test_pair_split_against_the_whole_regulator(report, tmp_path):
+    # Second simulation: FB driven in the whole regulator with A and O1 held
+    values = held_regulator(report, tmp_path, ["xdut.a", "xdut.xea.o1", "xdut.s"],
+                            f"Vdrive xdut.fb 0 dc {report.point.v('xdut.fb')!r} ac 1")
+    into_a, into_o1 = report.probes.pair
+    assert into_a == pytest.approx(-values["i0"], rel=0.01)
+    assert into_o1 == pytest.approx(-values["i1"], rel=0.01)
+    assert into_a > 0 > into_o1
 
 
 def test_output_sink_loads_vout_beside_the_pass_device(report):
@@ -536,3 +597,21 @@ def test_resistors_found_inside_the_resistor_cells_of_the_netlist():
     assert found["R_C1"][1][:2] == ("xdut.s", "xdut.n1")
     assert found["R_F1"][0].cell == found["R_F2"][0].cell == "sky130_fd_pr__res_xhigh_po_1p41"
     assert all(found[name][0].cell == "sky130_fd_pr__res_xhigh_po_0p35" for name in found if not name.startswith("R_F"))
+
+
+# ----------------------------------------------------------------------------
+# Node capacitance less its couplings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("couplings, expected", [
+    ((3e-12, 1e-12), 1e-12),
+    ((5e-12,), 0.0),
+    ((5.0049e-12,), 0.0),
+])
+def test_remainder_of_a_node(couplings, expected):
+    assert oppoint.remainder(5e-12, couplings, "C_X2") == pytest.approx(expected, abs=1e-18)
+
+
+def test_remainder_just_past_the_resolution_fails():
+    with pytest.raises(KensizeError, match="C_X2 reads"):
+        oppoint.remainder(5e-12, (5.0051e-12,), "C_X2")
