@@ -3,17 +3,21 @@
 # ============================================================================
 
 import math
+import os
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
 
 from kensize import KensizeError, mismatch
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "mismatch"
+ROOT          = Path(__file__).resolve().parents[1]
+CASES         = ROOT / "tests" / "cases" / "mismatch"
+MODELS_GLOBAL = (Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+                 / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice")
 
 
 def runs_copy(tmp_path):
@@ -188,6 +192,15 @@ def test_missing_kit_file_fails(tmp_path):
         mismatch.read_kit(tmp_path / "nokit")
 
 
+def test_missing_kit_coefficient_fails(tmp_path):
+    for file in ("models_global.spice", "models_fet.spice", "models_resistors.spice"):
+        shutil.copy(mismatch.kit_folder() / file, tmp_path / file)
+    edit(tmp_path / "models_global.spice",
+         "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT\n", "")
+    with pytest.raises(KensizeError, match="gives sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt 0 times, not once"):
+        mismatch.read_kit(tmp_path)
+
+
 COEFFICIENTS = {"nfet_01v8": 3.356e-3, "pfet_01v8_lvt": 1.089e-2, "xhigh_body": 4.64e-2, "poly_head": 6.3e-2}
 SIZES = {"xm1": (10, 1), "xm2": (10, 1), "xm3": (40, 2), "xm4": (40, 2), "xm6": (40, 2), "xm7": (4, 2),
          "xm8": (4, 2), "xm9": (40, 2)}
@@ -267,3 +280,44 @@ def test_hand_figure_agrees_with_the_monte_carlo(measured, quantity):
 def test_transistors_alone_agree_with_the_monte_carlo(measured):
     figure, monte_carlo = measured["VOUT, transistors alone"]
     assert mismatch.agrees(figure, monte_carlo)
+
+
+# ----------------------------------------------------------------------------
+# Coefficients in the report
+# ----------------------------------------------------------------------------
+
+def kit_coefficient(parameter):
+    values = []
+    for line in MODELS_GLOBAL.read_text().splitlines():
+        words = line.split(";")[0].lstrip("+").split("=")
+        if line.startswith("+") and len(words) == 2 and words[0].strip() == parameter:
+            values.append(float(words[1]))
+    assert len(values) == 1, f"{MODELS_GLOBAL} gives {parameter} {len(values)} times"
+    return values[0]
+
+
+@pytest.fixture(scope="module")
+def report():
+    devices = {key: {"gm": 10e-6, "id": 5e-6, "w": w * 1e-6, "l": l * 1e-6, "m": 1.0} for key, (w, l) in SIZES.items()}
+    kit = mismatch.read_kit()
+    hand = mismatch.hand_figure(devices, {"RF1": (52.5, 1.41), "RF2": (157.5, 1.41)}, kit)
+    point = types.SimpleNamespace(vdd=1.8, devices=devices)
+    return mismatch.report_text(mismatch.read_runs(CASES, "tt", 3), mismatch.read_nominal(CASES, "tt"),
+                                mismatch.read_limits(), hand, kit, ("2000-01-01", "0000000"), "kensize mismatch",
+                                point)
+
+
+# The kit gives the MOSFET coefficients in V um and the resistor ones as a
+# fraction, so the report must show them times 1000 and times 100.
+@pytest.mark.parametrize("parameter, scale, unit", [
+    ("sw_mm_vth0_sky130_fd_pr__nfet_01v8",      1000, "mV um"),
+    ("sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",  1000, "mV um"),
+    ("sw_mm_sky130_fd_pr__res_xhigh_po",        100,  "% um"),
+    ("sw_mm_sky130_fd_pr__res_generic_po_head", 100,  "% um^0.5"),
+])
+def test_report_prints_the_kit_coefficient(report, parameter, scale, unit):
+    rows = [line for line in report.splitlines() if line.startswith(f"| `{parameter}` |")]
+    assert len(rows) == 1
+    number, printed_unit = rows[0].split("|")[2].strip().split(" ", 1)
+    assert printed_unit == unit
+    assert float(number) == pytest.approx(kit_coefficient(parameter) * scale, rel=0.01)
