@@ -95,12 +95,13 @@ def circuit_section(found):
         "The nodes are listed in the table below.",
         "",
         table(["Node", "To ground", "Driven by"], [
-            ["O1, first-stage output", "R_i, C_i", "Mi2 (gm_i / 2) and the mirror copy of node A (gm_A)"],
+            ["O1, first-stage output", "R_i, C_i", "Mi2 (gm_i / 2) and the mirror copy of node A (k_M gm_A)"],
             ["A, mirror diode", "1 / gm_A, C_A", "Mi1 (gm_i / 2) and the CC1 branch"],
-            ["S, pass gate", "R_S, C_S", "second stage (gm_S) and both branches"],
-            ["VOUT", "R_L, R_F1 + R_F2, C_L", "pass device (gm_P) and the CC2 branch"],
-            ["X1", "none", "RC1 from S, CC1 to A"],
-            ["X2", "none", "RC2 from S, CC2 to VOUT"],
+            ["S, pass gate", "R_S, C_S", "second stage (gm_S from O1, gm_SA from A), both branches and C_GD"],
+            ["VOUT", "R_L, C_L", "pass device (gm_P), the CC2 branch, C_GD and R_F1"],
+            ["X1", "C_X1", "RC1 from S, CC1 to A"],
+            ["X2", "C_X2", "RC2 from S, CC2 to VOUT"],
+            ["FB, divider tap", "R_F2, C_F", "R_F1 from VOUT"],
         ]),
         "",
         "The mirror copies the current of its diode into O1, so a current that CC1 pushes into node A is drawn "
@@ -110,6 +111,14 @@ def circuit_section(found):
         "Miller capacitor around the second stage, returned through the mirror. With an inverting second stage "
         "the input devices must swap sides to keep the loop negative, and the CC1 current then becomes "
         "positive feedback with a gain above one.",
+        "",
+        "The regulator's own amplifier departs from that circuit, and the model holds the departures as elements "
+        "whose defaults give the paper's circuit back: k_M = 1, and C_GD, C_X1, C_X2, C_F, gm_SA, C_SA, tau_S, "
+        "tau_Z, gm_T, tau_T, d_T and d_i of zero. Its O1 is a diode of its own (k_M = 0), node A drives node S "
+        "through a push device (gm_SA, with its drain charge C_SA), the path from O1 runs through a mirror "
+        "with a delay tau_S and a lead tau_Z, an adaptive tail senses node S (gm_T behind a delay tau_T) and "
+        "splits its current over A and O1 by 1/2 + d_T and 1/2 - d_T, and the input current splits by 1/2 + d_i "
+        "and 1/2 - d_i. The `loop_regulator_*` sets are such element sets.",
     ]
     for name, entry in found.items():
         if name != "loop_sky130_10ma":
@@ -132,8 +141,9 @@ def sets_section(found):
         "r_ds of the 2320/0.35 um pass device, and the gm, gds and gate capacitance of the other devices, from "
         "the tt operating points of `tests/cases/loop_sky130_devices.spice`. Their compensation parts are those "
         "of the drawn cells (CC1 about 1 pF, the SCDM about 2 pF). The load is an ideal current sink, so R_L is "
-        "the pass device's r_ds. `loop_sky130_10ma_rc2_zero` is the 10 mA set with RC2 left out, and "
-        "`loop_ldo_10ma` holds illustrative values.",
+        "the pass device's r_ds. `loop_sky130_10ma_rc2_zero` is the 10 mA set with RC2 left out, "
+        "`loop_ldo_10ma` holds illustrative values, and the `loop_regulator_*` sets are written by `kensize "
+        "oppoint` from the committed design at tt, 10 mA and 10 uA.",
         "",
         table(["Symbol", *[f"`{name}`" for name in names]], rows),
         "",
