@@ -9,11 +9,12 @@ kensize LDO: design review coverage
 1. Findings
 ===========
 
-The plan and the built cells were read in four reviews. R1 to R12 are the
+The plan and the built cells were read in five reviews. R1 to R12 are the
 findings of the first plan review, whose readers each stopped at five serious
 faults, so every R finding is graded serious. C1 to C3 are cases of a second
 reading of the plan. M1 to M7 are findings on the cells of step 1 and the loop
-model of step 2, and P1 to P4 are findings on the changed plan. The table below
+model of step 2, P1 to P4 are findings on the changed plan, and Q1 to Q6 are
+findings on the regulator at schematic level. The table below
 gives, for each, the failing case, its severity, the fix or the reason why none
 is in yet, and the test or run that covers it. A fix that waits for a part not
 built yet names its step, and its open item stands in ``signoff/pending`` under
@@ -322,6 +323,69 @@ listed miss fails by design and is counted in the README's listed misses.
        ``test_tolerance_rejects_the_printed_p1``,
        ``test_tolerance_rejects_the_first_order_p1_at_10_ua``;
        ``reports/loop.md``, section 5
+   * - Q1
+     - No path into node S acts within the 17.5 ns that C_L covers, so the
+       undershoot rows miss at every corner (320.6 mV at ss_hot, 1.6 V)
+     - serious
+     - Open: a fast path from VOUT into node S with a standing current, the
+       next step of the plan (4a). The rows stand in ``signoff/pending``
+       with their best figures.
+     - ``ldo:spec:load_undershoot/schematic``,
+       ``ldo:spec:restart_undershoot/schematic``,
+       ``ldo:spec:load_undershoot_cload/schematic``
+   * - Q2
+     - The SCDM's high-pass corner is set by the n-well junction of X at
+       125 C (292 to 308 Hz), not by the cut-off device
+     - serious
+     - None possible in this arrangement: conductance and capacitance both
+       scale with the MOSCAP area. The row stands unmet with its best
+       figure. The regulator benches do not add the junction yet (step 4a).
+     - ``ldo:spec:scdm_corner`` on the extracted cell
+   * - Q3
+     - The reset of X is released by a timer counted from the bias core, so
+       a slow supply ramp releases it early (93.7 mV at ff_hot, 100 us,
+       150 pF)
+     - serious
+     - Open: release by VOUT in regulation (step 4a).
+     - ``kensize:case:startup_slow_ramp``
+   * - Q4
+     - The bus-drop figures of P2 add the drain-side drop that a held gate
+       does not pay
+     - minor
+     - The plan's figures were corrected; the project's sweep gives 202.6
+       and 190.2 mV.
+     - ``reports/pass_array.md``, section 2;
+       ``kensize:case:review_pass_drop``
+   * - Q5
+     - With 150 pF at VOUT the no-load phase margin keeps 1.9 degrees of
+       headroom before extraction
+     - serious
+     - Open until the layout: that point runs first on the extracted
+       netlist.
+     - ``ldo:spec:phase_margin_cload`` (46.9 deg at ff_cold, 1.95 V)
+   * - Q6
+     - The circuit model agrees with the probe on the hand design only: one
+       SCDM unit at tt and 10 mA gives 56.7 degrees on the probe and 67.7
+       in the model, and the model's loop gain lies 4.7 dB (10 mA) and
+       7.9 dB (1 mA) above the probe's
+     - serious
+     - Fixed: the pass device's C_gd is a bridge beside RC2, and the model
+       holds the amplifier's own departures from the paper (no mirror, M9
+       from A into S, the mirror delay and drain charge of the O1 path, the
+       adaptive tail with its measured pull on node S, the measured split
+       of the pair, the divider tap). The loop-gain gap had two causes: the
+       adaptive tail's common-mode loop, and the gds of the drivers' MOS
+       coupling capacitors counted in R_L. The study runs on six detuned
+       designs at tt and ss_hot and compares the loop gain too.
+     - ``make agreement`` run of commit 0d9c918 (``reports/agreement.md``,
+       42 points within 1.8 degrees, 2.4% and 0.24 dB);
+       ``test_agree.py::test_pass_gate_drain_lumped_into_cc2_misses_on_rc2_x4``,
+       ``test_loop_gain_just_inside_and_past_the_tolerance``,
+       ``test_detuned_design_off_regulation_fails_without_a_report``;
+       ``test_oppoint.py::test_tail_transfer_against_the_whole_regulator``,
+       ``test_pair_split_against_the_whole_regulator``;
+       ``test_loop_circuit.py::test_circuit_model_against_the_deck``
+       (regulator sets)
 
 2. Hand checks of the second reading
 ====================================

@@ -213,12 +213,29 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 | `kensize oppoint --corner CORNER --load I [--netlist DIR] [--out FILE]` | the operating point of the regulator in ngspice at one corner and load: gm, gds and BSIM4 capacitances of the amplifier and pass devices, CC1 and the SCDM at their bias, CC1's Vgb beside equation (12), and the loop elements of the circuit model, written with `--out` as a TOML file for `kensize loop` |
 | `kensize mismatch --report OUT --csv OUT`, run by `make mismatch` | the spread of the dc bench's figures over the 40 samples of a signoff mismatch run at tt, read from its run logs, with the worst sample of each row, against a hand figure from the kit's matching coefficients and the operating point at tt and 100 uA, written to `reports/mismatch.md` and `reports/mismatch_samples.csv` |
 | `kensize psrr --report OUT --plot OUT`, run by `make psrr` | the PSRR curves of a signoff run of the psrr bench at every corner and load, read from the curves each run writes, as a table at each decade and a plot, with the least figure at 1 MHz, written to `reports/psrr.md` and `reports/psrr.png` |
-| `kensize agree --report OUT`, run by `make agreement` | the circuit model and the printed model, fed with the elements of `kensize oppoint`, against the Tian probe of `benches/loop.spice` at tt and 10 uA, 1 mA and 10 mA, with the poles and zeros of the circuit model, written to `reports/agreement.md` |
+| `kensize agree [--corners LIST] [--loads LIST] [--detuned LIST] --report OUT`, run by `make agreement` | the circuit model and the printed model, fed with the elements of `kensize oppoint`, against the Tian probe of `benches/loop.spice` on the committed design and on detuned copies of it (by default the six of `kensize/detune.py`), at tt and ss_hot and 10 uA, 1 mA and 10 mA, with the loop gain at 10 Hz and a decade below the crossing and the poles and zeros of the circuit model, written to `reports/agreement.md` |
 | `kensize render [--design FILE] [--out DIR]`, run by `make render` | `layout/params.tcl` and the xschem schematics and symbols of the cells from `design/ldo.toml`, through the jinja2 templates in `kensize/templates/` |
 
-`kensize/loop.py` holds two models of the loop. The printed model is equations (1) to (8) of the paper in sympy, kept for reference, with g_mL of equation (2) read as gm_P. The circuit model is the paper's small-signal circuit solved by nodal analysis in sympy, with every node (the first-stage output O1, the mirror diode A, node S, VOUT and the inner nodes of both compensation branches) and the current of CC1 into the first stage, which the paper neglects. Its poles and zeros are the numeric roots of the exact expression. The mirror copies the current of its diode into O1, so a current that CC1 pushes into node A is drawn out of O1. The model takes a non-inverting second stage with the feedback device on the diode side, so that this current is negative feedback and CC1 acts as a Miller capacitor around the second stage. With an inverting second stage the same current is positive feedback, and the SKY130 set at 10 mA has open-loop poles in the right half plane. The sizer and the agreement study stand on the circuit model, and every comparison prints both.
+`kensize/loop.py` holds two models of the loop. The printed model is equations (1) to (8) of the paper in sympy, kept for reference, with g_mL of equation (2) read as gm_P. The circuit model is the paper's small-signal circuit solved by nodal analysis, with every node (the first-stage output O1, the mirror diode A, node S, VOUT, the inner nodes of both compensation branches and the divider tap FB) and the current of CC1 into the first stage, which the paper neglects. Its poles and zeros are the numeric roots of the exact expression, whose determinants are taken in exact rational arithmetic on the element values. The mirror copies the current of its diode into O1, so a current that CC1 pushes into node A is drawn out of O1. The model takes a non-inverting second stage with the feedback device on the diode side, so that this current is negative feedback and CC1 acts as a Miller capacitor around the second stage. With an inverting second stage the same current is positive feedback, and the SKY130 set at 10 mA has open-loop poles in the right half plane. The sizer and the agreement study stand on the circuit model, and every comparison prints both.
 
-`benches/loop_model.spice` is the same circuit in ideal controlled sources, a bench of the model only. The circuit model and the deck solve one linear circuit, so the tests hold them within 1% of unity-gain frequency and 0.2 degrees of phase margin on five element sets: a SKY130 set at 10 mA (gm_P and r_ds of the earlier 2320/0.35 um pass device, kept for these sets, and the figures of the other devices from a tt simulation of `tests/cases/loop_sky130_devices.spice`), the same at 10 uA, the 10 mA set with RC2 of zero, the illustrative `loop_ldo_10ma.toml` and the two-pole case. In the `make loop` run of commit 3eaa11e they agree within 0.002% and 0.001 degrees. The printed model misses the deck on every set, by -50% and +104 degrees at 10 mA and by -75% and +123 degrees on the illustrative set, and each miss is a listed test case. The corrected closed forms and their comparison with the exact roots are in `reports/loop.md`. The SKY130 sets, which carry compensation near that of the drawn cells (CC1 about 1 pF, the SCDM about 2 pF), cross unity near 68 MHz at 10 mA with a phase margin of -102 degrees, so that compensation does not stabilise a loop with these devices. In those sets the CC1 term, not CC2, sets the dominant pole.
+The regulator's error amplifier is not the paper's, and the circuit model holds its departures as further elements. An element set may leave them out, and their defaults then give the paper's circuit. They are listed in the table below.
+
+| Element | Default | Meaning |
+|---|---|---|
+| `k_M` | 1 | share of node A's current that a mirror copies into O1; 0 for this amplifier, whose O1 is the diode of M4 |
+| `gm_SA` | 0 | transconductance from node A into node S (the push device M9) |
+| `C_SA` | 0 | current into node S per unit of s V_A from the drain charge of M9, against gm_SA |
+| `tau_S` | 0 | delay of the path from O1 into node S by the diode node D7 of the mirror M7 and M8 |
+| `tau_Z` | 0 | lead of the same path by the drain charge of M6 and M8, a zero in the right half plane |
+| `gm_T` | 0 | transconductance from node S into the tail current (the adaptive tail MA1, MA2 and MA3) |
+| `tau_T` | 0 | delay of the adaptive tail by its diode node AD |
+| `d_T` | 0 | share of a change of the tail current that node A takes beyond one half |
+| `d_i` | 0 | share of the input current that node A takes beyond one half |
+| `C_GD` | 0 | gate-drain capacitance of the pass device, from node S to VOUT beside the RC2 branch |
+| `C_X1`, `C_X2` | 0 | capacitance to ground of the inner nodes of the RC1 and RC2 branches |
+| `C_F` | 0 | capacitance of the divider tap FB, with the gate of M1 and half of each divider resistor |
+
+`benches/loop_model.spice` is the same circuit in ideal controlled sources, a bench of the model only. The circuit model and the deck solve one linear circuit, so the tests hold them within 1% of unity-gain frequency and 0.2 degrees of phase margin on seven element sets: a SKY130 set at 10 mA (gm_P and r_ds of the earlier 2320/0.35 um pass device, kept for these sets, and the figures of the other devices from a tt simulation of `tests/cases/loop_sky130_devices.spice`), the same at 10 uA, the 10 mA set with RC2 of zero, the illustrative `loop_ldo_10ma.toml`, the two-pole case, and the elements that `kensize oppoint` writes for the committed design at tt and 10 mA and 10 uA (`loop_regulator_10ma.toml` and `loop_regulator_10ua.toml`), which set every element of the table above. In the `make loop` run of commit 8f50048 they agree within 0.002% and 0.001 degrees. The printed model misses the deck on every set, by -50% and +104 degrees at 10 mA, by -75% and +123 degrees on the illustrative set and by -43% and -64 degrees on the regulator at 10 mA, and each miss is a listed test case. The corrected closed forms, which describe the paper's circuit, and their comparison with the exact roots are in `reports/loop.md`. The SKY130 sets, which carry compensation near that of the drawn cells (CC1 about 1 pF, the SCDM about 2 pF), cross unity near 68 MHz at 10 mA with a phase margin of -102 degrees, so that compensation does not stabilise a loop with these devices. In those sets the CC1 term, not CC2, sets the dominant pole.
 
 Every crossing of |T| = 1 is found on a logarithmic grid of 200 points a decade from 1 Hz to 10 GHz. Each local peak of |T| and each dip is refined first, so a hump that clears unity inside one grid step still gives both of its crossings, and each crossing is then refined by a root finder. The phase is unwrapped from three decades below the lowest root, so a phase below -360 degrees is never wrapped. A loop with no crossing, or with more than one, gives no single unity-gain frequency, and its least phase margin over the crossings is printed. The miss listed before in `test_narrow_hump_on_the_default_grid`, a hump that clears unity by 1e-9 inside one grid step, now passes, and a loop that crosses down at 228 kHz and comes back to 1 + 1e-6 at 8.36 MHz gives all three of its crossings.
 
@@ -246,9 +263,23 @@ Equation (12) as printed puts the no-load point at +0.07 to +0.10 V against a si
 
 `kensize oppoint` reads `ldo.spice` and every other netlist of its folder (`netlist/` by default), and finds the error amplifier, the pass array, CC1, the SCDM and the output capacitor units by their cells, several CC1 or SCDM cells counting as one in parallel. A missing file, a subcircuit defined twice, a cell or device that is not found, an amplifier wired otherwise than the circuit model takes it (M4 as a second diode, for example) and a garbled design file stop it before ngspice runs. The op deck places nodesets of 1.2 V on VOUT and VSENSE and 0.9 V on FB, because the kit's res_xhigh_po model folds over near 250 V and the op otherwise lands on a false solution with FB far outside the rails, as the test copy of the draft in `tests/cases/oppoint_draft/` does at tt and 10 uA. An op that does not converge, or has VOUT more than 100 mV from 1.2 V or any node more than 100 mV outside the rails, makes the command exit non-zero, and no file is written.
 
-The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1 and the SCDM are the couplings between their own two nets in the same run. The gate-drain capacitance of the pass device also bridges S and VOUT, and the model has no branch for it, so it is added to C_C2 and taken out of C_S and C_L. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%.
+The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1, the SCDM, the pass device's C_gd and M9's C_SA are the couplings between their own two nets in the same run, and each is taken out of the node capacitances it bridges. The lead tau_Z is the coupling of M6 from O1 into D7 over gm6 plus that of M8 from D7 into node S over gm8. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. R_S takes the gds of every device that drains into node S (M8, M9 and the two drivers MUO and MOO) and R_L that of every device that drains into VOUT with its source elsewhere. The MOS coupling capacitors of the drivers carry their drain and source on VOUT, so their gds loads nothing. The same deck measures two transfers at 1 Hz on copies of the two stages. With A and O1 held and FB driven, the currents drawn from A and O1 give gm_i and d_i, so the finite output conductance of the tail, whose adaptive device sits in its linear region, unbalances the pair as it does in the amplifier. With node S held and a current drawn less from the tail node T, the current drawn out of S gives d_T. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%, and both transfers agree with the whole regulator held at the same nets within 1%.
 
-`kensize agree` feeds the elements of `kensize oppoint` at tt to both models and compares them with the Tian probe at the same corner and load. In the `make agreement` run of commit 2fb5c7e the circuit model lies within 1.9 degrees and 4.8% of the probe at 10 uA, within 0.2 degrees and 0.6% at 1 mA, and within 4.7 degrees and 0.9% at 10 mA, so it agrees at every load within the tolerance of 5 degrees and 20%. With RC2 of 0.8 um (the run of commit 905c122) it missed at 10 mA by 5.1 degrees. The model has no branch for the gate-drain capacitance of the pass device from node S to VOUT, which is added to C_C2 in series with RC2, and it copies node A into O1, where this amplifier carries node A to node S through M9. The printed model misses the probe by 42 to 64 degrees at every load.
+The common-mode loop through the adaptive tail set the low-frequency gain. Node S drives MA1, whose current through MA2 and MA3 sets the tail current, so a rise of S lowers the current of both diodes A and O1. A reaches S through M9 and O1 through M6, M7 and M8, and the two paths nearly cancel. What is left, 0.0059 A of S current per ampere of tail current at tt and 10 mA and 0.0121 A/A at 1 mA, loads node S by gm_T times that, 1.08 uS at 10 mA against the 1.48 uS of 1/R_S. That closed loop lowered the probe's loop gain by 4.7 dB at 10 mA and 7.9 dB at 1 mA, which a netlist copy with the gate of MA1 held at its op voltage by 1 F showed (a scratch run, not committed). The gds of M9 and the ratios of the two paths from BSIM4 alone give 0.0093 A/A at 10 mA and the wrong sign at 1 mA, because the share is a difference of two nearly equal gains, so d_T is measured. At 10 uA the gap had a second cause of the opposite sign: R_L counted the gds of the two coupling capacitors, which carry no current, and read 71.7 kohm where the output conductance gives 122.7 kohm.
+
+The elements of the regulator that the circuit model still lumps or leaves out are listed in the table below with their size at tt and 10 mA, from the probe deck of `kensize oppoint`.
+
+| Element | Size at 10 mA | Treatment and reason |
+|---|---|---|
+| the tail node T, the gds of M1 and M2 and their body effect | T moves 0.36 V per volt at FB | no node; the two measured splits d_i and d_T carry their effect on A, O1 and S at 1 Hz |
+| the diode node D7 | 84.3 fF on gm7 of about 108 uS | no node; the delay tau_S (0.78 ns) and the lead tau_Z (0.77 ns) to first order |
+| the drain charge of the pass device from node S into VOUT | 2.86 pF, against the 288 fF of C_GD the other way | left out; at 3 MHz its current is 54 uS against the 110 mS of gm_P |
+| M1's gate to A and to T | 18.9 fF and 27.0 fF | counted in C_F as capacitance to ground |
+| the coupling capacitors of the drivers from VOUT to their sense gates | 579 fF and 418 fF | counted in C_L; the paths through the sense devices into node S and VOUT are left out, and with both couplings held off VOUT in a scratch copy of the netlist the probe at tt moved by 0.08 degrees at 10 uA and less than 0.01 degrees at 1 and 10 mA |
+| the gains that `kensize oppoint` prints as not in the model | MD1 from A to ND (0.96 uS), MUA from AD to NU (3.7 uS) | left out; neither drives a node of the loop |
+| the n-well junction of X in each SCDM | not in the schematic netlists | the regulator benches do not add it yet |
+
+`kensize agree` builds each detuned design with `kensize/detune.py`, which writes a copy of `design/ldo.toml` with the changed keys into its own folder under `build/agree/designs/`, renders and netlists it there, and never writes the committed views. It feeds the elements of `kensize oppoint` to both models and compares them with the Tian probe at the same corner and load, by phase margin, unity-gain frequency and the loop-gain magnitude at 10 Hz and a decade below the probe's crossing, which `benches/loop.spice` prints as `lg0_db` and `lg_decade_db`. The circuit model agrees where it lies within 5 degrees, 20% and 2 dB. The detuned designs take CC2 at a third (one SCDM unit) and at half (half the finger width), RC2 at two and four times its length, RC1 at four times and the pass width at 0.7. A design that does not regulate at a point stops the command with the design named, and no report is written. In the `make agreement` run of commit 0d9c918 the circuit model lies within the tolerance at all 42 points, the committed design and six detuned designs at tt and ss_hot and three loads, by 1.8 degrees, 2.4% and 0.24 dB at worst (`reports/agreement.md`). On the committed design it lies within 0.8 degrees, 0.2% and 0.23 dB. The model of commit 3edc49a, run by `kensize agree` of that commit on the netlists of the same one-SCDM design, missed it at tt and 10 mA by 11.0 degrees, and its LG0 on the committed design (73.9 dB at 10 mA and 72.5 dB at 1 mA in `reports/agreement.md` of commit 2fb5c7e) lay 4.7 and 7.9 dB above the probe's `lg0_db` at that commit. With the pass device's C_gd put back into C_C2 in series with RC2, as before, it misses RC2 at four times at tt and 10 mA by 41 degrees, which a test holds. The printed model misses the probe by 45 to 65 degrees and 22 to 52% at every point of the committed design.
 
 ## 6. Listed misses
 
@@ -256,7 +287,7 @@ The test cases below fail and stay in the suite as expected failures, so CI does
 
 | Test | Miss |
 |---|---|
-| `tests/test_loop_circuit.py::test_printed_model_against_the_deck`, all five sets | the printed equations (1) to (8) miss the deck's unity-gain frequency by 3 to 83% and its phase margin by 1.7 to 123 degrees (`reports/loop.md`, section 3) |
+| `tests/test_loop_circuit.py::test_printed_model_against_the_deck`, all seven sets | the printed equations (1) to (8) miss the deck's unity-gain frequency by 3 to 83% and its phase margin by 1.7 to 123 degrees (`reports/loop.md`, section 3) |
 | `tests/test_cv.py::test_depletion_parabola_holds_at_ss_cold` | the parabola over the whole depletion valley misses the pfet C-V at ss_cold by about 7% RMS, over the 5% limit of the fit (the report fits over the span CC1 sees instead) |
 
 ## 7. Repository
@@ -265,7 +296,7 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 
 | Path | Contents |
 |---|---|
-| `kensize/` | the Python package: loop models and their report, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction, the regulator's operating point and loop elements, rendering of the cell views with its templates |
+| `kensize/` | the Python package: loop models and their report, MOS capacitor equations and fits, ngspice runner, CC1 bias points, C-V extraction, the regulator's operating point and loop elements, detuned copies of the design for the agreement study, rendering of the cell views with its templates |
 | `reports/` | reports generated by kensize (`loop.md`, `cv.md` and its plots, `agreement.md`, `mismatch.md` with its samples, `psrr.md` with its plot) and the pass array study (`pass_array.md`) |
 | `design/` | `ldo.toml`, every size of the cells |
 | `layout/` | Magic generators of the cells, `lib.tcl` and `devices.tcl` with shared procedures, and `params.tcl`, rendered from `design/ldo.toml` |

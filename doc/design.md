@@ -82,15 +82,17 @@ No attempt meets either row at any corner, and only the shorter RC2, which speed
 
 ## 6. Poles and zeros
 
-The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 2fb5c7e (`reports/agreement.md`), whose design is that of section 7.
+The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 0d9c918 (`reports/agreement.md`), whose design is that of section 7.
 
 | Load | LG0 (dB) | Dominant pole | Next poles | Lowest zeros | Model PM, UGF | Probe PM, UGF |
 |---|---|---|---|---|---|---|
-| 10 uA | 63.3 | 57.7 Hz | 313 kHz, 713 kHz | 1.13 MHz, 2.93 MHz | 68.3 deg, 81.6 kHz | 70.3 deg, 77.8 kHz |
-| 1 mA | 72.5 | 144 Hz | 2.99 MHz, 11.8 MHz, a pair at 15.0 MHz (Q 0.88) | 7.17 MHz, 7.67 MHz | 80.8 deg, 596 kHz | 81.1 deg, 593 kHz |
-| 10 mA | 73.9 | 574 Hz | 9.46 MHz, a pair at 35.3 MHz (Q 1.8) | 7.58 MHz, 18.9 MHz | 94.1 deg, 2.94 MHz | 89.5 deg, 2.96 MHz |
+| 10 uA | 63.9 | 51.1 Hz | 339 kHz, 615 kHz | 864 kHz, 2.68 MHz | 70.4 deg, 77.9 kHz | 70.3 deg, 77.8 kHz |
+| 1 mA | 64.6 | 352 Hz | 3.11 MHz, 12.2 MHz, a pair at 14.6 MHz (Q 0.81) | 5.78 MHz, 7.97 MHz | 81.0 deg, 592 kHz | 81.1 deg, 593 kHz |
+| 10 mA | 69.2 | 992 Hz | 9.55 MHz, a pair at 34.5 MHz (Q 1.4) | 7.87 MHz, 17.9 MHz | 88.7 deg, 2.96 MHz | 89.5 deg, 2.96 MHz |
 
-Node S sets the dominant pole at every load, and the output pole rises with the load from 313 kHz to 9.5 MHz. The zero of RC2 with the SCDM, near 7.6 MHz with RC2 of 0.4 um, lies above the crossing at 10 mA, and the output pole lies above it too, so the loop crosses on one pole with about 90 degrees of margin. The complex pair at 35 MHz (Q 1.8) sets the gain margin, which `doc/attempts/gain_margin.py` takes from the loop curves (section 10). The OTA departs from the paper's circuit in three ways that the model does not hold. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S. The model still lies within 1.9 degrees and 4.8% at 10 uA and 1 mA, and within 4.7 degrees and 0.9% at 10 mA, inside the 5 degrees and 20% of its tolerance. With RC2 of 0.8 um and four SCDM cells it missed at 10 mA by 5.1 degrees (the run of commit 905c122), because it has no branch for the gate-drain capacitance of the pass device and adds it to C_C2 in series with RC2, an error that shrinks with RC2.
+Node S sets the dominant pole at every load, and the output pole rises with the load from 339 kHz to 9.6 MHz. The zero of RC2 with the SCDM, near 7.9 MHz with RC2 of 0.4 um, lies above the crossing at 10 mA, and the output pole lies above it too, so the loop crosses on one pole with about 90 degrees of margin. The complex pair at 34 MHz sets the gain margin, which `doc/attempts/gain_margin.py` takes from the loop curves (section 10).
+
+The OTA departs from the paper's circuit, and the model now holds each departure as an element of its own. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S through the common mode of both diodes. That second loop loads node S by about 1.1 uS at 10 mA, against 1.5 uS of output conductance, and it is why the dominant pole lies near 1 kHz and LG0 is 4.7 dB lower than the first and second stages alone give (README, section 5). The pass device's gate-drain capacitance is a bridge from node S to VOUT beside RC2, and the divider tap carries the gate of M1. With these the model lies within 0.8 degrees, 0.2% and 0.23 dB of the probe on this design at tt and ss_hot, and within 1.8 degrees and 2.4% on six detuned designs, one of which crosses at 18.7 MHz.
 
 ## 7. Rows on the schematic
 
