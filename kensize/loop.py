@@ -45,11 +45,12 @@ TRANSCONDUCTANCES = ("gm_i", "gm_S", "gm_P", "gm_A")
 MODELS = ("printed", "circuit")
 
 # An element set may leave these out. Their defaults are the paper's circuit:
-# no gate-drain bridge of the pass device, no capacitance from the inner nodes
-# of the compensation branches or the divider to ground, a mirror that copies node A into O1
-# in full, no push device from node A into node S and a fixed tail current.
-DEFAULTS = {"C_GD": 0.0, "C_X1": 0.0, "C_X2": 0.0, "C_F": 0.0, "k_M": 1.0, "gm_SA": 0.0, "C_SA": 0.0, "tau_S": 0.0,
-            "tau_Z": 0.0, "gm_T": 0.0, "tau_T": 0.0, "d_T": 0.0, "d_i": 0.0}
+# no gate-drain bridge of the pass device, no capacitance to ground at the
+# inner nodes of the branches or at the divider tap, a mirror that copies
+# node A into O1 in full, a second stage from O1 alone without delay, and a
+# fixed tail current split evenly.
+DEFAULTS = {"C_GD": 0.0, "C_X1": 0.0, "C_X2": 0.0, "C_F": 0.0, "k_M": 1.0, "gm_SA": 0.0, "C_SA": 0.0,
+            "tau_S": 0.0, "tau_Z": 0.0, "gm_T": 0.0, "tau_T": 0.0, "d_T": 0.0, "d_i": 0.0}
 
 # Shares that node A takes beyond one half, of the input current (d_i) and of
 # a tail current change (d_T), O1 taking the rest
@@ -111,9 +112,9 @@ def nodal_equations(test=1, second_stage=1):
 
     The loop is broken at the gate of the feedback input device, so the
     divider loads VOUT as it does in closed loop, and its tap FB carries the
-    gate's capacitance in C_F. The
-    mirror copies k_M times the current of its diode (node A) into O1, so a
-    current that CC1 pushes into node A is drawn out of O1. With a
+    gate's capacitance in C_F. The mirror copies k_M times the current of
+    its diode (node A) into O1, so a current that CC1 pushes into node A is
+    drawn out of O1. With a
     non-inverting second stage (second_stage = 1) the feedback device Mi1
     drains into node A and the VREF device Mi2 into O1, and the CC1 current
     is negative feedback around the second stage. With an inverting second
@@ -121,15 +122,16 @@ def nodal_equations(test=1, second_stage=1):
     loop negative, and the CC1 current becomes positive feedback.
 
     The regulator's amplifier has no mirror (k_M = 0). O1 is the diode of
-    its own load device and reaches node S through a mirror whose diode node
-    delays it by tau_S and whose devices' drain charge leads it by tau_Z,
-    node A drives node S through a push device (gm_SA, current into S as A
-    falls, and C_SA of drain charge the other way), and an adaptive tail senses node S (gm_T,
-    tail current falling as S rises, after the delay tau_T of its diode
-    node). The input current reaches node A by a share of 1/2 + d_i and a
-    change of the tail current by 1/2 + d_T, O1 taking the rest of each. The pass device's gate-drain capacitance
-    C_GD joins S and VOUT beside the RC2 branch, and the inner nodes X1 and
-    X2 of the branches carry C_X1 and C_X2 to ground (the SCDM's wells).
+    its own load device and reaches node S through a mirror whose diode
+    node delays it by tau_S and whose devices' drain charge leads it by
+    tau_Z. Node A drives node S through a push device (gm_SA, current into
+    S as A falls, and C_SA of drain charge the other way). An adaptive tail
+    senses node S (gm_T, tail current falling as S rises, after the delay
+    tau_T of its diode node). The input current reaches node A by a share
+    of 1/2 + d_i and a change of the tail current by 1/2 + d_T, O1 taking
+    the rest of each. The pass device's gate-drain capacitance C_GD joins S
+    and VOUT beside the RC2 branch, and the inner nodes X1 and X2 of the
+    branches carry C_X1 and C_X2 to ground.
     """
     if second_stage not in (1, -1):
         raise KensizeError(f"second_stage must be 1 or -1, not {second_stage!r}")
@@ -165,7 +167,7 @@ class Polynomials:
 
 @functools.lru_cache(maxsize=None)
 def circuit_matrices(second_stage=1):
-    """The nodal matrix and the same with its VOUT column replaced by the drive."""
+    """The nodal matrix and the same with its FB column replaced by the drive."""
     # Each row is cleared of its denominators first, which scales both
     # determinants alike and keeps the delay of the adaptive tail polynomial.
     rows = [sp.expand(sp.fraction(sp.together(equation))[0])

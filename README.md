@@ -263,7 +263,7 @@ Equation (12) as printed puts the no-load point at +0.07 to +0.10 V against a si
 
 `kensize oppoint` reads `ldo.spice` and every other netlist of its folder (`netlist/` by default), and finds the error amplifier, the pass array, CC1, the SCDM and the output capacitor units by their cells, several CC1 or SCDM cells counting as one in parallel. A missing file, a subcircuit defined twice, a cell or device that is not found, an amplifier wired otherwise than the circuit model takes it (M4 as a second diode, for example) and a garbled design file stop it before ngspice runs. The op deck places nodesets of 1.2 V on VOUT and VSENSE and 0.9 V on FB, because the kit's res_xhigh_po model folds over near 250 V and the op otherwise lands on a false solution with FB far outside the rails, as the test copy of the draft in `tests/cases/oppoint_draft/` does at tt and 10 uA. An op that does not converge, or has VOUT more than 100 mV from 1.2 V or any node more than 100 mV outside the rails, makes the command exit non-zero, and no file is written.
 
-The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1, the SCDM, the pass device's C_gd and M9's C_SA are the couplings between their own two nets in the same run, and each is taken out of the node capacitances it bridges. The lead tau_Z is the coupling of M6 from O1 into D7 over gm6 plus that of M8 from D7 into node S over gm8. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. R_S takes the gds of every device that drains into node S (M8, M9 and the two drivers MUO and MOO) and R_L that of every device that drains into VOUT with its source elsewhere. The MOS coupling capacitors of the drivers carry their drain and source on VOUT, so their gds loads nothing. The same deck measures two transfers at 1 Hz on copies of the two stages. With A and O1 held and FB driven, the currents drawn from A and O1 give gm_i and d_i, so the finite output conductance of the tail, whose adaptive device sits in its linear region, unbalances the pair as it does in the amplifier. With node S held and a current drawn less from the tail node T, the current drawn out of S gives d_T. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%, and both transfers agree with the whole regulator held at the same nets within 1%.
+The device table gives the BSIM4 values as ngspice reports them. Its cgg, cgs, cgd and cdb are intrinsic and leave out the overlap and junction parts, so the loop elements take no capacitance from them. Each node capacitance of the model is instead measured at 1 MHz on copies of every element on the node, driven, with every other net held at its op voltage. C_C1, the SCDM and the pass device's C_gd are the couplings between their own two nets in the same run, and each is taken out of the node capacitances it bridges. M9's C_SA is its coupling from A into node S held, a forward term only, because its coupling from S back into A reads below 5 fF. The lead tau_Z is the coupling of M6 from O1 into D7 over gm6 plus that of M8 from D7 into node S over gm8. R_C1, R_C2, R_F1 and R_F2 are copies of the resistors driven at one end. R_S takes the gds of every device that drains into node S (M8, M9 and the two drivers MUO and MOO) and R_L that of every device that drains into VOUT with its source elsewhere. The MOS coupling capacitors of the drivers carry their drain and source on VOUT, so their gds loads nothing. The same deck measures two transfers at 1 Hz on copies of the two stages. With A and O1 held and FB driven, the currents drawn from A and O1 give gm_i and d_i, so the finite output conductance of the tail, whose adaptive device sits in its linear region, unbalances the pair as it does in the amplifier. With node S held and a current drawn less from the tail node T, the current drawn out of S gives d_T. Equation (12) takes mu_p Cox from the square law of M3, and the table also gives it with each device's own threshold. Every element of the TOML file is preceded by a comment that says how it is formed. In the tests, gm of the pass device, M1 and M8 agrees with a finite difference of drain current at the same op within 2%, and both transfers agree with the whole regulator held at the same nets within 1%.
 
 The common-mode loop through the adaptive tail set the low-frequency gain. Node S drives MA1, whose current through MA2 and MA3 sets the tail current, so a rise of S lowers the current of both diodes A and O1. A reaches S through M9 and O1 through M6, M7 and M8, and the two paths nearly cancel. What is left, 0.0059 A of S current per ampere of tail current at tt and 10 mA and 0.0121 A/A at 1 mA, loads node S by gm_T times that, 1.08 uS at 10 mA against the 1.48 uS of 1/R_S. That closed loop lowered the probe's loop gain by 4.7 dB at 10 mA and 7.9 dB at 1 mA, which a netlist copy with the gate of MA1 held at its op voltage by 1 F showed (a scratch run, not committed). The gds of M9 and the ratios of the two paths from BSIM4 alone give 0.0093 A/A at 10 mA and the wrong sign at 1 mA, because the share is a difference of two nearly equal gains, so d_T is measured. At 10 uA the gap had a second cause of the opposite sign: R_L counted the gds of the two coupling capacitors, which carry no current, and read 71.7 kohm where the output conductance gives 122.7 kohm.
 
