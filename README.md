@@ -192,14 +192,16 @@ The status of each check in the two-core CI run of commit 8941a4b is given in th
 
 `signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, the cases of the second plan review, and two figures of the plan and the design review that the runs here contradict. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
-`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. The clean-clone runs of commit 8941a4b with an empty HOME took the wall times given in the table below, each from the `time` of the whole job. The two-core run was pinned with `taskset -c 0,1` while nothing else ran on those cores.
+`.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. The clean-clone runs with an empty HOME took the wall times given in the table below, each from the `time` of the whole job. The two-core runs were pinned with `taskset -c 0,1` while nothing else ran on those cores.
 
 | Run | Wall time | pytest | spec | faults | CPU time |
 |---|---|---|---|---|---|
-| two cores (`taskset -c 0,1 .ci/run`) | 12 min 37 s | 117 s | 454 s | 135 s | 20.6 min |
-| eight cores (`.ci/run`) | 6 min 32 s | 106 s | 144 s | 98 s | 23.2 min |
+| commit 8941a4b, two cores (`taskset -c 0,1 .ci/run`) | 12 min 37 s | 117 s | 454 s | 135 s | 20.6 min |
+| commit 8941a4b, eight cores (`.ci/run`) | 6 min 32 s | 106 s | 144 s | 98 s | 23.2 min |
+| commit b628baa, two cores (`taskset -c 0,1 .ci/run`) | 22 min 25 s | 212 s | 860 s | 189 s | 37.5 min |
+| commit 5f301a3, eight cores (`.ci/run`) | 12 min 0 s | 212 s | 281 s | 133 s | 43.6 min |
 
-Both lie well within the 60 minutes of the job and the 90 CPU-minutes of its parallel parts, so no count was cut.
+The machine of the later runs was slower: the pytest suite of commit 3edc49a took 160 s on it against 106 s before. The circuit model's tests and the agreement tests of commit a70bea9 add about 40 s of pytest on that machine. Both lie well within the 60 minutes of the job and the 90 CPU-minutes of its parallel parts, so no count was cut.
 
 ## 5. Sizing tool
 
