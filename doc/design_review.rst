@@ -352,10 +352,9 @@ listed miss fails by design and is counted in the README's listed misses.
      - The bus-drop figures of P2 add the drain-side drop that a held gate
        does not pay
      - minor
-     - The plan's figures were corrected; the project's sweep gives 202.6
-       and 190.2 mV.
-     - ``reports/pass_array.md``, section 2;
-       ``kensize:case:review_pass_drop``
+     - Fixed: the plan and this review give the project's sweep, 202.6
+       and 190.2 mV, and the pending row left the list.
+     - ``reports/pass_array.md``, section 2
    * - Q5
      - With 150 pF at VOUT the no-load phase margin keeps 1.9 degrees of
        headroom before extraction
