@@ -57,8 +57,11 @@ def read_runs(folder):
     curves = {}
     for run in sorted(folder.iterdir()):
         match = RUN_NAME.match(run.name)
-        if not run.is_dir() or not match:
-            continue
+        if not run.is_dir():
+            raise KensizeError(f"{run}: not a run folder; {folder} must hold only the run folders of {COMMAND}")
+        if not match:
+            raise KensizeError(f"{run}: run folder name is not CORNER_iload_LOAD, so its curve cannot be placed "
+                               "in the table (a run at another supply or with samples is not read)")
         if match["corner"] not in CORNERS:
             raise KensizeError(f"{run}: unknown corner {match['corner']}")
         curves[(match["corner"], match["load"])] = read_curve(run / CURVE)

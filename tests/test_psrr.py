@@ -3,10 +3,16 @@
 # ============================================================================
 
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
 from kensize import KensizeError, psrr
+
+# Two run folders of signoff sim at tt: tt_iload_10m from the default sweep and
+# tt_iload_10m_vdd_1.7 from --at vdd=1.7, which the table cannot place.
+CASES = Path(__file__).resolve().parent / "cases" / "psrr_runs"
 
 
 def write_curve(folder, name, rejection):
@@ -94,6 +100,33 @@ def test_short_curve_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     write_curve(tmp_path, "sf_hot_iload_10m", lambda frequency: 30)
     with pytest.raises(KensizeError, match="unknown corner sf_hot"):
+        psrr.read_runs(tmp_path)
+
+
+def test_run_at_another_supply_fails():
+    with pytest.raises(KensizeError, match="tt_iload_10m_vdd_1.7: run folder name is not CORNER_iload_LOAD"):
+        psrr.read_runs(CASES)
+
+
+def test_case_reads_without_the_other_supply(tmp_path):
+    shutil.copytree(CASES / "tt_iload_10m", tmp_path / "tt_iload_10m")
+    curves = psrr.read_runs(tmp_path)
+    assert list(curves) == [("tt", "10m")]
+    assert psrr.at(curves[("tt", "10m")], 1e6) == pytest.approx(9.6106, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["tt_iload_10mA", "tt_iload_10m_sample_1", "tt_iload_", "TT_iload_10m", "tt_10m"])
+def test_unparsed_run_folder_fails(tmp_path, name):
+    write_curve(tmp_path, "tt_iload_10m", lambda frequency: 30)
+    write_curve(tmp_path, name, lambda frequency: 30)
+    with pytest.raises(KensizeError, match=f"{name}: run folder name is not CORNER_iload_LOAD"):
+        psrr.read_runs(tmp_path)
+
+
+def test_stray_file_fails(tmp_path):
+    write_curve(tmp_path, "tt_iload_10m", lambda frequency: 30)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(KensizeError, match="values.csv: not a run folder"):
         psrr.read_runs(tmp_path)
 
 
