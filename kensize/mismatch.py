@@ -98,6 +98,14 @@ def read_runs(runs=RUNS, corner=CORNER, samples=SAMPLES):
         raise KensizeError(f"{render.shown(runs)} is missing; run {MONTE_CARLO} first")
     if samples < 2:
         raise KensizeError(f"a sigma needs two samples or more, not {samples}")
+
+    # A sample past the count, or a run of another corner, would otherwise be
+    # left out of the spread without a word, so anything else stops the report.
+    names = {corner, *(f"{corner}_sample_{number}" for number in range(1, samples + 1))}
+    for entry in sorted(runs.iterdir()):
+        if entry.name not in names or not entry.is_dir():
+            raise KensizeError(f"{render.shown(entry)} is not the nominal run at {corner} or one of its samples 1 "
+                               f"to {samples}; the folder must hold one run of {MONTE_CARLO} alone")
     return [read_sample(runs / f"{corner}_sample_{number}", number) for number in range(1, samples + 1)]
 
 

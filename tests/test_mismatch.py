@@ -57,6 +57,21 @@ def test_missing_sample_fails():
         mismatch.read_runs(CASES, "tt", 4)
 
 
+@pytest.mark.parametrize("name", ["tt_sample_4", "tt_sample_0", "tt_sample_03", "ss_hot_sample_1", "ss_hot"])
+def test_run_folder_not_read_fails(tmp_path, name):
+    runs = runs_copy(tmp_path)
+    shutil.copytree(runs / "tt_sample_3", runs / name)
+    with pytest.raises(KensizeError, match=f"{name} is not the nominal run at tt or one of its samples 1 to 3"):
+        mismatch.read_runs(runs, "tt", 3)
+
+
+def test_stray_file_fails(tmp_path):
+    runs = runs_copy(tmp_path)
+    (runs / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(KensizeError, match="values.csv is not the nominal run"):
+        mismatch.read_runs(runs, "tt", 3)
+
+
 def test_missing_log_fails(tmp_path):
     runs = runs_copy(tmp_path)
     (runs / "tt_sample_2" / "run.log").unlink()
