@@ -217,6 +217,17 @@ def study(designs_, corners, loads, runs=RUNS, workers=None):
         design, corner, load = job
         return f"design {design.name} at {corner}, {load_name(load)}"
 
+    # Points run in parallel, so two in one run folder would overwrite each
+    # other's decks and logs.
+    folders = {}
+    for job in jobs:
+        design, corner, load = job
+        folder = Path(design.name) / oppoint.run_folder("", corner, load).name
+        if folder in folders:
+            raise KensizeError(f"{where(job)}: run folder {folder} is also that of {where(folders[folder])}; "
+                               "give each corner and load once")
+        folders[folder] = job
+
     def one(job):
         design, corner, load = job
         try:

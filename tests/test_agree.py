@@ -204,6 +204,26 @@ def test_bad_detuned_lists_fail(text):
         agree.detuned_list(text)
 
 
+@pytest.mark.parametrize("corners, loads, shared", [
+    ("tt,tt", "10u", True),
+    ("tt", "10u,10u", True),
+    ("tt", "10u,10.000001u", True),
+    ("tt", "10u,10.0001u", False),
+    ("tt,ss_hot", "10u", False),
+])
+def test_points_that_share_a_run_folder_fail(tmp_path, capsys, monkeypatch, corners, loads, shared):
+    def simulate(*arguments):
+        raise KensizeError("simulated")
+
+    monkeypatch.setattr(agree, "simulate", simulate)
+    code = cli.main(["agree", "--corners", corners, "--loads", loads, "--detuned", "none",
+                     "--runs", str(tmp_path / "runs")])
+    said = capsys.readouterr().err
+    assert code != 0
+    assert ("run folder base/tt_10uA is also that of design base at tt, 10uA" in said) is shared
+    assert ("simulated" in said) is not shared
+
+
 # ----------------------------------------------------------------------------
 # Regulator
 # ----------------------------------------------------------------------------
