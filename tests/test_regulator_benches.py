@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "ldo_standin.spice"
+WINDOW_FAULT = ROOT / "tests" / "faults" / "load_step_overshoot_window.patch"
 CONVERGENCE = ".include benches/convergence.spice"
 
 # A regulator with no line or load error, a 20 uA supply current and
@@ -34,6 +36,9 @@ PARAMETERS = {
     "ldo_fb_late":   0,
     "ldo_start":     0,
     "ldo_ripple":    0,
+    "ldo_bump":      0,
+    "ldo_bump_from": 0,
+    "ldo_bump_to":   0,
     "ldo_x_bias":    0,
     "ldo_x_offset":  0,
     "ldo_x_drift":   0,
@@ -288,6 +293,50 @@ def test_load_step_guard_on_fb_during_the_step(tmp_path, kick, passes):
         stopped(result, "during the step")
         error = float(re.search(r"FB leaves 0.75 VOUT by (\S+) V", result.stdout).group(1))
         assert error == pytest.approx(kick * 0.99 * lag_gain(2), abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# load_step windows
+# ----------------------------------------------------------------------------
+
+def bumped(tmp_path, bump_mv, start_us, end_us, bench="load_step.spice", **parameters):
+    return printed(simulate(tmp_path, bench, ldo_bump=bump_mv * 1e-3, ldo_bump_from=start_us * 1e-6,
+                            ldo_bump_to=end_us * 1e-6, **parameters))
+
+
+def test_load_step_rise_does_not_count_as_overshoot(tmp_path):
+    # A 60 mV rise from 10 to 20 us, while the load is high, over the 38.626 mV overshoot of the fall
+    figures = bumped(tmp_path, 60, 10, 20, ldo_rout=1, ldo_rfast=5, ldo_tau_down=2e-6)
+    assert figures["overshoot_mv"] == pytest.approx(38.626, abs=0.01)
+    assert figures["undershoot_mv"] == pytest.approx(47.584, abs=0.01)
+
+
+@pytest.mark.parametrize("bump_mv, start_us, end_us, undershoot_mv, overshoot_mv", [
+    (60,  24.0, 24.9, 0,  0),
+    (60,  25.1, 26.0, 0,  60),
+    (60,  59.0, 59.9, 0,  60),
+    (-60, 4.0,  4.9,  0,  0),
+    (-60, 5.1,  6.0,  60, 0),
+    (-60, 24.0, 24.9, 60, 0),
+    (-60, 25.1, 26.0, 0,  0),
+])
+def test_load_step_windows_at_their_edges(tmp_path, bump_mv, start_us, end_us, undershoot_mv, overshoot_mv):
+    # No load error, so only the step of the output counts, in the window that holds it
+    figures = bumped(tmp_path, bump_mv, start_us, end_us)
+    assert figures["undershoot_mv"] == pytest.approx(undershoot_mv, abs=0.01)
+    assert figures["overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.01)
+
+
+def test_load_step_overshoot_window_fault_is_caught(tmp_path):
+    # The planted bug opens the overshoot window at 5 us, so a rise just before the fall counts
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "load_step.spice", copy / "benches")
+    applied = subprocess.run(["patch", "--batch", "--forward", "-p1", "-d", str(copy), "-i", str(WINDOW_FAULT)],
+                             capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    figures = bumped(tmp_path, 60, 24.0, 24.9, bench=copy / "benches" / "load_step.spice")
+    assert figures["overshoot_mv"] == pytest.approx(60, abs=0.01)
 
 
 # ----------------------------------------------------------------------------

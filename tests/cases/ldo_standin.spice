@@ -18,8 +18,9 @@
 *
 * In a transient the output is held at 0 V from the first step until
 * ldo_start, and the regulated branch carries a 100 kHz sine of amplitude
-* ldo_ripple. X of the first SCDM cell is ldo_x_bias at the operating point
-* and ldo_x_bias + ldo_x_offset + ldo_x_drift t in a transient.
+* ldo_ripple and a step of ldo_bump from ldo_bump_from to ldo_bump_to. X of
+* the first SCDM cell is ldo_x_bias at the operating point and ldo_x_bias +
+* ldo_x_offset + ldo_x_drift t in a transient.
 
 * inner node X of an SCDM cell
 .subckt ldo_scdm VSS
@@ -38,6 +39,7 @@ Bilag  VSS  ilag i = 1n * (v(iout, ilag) / ldo_tau_down + max(v(iout, ilag), 0) 
 * regulated and dropout branches
 Breg   reg  VSS  v = v(VREF, VSS) / 0.75 + ldo_slope * (v(VDD, VSS) - 1.8)
 +                    + ldo_ripple * sin(2 * pi * 100k * time)
++                    + ldo_bump * (time > ldo_bump_from) * (time < ldo_bump_to)
 +                    - ldo_rout * v(ilag, VSS) / 100 - ldo_rfast * v(iout, ilag) / 100
 +                    - ldo_dip * exp(-((v(VDD, VSS) - ldo_dip_vdd) / 0.01) ** 2
 +                                    - ((v(iout, VSS) / 100 - ldo_dip_load) / 0.5e-3) ** 2)
