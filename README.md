@@ -178,6 +178,8 @@ The guard ring of the pass array is checked by `checks/guard_ring.py`, run by `$
 | `pass_w_cut_current` | the same patch | the row `pass_current` at ss_cold |
 | `tian_swapped` | `tests/faults/tian_swapped.patch` reverses the current injection of `benches/loop.spice` | `make check-tian` |
 
+`tests/faults/load_step_overshoot_window.patch` opens the overshoot window of `benches/load_step.spice` at 5 us in place of 25 us. It is not planted by signoff. `tests/test_regulator_benches.py` applies it to a copy of the bench, on which a step of the stand-in's output just before the fall of the load is counted as overshoot, while the window tests on the bench itself place such steps just inside and just outside each window.
+
 The status of each check in the two-core CI run of commit 8941a4b is given in the table below.
 
 | Check | Status |
@@ -213,8 +215,8 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 | `kensize loop --report OUT FILE...`, run by `make loop` | both models against the ideal-source deck and the closed forms against the exact roots for several element sets, written to `reports/loop.md` |
 | `kensize cv`, run by `make cv` | C-V sweeps in ngspice of nfet_01v8, pfet_01v8, `cc1`, both SCDM stacks and `cout` at every corner of the specification, from the schematics and the extracted netlists, with the bias points of CC1 and the fits over the span it sees, written to `reports/cv.md` with plots |
 | `kensize oppoint --corner CORNER --load I [--netlist DIR] [--out FILE]` | the operating point of the regulator in ngspice at one corner and load: gm, gds and BSIM4 capacitances of the amplifier and pass devices, CC1 and the SCDM at their bias, CC1's Vgb beside equation (12), and the loop elements of the circuit model, written with `--out` as a TOML file for `kensize loop` |
-| `kensize mismatch --report OUT --csv OUT`, run by `make mismatch` | the spread of the dc bench's figures over the 40 samples of a signoff mismatch run at tt, read from its run logs, with the worst sample of each row, against a hand figure from the kit's matching coefficients and the operating point at tt and 100 uA, written to `reports/mismatch.md` and `reports/mismatch_samples.csv` |
-| `kensize psrr --report OUT --plot OUT`, run by `make psrr` | the PSRR curves of a signoff run of the psrr bench at every corner and load, read from the curves each run writes, as a table at each decade and a plot, with the least figure at 1 MHz, written to `reports/psrr.md` and `reports/psrr.png` |
+| `kensize mismatch --report OUT --csv OUT`, run by `make mismatch` | the spread of the dc bench's figures over the 40 samples of a signoff mismatch run at tt, read from its run logs, with the worst sample of each row, against a hand figure from the kit's matching coefficients and the operating point at tt and 100 uA, written to `reports/mismatch.md` and `reports/mismatch_samples.csv`; any other entry of the run folder, a sample past the count or a run of another corner, stops it |
+| `kensize psrr --report OUT --plot OUT`, run by `make psrr` | the PSRR curves of a signoff run of the psrr bench at every corner and load, read from the curves each run writes, as a table at each decade and a plot, with the least figure at 1 MHz, written to `reports/psrr.md` and `reports/psrr.png`; an entry of the run folder not named CORNER_iload_LOAD, such as a run at another supply, stops it |
 | `kensize agree [--corners LIST] [--loads LIST] [--detuned LIST] --report OUT`, run by `make agreement` | the circuit model and the printed model, fed with the elements of `kensize oppoint`, against the Tian probe of `benches/loop.spice` on the committed design and on detuned copies of it (by default the six of `kensize/detune.py`), at tt and ss_hot and 10 uA, 1 mA and 10 mA, with the loop gain at 10 Hz and a decade below the crossing and the poles and zeros of the circuit model, written to `reports/agreement.md` |
 | `kensize render [--design FILE] [--out DIR]`, run by `make render` | `layout/params.tcl` and the xschem schematics and symbols of the cells from `design/ldo.toml`, through the jinja2 templates in `kensize/templates/` |
 
@@ -281,7 +283,7 @@ The elements of the regulator that the circuit model still lumps or leaves out a
 | the gains that `kensize oppoint` prints as not in the model | MD1 from A to ND (0.96 uS), MUA from AD to NU (3.7 uS) | left out; neither drives a node of the loop |
 | the n-well junction of X in each SCDM | not in the schematic netlists | the regulator benches do not add it yet |
 
-`kensize agree` builds each detuned design with `kensize/detune.py`, which writes a copy of `design/ldo.toml` with the changed keys into its own folder under `build/agree/designs/`, renders and netlists it there, and never writes the committed views. It feeds the elements of `kensize oppoint` to both models and compares them with the Tian probe at the same corner and load, by phase margin, unity-gain frequency and the loop-gain magnitude at 10 Hz and a decade below the probe's crossing, which `benches/loop.spice` prints as `lg0_db` and `lg_decade_db`. The circuit model agrees where it lies within 5 degrees, 20% and 2 dB. The detuned designs take CC2 at a third (one SCDM unit) and at half (half the finger width), RC2 at two and four times its length, RC1 at four times and the pass width at 0.7. A design that does not regulate at a point stops the command with the design named, and no report is written. In the `make agreement` run of commit 0d9c918 the circuit model lies within the tolerance at all 42 points, the committed design and six detuned designs at tt and ss_hot and three loads, by 1.8 degrees, 2.4% and 0.24 dB at worst (`reports/agreement.md`). On the committed design it lies within 0.8 degrees, 0.2% and 0.23 dB. The model of commit 3edc49a, run by `kensize agree` of that commit on the netlists of the same one-SCDM design, missed it at tt and 10 mA by 11.0 degrees, and its LG0 on the committed design (73.9 dB at 10 mA and 72.5 dB at 1 mA in `reports/agreement.md` of commit 2fb5c7e) lay 4.7 and 7.9 dB above the probe's `lg0_db` at that commit. With the pass device's C_gd put back into C_C2 in series with RC2, as before, it misses RC2 at four times at tt and 10 mA by 41 degrees, which a test holds. The printed model misses the probe by 45 to 65 degrees and 22 to 52% at every point of the committed design.
+`kensize agree` builds each detuned design with `kensize/detune.py`, which writes a copy of `design/ldo.toml` with the changed keys into its own folder under `build/agree/designs/`, renders and netlists it there, and never writes the committed views. It feeds the elements of `kensize oppoint` to both models and compares them with the Tian probe at the same corner and load, by phase margin, unity-gain frequency and the loop-gain magnitude at 10 Hz and a decade below the probe's crossing, which `benches/loop.spice` prints as `lg0_db` and `lg_decade_db`. The circuit model agrees where it lies within 5 degrees, 20% and 2 dB. The detuned designs take CC2 at a third (one SCDM unit) and at half (half the finger width), RC2 at two and four times its length, RC1 at four times and the pass width at 0.7. A design that does not regulate at a point stops the command with the design named, and no report is written. A corner or load given twice, or two loads that print alike in a run folder name, stop it before any run, because the points run in parallel and would share a folder. In the `make agreement` run of commit 0d9c918 the circuit model lies within the tolerance at all 42 points, the committed design and six detuned designs at tt and ss_hot and three loads, by 1.8 degrees, 2.4% and 0.24 dB at worst (`reports/agreement.md`). On the committed design it lies within 0.8 degrees, 0.2% and 0.23 dB. The model of commit 3edc49a, run by `kensize agree` of that commit on the netlists of the same one-SCDM design, missed it at tt and 10 mA by 11.0 degrees, and its LG0 on the committed design (73.9 dB at 10 mA and 72.5 dB at 1 mA in `reports/agreement.md` of commit 2fb5c7e) lay 4.7 and 7.9 dB above the probe's `lg0_db` at that commit. With the pass device's C_gd put back into C_C2 in series with RC2, as before, it misses RC2 at four times at tt and 10 mA by 41 degrees, which a test holds. The printed model misses the probe by 45 to 65 degrees and 22 to 52% at every point of the committed design.
 
 ## 6. Listed misses
 
