@@ -17,7 +17,7 @@ NETLIST_DIR ?= netlist
 
 export PDK_ROOT PDK PYTHON_EXE
 
-.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian cv loop agreement psrr mismatch clean
+.PHONY: all setup render netlist rebuilt layout signoff test pytest check-guard-ring check-tian check-load-step-window cv loop agreement psrr mismatch clean
 
 all: setup layout signoff
 
@@ -119,6 +119,10 @@ check-guard-ring: build/gds/pass_array.gds
 
 check-tian:
 	python3 checks/tian.py
+
+check-load-step-window: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_regulator_benches.py \
+		-k "rise_does_not_count_as_overshoot or windows_at_their_edges"
 
 signoff: layout rebuilt
 	signoff run signoff/ldo.toml
