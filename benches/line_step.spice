@@ -29,6 +29,12 @@ Bload vout 0 i = 10m * tanh(max(v(vout), 0) / 0.05)
 .control
 set num_threads = 1
 
+* The inner nodes of the drivers of node S hold a few fC, below the default
+* chgtol of 10 fC, so the step control passed over their switching and the
+* deviation moved by up to 20 mV with the maximum step. With these two the
+* figures at ss_hot lie within 1 mV of a run with a 0.5 ns maximum step.
+option trtol=1 chgtol=1e-16
+
 * Every value that outlives an operating point is made before the first.
 let vout_dc_v = 0
 let fb_here   = 0
