@@ -332,3 +332,63 @@ The dc bench runs under the 40 fixed-seed mismatch samples of the rows vout_low_
 | VOUT at 1.8 V and 100 uA (V) | 1.20769 | 4.03 mV | 1.21594 (32) |
 
 Both rows are met, the high one with 14.3 mV to spare. The hand figure takes the threshold mismatch of the input pair, the diode loads and the mirrors from the kit's matching coefficients (3.356 mV um for nfet_01v8, 10.89 mV um for pfet_01v8_lvt), weighs each by its transconductance against the gain from the input to the current balance at node S, and adds the divider's resistor mismatch. It gives 2.94 mV at FB and 4.34 mV at VOUT, against 3.07 and 4.03 mV from the samples (`reports/mismatch.md`, sections 3 and 4). The amplifier's offset is the larger part, 3.92 mV at VOUT, and the divider adds 1.87 mV. The drivers of node S are off at DC and add no offset, but a sample whose mismatch closed the dead zone of the undershoot side would hold VOUT high. With the dead zone of section 11.2 no sample of the 40 comes near that.
+
+## 14. Fast path into node S
+
+### 14.1 Hand figures
+
+A path from VOUT into node S that acts at once must carry a standing current, and it must move the charge of node S faster than the drivers of section 11 do. The figures below are at ss_hot and 1.6 V, the worst corner of the undershoot rows, from `kensize oppoint --corner ss_hot --vdd 1.6` with `--load 100u`, `--load 10m` and `--load 0` at commit 0d856de, and `--corner ff_hot --vdd 1.95 --load 0` for the bias at ff_hot.
+
+| Figure | 0.1 mA | 10 mA |
+|---|---|---|
+| node S (V) | 1.0037 | 0.6575 |
+| VOUT (V) | 1.2094 | 1.1988 |
+| C_S, less the pass device's C_gd (pF) | 5.197 | 7.965 |
+| C_C2 + C_GD, from node S to VOUT (pF) | 7.694 | 7.572 |
+| gm_P (mS) | 1.811 | 91.36 |
+| pass current into VOUT (uA) | 112.4 | 10012 |
+
+Node S falls 0.346 V from 0.1 to 10 mA while VOUT falls 10.6 mV. The charge that node S must lose on each edge is the node's own and that of the bridge to VOUT:
+
+    Q_S      = 6.58 pF x 0.346 V           = 2.28 pC   (mean of C_S)
+    Q_bridge = 7.63 pF x (0.346 - 0.011) V = 2.56 pC   (mean of C_C2 + C_GD)
+    Q        = 4.84 pC, or 48 uA on average over the 100 ns edge
+
+The average is not what the row needs. C_L alone holds 150 mV for 17.5 ns of the edge (section 5), so the pass current must reach about 2 mA by 20 ns. With gm/Id of 16.1 /V at 0.1 mA (62 mV for each factor e), node S must fall about 62 mV x ln 20 = 186 mV for that, an upper figure because gm/Id falls as the device leaves weak inversion. That is 12.9 pF x 0.186 V = 2.40 pC, less the 7.7 pF x 0.15 V = 1.15 pC that a fall of VOUT by the full 150 mV returns through the bridge, or 1.25 pC. Moved within about 10 ns, that is 125 uA into node S.
+
+In a flipped-voltage-follower path (section 14.2) the sink I_B at node S is the pull-down, and node S slews at I_B / 12.9 pF. The control device MC carries I_B / k, and the mirror that copies it into node S carries the same again, so the path draws I_B (1 + 2/k) from the supply. With the mirror gain k of 10:
+
+| Sink I_B at ss_hot | Slew of node S | 186 mV takes | Path current at ss_hot | Path current at ff_hot | Quiescent at ff_hot |
+|---|---|---|---|---|---|
+| 125 uA | 9.7 V/us | 19 ns | 150 uA | 223 uA | 253 uA |
+| 48 uA | 3.7 V/us | 50 ns | 58 uA | 86 uA | 115 uA |
+| 17.5 uA (40 units, attempt 1) | 1.36 V/us | 137 ns | 21 uA | 31 uA | 61 uA |
+| 4.4 uA (10 units) | 0.34 V/us | 545 ns | 5.3 uA | 7.8 uA | 37.5 uA |
+
+The currents at ff_hot scale with the bias unit, 0.650 uA against 0.438 uA at ss_hot (XMB1), and the quiescent current adds the 29.7 uA of today's design. Only the two smallest sinks stay near the 60 uA row, and they slew node S 7 to 30 times too slowly.
+
+The same sink sets the gain of a small-signal loop through MC and the pass device, in which C_C2 + C_GD acts as the Miller capacitor. It crosses at G_1 / (C_C2 + C_GD), with G_1 = I_B / (n U_T) for MC in weak inversion, and the output pole lies at gm_P / C_L = I_P / (n U_T C_L). For 60 degrees of margin the crossing must stay below about half the output pole, so
+
+    I_B < 0.5 x (C_C2 + C_GD) / C_L x I_P
+        = 0.5 x 7.69 / 101.3 x 112.4 uA = 4.3 uA    at 0.1 mA
+        = 0.5 x 7.69 / 251.3 x 12.4 uA  = 0.19 uA   at no load with 150 pF
+
+where I_P is the pass current with the divider and the output sink (12.4 uA at no load). The zero of RC2 raises the bound somewhat, but not by the factor of 30 to 650 that the slew asks for. A standing current large enough to move node S within 10 ns therefore breaks both the quiescent row and the no-load stability, and a path small enough for both moves node S no faster than the drivers.
+
+### 14.2 Attempts
+
+Three attempts were run at every corner and both supply ends on the schematic (`doc/attempts/fast_path.md`, run of `doc/attempts/fast_path.sh` at commit 7ae5f8f). Their worst figures are given in the table below.
+
+| Attempt | Change | Undershoot (mV) | Restart undershoot (mV) | Other rows |
+|---|---|---|---|---|
+| none | committed design | 317.1 | 353.1 | all met |
+| 1 | flipped-voltage follower on VOUT, mirror gain 10, sink of 40 units | 225.0 over the runs that regulate | 256.7 | no-load margin below 0 at 6 of 10 points, a second DC state at the supply or at 0 V in every dc run |
+| 1, light | the same with a sink of 10 units | 288.8 over the runs that regulate | 297.4 | margin with 150 pF below 0 at 6 of 9 points, the second state in all 40 samples |
+| 2 | pass device at L = 0.18 um, 240 fingers, with MA1 and MUA resized | 236.0 | 269.2 | all met |
+| 3 | attempt 2 with a faster undershoot sense | 181.9 over the runs that regulate | 209.4 | the drivers ring at ss_cold and 1.95 V until the FB guard stops the bench |
+
+Attempt 1 confirms the bound of section 14.1 from both sides: its sink of 17.5 uA is too small to move node S in time and too large for the loop at no load. Attempt 2 is a sizing of the existing circuit, and it lowers the charge of node S from 4.84 to 3.57 pC, most of what remains being the SCDM's. The rows stay out of reach of this topology with 100 pF of C_L, and they stand in `signoff/pending` with the best figures. The pass device's length and width are keys of the sizer of the next step, which scores both load-step edges, so the committed design keeps L = 0.35 um.
+
+### 14.3 Step control
+
+The inner nodes of the drivers hold a few fC, below ngspice's default charge tolerance of 10 fC, so the step control of the transient benches passed over their switching, and the undershoot moved with the maximum time step, by up to 21 mV on attempt 2. The load-step, restart and line-step benches therefore set `trtol=1` and `chgtol=1e-16`, and their figures lie within 1 mV of a 0.5 ns maximum step at the same CPU time (`doc/attempts/fast_path.md`, section 5). On the committed design the undershoot at ss_hot moves from 320.6 to 317.1 mV and the overshoot from 103.4 to 117.8 mV, so the rows of section 7 for the load step and the restart were made with the looser control.
