@@ -327,9 +327,14 @@ listed miss fails by design and is counted in the README's listed misses.
      - No path into node S acts within the 17.5 ns that C_L covers, so the
        undershoot rows miss at every corner (320.6 mV at ss_hot, 1.6 V)
      - serious
-     - Open: a fast path from VOUT into node S with a standing current, the
-       next step of the plan (4a). The rows stand in ``signoff/pending``
-       with their best figures.
+     - Out of reach of this topology after three attempts and the
+       analysis (``doc/design.md``, section 14; ``doc/attempts/fast_path.md``).
+       A standing current that moves node S within 10 ns breaks the 60 uA
+       row and the no-load stability. The best figure that keeps every
+       other row is 236.0 mV (pass device at 0.18 um), and the pass length
+       is left to the sizer. The rows stand in ``signoff/pending`` with
+       their best figures. The attempt's standing current and mirror gain
+       are held to the hand figures by ``tests/test_fast_path.py``.
      - ``ldo:spec:load_undershoot/schematic``,
        ``ldo:spec:restart_undershoot/schematic``,
        ``ldo:spec:load_undershoot_cload/schematic``
@@ -360,7 +365,9 @@ listed miss fails by design and is counted in the README's listed misses.
        headroom before extraction
      - serious
      - Open until the layout: that point runs first on the extracted
-       netlist.
+       netlist. Each fast-path attempt reports it: 47.8 deg (shorter pass
+       device), 48.6 deg (faster sense), and below 0 at 7 of 10 points
+       for the flipped-voltage follower.
      - ``ldo:spec:phase_margin_cload`` (46.9 deg at ff_cold, 1.95 V)
    * - Q6
      - The circuit model agrees with the probe on the hand design only: one

@@ -385,7 +385,7 @@ Three attempts were run at every corner and both supply ends on the schematic (`
 | 1 | flipped-voltage follower on VOUT, mirror gain 10, sink of 40 units | 225.0 over the runs that regulate | 256.7 | no-load margin below 0 at 6 of 10 points, a second DC state at the supply or at 0 V in every dc run |
 | 1, light | the same with a sink of 10 units | 288.8 over the runs that regulate | 297.4 | margin with 150 pF below 0 at 6 of 9 points, the second state in all 40 samples |
 | 2 | pass device at L = 0.18 um, 240 fingers, with MA1 and MUA resized | 236.0 | 269.2 | all met |
-| 3 | attempt 2 with a faster undershoot sense | 181.9 over the runs that regulate | 209.4 | the drivers ring at ss_cold and 1.95 V until the FB guard stops the bench |
+| 3 | attempt 2 with a faster undershoot sense | 181.9 over the runs that regulate | 209.4 | the drivers ring at ss_cold and 1.95 V, and in the line step at every corner, until the FB guard stops the bench |
 
 Attempt 1 confirms the bound of section 14.1 from both sides: its sink of 17.5 uA is too small to move node S in time and too large for the loop at no load. Attempt 2 is a sizing of the existing circuit, and it lowers the charge of node S from 4.84 to 3.57 pC, most of what remains being the SCDM's. The rows stay out of reach of this topology with 100 pF of C_L, and they stand in `signoff/pending` with the best figures. The pass device's length and width are keys of the sizer of the next step, which scores both load-step edges, so the committed design keeps L = 0.35 um.
 

@@ -21,6 +21,7 @@ listed in the table below.
 | fast_fvf_light.patch  | the same path with a sink of 10 units                                               |
 | fast_pass_short.patch | pass device at L = 0.18 um (240 fingers of 5 um), MA1 follows it, MUA a quarter     |
 | fast_sense.patch      | fast_pass_short with a faster undershoot sense (dead-zone ratio 1.5, more bias)     |
+| fast_pass_only.patch  | the pass device of fast_pass_short alone, a step of attempt 2                       |
 
 ## 2. Method
 
@@ -31,7 +32,8 @@ each signoff call, the five runs side by side:
     doc/attempts/fast_path.sh NAME /work/fast_runs 2
 
 for NAME baseline, fast_fvf, fast_fvf_light, fast_pass_short and
-fast_sense. The script copies the repository, applies the patch and runs
+fast_sense. fast_pass_only ran the same way at commit 0d856de with three
+jobs. The script copies the repository, applies the patch and runs
 `signoff sim` of load_step, load_restart, loop, dc (five corners, no
 samples), dc at tt with its 40 mismatch samples, dropout and line_step, all
 on the schematic, and writes a waveform of the ss_hot, 1.6 V load step. The
@@ -52,7 +54,8 @@ brackets is the worst over the runs that gave a value.
 | fast_fvf        | (225.0) | 256.7 | (63.4) | -98.6 to 90.3, 7 of 10 below 0 | 1.54 | not measured | 1 load step, 2 loop, every dc run, 37 of 40 samples |
 | fast_fvf_light  | (288.8) | 297.4 | not measured at 6 points | (-64.8 to 87.8), 6 of 9 below 0 | not measured at 2 points | (25.0 at tt) | 1 load step, 6 loop, 4 of 5 dc corners, 40 of 40 samples |
 | fast_pass_short | 236.0 | 269.2 | 68.1 | 47.8 | 2.28 | 29.9 | none |
-| fast_sense      | (181.9) | 209.4 | 68.8 | 48.6 | 2.28 | 34.0 | 1 load step (FB guard at ss_cold, 1.95 V) |
+| fast_pass_only  | 268.3 | 287.9 | 71.7 | 52.1 | 1.35 (ff_cold, 1.95 V) | 29.4 | none |
+| fast_sense      | (181.9) | 209.4 | 68.8 | 48.6 | 2.28 | 34.0 | 1 load step (FB guard at ss_cold, 1.95 V), every line step (FB guard) |
 
 Every undershoot figure is at ss_hot and 1.6 V, where the bias is weakest
 and the pass device's gate is largest. The least undershoot of each run is
@@ -96,15 +99,15 @@ run as `ngspice -b` from a folder that holds the kit's spinit as
 (`kensize oppoint --corner ss_hot --load 100u --vdd 1.6`, with the patched
 netlists and a design file of 4 rows of 60 fingers at 0.18 um). MA1, the
 replica of the pass device in the adaptive tail, must follow the length, or
-its current at 10 mA drops and the unity-gain frequency at ff_cold falls to
-1.35 MHz. MA1 then carries more, and MUA, its share in the undershoot
+its current at 10 mA drops and the unity-gain frequency at ff_cold and 1.95 V
+falls to 1.35 MHz, below its 2 MHz row (fast_pass_only). MA1 then carries more, and MUA, its share in the undershoot
 reference, is cut to a quarter so that the undershoot side is not held off
 during the edge.
 
 Every other row stays met. The undershoot falls to 236.0 mV at ss_hot and
 the restart to 269.2 mV. The node S charge is now mostly the SCDM's (3.1 of
 3.6 pC), so the detectors still act 15 to 20 ns into the edge. The recorded
-line deviation rises from 26.6 to 81.8 mV (ff_hot), because the shorter
+line deviation rises from 26.6 to 81.8 mV (ss_cold), because the shorter
 device has less output resistance.
 
 ### 3.3 Faster undershoot sense
@@ -114,11 +117,11 @@ a ratio of 1.5 in place of 2 (19.5 mV of gate step at 125 C), MUC is four
 times as wide so the sense gate follows VOUT more closely, and MUO sinks
 twice as much. The undershoot falls to 181.9 mV at ss_hot and 124.1 mV at
 ff_cold, but the drivers now switch on and off during the edge (a
-relaxation of about 30 ns period), at ss_cold and 1.95 V the output rings
-until FB leaves 0.75 VOUT by more than 0.1 V and the bench stops, and the
-quiescent current rises to 34.0 uA. In the exploration that led to it,
-twice that bias again rang at tt and ss_hot, and a restart overshoot of 757
-mV was measured at ss_cold.
+relaxation of about 35 ns period in the waveform of the ss_hot, 1.6 V
+deck), at ss_cold and 1.95 V the output rings until FB leaves 0.75 VOUT by
+more than 0.1 V and the bench stops, the supply steps of the line-step
+bench set it ringing the same way at every corner, and the quiescent
+current rises to 34.0 uA.
 
 ## 4. Analysis
 
