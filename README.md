@@ -127,7 +127,7 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_
 | startup_ripple | own, C3 | at most 5 mV | 0 mV | every corner |
 | scdm_x_startup | own, P1 | at most 50 mV | 1.67 mV | ss_cold, no load |
 
-The undershoot rows are out of reach of this circuit: the drivers of node S act only once VOUT has left a dead zone that mismatch must not close, while the on-chip capacitance alone holds 150 mV for the first 17.5 ns of a 100 ns edge. Ten recorded attempts, five of sizing and five of drivers, are in `doc/attempts/`, and the analysis in `doc/design.md`, sections 5 and 11.
+The undershoot rows are out of reach of this circuit: the drivers of node S act only once VOUT has left a dead zone that mismatch must not close, while the on-chip capacitance alone holds 150 mV for the first 17.5 ns of a 100 ns edge. Ten recorded attempts, five of sizing and five of drivers, are in `doc/attempts/`, and the analysis in `doc/design.md`, sections 5 and 11. A path with a standing current does not help either: one that moves node S within 10 ns needs about 125 uA, which breaks the quiescent row and the loop at no load, and three attempts of such a path (`doc/attempts/fast_path.md`, `doc/design.md`, section 14) left the best undershoot that keeps every other row at 236.0 mV, with the pass device at 0.18 um.
 
 The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
 
@@ -311,5 +311,5 @@ The folders are listed in the table below. GDS, waveforms and extraction output 
 | `checks/` | the guard ring check and the comparison of the two loop breaks (`tian.py`) |
 | `signoff/` | the locked specification, the sign-off configuration `ldo.toml` and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the hand design (`design.md`), the attempts on the load step, the load capacitance and the drivers of node S and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
+| `doc/` | the hand design (`design.md`), the attempts on the load step, the load capacitance, the drivers of node S and a fast path into node S, and the loop deck with X of the SCDM held off reset (`attempts/`), and the project's review table, `design_review.rst` |
 | `.ci/run` | the CI job |
