@@ -1,5 +1,5 @@
 # ============================================================================
-# render.py  Layout parameters and schematics from design/ldo.toml
+# render.py  Layout parameters, schematics and bench include from the design
 # ============================================================================
 
 import math
@@ -13,6 +13,7 @@ from kensize import KensizeError, spice, write_atomic
 ROOT      = spice.ROOT
 DESIGN    = ROOT / "design" / "ldo.toml"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
+WELLS     = "benches/scdm_wells.spice"
 
 # Port order of each cell, as in its symbol and subcircuit
 PORTS = {
@@ -98,6 +99,25 @@ def load(path=DESIGN):
 
 
 # ----------------------------------------------------------------------------
+# N-well of X in the SCDM layout
+# ----------------------------------------------------------------------------
+
+# layout/scdm.tcl draws one n-well around both MOSCAPs and their n-tap rings.
+# Its outline follows the sizes by these offsets, read from Magic layouts of
+# the kit's pfet_01v8 generator at ten sizes, all within the 0.01 um grid.
+WELL_FINGER_X = 0.29      # beyond each finger's length
+WELL_END_X    = 1.67
+WELL_END_Y    = 3.68      # both tap rings and the well gap's overlaps
+
+
+def scdm_well(scdm):
+    """Drawn area (um2) and perimeter (um) of the n-well on X of one SCDM unit."""
+    width  = count(scdm.fingers) * (scdm.finger_l + WELL_FINGER_X) + WELL_END_X
+    height = scdm.p_finger_w + scdm.n_finger_w + scdm.well_gap + WELL_END_Y
+    return {"area": round(width * height, 1), "perimeter": round(2 * (width + height), 1)}
+
+
+# ----------------------------------------------------------------------------
 # Templates
 # ----------------------------------------------------------------------------
 
@@ -135,6 +155,7 @@ def environment():
     env.filters["column"]      = column
     env.globals["symbol_pins"] = symbol_pins
     env.globals["wired"]       = wired
+    env.globals["scdm_well"]   = scdm_well
     return env
 
 
@@ -145,6 +166,7 @@ def views():
         extra = {"cell": cell, "ports": list(ports)}
         found.append((f"xschem/{cell}.sch", f"{cell}.sch.j2", extra))
         found.append((f"xschem/{cell}.sym", "cell.sym.j2", extra))
+    found.append((WELLS, "scdm_wells.spice.j2", {}))
     return found
 
 
@@ -212,9 +234,10 @@ def command(arguments):
 
 def add_command(commands):
     parser = commands.add_parser("render", help="layout parameters and schematics from the design file",
-                                 description="Writes layout/params.tcl and the cell schematics and symbols "
-                                             "under xschem/ from the sizes of the design file.")
+                                 description="Writes layout/params.tcl, the cell schematics and symbols "
+                                             f"under xschem/ and the bench include {WELLS} from the sizes "
+                                             "of the design file.")
     parser.add_argument("--design", type=Path, default=DESIGN, help="design file (default design/ldo.toml)")
     parser.add_argument("--out", type=Path, default=ROOT, metavar="DIR",
-                        help="folder that receives layout/ and xschem/ (default: the repository)")
+                        help="folder that receives layout/, xschem/ and benches/ (default: the repository)")
     parser.set_defaults(handler=command)

@@ -62,7 +62,7 @@ def test_render_equals_committed_views(tmp_path, monkeypatch, capsys, start):
     assert main(arguments) == 0
 
     built = {path.relative_to(out).as_posix() for path in out.rglob("*") if path.is_file()}
-    assert built == {"layout/params.tcl"} | committed("xschem/*.sch") | committed("xschem/*.sym")
+    assert built == {"layout/params.tcl", render.WELLS} | committed("xschem/*.sch") | committed("xschem/*.sym")
     for relative in built:
         assert (out / relative).read_bytes() == (ROOT / relative).read_bytes(), relative
 
