@@ -13,6 +13,9 @@ dc: regulator output and quiescent current over supply and load
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply, reference and load
 Vdd   vdd  0 dc {vdd}
 Vref  vref 0 dc 0.9

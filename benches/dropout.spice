@@ -15,6 +15,9 @@ dropout: supply minus output at 10 mA where the output has fallen 1%
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply, reference and load; the load draws 10 mA wherever VOUT is above
 * 0.2 V and nothing at 0 V
 Vdd   vdd  0 dc {vdd}

@@ -14,6 +14,9 @@ line_step: output excursion for a 1.6 to 1.95 V supply step and back
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply and reference; the operating point takes the DC value and the
 * transient starts from the first point of the ramp
 .param edge = 1u

@@ -19,6 +19,9 @@ load_restart: output deviation for a load that stops and restarts
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply and reference
 Vdd  vdd  0 dc {vdd}
 Vref vref 0 dc 0.9

@@ -17,6 +17,9 @@ load_step: output deviation for a 0.1 to 10 mA load step and back
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply and reference
 Vdd   vdd  0 dc {vdd}
 Vref  vref 0 dc 0.9

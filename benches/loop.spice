@@ -14,6 +14,9 @@ loop: loop gain of the regulator by Tian's double injection
 * regulator, broken at VSENSE
 Xdut vdd 0 vref vo vs ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply, reference and load; the load draws {iload} wherever VOUT is
 * above 0.2 V and nothing at 0 V, and is a pure current sink at 1.2 V
 Vdd   vdd  0 dc {vdd}

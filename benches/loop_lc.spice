@@ -25,6 +25,9 @@ loop_lc: loop gain of the regulator broken by an inductor and a capacitor
 * regulator, broken at VSENSE
 Xdut vdd 0 vref vo vs ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply, reference and load, as in loop.spice
 Vdd   vdd  0 dc {vdd}
 Vref  vref 0 dc 0.9

@@ -12,6 +12,9 @@ psrr: supply rejection of the regulator from 10 Hz to 1 GHz
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply with the AC source, reference and load; the load draws {iload}
 * wherever VOUT is above 0.2 V and nothing at 0 V
 Vdd   vdd  0 dc {vdd} ac 1

@@ -22,6 +22,9 @@ startup: power-up of the regulator from a supply ramp into a resistive load
 * regulator
 Xdut vdd 0 vref vout vout ldo
 
+* n-well junction on X of each SCDM unit
+.include benches/scdm_wells.spice
+
 * supply ramp and reference; the operating point takes the dc value
 Vdd   vdd  0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Vref  vref 0 dc 0.9

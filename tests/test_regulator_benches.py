@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "ldo_standin.spice"
 CONVERGENCE = ".include benches/convergence.spice"
+WELLS       = ".include benches/scdm_wells.spice"
 
 # A regulator with no line or load error, a 20 uA supply current and
 # 15 ohm of pass device.
@@ -50,8 +51,11 @@ def simulate(tmp_path, bench, vdd=1.8, omit=(), standin=STANDIN, deck_parameters
     override the deck's own defaults (iload of the startup bench).
     """
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
-    assert CONVERGENCE in body
-    body = [f".include {ROOT / 'benches' / 'convergence.spice'}" if line == CONVERGENCE else line for line in body]
+    assert CONVERGENCE in body and WELLS in body
+
+    # The stand-in holds no SCDM unit and the deck no kit model, so the junctions are left out
+    body = [f".include {ROOT / 'benches' / 'convergence.spice'}" if line == CONVERGENCE else line
+            for line in body if line != WELLS]
     values = {name: value for name, value in {**PARAMETERS, **parameters}.items() if name not in omit}
     restated = [f".param {name}={value}" for name, value in (deck_parameters or {}).items()]
     deck = [title, f".param vdd={vdd}", *(f".param {name}={value}" for name, value in values.items()),

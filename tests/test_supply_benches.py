@@ -8,14 +8,17 @@ import subprocess
 
 import pytest
 
-from test_regulator_benches import CONVERGENCE, PARAMETERS, ROOT, STANDIN, lag_gain, printed, stopped
+from test_regulator_benches import CONVERGENCE, PARAMETERS, ROOT, STANDIN, WELLS, lag_gain, printed, stopped
 
 
 def simulate(tmp_path, bench, vdd=1.8, at=None, omit=(), **parameters):
     """Runs a bench on the stand-in with the run's own values after the deck, as signoff places them."""
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
-    assert CONVERGENCE in body
-    body = [f".include {ROOT / 'benches' / 'convergence.spice'}" if line == CONVERGENCE else line for line in body]
+    assert CONVERGENCE in body and WELLS in body
+
+    # The stand-in holds no SCDM unit and the deck no kit model, so the junctions are left out
+    body = [f".include {ROOT / 'benches' / 'convergence.spice'}" if line == CONVERGENCE else line
+            for line in body if line != WELLS]
     values = {name: value for name, value in {**PARAMETERS, **parameters}.items() if name not in omit}
     run = [f".param {name}={value}" for name, value in (at or {}).items()]
     deck = [title, f".param vdd={vdd}", *(f".param {name}={value}" for name, value in values.items()),
