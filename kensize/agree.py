@@ -29,18 +29,25 @@ LOW_HZ = 10.0
 
 
 INCLUDE = re.compile(r"""^(\s*\.inc(?:lude)?\s+)(['"]?)([^'"\s]+)\2\s*$""", re.IGNORECASE)
+JUNCTION = re.compile(r"^x\S*\s+0\s+(xdut\.\S+)\s+sky130_fd_pr__model__parasitic__diode_pd2nw\b", re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
 # Tian probe
 # ----------------------------------------------------------------------------
 
-def resolve_includes(lines, bench, root=spice.ROOT):
-    """The bench's lines with every .include made absolute, as signoff finds it."""
+def resolve_includes(lines, bench, root=spice.ROOT, views=None):
+    """The bench's lines with every .include made absolute, as signoff finds it.
+
+    An include of a rendered view, such as the n-well junctions of the SCDM
+    units, is taken from views, the folder that kensize render wrote for the
+    design under study (the project root unless given).
+    """
     # ngspice runs in the run folder, so a relative include would be looked up
     # there. Signoff tries the bench's own folder first and then the project
     # root, and the same order is kept here.
     bench = Path(bench)
+    rendered = {path for path, _, _ in render.views()}
     found = []
     for line in lines:
         match = INCLUDE.match(line)
@@ -48,7 +55,12 @@ def resolve_includes(lines, bench, root=spice.ROOT):
             found.append(line)
             continue
         name = Path(match[3])
-        candidates = [name] if name.is_absolute() else [bench.parent / name, Path(root) / name]
+        if match[3] in rendered:
+            candidates = [Path(root if views is None else views) / name]
+        elif name.is_absolute():
+            candidates = [name]
+        else:
+            candidates = [bench.parent / name, Path(root) / name]
         path = next((candidate for candidate in candidates if candidate.is_file()), None)
         if path is None:
             raise KensizeError(f"{bench}: include file {match[3]} not found (looked for "
@@ -57,7 +69,7 @@ def resolve_includes(lines, bench, root=spice.ROOT):
     return found
 
 
-def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH, root=spice.ROOT):
+def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH, root=spice.ROOT, views=None):
     """The loop bench with the models, the cells and the corner's parameters."""
     try:
         text = Path(bench).read_text()
@@ -65,7 +77,7 @@ def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH, root=spice.ROO
         raise KensizeError(f"cannot read the loop bench {bench}: {error.strerror}") from None
     title, _, body = text.partition("\n")
     lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
-    lines = resolve_includes(lines, bench, root)
+    lines = resolve_includes(lines, bench, root, views)
     return "\n".join([
         title,
         spice.model_header(corner).rstrip(),
@@ -76,6 +88,39 @@ def tian_deck(corner, load, netlist=oppoint.NETLIST, bench=BENCH, root=spice.ROO
         f".param iload={load:g}",
         ".end",
     ]) + "\n"
+
+
+def junctions(deck):
+    """The nodes that carry an n-well junction in a deck or in the files it includes."""
+    found = []
+    for line in deck.splitlines():
+        include = INCLUDE.match(line)
+        if include:
+            try:
+                text = Path(include[3]).read_text()
+            except (OSError, UnicodeDecodeError) as error:
+                raise KensizeError(f"cannot read the include {include[3]}: {error}") from None
+            found += [match[1].lower() for match in map(JUNCTION.match, text.splitlines()) if match]
+        elif JUNCTION.match(line):
+            found.append(JUNCTION.match(line)[1].lower())
+    return sorted(found)
+
+
+def check_junctions(deck, netlist):
+    """Refuses a deck whose n-well junctions are not on X of exactly the SCDM units of the netlist.
+
+    ngspice takes a node of a unit the netlist lacks as a new node of its
+    own, so a junction list of another design would pass without a word.
+    """
+    top = Path(netlist) / oppoint.TOP
+    ldo = next((found for found in oppoint.read_subcircuits(top) if found.name == "ldo"), None)
+    if ldo is None:
+        raise KensizeError(f"{render.shown(top)} defines no subcircuit ldo")
+    units = sorted(f"xdut.{instance.name}.x" for instance in ldo.instances if instance.cell == "scdm")
+    found = junctions(deck)
+    if found != units:
+        raise KensizeError(f"the loop deck has n-well junctions on {', '.join(found) or 'no node'}, "
+                           f"while {render.shown(top)} has the SCDM units {', '.join(units) or 'none'}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -101,9 +146,11 @@ def probe_figures(values, source):
     return Probe(found["pm_deg"], found["ugf_mhz"] * 1e6, found["lg0_db"], found["lg_decade_db"])
 
 
-def probe(corner, load, netlist=oppoint.NETLIST, runs=RUNS, cpu_seconds=spice.CPU_SECONDS):
+def probe(corner, load, netlist=oppoint.NETLIST, runs=RUNS, cpu_seconds=spice.CPU_SECONDS, views=None):
     folder = Path(runs) / f"{corner.name}_{load * 1e6:g}uA" / "tian"
-    result = spice.run(tian_deck(corner, load, netlist), folder, cpu_seconds)
+    deck = tian_deck(corner, load, netlist, views=views)
+    check_junctions(deck, netlist)
+    result = spice.run(deck, folder, cpu_seconds)
     return probe_figures(result.values, folder)
 
 
@@ -174,13 +221,14 @@ class Design:
     netlist:  Path
     path:     Path
     changes:  str
+    views:    Path = spice.ROOT     # folder of its rendered views
 
 
-def simulate(corner_name, load, netlist=oppoint.NETLIST, runs=RUNS, design=render.DESIGN):
+def simulate(corner_name, load, netlist=oppoint.NETLIST, runs=RUNS, design=render.DESIGN, views=None):
     """The operating point with its elements, and the probe, at one corner and load."""
     corner = spice.corner(corner_name)
     report = oppoint.measure(corner.name, load, netlist, Path(runs) / "oppoint", design)
-    return report, probe(corner, load, netlist, runs)
+    return report, probe(corner, load, netlist, runs, views=views)
 
 
 def compared(report, found, load, name=BASE):
@@ -188,8 +236,8 @@ def compared(report, found, load, name=BASE):
     return Point(load, found, loop.compare(elements), elements, report, name, report.point.corner)
 
 
-def point(corner_name, load, netlist=oppoint.NETLIST, runs=RUNS, design=render.DESIGN, name=BASE):
-    return compared(*simulate(corner_name, load, netlist, runs, design), load, name)
+def point(corner_name, load, netlist=oppoint.NETLIST, runs=RUNS, design=render.DESIGN, name=BASE, views=None):
+    return compared(*simulate(corner_name, load, netlist, runs, design, views), load, name)
 
 
 def designs(detuned, base=render.DESIGN, root=detune.DESIGNS, netlist=oppoint.NETLIST):
@@ -198,7 +246,7 @@ def designs(detuned, base=render.DESIGN, root=detune.DESIGNS, netlist=oppoint.NE
     for entry in detuned:
         folder, path = detune.build(entry.name, entry.changes, base, root)
         changes = ", ".join(f"{key} x {detune.factor_text(factor)}" for key, factor in entry.changes)
-        found.append(Design(entry.name, folder, path, changes))
+        found.append(Design(entry.name, folder, path, changes, path.parent / detune.VIEWS))
     return found
 
 
@@ -220,7 +268,7 @@ def study(designs_, corners, loads, runs=RUNS, workers=None):
     def one(job):
         design, corner, load = job
         try:
-            return simulate(corner, load, design.netlist, Path(runs) / design.name, design.path)
+            return simulate(corner, load, design.netlist, Path(runs) / design.name, design.path, design.views)
         except KensizeError as error:
             raise KensizeError(f"{where(job)}: {error}") from None
 

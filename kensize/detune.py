@@ -19,6 +19,7 @@ from kensize import KensizeError, render, write_atomic
 ROOT    = render.ROOT
 DESIGNS = ROOT / "build" / "agree" / "designs"
 NETLIST = ROOT / "scripts" / "netlist.py"
+VIEWS   = "render"     # under each design's folder
 TIMEOUT = 600      # seconds of one netlist run over every cell
 
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
@@ -169,7 +170,7 @@ def build(name, changes, base=render.DESIGN, root=DESIGNS):
 
     folder = Path(root) / name
     design = folder / "ldo.toml"
-    views  = folder / "render"
+    views  = folder / VIEWS
     staged = folder / ".netlist"
     done   = folder / "netlist"
     try:
