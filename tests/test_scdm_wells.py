@@ -267,3 +267,12 @@ def test_detuned_design_gets_its_own_junctions(tmp_path):
     agree.check_junctions(deck, third.netlist)
     with pytest.raises(KensizeError, match="SCDM units xdut.xscdm1.x$"):
         agree.check_junctions(agree.tian_deck(spice.corner("tt"), 1e-3, third.netlist), third.netlist)
+
+
+@pytest.mark.xfail(strict=True, reason="the op and probe decks of kensize oppoint carry no n-well junction, so the "
+                                       "circuit model lacks the junction's capacitance and conductance on X that "
+                                       "the Tian probe now holds, and misses by 7.3 deg on rc2_x4 at ss_hot, 10 mA")
+def test_agreement_with_the_junctions_on_rc2_x4_at_ss_hot(tmp_path):
+    _, design = agree.designs([detune.parse("rc2_x4")], root=tmp_path / "designs")
+    found = agree.point("ss_hot", 10e-3, design.netlist, tmp_path / "runs", design.path, design.name, design.views)
+    assert not found.miss(), agree.miss_line(found)
