@@ -10,7 +10,7 @@ The central cells are drawn and clean in DRC, LVS and extraction, and their own 
 
 ## 2. Cells
 
-Each cell of the first table below is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators, and has an xschem schematic in `xschem/` with the same ports labelled on metal in the top cell. Every size is in `design/ldo.toml`, which is written by hand today and by the sizer later. `kensize render` writes `layout/params.tcl` and the schematics and symbols from it, and `make netlist` writes `netlist/*.spice` from the schematics with the xschem netlister. Each generated file says so in its first line, and sign-off checks that the committed views equal a fresh build (`[[rebuilt]]`). Each drawn cell carries its own substrate tie to VSS. The drawn cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run` made by `.ci/run` on a clean clone of commit 5d25cbf on 2026-12-24, the run that every figure of sections 2.1 and 2.2 comes from.
+Each cell of the first table below is drawn by a Magic Tcl generator in `layout/`, run in batch with the kit's device generators, and has an xschem schematic in `xschem/` with the same ports labelled on metal in the top cell. Every size is in `design/ldo.toml`, which is written by hand today and by the sizer later. `kensize render` writes `layout/params.tcl`, the schematics and symbols and the bench include `benches/scdm_wells.spice` from it, and `make netlist` writes `netlist/*.spice` from the schematics with the xschem netlister. Each generated file says so in its first line, and sign-off checks that the committed views equal a fresh build (`[[rebuilt]]`). Each drawn cell carries its own substrate tie to VSS. The drawn cells are listed in the table below. Each area is the lvs figure `CELL.area_um2` of the `signoff run` made by `.ci/run` on a clean clone of commit 5d25cbf on 2026-12-24, the run that every figure of sections 2.1 and 2.2 comes from.
 
 | Cell | Ports | Devices | Area (um2) |
 |---|---|---|---|
@@ -46,7 +46,7 @@ Note that the margin at ss_cold is small in gate voltage: the extracted array fa
 
 The SCDM stack couples node S (P) to VOUT (N) through two MOSCAPs in anti-series. The paper's section II joins their gates on the inner node X and holds X at ground through a large resistance. The chosen cell departs from that wording: the gates face outward on P and N, and the two wells with their diffusions are joined on X, which an nfet in cut-off, the paper's third transistor, holds at VSS. Both devices then stay in accumulation over the whole swing of node S, while with the gates joined on X the node S device passes through its depletion minimum. The node S device is the larger of the two, so the knee of its C-V near Vgb = 0.3 V at 125 C moves the series value less. Its own rows (`benches/scdm_ac.spice`, `scdm_reset.spice` and `scdm_step.spice`) hold the variation over P of 0.3 to 1.6 V with N at 1.2 V to 15% of the mean, the mean to at least the 2 pF of C_C2 in the SKY130 loop element sets, the high-pass corner to 100 Hz, a decade below the least dominant pole, and X after power-up to within 50 mV of its operating point. The benches instantiate both arrangements, and the gates-joined one is judged by stretch rows only.
 
-Magic extracts no junction diode for the n-well, so every bench adds the kit's n-well junction on X of `scdm` with the drawn well. At 125 C its zero-bias conductance sets the high-pass corner near 300 Hz, against 0.03 Hz at tt, where the cut-off nfets set it. Both the well and the capacitance scale with the MOSCAP area, so no size of this arrangement meets the 100 Hz row at the hot corners, and the row stands in `signoff/pending` with its best figure. With the gates joined on X the corner stays below 20 Hz, because X then carries no well.
+Magic extracts no junction diode for the n-well, so every bench adds the kit's n-well junction on X of `scdm` with the drawn well (2055.3 um2 and 196.4 um of perimeter). The regulator benches take one junction for each SCDM unit from `benches/scdm_wells.spice`, which `kensize render` writes from the sizes and `scdm_units` of `design/ldo.toml`, so the list follows the design and each detuned design of `kensize agree` gets its own (`doc/design.md`, section 9.3). At 125 C its zero-bias conductance sets the high-pass corner near 300 Hz, against 0.03 Hz at tt, where the cut-off nfets set it. Both the well and the capacitance scale with the MOSCAP area, so no size of this arrangement meets the 100 Hz row at the hot corners, and the row stands in `signoff/pending` with its best figure. With the gates joined on X the corner stays below 20 Hz, because X then carries no well.
 
 X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up by a timer in the error amplifier (`doc/design.md`, section 9), keeps X within 1 mV of VSS. When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
 
@@ -93,7 +93,7 @@ The ports of the top cell `ldo` are given in the table below.
 | VOUT | output | 1.2 V, 0 to 10 mA, up to 150 pF of load capacitance beside the 101 pF on chip |
 | VSENSE | input | top of the divider, tied to VOUT except in the loop bench |
 
-The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_step.spice`, `load_restart.spice`, `line_step.spice`, `startup.spice` and `psrr.spice`) run on the schematic netlist of `ldo` at every corner, the loop, load-step and restart rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the two-core CI run of commit 8941a4b (section 4). The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`, section 7.
+The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_step.spice`, `load_restart.spice`, `line_step.spice`, `startup.spice` and `psrr.spice`) run on the schematic netlist of `ldo` at every corner, the loop, load-step and restart rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the two-core CI run of commit 8941a4b (section 4). The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`, section 7. That run predates the n-well junctions on X. With them no row crosses its limit, and the worst undershoot of the load step rises to 322.5 mV with no added capacitance and 328.7 mV with 150 pF, both at ss_hot and 1.6 V (`doc/design.md`, section 9.3).
 
 | Row | Kind | Limit | Worst figure | Where |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ kensize is a Python package, installed into `.venv` by `make setup` with every d
 | `kensize mismatch --report OUT --csv OUT`, run by `make mismatch` | the spread of the dc bench's figures over the 40 samples of a signoff mismatch run at tt, read from its run logs, with the worst sample of each row, against a hand figure from the kit's matching coefficients and the operating point at tt and 100 uA, written to `reports/mismatch.md` and `reports/mismatch_samples.csv` |
 | `kensize psrr --report OUT --plot OUT`, run by `make psrr` | the PSRR curves of a signoff run of the psrr bench at every corner and load, read from the curves each run writes, as a table at each decade and a plot, with the least figure at 1 MHz, written to `reports/psrr.md` and `reports/psrr.png` |
 | `kensize agree [--corners LIST] [--loads LIST] [--detuned LIST] --report OUT`, run by `make agreement` | the circuit model and the printed model, fed with the elements of `kensize oppoint`, against the Tian probe of `benches/loop.spice` on the committed design and on detuned copies of it (by default the six of `kensize/detune.py`), at tt and ss_hot and 10 uA, 1 mA and 10 mA, with the loop gain at 10 Hz and a decade below the crossing and the poles and zeros of the circuit model, written to `reports/agreement.md` |
-| `kensize render [--design FILE] [--out DIR]`, run by `make render` | `layout/params.tcl` and the xschem schematics and symbols of the cells from `design/ldo.toml`, through the jinja2 templates in `kensize/templates/` |
+| `kensize render [--design FILE] [--out DIR]`, run by `make render` | `layout/params.tcl`, the xschem schematics and symbols of the cells and `benches/scdm_wells.spice` from `design/ldo.toml`, through the jinja2 templates in `kensize/templates/` |
 
 `kensize/loop.py` holds two models of the loop. The printed model is equations (1) to (8) of the paper in sympy, kept for reference, with g_mL of equation (2) read as gm_P. The circuit model is the paper's small-signal circuit solved by nodal analysis, with every node (the first-stage output O1, the mirror diode A, node S, VOUT, the inner nodes of both compensation branches and the divider tap FB) and the current of CC1 into the first stage, which the paper neglects. Its poles and zeros are the numeric roots of the exact expression, whose determinants are taken in exact rational arithmetic on the element values. The mirror copies the current of its diode into O1, so a current that CC1 pushes into node A is drawn out of O1. The model takes a non-inverting second stage with the feedback device on the diode side, so that this current is negative feedback and CC1 acts as a Miller capacitor around the second stage. With an inverting second stage the same current is positive feedback, and the SKY130 set at 10 mA has open-loop poles in the right half plane. The sizer and the agreement study stand on the circuit model, and every comparison prints both.
 

@@ -96,7 +96,7 @@ The OTA departs from the paper's circuit, and the model now holds each departure
 
 ## 7. Rows on the schematic
 
-Every binding row with a bench, every stretch row with a bench and every own row of the regulator runs on the schematic netlists at the five corners, the loop, load-step and restart rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit 8941a4b, pinned to two cores (README, section 4). The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA. The phase margin is the least over 10 uA to 10 mA, and each row named `_cload` the worst with none and with 150 pF at VOUT (section 10).
+Every binding row with a bench, every stretch row with a bench and every own row of the regulator runs on the schematic netlists at the five corners, the loop, load-step and restart rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit 8941a4b, pinned to two cores (README, section 4). That run predates the n-well junctions on X, whose effect is given in section 9.3. The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA. The phase margin is the least over 10 uA to 10 mA, and each row named `_cload` the worst with none and with 150 pF at VOUT (section 10).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -202,6 +202,49 @@ Without the reset X sits at 0.77 V (10 mA) and 0.82 V (no load) in the regulator
 | held at 1.62 V | 35.1 | 173.3 | 68.8 | 7.93 |
 
 With X at 1.62 V the SCDM gives about a quarter of its value, node S loses most of its Miller capacitance, and the unity-gain frequency rises 2.5 to 2.9 times. The margin at 10 uA falls to 35.1 degrees, below the 45 degrees of the phase_margin row. At 0.8 V the margin falls by 2.5 degrees at 10 uA and by 12.2 degrees at 10 mA, and the row is still met.
+
+### 9.3 N-well junction of X
+
+The n-well of each SCDM unit lies on X, and its junction to the substrate is not in the schematic of `scdm` and is not extracted by Magic. Every regulator bench therefore includes `benches/scdm_wells.spice`, which `kensize render` writes from `design/ldo.toml` with one kit junction (sky130_fd_pr__model__parasitic__diode_pd2nw) from the substrate to X of each of the `scdm_units` instances (`xdut.xscdm1.x` and onwards). The drawn well is a rectangle whose sides follow the sizes of `[scdm]`, width fingers x (finger_l + 0.29 um) + 1.67 um and height p_finger_w + n_finger_w + well_gap + 3.68 um, which gives 2055.3 um2 and 196.4 um for the committed sizes, the figures that the SCDM cell benches type. `tests/test_scdm_wells.py` compares this outline with Magic layouts of three sizes. The perimeter is folded into the area as in the cell benches. Each detuned design of `kensize agree` receives its own include under `build/agree/designs/NAME/render/benches/`, and the Tian deck is refused when its junctions and the SCDM units of the netlist differ. At 125 C each junction conducts 19.1 nS at zero bias, and at tt about 1 pS.
+
+The loop and load-step figures at the hot corners without and with the junctions are given in the table below. They come from `signoff sim signoff/ldo.toml loop --schematic --corner ss_hot,ff_hot --at iload=10u,10m --at vdd=1.6,1.95 -j 2` and `signoff sim signoff/ldo.toml load_step --schematic --corner ss_hot,ff_hot -j 2`, run at commit 49742dc (without) and at commit 23dca89 (with). Each figure is taken at the corner supply (1.6 V at ss_hot, 1.95 V at ff_hot) with no added capacitance.
+
+| Figure | ss_hot, without | ss_hot, with | ff_hot, without | ff_hot, with |
+|---|---|---|---|---|
+| phase margin at 10 uA (deg) | 72.4 | 71.5 | 70.8 | 70.1 |
+| unity-gain frequency at 10 uA (kHz) | 63.8 | 64.6 | 94.0 | 94.8 |
+| phase margin at 10 mA (deg) | 87.5 | 88.2 | 83.7 | 84.1 |
+| unity-gain frequency at 10 mA (MHz) | 2.313 | 2.372 | 2.502 | 2.544 |
+| load-step undershoot (mV) | 320.6 | 322.5 | 280.2 | 289.0 |
+| load-step overshoot (mV) | 103.4 | 111.9 | 92.3 | 95.2 |
+| settling after the rise (us) | 0.335 | 0.435 | 0.275 | 0.355 |
+| settling after the fall (us) | 2.475 | 2.456 | 1.915 | 1.929 |
+
+The loop moves by less than 1 degree and 3%, because the junction acts on X well below the crossing. The load step moves more. When node S falls with the load, X follows it to -0.30 V, and at 125 C the forward-biased junction charges X during the 20 us at 10 mA. After the load falls back X stands 0.13 V above VSS, against 12 mV without the junction, and returns with the junction's time constant of about half a millisecond. These figures of X were measured by adding measures of `v(xdut.xscdm1.x)` to the two signoff decks at ss_hot, 1.6 V and no added capacitance and running them with `ngspice -b`. With 150 pF at VOUT the undershoot at ss_hot and 1.6 V rises from 320.4 to 328.7 mV, the worst figure of `load_undershoot_cload`.
+
+Every regulator bench was also run at all five corners without and with the junctions (`signoff sim signoff/ldo.toml dc dropout line_step load_step load_restart loop startup psrr --schematic -j 2` at commits 49742dc and 23dca89). No row crosses its limit. The worst figures that move are given in the table below. The junction's capacitance acts at every temperature, so the cold corners move as well.
+
+| Row (limit) | Without | With | Worst point |
+|---|---|---|---|
+| phase_margin, deg (at least 45) | 67.6 | 67.1 | ff_cold, 10 uA, 1.95 V |
+| unity_gain, MHz (at least 2) | 2.313 | 2.372 | ss_hot, 1.6 V |
+| load_undershoot, mV (at most 150, missed) | 320.6 | 322.5 | ss_hot, 1.6 V |
+| load_overshoot, mV (at most 150) | 114.2 | 113.0 | ss_cold, 1.6 V |
+| phase_margin_cload, deg (at least 45) | 46.9 | 46.2 | ff_cold, no load, 1.95 V, 150 pF |
+| load_undershoot_cload, mV (at most 150, missed) | 320.6 | 328.7 | ss_hot, 1.6 V, none added without and 150 pF with |
+| load_overshoot_cload, mV (at most 150) | 117.3 | 117.7 | ss_hot, 1.6 V, 150 pF |
+| phase_margin_no_load_min, deg (at least 45) | 61.9 | 61.3 | ff_cold, 1.95 V |
+| restart_overshoot, mV (at most 150) | 115.0 | 115.2 | ss_cold without, ss_hot with |
+| vout_high_mismatch, V (at most 1.236) | 1.2217 | 1.2250 | tt, sample 32 without, sample 6 with |
+| vout_low_mismatch, V (at least 1.164) | 1.1885 | 1.1878 | tt, sample 3 without, sample 20 with |
+| psrr_1mhz, dB (stretch, at least 30, missed) | 7.2 | 7.0 | ff_hot, 10 uA |
+| settle_rise, us (stretch, at most 2) | 0.335 | 0.435 | ss_hot |
+| line_deviation, mV (stretch, recorded) | 26.6 | 27.7 | ss_hot |
+| startup_ripple, mV (at most 5) | 0 | 0.003 | ss_hot and ff_hot, no load, 150 pF |
+
+The mismatch samples change because the added junctions change the draws of the run, so the two columns of those rows are not the same samples. The ripple of a few microvolts is the drift of X under the junction from 200 to 300 us. Sign-off reads such a small figure as one printed without its unit prefix, so the startup bench lists `ripple_mv` in `as_printed`. The restart undershoot stays at 347.1 mV and `scdm_x_startup` at 1.65 mV at most.
+
+The circuit model of `kensize agree` takes its elements from `kensize oppoint`, whose decks carry no junction. With the junctions in the probe only, `kensize agree --workers 2 --report build/wellx/agreement.md --runs build/wellx/agree` at commit e169c58 gives gaps of up to 7.7% in unity-gain frequency (rc2_x2, tt, 10 mA) and one miss, rc2_x4 at ss_hot and 10 mA, where the model's phase margin lies 7.3 degrees above the probe's against a tolerance of 5 degrees. `reports/agreement.md` is the run of commit 0d9c918 without the junctions. The miss is listed in `tests/test_scdm_wells.py`.
 
 ## 10. Load capacitance
 
