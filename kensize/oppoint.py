@@ -462,7 +462,15 @@ def includes(folder):
     return [f".include {path.resolve()}" for path in netlist_files(folder)]
 
 
-def testbench(corner, load, layout, folder, steer=True):
+JUNCTION = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+
+
+def junction(name, x, well_area):
+    """The n-well junction of one SCDM unit, from the substrate to its X, as in the benches."""
+    return f"Xwell_{name} 0 {x} {JUNCTION} area={well_area:.6g} perim=0"
+
+
+def testbench(corner, load, layout, folder, steer=True, well_area=None):
     lines = [
         spice.model_header(corner).rstrip(),
         *includes(folder),
@@ -473,6 +481,9 @@ def testbench(corner, load, layout, folder, steer=True):
         f"Iload  vout   0    dc {load:g}",
         "Vsense vsense vout dc 0",
     ]
+    if well_area is not None:
+        lines += ["", "* n-well junctions on X, which Magic does not extract"]
+        lines += [junction(unit.name, layout.net("x", unit), well_area) for unit in layout.cells["scdm"]]
     if steer:
         fb = layout.port(layout.ea, "fb")
         lines += [
@@ -494,10 +505,10 @@ def requests(layout):
     return [(key, quantity, path) for key, (path, quantities) in found.items() for quantity in quantities]
 
 
-def op_deck(corner, load, layout, folder=NETLIST, steer=True):
+def op_deck(corner, load, layout, folder=NETLIST, steer=True, well_area=None):
     """Operating point of the regulator with every net and device quantity printed."""
     lines = [f"Operating point of the regulator at {corner.name}, load {load:g} A",
-             *testbench(corner, load, layout, folder, steer),
+             *testbench(corner, load, layout, folder, steer, well_area),
              "", ".control", "set num_threads=1", "op"]
     for net in nets_of(layout):
         lines += [f"let {voltage_name(net)} = v({net})", f"print {voltage_name(net)}"]
@@ -654,7 +665,7 @@ def copy(instance, name, nodes):
     return f"{name} {' '.join(nodes)} {instance.cell} {instance.parameters}".rstrip()
 
 
-def probe_deck(corner, point, layout, folder=NETLIST):
+def probe_deck(corner, point, layout, folder=NETLIST, well_area=None):
     """Copies of the elements of each model node and each resistor at the op, and a sweep of the mirror diode."""
     lines = [f"Probes of the regulator at {point.corner}, load {point.load:g} A", spice.model_header(corner).rstrip(),
              *includes(folder)]
@@ -678,6 +689,8 @@ def probe_deck(corner, point, layout, folder=NETLIST):
         for index, (_, instance, wired) in enumerate(group.elements):
             nodes = [driven if net in group.nets else hold(f"g_{group.name}", net, held) for net in wired]
             lines.append(copy(instance, f"x{group.name}_{index}", nodes))
+            if well_area is not None and instance.cell == "scdm":
+                lines.append(junction(f"{group.name}_{index}", f"x{group.name}_{index}.x", well_area))
         name = f"c_{group.name}"
         prints.append(f"let {name} = -imag(i(vp_{group.name})) / (2 * pi * {FREQUENCY:g})")
         prints.append(f"print {name}")
@@ -1133,13 +1146,16 @@ def measure(corner_name, load, netlist=NETLIST, runs=RUNS, design=render.DESIGN,
     corner = spice.corner(corner_name)
     if vdd is not None:
         corner = dataclasses.replace(corner, vdd=vdd)
-    render.load(design)
+    tables = render.load(design)
+    if "scdm" not in tables:
+        raise KensizeError(f"{shown(design)} has no [scdm] table, so the n-well of X is unknown")
+    well_area = render.junction_area(tables["scdm"])
     layout = topology(netlist)
     folder = run_folder(runs, corner.name, load, vdd)
 
-    result = run_op(op_deck(corner, load, layout, netlist), folder / "op", cpu_seconds)
+    result = run_op(op_deck(corner, load, layout, netlist, well_area=well_area), folder / "op", cpu_seconds)
     point = collect_op(result, corner, load, layout)
-    result = spice.run(probe_deck(corner, point, layout, netlist), folder / "probes", cpu_seconds)
+    result = spice.run(probe_deck(corner, point, layout, netlist, well_area), folder / "probes", cpu_seconds)
     probes = collect_probes(result, point, layout)
 
     found = elements(point, probes, layout)

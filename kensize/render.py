@@ -110,6 +110,17 @@ WELL_END_X    = 1.67
 WELL_END_Y    = 3.68      # both tap rings and the well gap's overlaps
 
 
+# The kit's pd2nw junction takes its sidewall into the area by jsw / js,
+# because its own sidewall term stops a transient at 0.27 V of forward bias.
+SIDEWALL = 1.1734         # um2 of area for each um of perimeter
+
+
+def junction_area(scdm):
+    """Area (um2) of the n-well junction on X of one SCDM unit, its sidewall folded in."""
+    well = scdm_well(scdm)
+    return well["area"] + SIDEWALL * well["perimeter"]
+
+
 def scdm_well(scdm):
     """Drawn area (um2) and perimeter (um) of the n-well on X of one SCDM unit."""
     width  = count(scdm.fingers) * (scdm.finger_l + WELL_FINGER_X) + WELL_END_X
@@ -156,6 +167,7 @@ def environment():
     env.globals["symbol_pins"] = symbol_pins
     env.globals["wired"]       = wired
     env.globals["scdm_well"]   = scdm_well
+    env.globals["sidewall"]    = SIDEWALL
     return env
 
 

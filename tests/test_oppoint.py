@@ -515,9 +515,9 @@ def test_command_on_a_netlist_that_does_not_converge_fails(tmp_path, capsys):
     shutil.copy(CASES / "oppoint_no_dc.spice", folder)
     status, printed = failing(tmp_path, capsys, "--netlist", str(folder))
     assert status == 1
-    # With the final draft ngspice records no node for the failure
+    # ngspice names the node, or none, by the order in which it gives up
     assert 'the operating point of the regulator did not converge (doAnalyses: OP:  Timestep too small; ' \
-           'cause unrecorded.)' in printed.err
+           in printed.err
     assert printed.out == ""
 
 

@@ -220,8 +220,6 @@ def test_regulator_bench_with_a_missing_deck_fails():
         missing_wells(CASES / "wells_config_missing.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="doc/attempts/loop_x_forced.spice holds X of xscdm4, a unit that the "
-                                       "design of three units lacks, so ngspice makes it a node of its own")
 def test_benches_name_only_units_of_the_design():
     units = tomllib.loads(DESIGN)["ldo"]["scdm_units"]
     for bench in tomllib.loads(CONFIG.read_text())["bench"]:
@@ -269,10 +267,8 @@ def test_detuned_design_gets_its_own_junctions(tmp_path):
         agree.check_junctions(agree.tian_deck(spice.corner("tt"), 1e-3, third.netlist), third.netlist)
 
 
-@pytest.mark.xfail(strict=True, reason="the op and probe decks of kensize oppoint carry no n-well junction, so the "
-                                       "circuit model lacks the junction's capacitance and conductance on X that "
-                                       "the Tian probe now holds, and misses by 7.3 deg on rc2_x4 at ss_hot, 10 mA")
 def test_agreement_with_the_junctions_on_rc2_x4_at_ss_hot(tmp_path):
+    # missed by 7.3 deg while the op and probe decks of kensize oppoint had no junction
     _, design = agree.designs([detune.parse("rc2_x4")], root=tmp_path / "designs")
     found = agree.point("ss_hot", 10e-3, design.netlist, tmp_path / "runs", design.path, design.name, design.views)
     assert not found.miss(), agree.miss_line(found)

@@ -3,18 +3,18 @@ loop_x_forced: loop gain of the regulator with X of the SCDM held off its reset 
 * loop_x_forced.spice  Loop gain with X of the SCDM held off reset
 * ============================================================================
 
-* This is benches/loop.spice with X of the four SCDM cells taken to {xforce}
+* This is benches/loop.spice with X of the three SCDM cells taken to {xforce}
 * at the operating point, the state that a power-up without the reset leaves.
 * Each X is fed through a 1 TH inductor, a short at DC and open at every
 * frequency of the sweep, so the SCDM still couples node S to VOUT in AC
 * and only its bias moves. The inductor carries the leakage of the hold and
-* reset nfets, which would discharge X over seconds.
+* reset nfets, which would discharge X over seconds. The figures of
+* doc/design.md, section 9.2, were made with four cells and a fourth line.
 
 * X held at its power-up value
 Lx1 xdut.xscdm1.x xforce 1e12
 Lx2 xdut.xscdm2.x xforce 1e12
 Lx3 xdut.xscdm3.x xforce 1e12
-Lx4 xdut.xscdm4.x xforce 1e12
 Vx  xforce 0 dc {xforce}
 .param xforce = 1.62
 

@@ -11,7 +11,7 @@
 {% set well = scdm_well(scdm) %}
 .param scdm_drawn_area      = {{ well.area }}
 .param scdm_drawn_perimeter = {{ well.perimeter }}
-.param scdm_well_area       = {scdm_drawn_area + 1.1734 * scdm_drawn_perimeter}
+.param scdm_well_area       = {scdm_drawn_area + {{ sidewall }} * scdm_drawn_perimeter}
 
 {% for unit in range(ldo.scdm_units | count) %}
 Xwell_scdm{{ loop.index }} 0 xdut.xscdm{{ loop.index }}.x sky130_fd_pr__model__parasitic__diode_pd2nw area={scdm_well_area} perim=0
