@@ -212,6 +212,34 @@ def test_dropout_guard_on_fb_at_the_lowest_supply(tmp_path, offset, passes):
 # load_step
 # ----------------------------------------------------------------------------
 
+STEP_CONTROL = re.compile(r"^option\s+trtol=1\s+chgtol=(\S+)\s*$", re.M)
+
+
+def step_control(text):
+    """chgtol of the option line of a deck, or None where the line is missing."""
+    control = text.split(".control", 1)[-1]
+    found = STEP_CONTROL.findall(control)
+    return float(found[0]) if len(found) == 1 else None
+
+
+@pytest.mark.parametrize("bench", ["load_step", "load_restart", "line_step"])
+def test_transient_benches_keep_the_tight_step_control(bench):
+    # With the defaults the undershoot moved by up to 21 mV with the maximum step
+    chgtol = step_control((ROOT / "benches" / f"{bench}.spice").read_text())
+    assert chgtol is not None and chgtol <= 1e-16
+
+
+@pytest.mark.parametrize("text, expected", [
+    (".control\noption trtol=1 chgtol=1e-16\n", 1e-16),
+    (".control\noption trtol=1 chgtol=1e-15\n", 1e-15),
+    (".control\n* option trtol=1 chgtol=1e-16\n", None),
+    ("option trtol=1 chgtol=1e-16\n.control\n", None),
+    (".control\n", None),
+])
+def test_step_control_reader(text, expected):
+    assert step_control(text) == expected
+
+
 def test_load_step_deviation_and_settling(tmp_path):
     """VOUT = 1.2 - 1 ohm L - 5 ohm (I - L), L the load current I through a lag.
 
