@@ -37,6 +37,8 @@ PARAMETERS = {
     "ldo_x_bias":    0,
     "ldo_x_offset":  0,
     "ldo_x_drift":   0,
+    "ldo_release":   0,
+    "ldo_rst_floor": 0,
 }
 
 EDGE_US  = 0.1
@@ -294,8 +296,8 @@ def test_load_step_guard_on_fb_during_the_step(tmp_path, kick, passes):
 # startup
 # ----------------------------------------------------------------------------
 
-def power_up(tmp_path, iload="0", **parameters):
-    return simulate(tmp_path, "startup.spice", deck_parameters={"iload": iload}, **parameters)
+def power_up(tmp_path, iload="0", ramp="10u", **parameters):
+    return simulate(tmp_path, "startup.spice", deck_parameters={"iload": iload, "ramp": ramp}, **parameters)
 
 
 @pytest.mark.parametrize("iload, settle_us", [("0", 6.6), ("10m", 7.425)])
@@ -321,16 +323,16 @@ def test_startup_settling(tmp_path, iload, settle_us):
 
 
 @pytest.mark.parametrize("offset, drift, error_mv", [
-    (0,     100,  30.0),
-    (0.06,  -100, 30.1),
-    (-0.06, 100,  30.1),
+    (0,     100,  40.0),
+    (0.06,  -100, 20.1),
+    (-0.06, 100,  20.1),
 ])
 def test_startup_x_error_over_the_last_microsecond(tmp_path, offset, drift, error_mv):
     """X = 0.5 V at the operating point and 0.5 V + offset + drift t after it.
 
-    Over 299 to 300 us, a drift of 100 V/s (0.1 mV/us) from no offset
-    moves X from 29.9 to 30.0 mV off its operating point, largest at the
-    end; with 60 mV of offset and -100 V/s it moves from 30.1 to 30.0 mV,
+    Over 399 to 400 us, a drift of 100 V/s (0.1 mV/us) from no offset
+    moves X from 39.9 to 40.0 mV off its operating point, largest at the
+    end; with 60 mV of offset and -100 V/s it moves from 20.1 to 20.0 mV,
     largest at the start, and the same mirrored below the operating point.
     """
     figures = printed(power_up(tmp_path, ldo_x_bias=0.5, ldo_x_offset=offset, ldo_x_drift=drift))
@@ -341,7 +343,7 @@ def test_startup_x_error_over_the_last_microsecond(tmp_path, offset, drift, erro
 def test_startup_ripple_around_the_row(tmp_path, amplitude_mv):
     """A 100 kHz sine of amplitude A on the regulated output.
 
-    The window of 200 to 300 us holds ten periods, so the ripple is 2 A,
+    The window of 300 to 400 us holds ten periods, so the ripple is 2 A,
     4.9 and 5.1 mV about the 5 mV row. The last microsecond is the last
     tenth of a period, from -36 degrees to 0, so VOUT runs from
     1.2 - A sin(36 deg) up to 1.2 V there, and the peak is 1.2 V + A. At
@@ -357,24 +359,68 @@ def test_startup_ripple_around_the_row(tmp_path, amplitude_mv):
     assert figures["settle_us"] - 6.6 == pytest.approx(0.005, abs=0.006)
 
 
-@pytest.mark.parametrize("start_us, passes", [(199.9, True), (200.1, False)])
-def test_startup_settling_at_the_ripple_window(tmp_path, start_us, passes):
+@pytest.mark.parametrize("ramp, start_us, passes", [
+    ("10u",  299.9, True),
+    ("10u",  300.1, False),
+    ("100u", 389.9, True),
+    ("100u", 390.1, False),
+])
+def test_startup_settling_at_the_ripple_window(tmp_path, ramp, start_us, passes):
     # The output is held at 0 V until start_us and then steps to 1.2 V, so it settles on the first point at or
-    # after start_us and never dips below 1.2 V once inside the band.
-    result = power_up(tmp_path, ldo_start=start_us * 1e-6)
+    # after start_us and never dips below 1.2 V once inside the band. The window opens 290 us after the ramp.
+    result = power_up(tmp_path, ramp=ramp, ldo_start=start_us * 1e-6)
     if passes:
         figures = printed(result)
         assert figures["settle_us"] - start_us == pytest.approx(0.005, abs=0.006)
         assert figures["vout_dip_v"] == pytest.approx(1.2, abs=1e-6)
         assert figures["ripple_mv"] == pytest.approx(0, abs=1e-6)
     else:
-        stopped(result, "inside the ripple window from 200 us")
+        stopped(result, f"inside the ripple window from {round(start_us)} us")
         assert "ripple_mv" not in result.stdout
 
 
+def test_startup_x_error_at_the_end_of_a_1ms_ramp(tmp_path):
+    # X drifts at 100 V/s from its operating point, so over 1389 to 1390 us it is 138.9 to 139.0 mV off.
+    figures = printed(power_up(tmp_path, ramp="1m", ldo_x_bias=0.5, ldo_x_drift=100))
+    assert figures["x_error_mv"] == pytest.approx(139.0, abs=1e-3)
+    assert figures["settle_us"] - 660 == pytest.approx(0.005, abs=0.006)
+
+
+@pytest.mark.parametrize("ramp, passes", [("0.99u", False), ("1u", True), ("1m", True), ("1.01m", False)])
+def test_startup_ramp_within_its_range(tmp_path, ramp, passes):
+    result = power_up(tmp_path, ramp=ramp)
+    if passes:
+        assert printed(result)["vout_late_min_v"] == pytest.approx(1.2, abs=1e-6)
+    else:
+        stopped(result, "outside 1 us to 1 ms")
+        assert "x_error_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("release_us, passes", [(398.9, True), (399.1, False)])
+def test_startup_reset_released_before_the_last_microsecond(tmp_path, release_us, passes):
+    result = power_up(tmp_path, ldo_release=release_us * 1e-6)
+    if passes:
+        figures = printed(result)
+        assert figures["release_us"] - release_us == pytest.approx(-0.005, abs=0.006)
+        assert figures["x_error_mv"] == pytest.approx(0, abs=1e-6)
+    else:
+        stopped(result, "RST is still at 1.8 V over the last microsecond")
+        assert "x_error_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("floor, passes", [(0.099, True), (0.101, False)])
+def test_startup_reset_level_over_the_last_microsecond(tmp_path, floor, passes):
+    # RST never rises above half the supply, so no point counts as held and the release time is the first point.
+    result = power_up(tmp_path, ldo_rst_floor=floor)
+    if passes:
+        assert printed(result)["release_us"] == 0
+    else:
+        stopped(result, f"RST is still at {floor * 1.8:g} V")
+
+
 def test_startup_that_never_settles_stops(tmp_path):
-    result = power_up(tmp_path, ldo_start=300.5e-6)
-    stopped(result, "still outside 1% of its final value at 300 us")
+    result = power_up(tmp_path, ldo_start=400.5e-6)
+    stopped(result, "still outside 1% of its final value at the end of the run")
     assert "settle_us" not in result.stdout
 
 

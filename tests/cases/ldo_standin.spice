@@ -19,7 +19,9 @@
 * In a transient the output is held at 0 V from the first step until
 * ldo_start, and the regulated branch carries a 100 kHz sine of amplitude
 * ldo_ripple. X of the first SCDM cell is ldo_x_bias at the operating point
-* and ldo_x_bias + ldo_x_offset + ldo_x_drift t in a transient.
+* and ldo_x_bias + ldo_x_offset + ldo_x_drift t in a transient. RST is at
+* the supply from the first step until ldo_release, and ldo_rst_floor times
+* the supply otherwise.
 
 * inner node X of an SCDM cell
 .subckt ldo_scdm VSS
@@ -62,6 +64,7 @@ Bs     s    VSS  v = 0.5 * v(VDD, VSS)
 Rn1    n1   s    1k
 Rn2    n2   s    1k
 Xscdm1 VSS  ldo_scdm
+Brst   rst  VSS  v = v(VDD, VSS) * max((time > 0) * (time < ldo_release), ldo_rst_floor)
 
 * body ends of RF1 and RF2 under the kit's node names, for the clamps
 Rf1a   xrfb.xrf1.x0.t1 VSENSE 1k
