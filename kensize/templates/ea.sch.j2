@@ -34,14 +34,18 @@
                lvt=true) }}
 {{ devices.mos("nfet", "MD2", 1500, 20, ea.detect_n_w, ea.detect_n_l, ea.detect_n_mult, "nd", "bn", "VSS", "VSS") }}
 {{ devices.mos("nfet", "MD5", 1500, 140, ea.clear_w, ea.clear_l, ea.clear_mult, "nd", "z", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MD3", 1500, 260, ea.inverter_p_w, ea.inverter_p_l, ea.inverter_p_mult, "RST", "nd", "VDD",
-               "VDD") }}
-{{ devices.mos("nfet", "MD4", 1500, 380, ea.inverter_n_w, ea.inverter_n_l, ea.inverter_n_mult, "RST", "nd", "VSS",
-               "VSS") }}
-{{ devices.title("power-up hold", 1740, -220) }}
-{{ devices.mos("nfet", "MD6", 1800, -100, ea.hold_w, ea.hold_l, ea.hold_mult, "nd", "tm", "VSS", "VSS") }}
-{{ devices.mos("nfet", "MD7", 1800, 20, ea.timer_n_w, ea.timer_n_l, ea.timer_n_mult, "tm", "bn", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MD8", 1800, 140, ea.timer_cap_w, ea.timer_cap_l, ea.timer_cap_mult, "tm", "VDD", "tm", "tm") }}
+{{ devices.mos("pfet", "MD3", 1500, 260, ea.inverter_p_w, ea.inverter_p_l, ea.inverter_p_mult, "nb", "nd", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MD4", 1500, 380, ea.inverter_n_w, ea.inverter_n_l, ea.inverter_n_mult, "nb", "nd", "VSS", "VSS") }}
+{{ devices.title("supply rise hold and release", 1740, -220) }}
+{{ devices.mos("nfet", "MD6", 1800, -100, ea.restart_w, ea.restart_l, ea.restart_mult, "rq", "nb", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MD7", 1800, 20, ea.rise_cap_w, ea.rise_cap_l, ea.rise_cap_mult, "VDD", "rs", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MD8", 1800, 140, ea.rise_diode_w, ea.rise_diode_l, ea.rise_diode_mult, "rs", "rs", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MD9", 1800, 260, ea.rise_diode_w, ea.rise_diode_l, ea.rise_mirror_mult, "rq", "rs", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MD10", 1800, 380, ea.reference_w, ea.reference_l, ea.reference_mult, "rq", "bp",
+               "VDD", "VDD", lvt=true) }}
+{{ devices.mos("pfet", "MD11", 1800, 500, ea.delay_cap_w, ea.delay_cap_l, ea.delay_cap_mult, "VSS", "rq", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MD12", 1800, 620, ea.output_p_w, ea.output_p_l, ea.output_p_mult, "RST", "rq", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MD13", 1800, 740, ea.output_n_w, ea.output_n_l, ea.output_n_mult, "RST", "rq", "VSS", "VSS") }}
 {{ devices.title("undershoot driver", 2040, -220) }}
 {{ devices.mos("pfet", "MUR", 2100, -100, ea.under_replica_w, ea.under_replica_l, ea.under_replica_mult, "gu0", "gu0", "VDD",
                "VDD") }}
