@@ -40,12 +40,13 @@
 {{ devices.mos("nfet", "MD6", 1800, -100, ea.restart_w, ea.restart_l, ea.restart_mult, "rq", "nb", "VSS", "VSS") }}
 {{ devices.mos("pfet", "MD7", 1800, 20, ea.rise_cap_w, ea.rise_cap_l, ea.rise_cap_mult, "VDD", "rs", "VDD", "VDD") }}
 {{ devices.mos("nfet", "MD8", 1800, 140, ea.rise_diode_w, ea.rise_diode_l, ea.rise_diode_mult, "rs", "rs", "VSS", "VSS") }}
-{{ devices.mos("nfet", "MD9", 1800, 260, ea.rise_diode_w, ea.rise_diode_l, ea.rise_mirror_mult, "rq", "rs", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MD10", 1800, 380, ea.reference_w, ea.reference_l, ea.reference_mult, "rq", "bp",
-               "VDD", "VDD", lvt=true) }}
-{{ devices.mos("pfet", "MD11", 1800, 500, ea.delay_cap_w, ea.delay_cap_l, ea.delay_cap_mult, "VSS", "rq", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MD12", 1800, 620, ea.output_p_w, ea.output_p_l, ea.output_p_mult, "RST", "rq", "VDD", "VDD") }}
-{{ devices.mos("nfet", "MD13", 1800, 740, ea.output_n_w, ea.output_n_l, ea.output_n_mult, "RST", "rq", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MD9", 1800, 260, ea.rise_diode_w, ea.rise_diode_l, ea.rise_mirror_mult, "ra", "rs", "VSS", "VSS") }}
+{{ devices.mos("nfet", "MD10", 1800, 380, ea.arm_w, ea.arm_l, ea.arm_mult, "rq", "RST", "ra", "VSS") }}
+{{ devices.mos("pfet", "MD11", 1800, 500, ea.reference_w, ea.reference_l, ea.reference_mult, "rq", "bp", "VDD", "VDD",
+               lvt=true) }}
+{{ devices.mos("pfet", "MD12", 1800, 620, ea.delay_cap_w, ea.delay_cap_l, ea.delay_cap_mult, "VSS", "rq", "VSS", "VSS") }}
+{{ devices.mos("pfet", "MD13", 1800, 740, ea.output_p_w, ea.output_p_l, ea.output_p_mult, "RST", "rq", "VDD", "VDD") }}
+{{ devices.mos("nfet", "MD14", 1800, 860, ea.output_n_w, ea.output_n_l, ea.output_n_mult, "RST", "rq", "VSS", "VSS") }}
 {{ devices.title("undershoot driver", 2040, -220) }}
 {{ devices.mos("pfet", "MUR", 2100, -100, ea.under_replica_w, ea.under_replica_l, ea.under_replica_mult, "gu0", "gu0", "VDD",
                "VDD") }}
