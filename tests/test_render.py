@@ -169,7 +169,7 @@ def test_port_order_and_devices_of_the_netlists():
             amplifier("XMD3", "nb nd VDD VDD", pfet, "inverter_p"),
             amplifier("XMD4", "nb nd VSS VSS", nfet, "inverter_n"),
             amplifier("XMD6", "rq nb VSS VSS", nfet, "restart"),
-            amplifier("XMD7", "VDD rs VDD VDD", pfet, "rise_cap"),
+            amplifier("XMD7", "rs VDD rs rs", pfet, "rise_cap"),
             amplifier("XMD8", "rs rs VSS VSS", nfet, "rise_diode"),
             amplifier("XMD9", "ra rs VSS VSS", nfet, "rise_diode", "rise_mirror_mult"),
             amplifier("XMD10", "rq RST ra VSS", nfet, "arm"),

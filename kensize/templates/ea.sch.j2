@@ -38,7 +38,7 @@
 {{ devices.mos("nfet", "MD4", 1500, 380, ea.inverter_n_w, ea.inverter_n_l, ea.inverter_n_mult, "nb", "nd", "VSS", "VSS") }}
 {{ devices.title("supply rise hold and release", 1740, -220) }}
 {{ devices.mos("nfet", "MD6", 1800, -100, ea.restart_w, ea.restart_l, ea.restart_mult, "rq", "nb", "VSS", "VSS") }}
-{{ devices.mos("pfet", "MD7", 1800, 20, ea.rise_cap_w, ea.rise_cap_l, ea.rise_cap_mult, "VDD", "rs", "VDD", "VDD") }}
+{{ devices.mos("pfet", "MD7", 1800, 20, ea.rise_cap_w, ea.rise_cap_l, ea.rise_cap_mult, "rs", "VDD", "rs", "rs") }}
 {{ devices.mos("nfet", "MD8", 1800, 140, ea.rise_diode_w, ea.rise_diode_l, ea.rise_diode_mult, "rs", "rs", "VSS", "VSS") }}
 {{ devices.mos("nfet", "MD9", 1800, 260, ea.rise_diode_w, ea.rise_diode_l, ea.rise_mirror_mult, "ra", "rs", "VSS", "VSS") }}
 {{ devices.mos("nfet", "MD10", 1800, 380, ea.arm_w, ea.arm_l, ea.arm_mult, "rq", "RST", "ra", "VSS") }}
