@@ -4,8 +4,10 @@ startup: power-up of the regulator from a supply ramp into a resistive load
 * ============================================================================
 
 * The supply ramps from 0 to {vdd} in {ramp} (10 us unless set, 1 us to
-* 1 ms) and then holds until 390 us after the ramp, 400 us for the 10 us
-* ramp. The load is a resistor that draws {iload} at 1.2 V. An iload of 0
+* 1 ms) and then holds until 550 us after the ramp, 560 us for the 10 us
+* ramp. The maximum step is 10 ns, or a ten-thousandth of a ramp longer
+* than 100 us (100 ns for 1 ms), to keep the slow ramps within the CI
+* budget. The load is a resistor that draws {iload} at 1.2 V. An iload of 0
 * means no load, and the resistor is then 1.2 V / 1 pA, 1.2 Tohm. Cload is
 * a load capacitance of this bench, none by default. The final value is
 * VOUT at an operating point at the full supply with the same load, and X
@@ -13,7 +15,9 @@ startup: power-up of the regulator from a supply ramp into a resistive load
 *
 * The settling time runs from the start of the ramp to the first point after
 * the last one outside 1% of the final value. The ripple is VOUT peak to
-* peak over the last 100 us. An output that has not settled when that
+* peak over the last 100 us. A reset released less than 100 us before that
+* window would ring the output inside it, so the run is then made again to
+* 200 us after the release. An output that has not settled when that
 * window opens stops the run, so the window never holds the start-up
 * itself. The reset of the SCDM is held while the supply rises and for
 * 100 to 250 us after it stops, and at no load the output rings until it
@@ -54,15 +58,21 @@ let vout_op_v = 0
 let fb_op_v   = 0
 let x_op_v    = 10
 let stop_s    = 0
+let step_s    = 0
 let late_s    = 0
 let window_s  = 0
+let release_s = 0
 
 * final value, at the full supply
 op
 let vout_op_v = v(vout)
 let fb_op_v   = v(xdut.fb)
 let x_op_v    = v(xdut.xscdm1.x)
-let stop_s    = v(ramp) + 390u
+let stop_s    = v(ramp) + 550u
+let step_s    = 10n
+if v(ramp) gt 100u
+  let step_s = v(ramp) / 10000
+end
 let late_s    = stop_s - 1u
 let window_s  = stop_s - 100u
 if v(ramp) lt 1u - 1p or v(ramp) gt 1m + 1p
@@ -81,7 +91,21 @@ destroy $curplot
 echo "vout_op_v = $&vout_op_v"
 
 * power-up
-tran 1n $&stop_s 0 10n
+tran 1n $&stop_s 0 $&step_s
+let point     = vector(length(time))
+let held      = v(xdut.rst) gt 0.5 * v(vdd)[length(time) - 1]
+let release_s = time[vecmax(held * point)]
+
+* A release within 100 us of the ripple window rings the output inside it,
+* so the run is made again to 200 us after the release, and the window then
+* opens 100 us after it.
+if release_s gt window_s - 100u
+  let stop_s   = release_s + 200u
+  let late_s   = stop_s - 1u
+  let window_s = stop_s - 100u
+  destroy $curplot
+  tran 1n $&stop_s 0 $&step_s
+end
 let fb_error = vecmax(abs(v(xdut.fb) - 0.75 * v(vout)))
 if fb_error gt 0.1
   echo "error: FB leaves 0.75 VOUT by $&fb_error V during the power-up"
@@ -131,6 +155,7 @@ end
 let settle_us = time[last + 1] * 1e6
 let window_us = window_s * 1e6
 echo "settle_us = $&settle_us"
+echo "window_us = $&window_us"
 if settle_us gt window_us
   echo "error: the output settles at $&settle_us us, inside the ripple window from $&window_us us"
   quit 1

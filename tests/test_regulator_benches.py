@@ -404,16 +404,16 @@ def test_startup_settling(tmp_path, iload, settle_us):
 
 
 @pytest.mark.parametrize("offset, drift, error_mv", [
-    (0,     100,  40.0),
-    (0.06,  -100, 20.1),
-    (-0.06, 100,  20.1),
+    (0,     100,  56.0),
+    (0.06,  -100, 4.1),
+    (-0.06, 100,  4.1),
 ])
 def test_startup_x_error_over_the_last_microsecond(tmp_path, offset, drift, error_mv):
     """X = 0.5 V at the operating point and 0.5 V + offset + drift t after it.
 
-    Over 399 to 400 us, a drift of 100 V/s (0.1 mV/us) from no offset
-    moves X from 39.9 to 40.0 mV off its operating point, largest at the
-    end; with 60 mV of offset and -100 V/s it moves from 20.1 to 20.0 mV,
+    Over 559 to 560 us, a drift of 100 V/s (0.1 mV/us) from no offset
+    moves X from 55.9 to 56.0 mV off its operating point, largest at the
+    end; with 60 mV of offset and -100 V/s it moves from 4.1 to 4.0 mV,
     largest at the start, and the same mirrored below the operating point.
     """
     figures = printed(power_up(tmp_path, ldo_x_bias=0.5, ldo_x_offset=offset, ldo_x_drift=drift))
@@ -424,31 +424,31 @@ def test_startup_x_error_over_the_last_microsecond(tmp_path, offset, drift, erro
 def test_startup_ripple_around_the_row(tmp_path, amplitude_mv):
     """A 100 kHz sine of amplitude A on the regulated output.
 
-    The window of 300 to 400 us holds ten periods, so the ripple is 2 A,
+    The window of 460 to 560 us holds ten periods, so the ripple is 2 A,
     4.9 and 5.1 mV about the 5 mV row. The last microsecond is the last
     tenth of a period, from -36 degrees to 0, so VOUT runs from
     1.2 - A sin(36 deg) up to 1.2 V there, and the peak is 1.2 V + A. At
     -36 degrees the sine moves 13 uV in one 10 ns step, so the low end of
-    the last microsecond is held to 20 uV.
+    the last microsecond and its last point are held to 20 uV.
     """
     amplitude = amplitude_mv * 1e-3
     figures = printed(power_up(tmp_path, ldo_ripple=amplitude))
     assert figures["ripple_mv"] == pytest.approx(2 * amplitude_mv, abs=1e-3)
     assert figures["vout_late_min_v"] == pytest.approx(1.2 - amplitude * math.sin(math.radians(36)), abs=2e-5)
-    assert figures["vout_late_max_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vout_late_max_v"] == pytest.approx(1.2, abs=2e-5)
     assert figures["vout_peak_v"] == pytest.approx(1.2 + amplitude, abs=1e-6)
     assert figures["settle_us"] - 6.6 == pytest.approx(0.005, abs=0.006)
 
 
 @pytest.mark.parametrize("ramp, start_us, passes", [
-    ("10u",  299.9, True),
-    ("10u",  300.1, False),
-    ("100u", 389.9, True),
-    ("100u", 390.1, False),
+    ("10u",  459.9, True),
+    ("10u",  460.1, False),
+    ("100u", 549.9, True),
+    ("100u", 550.1, False),
 ])
 def test_startup_settling_at_the_ripple_window(tmp_path, ramp, start_us, passes):
     # The output is held at 0 V until start_us and then steps to 1.2 V, so it settles on the first point at or
-    # after start_us and never dips below 1.2 V once inside the band. The window opens 290 us after the ramp.
+    # after start_us and never dips below 1.2 V once inside the band. The window opens 450 us after the ramp.
     result = power_up(tmp_path, ramp=ramp, ldo_start=start_us * 1e-6)
     if passes:
         figures = printed(result)
@@ -461,10 +461,11 @@ def test_startup_settling_at_the_ripple_window(tmp_path, ramp, start_us, passes)
 
 
 def test_startup_x_error_at_the_end_of_a_1ms_ramp(tmp_path):
-    # X drifts at 100 V/s from its operating point, so over 1389 to 1390 us it is 138.9 to 139.0 mV off.
+    # X drifts at 100 V/s from its operating point, so over 1549 to 1550 us it is 154.9 to 155.0 mV off. The
+    # maximum step is 100 ns for this ramp, so the settling point lies up to one such step late.
     figures = printed(power_up(tmp_path, ramp="1m", ldo_x_bias=0.5, ldo_x_drift=100))
-    assert figures["x_error_mv"] == pytest.approx(139.0, abs=1e-3)
-    assert figures["settle_us"] - 660 == pytest.approx(0.005, abs=0.006)
+    assert figures["x_error_mv"] == pytest.approx(155.0, abs=1e-3)
+    assert figures["settle_us"] - 660 == pytest.approx(0.05, abs=0.051)
 
 
 @pytest.mark.parametrize("ramp, passes", [("0.99u", False), ("1u", True), ("1m", True), ("1.01m", False)])
@@ -477,16 +478,20 @@ def test_startup_ramp_within_its_range(tmp_path, ramp, passes):
         assert "x_error_mv" not in result.stdout
 
 
-@pytest.mark.parametrize("release_us, passes", [(398.9, True), (399.1, False)])
-def test_startup_reset_released_before_the_last_microsecond(tmp_path, release_us, passes):
-    result = power_up(tmp_path, ldo_release=release_us * 1e-6)
-    if passes:
-        figures = printed(result)
-        assert figures["release_us"] - release_us == pytest.approx(-0.005, abs=0.006)
-        assert figures["x_error_mv"] == pytest.approx(0, abs=1e-6)
-    else:
-        stopped(result, "RST is still at 1.8 V over the last microsecond")
-        assert "x_error_mv" not in result.stdout
+@pytest.mark.parametrize("release_us, window_us", [(359.9, 460), (360.1, 460.1), (558.9, 658.9)])
+def test_startup_late_release_moves_the_ripple_window(tmp_path, release_us, window_us):
+    # The 10 us ramp ends the run at 560 us with the window from 460 us. A release more than 360 us after the
+    # start runs it again to 200 us after the release, whose last held point lies up to one 10 ns step early.
+    figures = printed(power_up(tmp_path, ldo_release=release_us * 1e-6))
+    assert figures["release_us"] - release_us == pytest.approx(-0.005, abs=0.006)
+    assert figures["window_us"] == pytest.approx(window_us, abs=0.011)
+    assert figures["x_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_reset_never_released_stops(tmp_path):
+    result = power_up(tmp_path, ldo_release=1.0)
+    stopped(result, "RST is still at 1.8 V over the last microsecond")
+    assert "x_error_mv" not in result.stdout
 
 
 @pytest.mark.parametrize("floor, passes", [(0.099, True), (0.101, False)])
@@ -500,7 +505,7 @@ def test_startup_reset_level_over_the_last_microsecond(tmp_path, floor, passes):
 
 
 def test_startup_that_never_settles_stops(tmp_path):
-    result = power_up(tmp_path, ldo_start=400.5e-6)
+    result = power_up(tmp_path, ldo_start=560.5e-6)
     stopped(result, "still outside 1% of its final value at the end of the run")
     assert "settle_us" not in result.stdout
 
