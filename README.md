@@ -283,7 +283,7 @@ The elements of the regulator that the circuit model still lumps or leaves out a
 | the gains that `kensize oppoint` prints as not in the model | MD1 from A to ND (0.96 uS), MUA from AD to NU (3.7 uS) | left out; neither drives a node of the loop |
 | the n-well junction of X in each SCDM | 19 nS at zero bias at 125 C, one for each unit | not a node of the model; `kensize oppoint` adds the junctions of the benches to its op and probe decks, so they enter C_C2, C_X2 and C_L as measured at 1 MHz. Without them the model missed RC2 at four times at ss_hot and 10 mA by 7.3 degrees, and a test holds it within the tolerance there with them |
 
-`kensize agree` builds each detuned design with `kensize/detune.py`, which writes a copy of `design/ldo.toml` with the changed keys into its own folder under `build/agree/designs/`, renders and netlists it there, and never writes the committed views. It feeds the elements of `kensize oppoint` to both models and compares them with the Tian probe at the same corner and load, by phase margin, unity-gain frequency and the loop-gain magnitude at 10 Hz and a decade below the probe's crossing, which `benches/loop.spice` prints as `lg0_db` and `lg_decade_db`. The circuit model agrees where it lies within 5 degrees, 20% and 2 dB. The detuned designs take CC2 at a third (one SCDM unit) and at half (half the finger width), RC2 at two and four times its length, RC1 at four times and the pass width at 0.7. A design that does not regulate at a point stops the command with the design named, and no report is written. A corner or load given twice, or two loads that print alike in a run folder name, stop it before any run, because the points run in parallel and would share a folder. In the `make agreement` run of commit 0d9c918 the circuit model lies within the tolerance at all 42 points, the committed design and six detuned designs at tt and ss_hot and three loads, by 1.8 degrees, 2.4% and 0.24 dB at worst (`reports/agreement.md`). On the committed design it lies within 0.8 degrees, 0.2% and 0.23 dB. The model of commit 3edc49a, run by `kensize agree` of that commit on the netlists of the same one-SCDM design, missed it at tt and 10 mA by 11.0 degrees, and its LG0 on the committed design (73.9 dB at 10 mA and 72.5 dB at 1 mA in `reports/agreement.md` of commit 2fb5c7e) lay 4.7 and 7.9 dB above the probe's `lg0_db` at that commit. With the pass device's C_gd put back into C_C2 in series with RC2, as before, it misses RC2 at four times at tt and 10 mA by 41 degrees, which a test holds. The printed model misses the probe by 45 to 65 degrees and 22 to 52% at every point of the committed design.
+`kensize agree` builds each detuned design with `kensize/detune.py`, which writes a copy of `design/ldo.toml` with the changed keys into its own folder under `build/agree/designs/`, renders and netlists it there, and never writes the committed views. It feeds the elements of `kensize oppoint` to both models and compares them with the Tian probe at the same corner and load, by phase margin, unity-gain frequency and the loop-gain magnitude at 10 Hz and a decade below the probe's crossing, which `benches/loop.spice` prints as `lg0_db` and `lg_decade_db`. The circuit model agrees where it lies within 5 degrees, 20% and 2 dB. The detuned designs take CC2 at a third (one SCDM unit) and at half (half the finger width), RC2 at two and four times its length, RC1 at four times and the pass width at 0.7. A design that does not regulate at a point stops the command with the design named, and no report is written. A corner or load given twice, or two loads that print alike in a run folder name, stop it before any run, because the points run in parallel and would share a folder. In the `make agreement` run of commit 1849fa4 the circuit model lies within the tolerance at all 42 points, the committed design and six detuned designs at tt and ss_hot and three loads, by 1.8 degrees, 2.0% and 0.25 dB at worst (`reports/agreement.md`). On the committed design it lies within 0.8 degrees, 0.3% and 0.25 dB. The model of commit 3edc49a, run by `kensize agree` of that commit on the netlists of the same one-SCDM design, missed it at tt and 10 mA by 11.0 degrees, and its LG0 on the committed design (73.9 dB at 10 mA and 72.5 dB at 1 mA in `reports/agreement.md` of commit 2fb5c7e) lay 4.7 and 7.9 dB above the probe's `lg0_db` at that commit. With the pass device's C_gd put back into C_C2 in series with RC2, as before, it misses RC2 at four times at tt and 10 mA by 41 degrees, which a test holds. The printed model misses the probe by 45 to 65 degrees and 22 to 52% at every point of the committed design.
 
 ## 6. Listed misses
 

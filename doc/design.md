@@ -82,17 +82,17 @@ No attempt meets either row at any corner, and only the shorter RC2, which speed
 
 ## 6. Poles and zeros
 
-The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 0d9c918 (`reports/agreement.md`), whose design is that of section 7.
+The loop elements at tt and 10 uA, 1 mA and 10 mA come from `kensize oppoint` and feed the circuit model of `kensize.loop`. The lowest poles and zeros of the model, and its figures beside the Tian probe, are given in the table below, from the `make agreement` run of commit 1849fa4 (`reports/agreement.md`), with the n-well junctions of section 9.3 in every deck.
 
 | Load | LG0 (dB) | Dominant pole | Next poles | Lowest zeros | Model PM, UGF | Probe PM, UGF |
 |---|---|---|---|---|---|---|
-| 10 uA | 63.9 | 51.1 Hz | 339 kHz, 615 kHz | 864 kHz, 2.68 MHz | 70.4 deg, 77.9 kHz | 70.3 deg, 77.8 kHz |
-| 1 mA | 64.6 | 352 Hz | 3.11 MHz, 12.2 MHz, a pair at 14.6 MHz (Q 0.81) | 5.78 MHz, 7.97 MHz | 81.0 deg, 592 kHz | 81.1 deg, 593 kHz |
-| 10 mA | 69.2 | 992 Hz | 9.55 MHz, a pair at 34.5 MHz (Q 1.4) | 7.87 MHz, 17.9 MHz | 88.7 deg, 2.96 MHz | 89.5 deg, 2.96 MHz |
+| 10 uA | 63.9 | 51.7 Hz | 331 kHz, 604 kHz | 864 kHz, 2.68 MHz | 69.8 deg, 78.7 kHz | 69.7 deg, 78.6 kHz |
+| 1 mA | 64.6 | 357 Hz | 3.11 MHz, 12.2 MHz, a pair at 14.1 MHz (Q 0.81) | 5.78 MHz, 7.61 MHz | 80.9 deg, 599 kHz | 81.0 deg, 600 kHz |
+| 10 mA | 69.2 | 1.01 kHz | 9.55 MHz, a pair at 33.4 MHz (Q 1.4) | 7.52 MHz, 17.9 MHz | 89.3 deg, 3.02 MHz | 90.1 deg, 3.02 MHz |
 
-Node S sets the dominant pole at every load, and the output pole rises with the load from 339 kHz to 9.6 MHz. The zero of RC2 with the SCDM, near 7.9 MHz with RC2 of 0.4 um, lies above the crossing at 10 mA, and the output pole lies above it too, so the loop crosses on one pole with about 90 degrees of margin. The complex pair at 34 MHz sets the gain margin, which `doc/attempts/gain_margin.py` takes from the loop curves (section 10).
+Node S sets the dominant pole at every load, and the output pole rises with the load from 331 kHz to 9.6 MHz. The zero of RC2 with the SCDM, near 7.5 MHz with RC2 of 0.4 um, lies above the crossing at 10 mA, and the output pole lies above it too, so the loop crosses on one pole with about 90 degrees of margin. The complex pair at 34 MHz sets the gain margin, which `doc/attempts/gain_margin.py` takes from the loop curves (section 10).
 
-The OTA departs from the paper's circuit, and the model now holds each departure as an element of its own. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S through the common mode of both diodes. That second loop loads node S by about 1.1 uS at 10 mA, against 1.5 uS of output conductance, and it is why the dominant pole lies near 1 kHz and LG0 is 4.7 dB lower than the first and second stages alone give (README, section 5). The pass device's gate-drain capacitance is a bridge from node S to VOUT beside RC2, and the divider tap carries the gate of M1. With these the model lies within 0.8 degrees, 0.2% and 0.23 dB of the probe on this design at tt and ss_hot, and within 1.8 degrees and 2.4% on six detuned designs, one of which crosses at 18.7 MHz.
+The OTA departs from the paper's circuit, and the model now holds each departure as an element of its own. O1 is a diode and not the output of a mirror of node A, M9 carries node A to node S beside the path through O1, and the adaptive tail closes a second loop from node S through the common mode of both diodes. That second loop loads node S by about 1.1 uS at 10 mA, against 1.5 uS of output conductance, and it is why the dominant pole lies near 1 kHz and LG0 is 4.7 dB lower than the first and second stages alone give (README, section 5). The pass device's gate-drain capacitance is a bridge from node S to VOUT beside RC2, and the divider tap carries the gate of M1. With these the model lies within 0.8 degrees, 0.3% and 0.25 dB of the probe on this design at tt and ss_hot, and within 1.8 degrees and 2.0% on six detuned designs, one of which crosses at 18.6 MHz.
 
 ## 7. Rows on the schematic
 
@@ -244,7 +244,7 @@ Every regulator bench was also run at all five corners without and with the junc
 
 The mismatch samples change because the added junctions change the draws of the run, so the two columns of those rows are not the same samples. The ripple of a few microvolts is the drift of X under the junction from 200 to 300 us. Sign-off reads such a small figure as one printed without its unit prefix, so the startup bench lists `ripple_mv` in `as_printed`. The restart undershoot stays at 347.1 mV and `scdm_x_startup` at 1.65 mV at most.
 
-The circuit model of `kensize agree` takes its elements from `kensize oppoint`, whose decks carry no junction. With the junctions in the probe only, `kensize agree --workers 2 --report build/wellx/agreement.md --runs build/wellx/agree` at commit e169c58 gives gaps of up to 7.7% in unity-gain frequency (rc2_x2, tt, 10 mA) and one miss, rc2_x4 at ss_hot and 10 mA, where the model's phase margin lies 7.3 degrees above the probe's against a tolerance of 5 degrees. `reports/agreement.md` is the run of commit 0d9c918 without the junctions. The miss is listed in `tests/test_scdm_wells.py`.
+The circuit model of `kensize agree` takes its elements from `kensize oppoint`. While its decks carried no junction, `kensize agree --workers 2 --report build/wellx/agreement.md --runs build/wellx/agree` at commit e169c58 gave gaps of up to 7.7% in unity-gain frequency (rc2_x2, tt, 10 mA) and one miss, rc2_x4 at ss_hot and 10 mA, where the model's phase margin lay 7.3 degrees above the probe's. `kensize oppoint` now adds the same junctions to its op and probe decks, and the `make agreement` run of commit 1849fa4 puts every one of the 42 points within 1.8 degrees, 2.0% and 0.25 dB (`reports/agreement.md`). `tests/test_scdm_wells.py` holds rc2_x4 at ss_hot and 10 mA within the tolerance.
 
 ## 10. Load capacitance
 
