@@ -93,7 +93,7 @@ The ports of the top cell `ldo` are given in the table below.
 | VOUT | output | 1.2 V, 0 to 10 mA, up to 150 pF of load capacitance beside the 101 pF on chip |
 | VSENSE | input | top of the divider, tied to VOUT except in the loop bench |
 
-The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_step.spice`, `load_restart.spice`, `line_step.spice`, `startup.spice` and `psrr.spice`) run on the schematic netlist of `ldo` at every corner, the loop, load-step and restart rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the two-core CI run of commit 8941a4b (section 4). The rows with `_cload` run with no added capacitance and with 150 pF at VOUT. The figures at each corner, and the hand design behind them, are in `doc/design.md`, section 7. That run predates the n-well junctions on X. With them no row crosses its limit, and the worst undershoot of the load step rises to 322.5 mV with no added capacitance and 328.7 mV with 150 pF, both at ss_hot and 1.6 V (`doc/design.md`, section 9.3).
+The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_step.spice`, `load_restart.spice`, `line_step.spice`, `startup.spice` and `psrr.spice`) run on the schematic netlist of `ldo` at every corner, the loop, load-step and restart rows at supplies of 1.6 and 1.95 V. The worst figure of each row over the corners is given in the table below, from the `signoff run` of the two-core CI run of commit 1849fa4 (section 4), with the n-well junctions on X (`doc/design.md`, section 9.3), the step control of the transient benches (section 14.3) and the reset released at regulation (section 9.1). The rows with `_cload` run with no added capacitance and with 150 pF at VOUT, and the start-up rows with `_cload` and the ripple and X rows at supply ramps of 10 us, 100 us and 1 ms as well. The figures at each corner, and the hand design behind them, are in `doc/design.md`, section 7.
 
 | Row | Kind | Limit | Worst figure | Where |
 |---|---|---|---|---|
@@ -101,31 +101,31 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_
 | vout_high | binding | at most 1.236 V | 1.2210 V | ff_hot |
 | quiescent | binding | at most 60 uA | 29.7 uA | ff_hot, 1.95 V |
 | dropout | binding | at most 200 mV | 173.0 mV | ss_cold |
-| phase_margin | binding | at least 45 deg | 67.6 deg | ff_cold, 10 uA, 1.95 V |
-| unity_gain | binding | at least 2 MHz | 2.31 MHz | ss_hot, 1.6 V |
-| load_undershoot | binding | at most 150 mV | 320.6 mV, missed | ss_hot, 1.6 V |
-| load_overshoot | binding | at most 150 mV | 114.2 mV | ss_cold, 1.6 V |
+| phase_margin | binding | at least 45 deg | 67.1 deg | ff_cold, 10 uA, 1.95 V |
+| unity_gain | binding | at least 2 MHz | 2.37 MHz | ss_hot, 1.6 V |
+| load_undershoot | binding | at most 150 mV | 332.1 mV, missed | ss_hot, 1.6 V |
+| load_overshoot | binding | at most 150 mV | 117.6 mV | ss_hot, 1.6 V |
 | startup_low | binding | at least 1.164 V | 1.1952 V | ss_cold, 10 mA |
 | startup_high | binding | at most 1.236 V | 1.2210 V | ff_hot, no load |
-| vout_low_mismatch | binding | at least 1.164 V | 1.1885 V | tt, sample 3 of 40 |
-| vout_high_mismatch | binding | at most 1.236 V | 1.2217 V | tt, sample 32 of 40 |
-| psrr_1mhz | stretch | at least 30 dB | 7.2 dB, missed | ff_hot, 10 uA |
-| settle_rise | stretch | at most 2 us | 0.335 us | ss_hot |
-| settle_fall | stretch | at most 2 us | 2.475 us, missed | ss_hot |
-| line_deviation | stretch | recorded | 26.6 mV | ss_hot |
-| startup_time | stretch | recorded | 97.5 us | ss_cold, no load |
-| phase_margin_no_load | stretch | recorded | 61.9 deg | ff_cold, 1.95 V |
-| restart_undershoot | own, C1 | at most 150 mV | 347.1 mV, missed | ss_hot, 0.1 us gap, 1.6 V |
-| restart_overshoot | own, C1 | at most 150 mV | 115.0 mV | ss_cold, 0.1 us gap, 1.6 V |
-| phase_margin_cload | own, C2 | at least 45 deg | 46.9 deg | ff_cold, 150 pF, no load, 1.95 V |
-| unity_gain_cload | own, C2 | at least 2 MHz | 2.31 MHz | ss_hot, none added, 1.6 V |
-| load_undershoot_cload | own, C2 | at most 150 mV | 320.6 mV, missed | ss_hot, none added, 1.6 V |
-| load_overshoot_cload | own, C2 | at most 150 mV | 117.3 mV | ss_hot, 150 pF, 1.6 V |
-| startup_low_cload | own, C2 | at least 1.164 V | 1.1952 V | ss_cold, 150 pF, 10 mA |
-| startup_high_cload | own, C2 | at most 1.236 V | 1.2210 V | ff_hot, 150 pF, no load |
-| phase_margin_no_load_min | own, C3 | at least 45 deg | 61.9 deg | ff_cold, 1.95 V |
-| startup_ripple | own, C3 | at most 5 mV | 0 mV | every corner |
-| scdm_x_startup | own, P1 | at most 50 mV | 1.67 mV | ss_cold, no load |
+| vout_low_mismatch | binding | at least 1.164 V | 1.1869 V | tt, sample 3 of 40 |
+| vout_high_mismatch | binding | at most 1.236 V | 1.2265 V | tt, sample 34 of 40 |
+| psrr_1mhz | stretch | at least 30 dB | 7.0 dB, missed | ff_hot, 10 uA |
+| settle_rise | stretch | at most 2 us | 0.435 us | ss_hot |
+| settle_fall | stretch | at most 2 us | 2.457 us, missed | ss_hot |
+| line_deviation | stretch | recorded | 27.7 mV | ss_hot |
+| startup_time | stretch | recorded | 97.6 us | ss_cold, no load |
+| phase_margin_no_load | stretch | recorded | 61.3 deg | ff_cold, 1.95 V |
+| restart_undershoot | own, C1 | at most 150 mV | 358.6 mV, missed | ss_hot, 0.1 us gap, 1.6 V |
+| restart_overshoot | own, C1 | at most 150 mV | 118.5 mV | ss_hot, 0.1 us gap, 1.6 V |
+| phase_margin_cload | own, C2 | at least 45 deg | 46.2 deg | ff_cold, 150 pF, no load, 1.95 V |
+| unity_gain_cload | own, C2 | at least 2 MHz | 2.37 MHz | ss_hot, none added, 1.6 V |
+| load_undershoot_cload | own, C2 | at most 150 mV | 332.1 mV, missed | ss_hot, none added, 1.6 V |
+| load_overshoot_cload | own, C2 | at most 150 mV | 117.6 mV | ss_hot, none added, 1.6 V |
+| startup_low_cload | own, C2 | at least 1.164 V | 1.1952 V | ss_cold, 10 mA, 10 us ramp |
+| startup_high_cload | own, C2 | at most 1.236 V | 1.2210 V | ff_hot, no load, 10 us ramp |
+| phase_margin_no_load_min | own, C3 | at least 45 deg | 61.3 deg | ff_cold, 1.95 V |
+| startup_ripple | own, C3 | at most 5 mV | 0.001 mV | ss_hot, no load, 10 us ramp |
+| scdm_x_startup | own, P1 | at most 50 mV | 1.23 mV | ff_cold, no load, 150 pF, 100 us ramp |
 
 The undershoot rows are out of reach of this circuit: the drivers of node S act only once VOUT has left a dead zone that mismatch must not close, while the on-chip capacitance alone holds 150 mV for the first 17.5 ns of a 100 ns edge. Ten recorded attempts, five of sizing and five of drivers, are in `doc/attempts/`, and the analysis in `doc/design.md`, sections 5 and 11. A path with a standing current does not help either: one that moves node S within 10 ns needs about 125 uA, which breaks the quiescent row and the loop at no load, and three attempts of such a path (`doc/attempts/fast_path.md`, `doc/design.md`, section 14) left the best undershoot that keeps every other row at 236.0 mV, with the pass device at 0.18 um.
 
@@ -177,22 +177,23 @@ The guard ring of the pass array is checked by `checks/guard_ring.py`, run by `$
 | `pass_w_cut` | `tests/faults/pass_w_cut.patch` cuts the fingers of the pass array in `design/ldo.toml` to 0.6 of their width, and the views are rebuilt | the row `dropout` at ss_cold (section 2.3) |
 | `pass_w_cut_current` | the same patch | the row `pass_current` at ss_cold |
 | `tian_swapped` | `tests/faults/tian_swapped.patch` reverses the current injection of `benches/loop.spice` | `make check-tian` |
+| `load_step_window` | `tests/faults/load_step_overshoot_window.patch` opens the overshoot window of `benches/load_step.spice` at 5 us in place of 25 us | `make check-load-step-window`, the window tests of `tests/test_regulator_benches.py` |
 
-`tests/faults/load_step_overshoot_window.patch` opens the overshoot window of `benches/load_step.spice` at 5 us in place of 25 us. It is not planted by signoff. `tests/test_regulator_benches.py` applies it to a copy of the bench, on which a step of the stand-in's output just before the fall of the load is counted as overshoot, while the window tests on the bench itself place such steps just inside and just outside each window.
+No row catches the planted window of `load_step_window`, because the regulator's output rose at most 0.017 mV above its DC value from 5 to 25 us in a scratch run of the bench at the five corners and 1.6 V (not committed). The window tests on the bench place steps of the stand-in's output just inside and just outside each window, and `tests/test_regulator_benches.py` also applies the patch to a copy of the bench, on which a step just before the fall of the load is counted as overshoot.
 
-The status of each check in the two-core CI run of commit 8941a4b is given in the table below.
+The status of each check in the two-core CI run of commit 1849fa4 is given in the table below.
 
 | Check | Status |
 |---|---|
 | lock | passed |
-| rebuilt | passed, parameter file, schematics, symbols and netlists |
+| rebuilt | passed, parameter file, schematics, symbols, netlists and the junction include of the benches |
 | drc | passed, five cells |
 | lvs | passed, five cells with their port order |
 | pex | passed, five cells, the pass array with wire resistance |
-| faults | passed, all four caught |
+| faults | passed, all five caught |
 | spec | open: the own rows of the pass array and the SCDM pass except the SCDM corner at ss_hot and ff_hot; every regulator row runs on the schematic and waits for the layout, and the undershoot rows of the load step and the load restart are missed (section 2.3) |
 
-`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, the cases of the second plan review, and two figures of the plan and the design review that the runs here contradict. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
+`signoff/pending` is the one list of what is not built or not met: every binding row, every stretch row not measured, the SCDM corner row, every cell, fault and study of the plan not built, and the cases of the second plan review. `.ci/run` prints it. `doc/design_review.rst` is the project's review table: each finding of the plan reviews with its severity, its fix and the test or run that covers it.
 
 `.ci/run` installs what it uses, builds every layout from source, runs `make test`, prints the pending list and fails when `signoff run` fails. It passes with an empty HOME. The clean-clone runs with an empty HOME took the wall times given in the table below, each from the `time` of the whole job. The two-core runs were pinned with `taskset -c 0,1` while nothing else ran on those cores.
 
@@ -202,8 +203,9 @@ The status of each check in the two-core CI run of commit 8941a4b is given in th
 | commit 8941a4b, eight cores (`.ci/run`) | 6 min 32 s | 106 s | 144 s | 98 s | 23.2 min |
 | commit b628baa, two cores (`taskset -c 0,1 .ci/run`) | 22 min 25 s | 212 s | 860 s | 189 s | 37.5 min |
 | commit 5f301a3, eight cores (`.ci/run`) | 12 min 0 s | 212 s | 281 s | 133 s | 43.6 min |
+| commit 1849fa4, two cores (`taskset -c 0,1 .ci/run`) | 25 min 48 s | 213 s | 1189 s | 88 s | 46.2 min |
 
-The machine of the later runs was slower: the pytest suite of commit 3edc49a took 160 s on it against 106 s before. The circuit model's tests and the agreement tests of commit a70bea9 add about 40 s of pytest on that machine. Both lie well within the 60 minutes of the job and the 90 CPU-minutes of its parallel parts, so no count was cut.
+The machine of the later runs was slower: the pytest suite of commit 3edc49a took 160 s on it against 106 s before. The circuit model's tests and the agreement tests of commit a70bea9 add about 40 s of pytest on that machine. Both lie well within the 60 minutes of the job and the 90 CPU-minutes of its parallel parts, so no count was cut. The start-up rows at ramps of up to 1 ms more than doubled the time of the spec check in commit 1849fa4, which is why the bench steps a slow ramp at a ten-thousandth of its length.
 
 ## 5. Sizing tool
 
