@@ -96,7 +96,7 @@ The OTA departs from the paper's circuit, and the model now holds each departure
 
 ## 7. Rows on the schematic
 
-Every binding row with a bench, every stretch row with a bench and every own row of the regulator runs on the schematic netlists at the five corners, the loop, load-step and restart rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit 8941a4b, pinned to two cores (README, section 4). That run predates the n-well junctions on X, whose effect is given in section 9.3. The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA. The phase margin is the least over 10 uA to 10 mA, and each row named `_cload` the worst with none and with 150 pF at VOUT (section 10).
+Every binding row with a bench, every stretch row with a bench and every own row of the regulator runs on the schematic netlists at the five corners, the loop, load-step and restart rows at both supply ends. The worst figure of each row at each corner is given in the table below, from `signoff run signoff/ldo.toml` in the `.ci/run` of a clean clone of commit 1849fa4, pinned to two cores (README, section 4), with the n-well junctions of section 9.3, the step control of section 14.3 and the reset of section 9.1. The dc row takes the extremes over supplies of 1.6 to 1.95 V in 50 mV steps and loads of 0, 10 uA, 100 uA and 1 to 10 mA. The phase margin is the least over 10 uA to 10 mA, and each row named `_cload` the worst with none and with 150 pF at VOUT (section 10).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -104,33 +104,33 @@ Every binding row with a bench, every stretch row with a bench and every own row
 | vout_high, V (at most 1.236) | 1.214 | 1.209 | 1.219 | 1.210 | 1.221 |
 | quiescent, uA (at most 60) | 19.95 | 14.74 | 20.88 | 20.74 | 29.68 |
 | dropout, mV (at most 200) | 118.5 | 173.0 | 88.1 | 156.7 | 88.6 |
-| phase_margin, deg (at least 45) | 70.2 | 69.1 | 72.0 | 67.6 | 70.8 |
-| unity_gain at 10 mA, MHz (at least 2) | 2.92 | 3.30 | 2.31 | 3.49 | 2.45 |
-| load_undershoot, mV (at most 150) | 268.1 | 230.9 | 320.6 | 210.3 | 292.1 |
-| load_overshoot, mV (at most 150) | 89.0 | 114.2 | 103.4 | 85.7 | 96.1 |
+| phase_margin, deg (at least 45) | 69.6 | 68.4 | 71.1 | 67.1 | 70.1 |
+| unity_gain at 10 mA, MHz (at least 2) | 2.98 | 3.39 | 2.37 | 3.55 | 2.49 |
+| load_undershoot, mV (at most 150) | 264.2 | 240.4 | 332.0 | 215.2 | 305.5 |
+| load_overshoot, mV (at most 150) | 103.6 | 108.1 | 117.6 | 94.4 | 95.4 |
 | startup_low, V (at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
 | startup_high, V (at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
-| psrr_1mhz, dB (stretch, at least 30) | 8.3 | 9.2 | 7.8 | 7.9 | 7.2 |
-| settle_rise, us (stretch, at most 2) | 0.275 | 0.265 | 0.335 | 0.225 | 0.275 |
-| settle_fall, us (stretch, at most 2) | 1.985 | 2.185 | 2.475 | 1.585 | 1.915 |
-| line_deviation, mV (stretch, recorded) | 22.1 | 20.7 | 26.6 | 20.4 | 26.2 |
-| startup_time, us (stretch, recorded) | 50.4 | 97.5 | 52.3 | 54.4 | 45.9 |
-| phase_margin_no_load, deg (stretch, recorded) | 64.9 | 62.4 | 67.0 | 61.9 | 66.8 |
-| restart_undershoot, mV (own, at most 150) | 304.7 | 283.4 | 347.1 | 252.6 | 313.7 |
-| restart_overshoot, mV (own, at most 150) | 90.0 | 115.0 | 106.0 | 85.5 | 98.4 |
-| phase_margin_cload, deg (own, at least 45) | 50.3 | 47.7 | 52.9 | 46.9 | 52.5 |
-| unity_gain_cload, MHz (own, at least 2) | 2.92 | 3.30 | 2.31 | 3.49 | 2.45 |
-| load_undershoot_cload, mV (own, at most 150) | 268.5 | 246.7 | 320.6 | 224.9 | 295.1 |
-| load_overshoot_cload, mV (own, at most 150) | 98.9 | 114.2 | 117.3 | 87.3 | 96.9 |
+| psrr_1mhz, dB (stretch, at least 30) | 8.1 | 9.0 | 7.3 | 7.7 | 7.0 |
+| settle_rise, us (stretch, at most 2) | 0.282 | 0.278 | 0.435 | 0.228 | 0.353 |
+| settle_fall, us (stretch, at most 2) | 1.994 | 2.185 | 2.457 | 1.597 | 1.922 |
+| line_deviation, mV (stretch, recorded) | 22.9 | 21.4 | 27.7 | 21.3 | 27.2 |
+| startup_time, us (stretch, recorded) | 50.4 | 97.6 | 52.3 | 54.5 | 45.9 |
+| phase_margin_no_load, deg (stretch, recorded) | 64.1 | 61.6 | 66.0 | 61.3 | 66.0 |
+| restart_undershoot, mV (own, at most 150) | 311.0 | 294.0 | 358.6 | 260.6 | 321.2 |
+| restart_overshoot, mV (own, at most 150) | 104.2 | 109.0 | 118.5 | 95.5 | 96.1 |
+| phase_margin_cload, deg (own, at least 45) | 49.3 | 46.7 | 51.7 | 46.2 | 51.6 |
+| unity_gain_cload, MHz (own, at least 2) | 2.98 | 3.39 | 2.37 | 3.55 | 2.49 |
+| load_undershoot_cload, mV (own, at most 150) | 272.0 | 240.4 | 332.0 | 219.7 | 307.0 |
+| load_overshoot_cload, mV (own, at most 150) | 103.6 | 108.1 | 117.6 | 94.4 | 95.4 |
 | startup_low_cload, V (own, at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
 | startup_high_cload, V (own, at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
-| phase_margin_no_load_min, deg (own, at least 45) | 64.9 | 62.4 | 67.0 | 61.9 | 66.8 |
-| startup_ripple, mV (own, at most 5) | 0 | 0 | 0 | 0 | 0 |
-| scdm_x_startup, mV (own, at most 50) | 0.66 | 1.67 | 0.60 | 0.70 | 0.77 |
+| phase_margin_no_load_min, deg (own, at least 45) | 64.1 | 61.6 | 66.0 | 61.3 | 66.0 |
+| startup_ripple, mV (own, at most 5) | 0.000 | 0.000 | 0.001 | 0.000 | 0.000 |
+| scdm_x_startup, mV (own, at most 50) | 0.59 | 0.59 | 0.32 | 1.23 | 0.30 |
 
-The same run gives 1.1885 V (sample 3) and 1.2217 V (sample 32) for vout_low_mismatch and vout_high_mismatch over the 40 samples at tt (section 13). Every binding row is met at every corner except load_undershoot, which is missed at every corner by a factor of 1.4 to 2.1 (section 11). Of the own rows only restart_undershoot and load_undershoot_cload are missed, for the same cause. The stretch rows psrr_1mhz and settle_fall are missed, the latter by 0.5 us at ss_hot (section 12). The phase margin with 150 pF at no load is least, 46.9 degrees at ff_cold and 1.95 V.
+The same run gives 1.1869 V (sample 3) and 1.2265 V (sample 34) for vout_low_mismatch and vout_high_mismatch over the 40 samples at tt (section 13, whose figures predate the junctions, which change the draws). Every binding row is met at every corner except load_undershoot, which is missed at every corner by a factor of 1.4 to 2.2 (sections 11 and 14). Of the own rows only restart_undershoot and load_undershoot_cload are missed, for the same cause. The stretch rows psrr_1mhz and settle_fall are missed, the latter by 0.5 us at ss_hot (section 12). The phase margin with 150 pF at no load is least, 46.2 degrees at ff_cold and 1.95 V.
 
-The dropout at ss_cold leaves 27 mV of margin, and there node S has fallen to 0.130 V (the dropout bench at commit eba0d1f), below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout row catches the fault at ss_cold, in every CI run. On the sizing before section 10 the bench gave 213.2 mV at ss_cold and 166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot (README, section 2.3), and those four were not run again on the present sizing. The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ss_hot and 1.6 V, 0.31 MHz above its limit.
+The dropout at ss_cold leaves 27 mV of margin, and there node S has fallen to 0.130 V (the dropout bench at commit eba0d1f), below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout row catches the fault at ss_cold, in every CI run. On the sizing before section 10 the bench gave 213.2 mV at ss_cold and 166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot (README, section 2.3), and those four were not run again on the present sizing. The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ss_hot and 1.6 V, 0.37 MHz above its limit.
 
 Every regulator bench starts each operating point from a nodeset of 1.2 V on VOUT and 0.9 V on FB and includes `benches/convergence.spice`. The kit's res_xhigh_po model loses resistance as the voltage across it grows and turns negative beyond about 7 V on RC1 and RC2 and beyond 70 and 220 V on RF1 and RF2. Without help, Newton steps reached that region at ss_cold and ff_cold and settled on false roots, with FB near -250 V and VOUT at the supply, or FB near +250 V and VOUT below ground. The file clamps FB to within 3 V of ground, the inner nodes of RC1 and RC2 to within 3 V of node S, and the bodies of RF1 and RF2 (the nodes t1 and t2 inside the kit's model) to 3 V, which no node reaches with a supply of 1.95 V, and each bench stops where FB leaves 0.75 VOUT (or 0.9 V in regulation) by more than 0.1 V.
 
