@@ -176,11 +176,11 @@ The table above predates the drivers of node S (section 11) and the compensation
 
 ### 9.1 Reset of X
 
-The same command with `netlist/ea.spice` of commit d1bace6, before the timer, started the regulator at every corner and load, but RST never rose. During the ramp node A trails the supply, so MD1 conducts while M1 is still off, and MD2 and MD5 stay off until the bias core starts with the supply near 1.4 V. Node z of the start-up path stays near VSS and never clears nd. X then ended 513 to 1108 mV from its operating point (577.7 to 957.6 mV at 10 mA), and the X row was missed at every corner. A detector that releases the reset at regulation cannot meet the row either, because the output reaches 1.2 V before the supply is up, and node S, which X follows, keeps rising with the supply. The reset must therefore stay on until node S has settled, which the timer provides.
+The same command with `netlist/ea.spice` of commit d1bace6, before the timer, started the regulator at every corner and load, but RST never rose. During the ramp node A trails the supply, so MD1 conducts while M1 is still off, and MD2 and MD5 stay off until the bias core starts with the supply near 1.4 V. Node z of the start-up path stays near VSS and never clears nd. X then ended 513 to 1108 mV from its operating point (577.7 to 957.6 mV at 10 mA), and the X row was missed at every corner. A detector that releases the reset at regulation cannot meet the row either, because the output reaches 1.2 V before the supply is up, and node S, which X follows, keeps rising with the supply. The reset must therefore stay on until node S has settled. A timer counted from the bias core did that for a 10 us ramp (commits d1bace6 to 49742dc), and the release described at the end of this section replaced it.
 
 At no load the held reset slows node S. With X on VSS the P side of the SCDM loads node S with its full capacitance, so the output follows the supply to its peak and then falls to 0.92 to 1.05 V before it settles, when the reset is released. Without the timer the output fell from a peak of 1.55 to 1.84 V with at most 9 mV of undershoot and settled within 22.4 to 29.2 us. With the drivers the peak and the dip are those given in section 9, and no row bounds the output during power-up, so the case stands in `signoff/pending` as `kensize:case:startup_transient`.
 
-The timer is counted from the start of the bias core, so a slow supply ramp releases the reset before the supply is up. X after ramps of 10 to 100 us at no load is given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=30u,50u,100u` at commit 61dba46 and the table above for 10 us.
+The timer was counted from the start of the bias core, so a slow supply ramp released the reset before the supply was up. X after ramps of 10 to 100 us at no load is given in the table below, from `signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=30u,50u,100u` at commit 61dba46 and the table above for 10 us.
 
 | Ramp | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
@@ -189,7 +189,19 @@ The timer is counted from the start of the bias core, so a slow supply ramp rele
 | 50 us | 8.0 | 6.3 | 21.7 |
 | 100 us | 15.1 | 1.7 | 136.1 |
 
-At ff_hot the bias current, and with it the discharge of tm, is greatest, and a 100 us ramp leaves X 136 mV from its operating point. With the drivers and the compensation of section 10 the same ramp at ff_hot and no load leaves X 27.9 mV off with no added capacitance and 93.7 mV off with 150 pF, and tt and ss_cold stay within 17.8 mV (`signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=10u,100u` at commit 8941a4b). A release tied to the supply level is not designed, and the case stands in `signoff/pending` as `kensize:case:startup_slow_ramp`.
+With the drivers and the compensation of section 10 the same 100 us ramp at ff_hot and no load left X 27.9 mV off with no added capacitance and 93.7 mV off with 150 pF (`signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=10u,100u` at commit 8941a4b).
+
+The reset is now released when the loop is in regulation and the supply has stopped rising. The regulation detector is that of the first draft: MD1, a copy of the mirror diode on node A, against the weak reference MD2, with MD5 clearing node nd from the start-up path, and the inverter MD3 and MD4 gives nb, high while the loop is out of regulation. nb holds node rq at VSS through MD6. MD7, a pfet of 16 by 16 um in accumulation with its gate on VDD and its well on node rs, passes the displacement current of a rising supply into the nfet diode MD8, and MD9 copies it sixteen times onto rq through MD10, whose gate is RST, so the rise holds rq down only while the reset is still on and a supply step in regulation leaves X alone. Once both let go, MD11, a long lvt pfet on bp, charges MD12, a 5 by 5 um MOS capacitor on rq, and the inverter MD13 and MD14 releases RST when rq crosses its threshold. A 1 ms ramp moves VDD at 1.8 V/ms, enough for MD7 and MD9 to outweigh MD11, so the reset is held until the ramp ends at every ramp from 10 us to 1 ms.
+
+The start-up bench runs at ramps of 10 us, 100 us and 1 ms, with and without 150 pF and at no load and 10 mA, and judges X only once RST has fallen. The release and X after each ramp, the extremes over the five corners, both loads and both load capacitances, are given in the table below, from the run logs of the startup bench in the two-core CI run of commit 1849fa4.
+
+| Ramp | Release after the end of the ramp (us) | X from its operating point (mV) |
+|---|---|---|
+| 10 us | 138.8 to 318.7 | 0.59 at most |
+| 100 us | 135.4 to 316.3 | 1.23 at most (ff_cold, 150 pF) |
+| 1 ms | 105.7 to 292.8 | 0.48 at most |
+
+The release comes latest at ss_cold, where the bias that charges MD12 is weakest, and X stays within 1.3 mV of its operating point against the 50 mV of scdm_x_startup, so `kensize:case:startup_slow_ramp` left `signoff/pending`. The held reset still lets the output peak at no load before it settles, to 1.635 V after a 100 us ramp at ff_hot, and dip to 0.971 V after it at ff_cold with 150 pF. No row bounds that, and `kensize:case:startup_transient` stays open.
 
 ### 9.2 Loop with X off its reset value
 
