@@ -344,15 +344,21 @@ listed miss fails by design and is counted in the README's listed misses.
      - serious
      - None possible in this arrangement: conductance and capacitance both
        scale with the MOSCAP area. The row stands unmet with its best
-       figure. The regulator benches do not add the junction yet (step 4a).
-     - ``ldo:spec:scdm_corner`` on the extracted cell
+       figure. The regulator benches and the decks of ``kensize oppoint``
+       add the junction on X of each unit (``doc/design.md``, section 9.3).
+     - ``ldo:spec:scdm_corner`` on the extracted cell;
+       ``tests/test_scdm_wells.py``
    * - Q3
      - The reset of X is released by a timer counted from the bias core, so
        a slow supply ramp releases it early (93.7 mV at ff_hot, 100 us,
        150 pF)
      - serious
-     - Open: release by VOUT in regulation (step 4a).
-     - ``kensize:case:startup_slow_ramp``
+     - Fixed: the reset is released once the loop is in regulation and
+       the supply has stopped rising (``doc/design.md``, section 9.1).
+       The start-up rows run at ramps of 10 us, 100 us and 1 ms with none
+       and with 150 pF, and X stays within 1.3 mV.
+     - ``ldo:spec:scdm_x_startup``; the start-up tests of
+       ``tests/test_regulator_benches.py``
    * - Q4
      - The bus-drop figures of P2 add the drain-side drop that a held gate
        does not pay
@@ -361,14 +367,15 @@ listed miss fails by design and is counted in the README's listed misses.
        and 190.2 mV, and the pending row left the list.
      - ``reports/pass_array.md``, section 2
    * - Q5
-     - With 150 pF at VOUT the no-load phase margin keeps 1.9 degrees of
+     - With 150 pF at VOUT the no-load phase margin keeps 1.2 degrees of
        headroom before extraction
      - serious
      - Open until the layout: that point runs first on the extracted
        netlist. Each fast-path attempt reports it: 47.8 deg (shorter pass
        device), 48.6 deg (faster sense), and below 0 at 7 of 10 points
        for the flipped-voltage follower.
-     - ``ldo:spec:phase_margin_cload`` (46.9 deg at ff_cold, 1.95 V)
+     - ``ldo:spec:phase_margin_cload`` (46.2 deg at ff_cold, 1.95 V, with
+       the n-well junctions)
    * - Q6
      - The circuit model agrees with the probe on the hand design only: one
        SCDM unit at tt and 10 mA gives 56.7 degrees on the probe and 67.7
