@@ -446,4 +446,4 @@ Attempt 1 confirms the bound of section 14.1 from both sides: its sink of 17.5 u
 
 ### 14.3 Step control
 
-The inner nodes of the drivers hold a few fC, below ngspice's default charge tolerance of 10 fC, so the step control of the transient benches passed over their switching, and the undershoot moved with the maximum time step, by up to 21 mV on attempt 2. The load-step, restart and line-step benches therefore set `trtol=1` and `chgtol=1e-16`, and their figures lie within 1 mV of a 0.5 ns maximum step at the same CPU time (`doc/attempts/fast_path.md`, section 5). On the committed design the undershoot at ss_hot moves from 320.6 to 317.1 mV and the overshoot from 103.4 to 117.8 mV, so the rows of section 7 for the load step and the restart were made with the looser control.
+The inner nodes of the drivers hold a few fC, below ngspice's default charge tolerance of 10 fC, so the step control of the transient benches passed over their switching, and the undershoot moved with the maximum time step, by up to 21 mV on attempt 2. The load-step, restart and line-step benches therefore set `trtol=1` and `chgtol=1e-16`, and their figures lie within 1 mV of a 0.5 ns maximum step at the same CPU time (`doc/attempts/fast_path.md`, section 5). On the committed design without the n-well junctions the undershoot at ss_hot moved from 320.6 to 317.1 mV and the overshoot from 103.4 to 117.8 mV (baseline of `doc/attempts/fast_path.md` against the CI run of commit 8941a4b). The rows of section 7 carry the tight control.
