@@ -274,15 +274,17 @@ listed miss fails by design and is counted in the README's listed misses.
      - The SCDM's inner node keeps its power-up charge for seconds to minutes
      - serious
      - Fixed: a reset nfet of 0.42 by 4 um from X to VSS with its own port
-       RST, held on after power-up by a timer in ``ea``. Without it X sits
+       RST, held on after power-up by ``ea`` until the loop regulates and
+       the supply has stopped rising (a timer until commit 49742dc). Without it X sits
        at 1.41 to 1.79 V after the ramp and the stack gives a quarter to a
        third of its value (CI run of commit 5d25cbf).
      - own row ``scdm_reset`` (``benches/scdm_reset.spice``) at every
        corner on the extracted cell, with the reset driven and held off; in
        the regulator the detector in ``ea`` never raised RST at power-up, and
-       X ended 513 to 1108 mV off, so a timer in ``ea`` now holds RST high
-       after the ramp; row ``scdm_x_startup`` (``benches/startup.spice``)
-       is met at every corner with no load and 10 mA, and with X held at
+       X ended 513 to 1108 mV off, so ``ea`` holds RST high after the
+       ramp; row ``scdm_x_startup`` (``benches/startup.spice``) is met at
+       every corner with no load and 10 mA, at ramps of 10 us to 1 ms and
+       with none and with 150 pF, and with X held at
        1.62 V the margin at 10 uA falls to 35.1 degrees (``doc/design.md``,
        section 9)
    * - P2

@@ -24,7 +24,7 @@ The cells in the table below have a schematic and no layout yet. Their sizes are
 
 | Cell | Ports | Devices |
 |---|---|---|
-| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST, a timer that holds RST high after power-up, and two detectors of VOUT, each a sense device whose gate is coupled to VOUT by a MOS capacitor and held by a res_xhigh_po_0p35 resistor, that sink or source node S and pull VOUT up or down only beyond a dead zone |
+| `ea` | VDD, VSS, VREF, FB, A, S, RST, VOUT | bias core with a res_xhigh_po_0p35 source resistor and a start-up, nfet input pair with pfet_01v8_lvt diode loads (A and O1), class-AB second stage driving node S, adaptive tail fed by a pfet on node S, bleed nfet on VOUT, regulation detector driving RST with a hold while the supply rises, and two detectors of VOUT, each a sense device whose gate is coupled to VOUT by a MOS capacitor and held by a res_xhigh_po_0p35 resistor, that sink or source node S and pull VOUT up or down only beyond a dead zone |
 | `rc1` | P, N, VSS | RC1, one res_xhigh_po_0p35 with its body on VSS |
 | `rc2` | P, N, VSS | RC2, one res_xhigh_po_0p35 with its body on VSS |
 | `rfb` | TOP, FB, VSS | RF1 from TOP to FB and RF2 from FB to VSS, both res_xhigh_po_0p35 |
@@ -48,7 +48,7 @@ The SCDM stack couples node S (P) to VOUT (N) through two MOSCAPs in anti-series
 
 Magic extracts no junction diode for the n-well, so every bench adds the kit's n-well junction on X of `scdm` with the drawn well (2055.3 um2 and 196.4 um of perimeter). The regulator benches take one junction for each SCDM unit from `benches/scdm_wells.spice`, which `kensize render` writes from the sizes and `scdm_units` of `design/ldo.toml`, so the list follows the design and each detuned design of `kensize agree` gets its own (`doc/design.md`, section 9.3). At 125 C its zero-bias conductance sets the high-pass corner near 300 Hz, against 0.03 Hz at tt, where the cut-off nfets set it. Both the well and the capacitance scale with the MOSCAP area, so no size of this arrangement meets the 100 Hz row at the hot corners, and the row stands in `signoff/pending` with its best figure. With the gates joined on X the corner stays below 20 Hz, because X then carries no well.
 
-X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up by a timer in the error amplifier (`doc/design.md`, section 9), keeps X within 1 mV of VSS. When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
+X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up until the loop regulates and the supply has stopped rising (`doc/design.md`, section 9.1), keeps X within 1 mV of VSS. When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

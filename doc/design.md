@@ -6,7 +6,7 @@ The regulator is the three-stage loop of the plan, with the amplifier built as a
 
 The second stage is adaptively biased. MA1 is a 25 um copy of the pass device with its gate on node S, and its current, halved by the mirror MA2 to MA3, is added to the tail. At no load the tail carries about 0.3 uA, so the transconductance and the unity-gain frequency are low where the output pole of the pass device is lowest, and at 10 mA the copy adds about 23 uA and the loop crosses at 2 MHz or more. The output sink XML draws 5 to 13 uA from VOUT at every load, which raises the transconductance of the pass device at no load and with it the output pole.
 
-A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into RST, which holds the reset nfets of the three SCDM cells on until then. At power-up the detector alone never raises RST, so a timer holds nd low (section 9). MD8, a 16 by 16 um pfet capacitor from VDD to node tm, lifts tm with the supply, and MD7, a 0.42 by 16 um copy of the bias diode, discharges it once the core runs. MD6 pulls nd low, and so holds RST high, until tm falls below its threshold. Once tm has discharged the timer draws no current.
+A beta-multiplier (MB1 to MB4 with the res_xhigh_po XRB) sets every bias current. Its PMOS pair is lvt, so that no branch stacks a regular PMOS diode on an NMOS diode. The start-up path is a 60 um long PMOS stack (MS1, MS4, MS5) that pulls node z up while MS2, a copy of the bias diode, is off, and MS3 then pulls the PMOS gate of the core down. Once the core runs, MS2 holds z near VSS and MS3 is off. The same z clears the regulation detector, and so the reset of the SCDM: MD1 copies the current of M1 and MD2 sinks a fixed fraction of the bias current, so node nd is high only while M1 carries its share of the tail, that is while VOUT is in regulation. The inverter MD3, MD4 turns nd into nb, and through node rq and the inverter MD13, MD14 into RST, which holds the reset nfets of the three SCDM cells on until then. While the supply rises, the capacitor MD7 and the mirror MD8, MD9 hold rq low as well, and MD11 with MD12 delays the release (section 9.1). Once released the hold draws no current.
 
 Two detectors of VOUT drive node S, and VOUT itself, during fast load edges and are off at DC (section 11).
 
