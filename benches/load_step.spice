@@ -42,7 +42,7 @@ set num_threads = 1
 
 * The inner nodes of the drivers of node S hold a few fC, below the default
 * chgtol of 10 fC, so the step control passed over their switching and the
-* deviation moved by up to 20 mV with the maximum step. With these two the
+* deviation moved by up to 21 mV with the maximum step. With these two the
 * figures at ss_hot lie within 1 mV of a run with a 0.5 ns maximum step.
 option trtol=1 chgtol=1e-16
 

@@ -19,9 +19,9 @@ startup: power-up of the regulator from a supply ramp into a resistive load
 * window would ring the output inside it, so the run is then made again to
 * 200 us after the release. An output that has not settled when that
 * window opens stops the run, so the window never holds the start-up
-* itself. The reset of the SCDM is held while the supply rises and for
-* 100 to 250 us after it stops, and at no load the output rings until it
-* is released, for up to 300 us at ss_cold with 150 pF. X is judged only
+* itself. The reset of the SCDM is held while the supply rises and for a
+* few hundred microseconds after it stops (doc/design.md, section 9.1), and
+* at no load the output rings until it is released. X is judged only
 * where the reset has been released: RST above a tenth of the supply over
 * the last microsecond stops the run. The release time is the last point
 * with RST above half the supply. FB must follow 0.75 VOUT within 0.1 V

@@ -29,7 +29,7 @@ LOW_HZ = 10.0
 
 
 INCLUDE = re.compile(r"""^(\s*\.inc(?:lude)?\s+)(['"]?)([^'"\s]+)\2\s*$""", re.IGNORECASE)
-JUNCTION = re.compile(r"^x\S*\s+0\s+(xdut\.\S+)\s+sky130_fd_pr__model__parasitic__diode_pd2nw\b", re.IGNORECASE)
+JUNCTION = re.compile(rf"^x\S*\s+0\s+(xdut\.\S+)\s+{re.escape(oppoint.JUNCTION)}\b", re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------

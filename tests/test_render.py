@@ -13,24 +13,13 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from designs import DESIGN, edit
 from kensize import render
 from kensize.cli import main
 
 ROOT   = Path(__file__).resolve().parent.parent
 TESTS  = ROOT / "tests"
 SCRIPT = ROOT / "scripts" / "netlist.py"
-DESIGN = (ROOT / "design" / "ldo.toml").read_text()
-
-
-def edit(key, value, table="pass_array", design=DESIGN):
-    """The design text with one key of one table set to a value, or dropped when the value is None."""
-    head, start, rest = design.partition(f"[{table}]\n")
-    assert start, f"no table [{table}]"
-    body, following, tail = rest.partition("\n[")
-    line = f"{key} = {value}\n" if value is not None else ""
-    body, count = re.subn(rf"^{key}\s*=.*\n", line, body + "\n", count=1, flags=re.M)
-    assert count == 1, f"no {table}.{key}"
-    return head + start + body[:-1] + following + tail
 
 
 def snapshot(folder):

@@ -12,25 +12,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from designs import DESIGN, edit
 from kensize import KensizeError, agree, detune, render, spice
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 CONFIG  = ROOT / "signoff" / "ldo.toml"
-DESIGN  = (ROOT / "design" / "ldo.toml").read_text()
 INCLUDE = f".include {render.WELLS}"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-
-
-def edit(key, value, table, design=DESIGN):
-    """The design text with one key of one table set to a value, or dropped when the value is None."""
-    head, start, rest = design.partition(f"[{table}]\n")
-    assert start, f"no table [{table}]"
-    body, following, tail = rest.partition("\n[")
-    line = f"{key} = {value}\n" if value is not None else ""
-    body, count = re.subn(rf"^{key}\s*=.*\n", line, body + "\n", count=1, flags=re.M)
-    assert count == 1, f"no {table}.{key}"
-    return head + start + body[:-1] + following + tail
 
 
 def rendered(tmp_path, text):
