@@ -501,6 +501,19 @@ def test_command_on_a_missing_netlist_fails(tmp_path, capsys):
     assert printed.out == ""
 
 
+def test_command_on_a_design_without_the_scdm_table_fails(tmp_path, capsys):
+    # The n-well junction on X takes its area from [scdm], so no op runs without it
+    design = tmp_path / "ldo.toml"
+    text = (ROOT / "design" / "ldo.toml").read_text()
+    start = text.index("[scdm]\n")
+    design.write_text(text[:start] + text[text.index("\n[", start) + 1:])
+    status, printed = failing(tmp_path, capsys, "--netlist", str(draft(tmp_path / "netlist")), "--design",
+                              str(design))
+    assert status == 1
+    assert "has no [scdm] table, so the n-well of X is unknown" in printed.err
+    assert not (tmp_path / "runs").exists()
+
+
 def test_command_on_a_garbled_design_fails(tmp_path, capsys):
     design = tmp_path / "ldo.toml"
     design.write_text("[pass_array\nfinger_w = 5.0\n")
