@@ -13,7 +13,7 @@ The plan and the built cells were read in five reviews. R1 to R12 are the
 findings of the first plan review, whose readers each stopped at five serious
 faults, so every R finding is graded serious. C1 to C3 are cases of a second
 reading of the plan. M1 to M7 are findings on the cells of step 1 and the loop
-model of step 2, P1 to P4 are findings on the changed plan, and Q1 to Q6 are
+model of step 2, P1 to P4 are findings on the changed plan, and Q1 to Q7 are
 findings on the regulator at schematic level. The table below
 gives, for each, the failing case, its severity, the fix or the reason why none
 is in yet, and the test or run that covers it. A fix that waits for a part not
@@ -401,6 +401,12 @@ listed miss fails by design and is counted in the README's listed misses.
        ``test_pair_split_against_the_whole_regulator``;
        ``test_loop_circuit.py::test_circuit_model_against_the_deck``
        (regulator sets)
+   * - Q7
+     - While RST holds the reset, X is tied to VSS and the phase margin at
+       10 and 100 uA falls below 45 degrees
+     - serious
+     - Open: no bench holds the reset in the loop
+     - ``ldo:spec:phase_margin/reset``, ``ldo:spec:phase_margin_cload/reset``
 
 2. Hand checks of the second reading
 ====================================

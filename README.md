@@ -6,7 +6,7 @@ kensize sizes capless low-dropout regulators on SKY130 1.8 V devices and builds 
 
 The regulator has three gain stages. A differential first stage compares the divided output with VREF, a second stage drives node S, the gate of the PMOS pass device, and the pass device drives VOUT with its on-chip capacitor C_L. CC2 (an SCDM stack) splits the poles from node S to VOUT, and CC1 (a single MOSCAP in depletion) sets a zero that follows the load. The 0.9 V reference is an ideal source of the testbenches, and every report says so.
 
-The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists every binding row is met at every corner and both supply ends except the load-step undershoot, which is missed at every corner by a factor of 1.4 to 2.1. The regulator's own rows for the cases of the second plan review (a load that stops and restarts, up to 150 pF of load capacitance at VOUT, and stability at no load) are met except the two undershoot rows of the same cause. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
+The central cells are drawn and clean in DRC, LVS and extraction, and their own rows hold them at every corner on the extracted netlists. The whole regulator exists as schematics: the error amplifier, the resistors and the top cell are rendered from the same design file but have no layout yet. On the schematic netlists every binding row is met at every corner and both supply ends except the load-step undershoot, which is missed at every corner by a factor of 1.4 to 2.2, and the phase margin at light load while the reset of the SCDM is held (section 2.3). The regulator's own rows for the cases of the second plan review (a load that stops and restarts, up to 150 pF of load capacitance at VOUT, and stability at no load) are met except the two undershoot rows of the same cause and, while the reset is held, the phase margin with load capacitance. The hand design and these figures are in `doc/design.md`. Every size of every cell lives in one file, `design/ldo.toml`, from which `kensize render` writes the layout parameters and the xschem schematics, and `make netlist` the SPICE netlists. kensize holds the paper's printed loop equations beside a circuit model of the same loop that an ngspice deck of ideal sources confirms, the C-V extraction of the MOS capacitors, the operating point of the regulator and the agreement of the model with the transistor-level loop. The sizer is not built. Everything not built or not met stands as a row of `signoff/pending`.
 
 ## 2. Cells
 
@@ -48,7 +48,7 @@ The SCDM stack couples node S (P) to VOUT (N) through two MOSCAPs in anti-series
 
 Magic extracts no junction diode for the n-well, so every bench adds the kit's n-well junction on X of `scdm` with the drawn well (2055.3 um2 and 196.4 um of perimeter). The regulator benches take one junction for each SCDM unit from `benches/scdm_wells.spice`, which `kensize render` writes from the sizes and `scdm_units` of `design/ldo.toml`, so the list follows the design and each detuned design of `kensize agree` gets its own (`doc/design.md`, section 9.3). At 125 C its zero-bias conductance sets the high-pass corner near 300 Hz, against 0.03 Hz at tt, where the cut-off nfets set it. Both the well and the capacitance scale with the MOSCAP area, so no size of this arrangement meets the 100 Hz row at the hot corners, and the row stands in `signoff/pending` with its best figure. With the gates joined on X the corner stays below 20 Hz, because X then carries no well.
 
-X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up until the loop regulates and the supply has stopped rising (`doc/design.md`, section 9.1), keeps X within 1 mV of VSS. When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
+X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up until the loop regulates and the supply has stopped rising (`doc/design.md`, section 9.1), keeps X within 1 mV of VSS. The regulation detector turns it on again whenever VOUT leaves regulation. While it is on, its on-resistance lies far below the impedance of the capacitance on X near the light-load crossing of the loop (tens of kHz), so it ties X to VSS there as well, so the SCDM no longer acts as a floating capacitor from node S to VOUT, and the loop has its rated phase margin only once the reset is released (section 2.3). When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_
 | vout_high | binding | at most 1.236 V | 1.2210 V | ff_hot |
 | quiescent | binding | at most 60 uA | 29.7 uA | ff_hot, 1.95 V |
 | dropout | binding | at most 200 mV | 173.0 mV | ss_cold |
-| phase_margin | binding | at least 45 deg | 67.1 deg | ff_cold, 10 uA, 1.95 V |
+| phase_margin | binding | at least 45 deg | 67.1 deg with the reset released; missed at 10 uA and 100 uA while it is held | ff_cold, 10 uA, 1.95 V |
 | unity_gain | binding | at least 2 MHz | 2.37 MHz | ss_hot, 1.6 V |
 | load_undershoot | binding | at most 150 mV | 332.1 mV, missed | ss_hot, 1.6 V |
 | load_overshoot | binding | at most 150 mV | 117.6 mV | ss_hot, 1.6 V |
@@ -112,22 +112,26 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_
 | psrr_1mhz | stretch | at least 30 dB | 7.0 dB, missed | ff_hot, 10 uA |
 | settle_rise | stretch | at most 2 us | 0.435 us | ss_hot |
 | settle_fall | stretch | at most 2 us | 2.457 us, missed | ss_hot |
-| line_deviation | stretch | recorded | 27.7 mV | ss_hot |
+| line_deviation | stretch | recorded | 27.7 mV at 10 mA | ss_hot |
 | startup_time | stretch | recorded | 97.6 us | ss_cold, no load |
 | phase_margin_no_load | stretch | recorded | 61.3 deg | ff_cold, 1.95 V |
 | restart_undershoot | own, C1 | at most 150 mV | 358.6 mV, missed | ss_hot, 0.1 us gap, 1.6 V |
 | restart_overshoot | own, C1 | at most 150 mV | 118.5 mV | ss_hot, 0.1 us gap, 1.6 V |
-| phase_margin_cload | own, C2 | at least 45 deg | 46.2 deg | ff_cold, 150 pF, no load, 1.95 V |
+| phase_margin_cload | own, C2 | at least 45 deg | 46.2 deg with the reset released; missed at 10 uA and 100 uA while it is held | ff_cold, 150 pF, no load, 1.95 V |
 | unity_gain_cload | own, C2 | at least 2 MHz | 2.37 MHz | ss_hot, none added, 1.6 V |
 | load_undershoot_cload | own, C2 | at most 150 mV | 332.1 mV, missed | ss_hot, none added, 1.6 V |
 | load_overshoot_cload | own, C2 | at most 150 mV | 117.6 mV | ss_hot, none added, 1.6 V |
 | startup_low_cload | own, C2 | at least 1.164 V | 1.1952 V | ss_cold, 10 mA, 10 us ramp |
 | startup_high_cload | own, C2 | at most 1.236 V | 1.2210 V | ff_hot, no load, 10 us ramp |
-| phase_margin_no_load_min | own, C3 | at least 45 deg | 61.3 deg | ff_cold, 1.95 V |
+| phase_margin_no_load_min | own, C3 | at least 45 deg | 61.3 deg with the reset released; not run while it is held | ff_cold, 1.95 V |
 | startup_ripple | own, C3 | at most 5 mV | 0.001 mV | ss_hot, no load, 10 us ramp |
 | scdm_x_startup | own, P1 | at most 50 mV | 1.23 mV | ff_cold, no load, 150 pF, 100 us ramp |
 
 The undershoot rows are out of reach of this circuit: the drivers of node S act only once VOUT has left a dead zone that mismatch must not close, while the on-chip capacitance alone holds 150 mV for the first 17.5 ns of a 100 ns edge. Ten recorded attempts, five of sizing and five of drivers, are in `doc/attempts/`, and the analysis in `doc/design.md`, sections 5 and 11. A path with a standing current does not help either: one that moves node S within 10 ns needs about 125 uA, which breaks the quiescent row and the loop at no load, and three attempts of such a path (`doc/attempts/fast_path.md`, `doc/design.md`, section 14) left the best undershoot that keeps every other row at 236.0 mV, with the pass device at 0.18 um.
+
+The loop rows are judged with the reset of the SCDM released, the state in which the loop bench solves its operating point. The reset is held until 105.7 to 318.7 us after the end of each supply ramp (`doc/design.md`, section 9.1) and again after every trip of the regulation detector (section 2.2), and the regulator serves its load in that state, so the rows bind there as well. With the reset held the phase margin falls below 45 degrees at 10 uA and 100 uA at every corner and both supply ends, and stays above it at 1 mA and 10 mA. This was seen with a Tian probe between VOUT and VSENSE with RST held at the supply, which no bench of the project runs, so no figure is given here, and the misses stand in `signoff/pending` as `ldo:spec:phase_margin/reset` and `ldo:spec:phase_margin_cload/reset`.
+
+The line step runs at 10 mA only. At no load the same 1 us step of the supply takes the output out of regulation, and the regulation detector asserts the reset of the SCDM again (`doc/design.md`, section 9.1). No row limits a line transient, so no row is missed.
 
 The loop bench breaks the loop between VOUT and VSENSE by Tian's double injection. `make check-tian` compares it at tt, 10 uA and 1.8 V with a second break, a 1 GH inductor from VOUT to VSENSE and a 1 F capacitor from the AC source, with a replica of the divider loading VOUT (`benches/loop_lc.spice`), and fails unless the phase margin agrees within 2 degrees, the unity-gain frequency within 5% and the gain at 10 Hz within 1 dB. The two agree to 0.01 degrees and 0.01 dB there and at 10 mA. The light load is the point where a swapped current injection shows, by 6.3 dB of low-frequency gain.
 

@@ -104,7 +104,7 @@ Every binding row with a bench, every stretch row with a bench and every own row
 | vout_high, V (at most 1.236) | 1.214 | 1.209 | 1.219 | 1.210 | 1.221 |
 | quiescent, uA (at most 60) | 19.95 | 14.74 | 20.88 | 20.74 | 29.68 |
 | dropout, mV (at most 200) | 118.5 | 173.0 | 88.1 | 156.7 | 88.6 |
-| phase_margin, deg (at least 45) | 69.6 | 68.4 | 71.1 | 67.1 | 70.1 |
+| phase_margin, reset released, deg (at least 45) | 69.6 | 68.4 | 71.1 | 67.1 | 70.1 |
 | unity_gain at 10 mA, MHz (at least 2) | 2.98 | 3.39 | 2.37 | 3.55 | 2.49 |
 | load_undershoot, mV (at most 150) | 264.2 | 240.4 | 332.0 | 215.2 | 305.5 |
 | load_overshoot, mV (at most 150) | 103.6 | 108.1 | 117.6 | 94.4 | 95.4 |
@@ -113,22 +113,22 @@ Every binding row with a bench, every stretch row with a bench and every own row
 | psrr_1mhz, dB (stretch, at least 30) | 8.1 | 9.0 | 7.3 | 7.7 | 7.0 |
 | settle_rise, us (stretch, at most 2) | 0.282 | 0.278 | 0.435 | 0.228 | 0.353 |
 | settle_fall, us (stretch, at most 2) | 1.994 | 2.185 | 2.457 | 1.597 | 1.922 |
-| line_deviation, mV (stretch, recorded) | 22.9 | 21.4 | 27.7 | 21.3 | 27.2 |
+| line_deviation at 10 mA, mV (stretch, recorded) | 22.9 | 21.4 | 27.7 | 21.3 | 27.2 |
 | startup_time, us (stretch, recorded) | 50.4 | 97.6 | 52.3 | 54.5 | 45.9 |
-| phase_margin_no_load, deg (stretch, recorded) | 64.1 | 61.6 | 66.0 | 61.3 | 66.0 |
+| phase_margin_no_load, reset released, deg (stretch, recorded) | 64.1 | 61.6 | 66.0 | 61.3 | 66.0 |
 | restart_undershoot, mV (own, at most 150) | 311.0 | 294.0 | 358.6 | 260.6 | 321.2 |
 | restart_overshoot, mV (own, at most 150) | 104.2 | 109.0 | 118.5 | 95.5 | 96.1 |
-| phase_margin_cload, deg (own, at least 45) | 49.3 | 46.7 | 51.7 | 46.2 | 51.6 |
+| phase_margin_cload, reset released, deg (own, at least 45) | 49.3 | 46.7 | 51.7 | 46.2 | 51.6 |
 | unity_gain_cload, MHz (own, at least 2) | 2.98 | 3.39 | 2.37 | 3.55 | 2.49 |
 | load_undershoot_cload, mV (own, at most 150) | 272.0 | 240.4 | 332.0 | 219.7 | 307.0 |
 | load_overshoot_cload, mV (own, at most 150) | 103.6 | 108.1 | 117.6 | 94.4 | 95.4 |
 | startup_low_cload, V (own, at least 1.164) | 1.199 | 1.195 | 1.199 | 1.200 | 1.203 |
 | startup_high_cload, V (own, at most 1.236) | 1.211 | 1.203 | 1.213 | 1.210 | 1.221 |
-| phase_margin_no_load_min, deg (own, at least 45) | 64.1 | 61.6 | 66.0 | 61.3 | 66.0 |
+| phase_margin_no_load_min, reset released, deg (own, at least 45) | 64.1 | 61.6 | 66.0 | 61.3 | 66.0 |
 | startup_ripple, mV (own, at most 5) | 0.000 | 0.000 | 0.001 | 0.000 | 0.000 |
 | scdm_x_startup, mV (own, at most 50) | 0.59 | 0.59 | 0.32 | 1.23 | 0.30 |
 
-The same run gives 1.1869 V (sample 3) and 1.2265 V (sample 34) for vout_low_mismatch and vout_high_mismatch over the 40 samples at tt (section 13, whose figures predate the junctions, which change the draws). Every binding row is met at every corner except load_undershoot, which is missed at every corner by a factor of 1.4 to 2.2 (sections 11 and 14). Of the own rows only restart_undershoot and load_undershoot_cload are missed, for the same cause. The stretch rows psrr_1mhz and settle_fall are missed, the latter by 0.5 us at ss_hot (section 12). The phase margin with 150 pF at no load is least, 46.2 degrees at ff_cold and 1.95 V.
+The same run gives 1.1869 V (sample 3) and 1.2265 V (sample 34) for vout_low_mismatch and vout_high_mismatch over the 40 samples at tt (section 13, whose figures predate the junctions, which change the draws). The loop bench solves its operating point with the reset of the SCDM released, and in that state every binding row is met at every corner except load_undershoot, which is missed at every corner by a factor of 1.4 to 2.2 (sections 11 and 14). While RST holds the reset, after every power-up until the release of section 9.1 and after every trip of the regulation detector, phase_margin is missed at 10 uA and 100 uA at every corner and both supply ends, and met at 1 mA and 10 mA. The reset nfet then ties X to VSS near the light-load crossing, so the SCDM no longer acts as a floating capacitor from node S to VOUT. No bench of the project holds the reset in the loop, so this state has no figure here. It was seen with a Tian probe between VOUT and VSENSE and RST held at the supply, which also found phase_margin_cload missed at 10 uA with 150 pF at VOUT, and the no-load rows were not run in it. Of the own rows only restart_undershoot and load_undershoot_cload are missed with the reset released, for the same cause as load_undershoot. The stretch rows psrr_1mhz and settle_fall are missed, the latter by 0.5 us at ss_hot (section 12). With the reset released the phase margin with 150 pF at no load is least, 46.2 degrees at ff_cold and 1.95 V.
 
 The dropout at ss_cold leaves 27 mV of margin, and there node S has fallen to 0.130 V (the dropout bench at commit eba0d1f), below the 0.15 V that the pass array was sized for, so the second stage reaches further down than the assumption of the previous step. With the pass array cut to 0.6 of its width (the planted fault `pass_w_cut`), the dropout row catches the fault at ss_cold, in every CI run. On the sizing before section 10 the bench gave 213.2 mV at ss_cold and 166.4, 133.4, 195.6 and 131.1 mV at tt, ss_hot, ff_cold and ff_hot (README, section 2.3), and those four were not run again on the present sizing. The phase margin is least at light load, where the adaptive tail is idle, and the unity-gain frequency at 10 mA is least at ss_hot and 1.6 V, 0.37 MHz above its limit.
 
@@ -191,7 +191,7 @@ The timer was counted from the start of the bias core, so a slow supply ramp rel
 
 With the drivers and the compensation of section 10 the same 100 us ramp at ff_hot and no load left X 27.9 mV off with no added capacitance and 93.7 mV off with 150 pF (`signoff sim signoff/ldo.toml startup --schematic --corner tt,ss_cold,ff_hot --at iload=0 --at ramp=10u,100u` at commit 8941a4b).
 
-The reset is now released when the loop is in regulation and the supply has stopped rising. The regulation detector is that of the first draft: MD1, a copy of the mirror diode on node A, against the weak reference MD2, with MD5 clearing node nd from the start-up path, and the inverter MD3 and MD4 gives nb, high while the loop is out of regulation. nb holds node rq at VSS through MD6. MD7, a pfet of 16 by 16 um in accumulation with its gate on VDD and its well on node rs, passes the displacement current of a rising supply into the nfet diode MD8, and MD9 copies it sixteen times onto rq through MD10, whose gate is RST, so the rise holds rq down only while the reset is still on and a supply step in regulation leaves X alone. Once both let go, MD11, a long lvt pfet on bp, charges MD12, a 5 by 5 um MOS capacitor on rq, and the inverter MD13 and MD14 releases RST when rq crosses its threshold. A 1 ms ramp moves VDD at 1.8 V/ms, enough for MD7 and MD9 to outweigh MD11, so the reset is held until the ramp ends at every ramp from 10 us to 1 ms.
+The reset is now released when the loop is in regulation and the supply has stopped rising. The regulation detector is that of the first draft: MD1, a copy of the mirror diode on node A, against the weak reference MD2, with MD5 clearing node nd from the start-up path, and the inverter MD3 and MD4 gives nb, high while the loop is out of regulation. nb holds node rq at VSS through MD6. MD7, a pfet of 16 by 16 um in accumulation with its gate on VDD and its well on node rs, passes the displacement current of a rising supply into the nfet diode MD8, and MD9 copies it sixteen times onto rq through MD10, whose gate is RST, so the rise holds rq down only while the reset is still on, and a supply step at 10 mA leaves X alone. Once both let go, MD11, a long lvt pfet on bp, charges MD12, a 5 by 5 um MOS capacitor on rq, and the inverter MD13 and MD14 releases RST when rq crosses its threshold. A 1 ms ramp moves VDD at 1.8 V/ms, enough for MD7 and MD9 to outweigh MD11, so the reset is held until the ramp ends at every ramp from 10 us to 1 ms.
 
 The start-up bench runs at ramps of 10 us, 100 us and 1 ms, with and without 150 pF and at no load and 10 mA, and judges X only once RST has fallen. The release and X after each ramp, the extremes over the five corners, both loads and both load capacitances, are given in the table below, from the run logs of the startup bench in the two-core CI run of commit 1849fa4.
 
@@ -202,6 +202,8 @@ The start-up bench runs at ramps of 10 us, 100 us and 1 ms, with and without 150
 | 1 ms | 105.7 to 292.8 | 0.48 at most |
 
 The release comes latest at ss_cold, where the bias that charges MD12 is weakest, and X stays within 1.3 mV of its operating point against the 50 mV of scdm_x_startup, so `kensize:case:startup_slow_ramp` left `signoff/pending`. The held reset still lets the output peak at no load before it settles, to 1.635 V after a 100 us ramp at ff_hot, and dip to 0.971 V after it at ff_cold with 150 pF. No row bounds that, and `kensize:case:startup_transient` stays open.
+
+At no load a supply step from 1.6 to 1.95 V and back with 1 us edges takes the output out of regulation, and the detector asserts the reset again, with the low phase margin at light load that section 7 gives while the reset is held. A likely cause is node S, which at no load sits near VDD less a threshold and is driven by a second stage that carries little current, so it cannot follow a falling supply, the pass device turns off and VOUT discharges.
 
 ### 9.2 Loop with X off its reset value
 
@@ -372,7 +374,7 @@ The start-up bench prints X of the SCDM in mV, and with the drivers its figure f
 
 The line_step bench steps the supply from 1.6 to 1.95 V and back at 10 mA with edges of 1 us, and takes the largest distance of the output from its DC value at the corner's supply, so the line regulation from that supply to either end of the range counts in it. The psrr bench drives the supply with a 1 V AC source at the operating point of 10 uA and of 10 mA and writes the curve, which `make psrr` turns into the datasheet table and plot of `reports/psrr.md`. Their figures at each corner are those of section 7.
 
-Below the loop's unity-gain frequency the loop holds VOUT against the supply, and the rejection is 34 to 41 dB. Above it node S does not follow the supply, so the V_SG of the pass device carries the ripple into its current, and only C_L and the loop's falling gain filter it. The rejection at 10 uA has its minimum, near 0 dB, at 100 kHz, where the loop crosses unity at light load, and at 10 mA it reaches -1.2 dB near 10 MHz, above the crossing of the loop at 2.3 to 3.5 MHz. At 1 MHz it is 7.2 to 11.0 dB against the 30 dB of the stretch row psrr_1mhz. A rejection of 30 dB at 1 MHz needs node S to follow the supply up to there, for example a second stage referred to VDD with its own capacitance from S to VDD, which this design does not have.
+Below the loop's unity-gain frequency the loop holds VOUT against the supply, and the rejection is 34 to 41 dB. Above it node S does not follow the supply, so the V_SG of the pass device carries the ripple into its current, and only C_L and the loop's falling gain filter it. The rejection at 10 uA falls to about 0 dB at 100 kHz, near where the loop crosses unity at light load. At 10 mA it falls below 0 dB near 10 MHz, above the crossing of the loop at 2.3 to 3.5 MHz, and has its least between the decades above that, several dB below the 10 MHz column of the decade table in `reports/psrr.md`, so supply ripple there reaches the output amplified. At 1 MHz it is 7.2 to 11.0 dB against the 30 dB of the stretch row psrr_1mhz. A rejection of 30 dB at 1 MHz needs node S to follow the supply up to there, for example a second stage referred to VDD with its own capacitance from S to VDD, which this design does not have.
 
 The curve also predicts the line step. At tt and 10 mA the rejection falls 19.1 dB from 100 kHz to 1 MHz, close to the 20 dB a decade of a derivative, and its 28.7 dB at 100 kHz is |H| = 0.037, a time constant of 0.037 / (2 pi x 100 kHz) = 58 ns. A ramp of 0.35 V in 1 us then moves VOUT by 58 ns x 0.35 V/us = 20.4 mV, and the DC rejection of 39.6 dB adds 2.1 mV between 1.8 and 1.6 V. The sum, about 20 mV either way, lies within 10% of the 22.1 mV of the bench. A second simulation holds the AC bench itself. A 10 mV sine of 1 MHz on the supply at tt and 10 mA gives 9.60 dB in time against 9.61 dB from the AC bench (the two decks of `tests/test_psrr_transient.py`, run at commit 8941a4b, and the test holds them within 1 dB).
 
