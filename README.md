@@ -48,7 +48,7 @@ The SCDM stack couples node S (P) to VOUT (N) through two MOSCAPs in anti-series
 
 Magic extracts no junction diode for the n-well, so every bench adds the kit's n-well junction on X of `scdm` with the drawn well (2055.3 um2 and 196.4 um of perimeter). The regulator benches take one junction for each SCDM unit from `benches/scdm_wells.spice`, which `kensize render` writes from the sizes and `scdm_units` of `design/ldo.toml`, so the list follows the design and each detuned design of `kensize agree` gets its own (`doc/design.md`, section 9.3). At 125 C its zero-bias conductance sets the high-pass corner near 300 Hz, against 0.03 Hz at tt, where the cut-off nfets set it. Both the well and the capacitance scale with the MOSCAP area, so no size of this arrangement meets the 100 Hz row at the hot corners, and the row stands in `signoff/pending` with its best figure. With the gates joined on X the corner stays below 20 Hz, because X then carries no well.
 
-X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up until the loop regulates and the supply has stopped rising (`doc/design.md`, section 9.1), keeps X within 1 mV of VSS. The regulation detector turns it on again whenever VOUT leaves regulation. While it is on, its on-resistance lies far below the impedance of the capacitance on X near the light-load crossing of the loop (tens of kHz), so it ties X to VSS there as well, so the SCDM no longer acts as a floating capacitor from node S to VOUT, and the loop has its rated phase margin only once the reset is released (section 2.3). When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
+X has no DC path that sets it quickly. At power-up it follows P and N by charge sharing, and without the reset it stays near 1.5 V, where the stack gives about a quarter of its value. The reset nfet, held on after power-up until the loop regulates and the supply has stopped rising (`doc/design.md`, section 9.1), keeps X within 1 mV of VSS. The regulation detector turns it on again whenever VOUT leaves regulation. While it is on, its on-resistance lies far below the impedance of the capacitance on X near the light-load crossing of the loop (tens of kHz) and ties X to VSS there as well. The SCDM then no longer acts as a floating capacitor from node S to VOUT, and the loop has its rated phase margin only once the reset is released (section 2.3). When node S falls 0.4 V in 100 ns, X follows it by charge sharing to about -0.29 V, which forward-biases the well diode of X by that much, short of the 0.3 V of its row. At 125 C the diode and the hold nfet, whose gate then lies 0.29 V above its source, bring X back within a millisecond. The figures of both arrangements at every corner are given in the table below. Each is printed by the benches in the run named above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
