@@ -406,7 +406,7 @@ listed miss fails by design and is counted in the README's listed misses.
        10 and 100 uA falls below 45 degrees
      - serious
      - Open: no bench holds the reset in the loop
-     - ``ldo:spec:phase_margin/reset``, ``ldo:spec:phase_margin_cload/reset``
+     - ``kensize:reset:phase_margin``, ``kensize:reset:phase_margin_cload``
 
 2. Hand checks of the second reading
 ====================================

@@ -129,7 +129,7 @@ The regulator benches (`benches/dc.spice`, `dropout.spice`, `loop.spice`, `load_
 
 The undershoot rows are out of reach of this circuit: the drivers of node S act only once VOUT has left a dead zone that mismatch must not close, while the on-chip capacitance alone holds 150 mV for the first 17.5 ns of a 100 ns edge. Ten recorded attempts, five of sizing and five of drivers, are in `doc/attempts/`, and the analysis in `doc/design.md`, sections 5 and 11. A path with a standing current does not help either: one that moves node S within 10 ns needs about 125 uA, which breaks the quiescent row and the loop at no load, and three attempts of such a path (`doc/attempts/fast_path.md`, `doc/design.md`, section 14) left the best undershoot that keeps every other row at 236.0 mV, with the pass device at 0.18 um.
 
-The loop rows are judged with the reset of the SCDM released, the state in which the loop bench solves its operating point. The reset is held until 105.7 to 318.7 us after the end of each supply ramp (`doc/design.md`, section 9.1) and again after every trip of the regulation detector (section 2.2), and the regulator serves its load in that state, so the rows bind there as well. With the reset held the phase margin falls below 45 degrees at 10 uA and 100 uA at every corner and both supply ends, and stays above it at 1 mA and 10 mA. This was seen with a Tian probe between VOUT and VSENSE with RST held at the supply, which no bench of the project runs, so no figure is given here, and the misses stand in `signoff/pending` as `ldo:spec:phase_margin/reset` and `ldo:spec:phase_margin_cload/reset`.
+The loop rows are judged with the reset of the SCDM released, the state in which the loop bench solves its operating point. The reset is held until 105.7 to 318.7 us after the end of each supply ramp (`doc/design.md`, section 9.1) and again after every trip of the regulation detector (section 2.2), and the regulator serves its load in that state, so the rows bind there as well. With the reset held the phase margin falls below 45 degrees at 10 uA and 100 uA at every corner and both supply ends, and stays above it at 1 mA and 10 mA. This was seen with a Tian probe between VOUT and VSENSE with RST held at the supply, which no bench of the project runs, so no figure is given here, and the misses stand in `signoff/pending` as `kensize:reset:phase_margin` and `kensize:reset:phase_margin_cload`.
 
 The line step runs at 10 mA only. At no load the same 1 us step of the supply takes the output out of regulation, and the regulation detector asserts the reset of the SCDM again (`doc/design.md`, section 9.1). No row limits a line transient, so no row is missed.
 
